@@ -1,0 +1,63 @@
+# bonra build and checks
+
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
+
+CELLS := lna_core lna_gain lna_buffer lna_dac
+NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/bonra_lna.spice build/xschem/bonra_lna_loop.spice
+BENCHES := sparam noise ripple supply loop startup function
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists typical test pytest signoff pending clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem needs a folder of its own under HOME, which CI leaves empty
+$(HOME)/.xschem:
+	mkdir -p $@
+
+build/xschem:
+	mkdir -p $@
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym | build/xschem $(HOME)/.xschem
+	@echo "netlist $*"
+	$(XSCHEM) -l build/xschem/$*.log -o build/xschem $<
+	@test -s $@
+
+build/xschem/bonra_lna.spice: xschem/bonra_lna.sch $(CELLS:%=xschem/%.sch) $(CELLS:%=xschem/%.sym) | build/xschem $(HOME)/.xschem
+	@echo "netlist bonra_lna"
+	$(XSCHEM) -l build/xschem/bonra_lna.log -o build/xschem $<
+	@test -s $@
+
+# open the replica loop on the shipped top level
+build/xschem/bonra_lna_loop.spice: build/xschem/bonra_lna.spice build/xschem/lna_dac.spice scripts/open_loop.awk
+	awk -f scripts/open_loop.awk build/xschem/lna_dac.spice $< > $@
+
+# every bench at the typical corner
+typical: netlists
+	@for bench in $(BENCHES); do \
+	  echo "== $$bench at tt"; \
+	  signoff sim signoff/bonra.toml $$bench --corner tt || exit 1; \
+	done
+
+test: pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -v tests
+
+signoff: netlists
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,15 @@
+* bonra board: supply, reference, codes, mixer load
+
+* supply through 1 ohm
+rsupply vsup vdd 1
+
+* reference current with its source impedance
+iref 0 iref dc 50u
+rref iref 0 1meg
+cref iref 0 1p
+
+
+* mixer input
+cmixer rfout 0 150f
+rmixer rfout mixer_dc 1k
+cmixer_dc mixer_dc 0 20p

@@ -1,0 +1,1 @@
+"""bonra LNA post-processing."""
