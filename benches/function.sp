@@ -33,5 +33,8 @@ let gain = 20*log10(2*amplitude/20m)
 let output_mv = amplitude*1e3
 echo "output_mv = $&output_mv"
 echo "gain_db = $&gain"
+
+* log the run time, one thread
+rusage totalcputime
 .endc
 .end

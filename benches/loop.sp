@@ -33,5 +33,8 @@ meas ac crossover_deg find loop_deg when loop_db=0 fall=1
 meas ac gain_10meg_db find loop_db at=10meg
 let margin = 180 + crossover_deg
 echo "phase_margin_deg = $&margin"
+
+* log the run time, one thread
+rusage totalcputime
 .endc
 .end

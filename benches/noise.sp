@@ -22,5 +22,8 @@ let source_share = onoise_rsource^2
 let nf = 10*log10(total/source_share)
 echo "nf_db = $&nf"
 print all
+
+* log the run time, one thread
+rusage totalcputime
 .endc
 .end

@@ -42,5 +42,8 @@ echo "ripple_gain_db = $&ripple_db"
 echo "vloc_over_vdd_db = $&vloc_db"
 echo "vbb_over_vdd_db = $&vbb_db"
 echo "vrep_over_vdd_db = $&vrep_db"
+
+* log the run time, one thread
+rusage totalcputime
 .endc
 .end

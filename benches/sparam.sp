@@ -21,5 +21,8 @@ set num_threads=1
 sp lin 2000 10meg 20g
 let Rbase = 50
 wrs2p sparam.s2p
+
+* log the run time, one thread
+rusage totalcputime
 .endc
 .end

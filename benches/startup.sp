@@ -60,5 +60,8 @@ let pin_power = -v(vdd)*i(vsup)
 meas tran power_w avg pin_power from=18u to=20u
 let power_mw = power_w*1e3
 echo "supply_mw = $&power_mw"
+
+* log the run time, one thread
+rusage totalcputime
 .endc
 .end

@@ -33,5 +33,8 @@ foreach gain $gains
 end
 let change = vecmax(spread) - vecmin(spread)
 echo "s21_change_db = $&change"
+
+* log the run time, one thread
+rusage totalcputime
 .endc
 .end

@@ -27,10 +27,10 @@ C {sg13g2_pr/cap_cmim.sym} 760 0 0 0 {name=Cp model=cap_cmim w=58u l=58u m=1 spi
 C {lab_pin.sym} 760 -30 0 0 {name=l9 sig_type=std_logic lab=rfin}
 C {lab_pin.sym} 760 30 0 0 {name=l10 sig_type=std_logic lab=gp}
 T {5 pF, Mp1 gate follows rfin above 20 MHz} 700 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/rsil.sym} 1140 0 0 0 {name=Rgp w=0.5u l=140u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1140 0 0 0 {name=Rgp w=0.5u l=700u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1140 -30 0 0 {name=l11 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1140 30 0 0 {name=l12 sig_type=std_logic lab=vgp}
-T {1.9 kohm, holds Mp1 gate at vgp} 1080 50 0 0 0.18 0.18 {}
+T {9.6 kohm, Cp corner at 3 MHz} 1080 50 0 0 0.18 0.18 {}
 C {sg13g2_pr/rsil.sym} 1520 0 0 0 {name=Rb w=0.5u l=210u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1520 -30 0 0 {name=l13 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1520 30 0 0 {name=l14 sig_type=std_logic lab=rfin}
@@ -39,10 +39,10 @@ C {sg13g2_pr/cap_cmim.sym} 0 240 0 0 {name=Cg model=cap_cmim w=36u l=36u m=1 spi
 C {lab_pin.sym} 0 210 0 0 {name=l15 sig_type=std_logic lab=x}
 C {lab_pin.sym} 0 270 0 0 {name=l16 sig_type=std_logic lab=gf}
 T {1.9 pF, couples x to the follower gate} -60 290 0 0 0.18 0.18 {}
-C {sg13g2_pr/rsil.sym} 380 240 0 0 {name=Rgf w=0.5u l=140u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 380 240 0 0 {name=Rgf w=0.5u l=700u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 380 210 0 0 {name=l17 sig_type=std_logic lab=vloc}
 C {lab_pin.sym} 380 270 0 0 {name=l18 sig_type=std_logic lab=gf}
-T {1.9 kohm, follower gate biased from vloc} 320 290 0 0 0.18 0.18 {}
+T {9.6 kohm, Cg corner at 9 MHz} 320 290 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 240 0 0 {name=Mf l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 210 0 1 {name=l19 sig_type=std_logic lab=vloc}
 C {lab_pin.sym} 740 240 0 0 {name=l20 sig_type=std_logic lab=gf}

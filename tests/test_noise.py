@@ -1,0 +1,213 @@
+# Noise contributor post step tests
+
+import math
+import os
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+from bonra import noise
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+TWO = CASES / "noise_two.log"
+TWO_REVERSED = CASES / "noise_two_reversed.log"
+REAL = CASES / "noise_tt.log"
+TWO_LINES = [
+    "noise_share_pct = 64.0 at xcore.xmn1",
+    "noise_share_pct = 36.0 at xcore.xrb",
+    "noise_devices = 3",
+]
+
+
+def run_cli(*args, env=None):
+    return subprocess.run([sys.executable, "-m", "bonra.noise", *args], cwd=ROOT, env=env,
+                          capture_output=True, text=True)
+
+
+def figure_lines(stdout):
+    return [line for line in stdout.splitlines() if " = " in line]
+
+
+def derived(tmp_path, edit, source=TWO):
+    """Write an edited copy of a case."""
+    path = tmp_path / "run.log"
+    path.write_text(edit(source.read_text()))
+    return path
+
+
+def replace(old, new):
+    def edit(text):
+        assert old in text
+        return text.replace(old, new)
+    return edit
+
+
+def drop_lines(start):
+    def edit(text):
+        return "".join(line for line in text.splitlines(keepends=True) if not line.startswith(start))
+    return edit
+
+
+def synthetic(tmp_path, totals, spectrum):
+    lines = [f"{name} = {value:.10e}\n" for name, value in totals.items()]
+    path = tmp_path / "run.log"
+    path.write_text("".join(lines) + f"onoise_spectrum = {spectrum:.10e}\n")
+    return path
+
+
+# Known answers
+
+def test_two_devices():
+    devices, ranked = noise.read(str(TWO))
+    assert sorted(devices) == [
+        "onoise_n.xdut.xcore.xmn1.nsg13_lv_nmos",
+        "onoise_n.xdut.xcore.xrb.nr1",
+        "onoise_r.xdut.xcore.xcp.r1",
+    ]
+    # 4e-9 and 3e-9 over 5e-9 give 16/25 and 9/25 of the output power
+    assert [path for _, path in ranked] == ["xcore.xmn1", "xcore.xrb", "xcore.xcp"]
+    assert ranked[0][0] == pytest.approx(64.0, abs=1e-9)
+    assert ranked[1][0] == pytest.approx(36.0, abs=1e-9)
+    assert ranked[2][0] == pytest.approx(0.0036, abs=1e-9)
+
+
+def test_two_devices_cli():
+    done = run_cli(str(TWO))
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.splitlines() == TWO_LINES
+    assert done.stderr == ""
+
+
+def test_reversed_order_same_result():
+    done = run_cli(str(TWO_REVERSED))
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.splitlines() == TWO_LINES
+
+
+def test_share_floor(tmp_path):
+    # Shares of 99, 0.6 and 0.4 %, so the last one stays off the list but is counted
+    path = synthetic(tmp_path, {
+        "onoise_rsource": math.sqrt(0.990e-18),
+        "onoise_n.xdut.xgain.xmg.nsg13_lv_nmos": math.sqrt(0.006e-18),
+        "onoise_n.xdut.xgain.xrg.nr1": math.sqrt(0.004e-18),
+    }, 1e-9)
+    done = run_cli(str(path))
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.splitlines() == [
+        "noise_share_pct = 99.0 at rsource",
+        "noise_share_pct = 0.6 at xgain.xmg",
+        "noise_devices = 3",
+    ]
+
+
+@pytest.mark.parametrize("error, passes", [(0.015, True), (-0.015, True), (0.025, False), (-0.025, False)])
+def test_sum_tolerance(tmp_path, error, passes):
+    # Off by the error in power, which is only half of it in density
+    spectrum = 5e-9
+    path = synthetic(tmp_path, {
+        "onoise_n.xdut.xcore.xmn1.nsg13_lv_nmos": math.sqrt((16 + 25 * error) * 1e-18),
+        "onoise_n.xdut.xcore.xrb.nr1": 3e-9,
+    }, spectrum)
+    done = run_cli(str(path))
+    assert (done.returncode == 0) == passes, done.stderr
+    if not passes:
+        assert "garbled or incomplete" in done.stderr
+        assert figure_lines(done.stdout) == []
+
+
+@pytest.mark.parametrize("name, path", [
+    ("onoise_n.xdut.xcore.xmn1.nsg13_lv_nmos", "xcore.xmn1"),
+    ("onoise_n.xdut.xdac.xmpvb.nsg13_lv_pmos", "xdac.xmpvb"),
+    ("onoise_n.xdut.xbuf.xrbb.nr1", "xbuf.xrbb"),
+    ("onoise_r.xdut.xcore.xcp.r1", "xcore.xcp"),
+    ("onoise_rsource", "rsource"),
+    ("onoise_rmixer", "rmixer"),
+])
+def test_instance_names(name, path):
+    assert noise.instance(name) == path
+
+
+def test_real_log():
+    done = run_cli(str(REAL))
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.splitlines()
+    # Source share from the log's own lines, 10 log10 of its inverse is the printed nf_db
+    source_pct = 100 * (2.5081241805e-09 / 3.9532616762e-09) ** 2
+    assert 10 * math.log10(100 / source_pct) == pytest.approx(3.95213, abs=1e-5)
+    assert lines[0] == f"noise_share_pct = {source_pct:.1f} at rsource"
+    assert lines[1:3] == ["noise_share_pct = 23.3 at xcore.xmp1",
+                          "noise_share_pct = 14.0 at xcore.xmn1"]
+    assert len(lines) == 14
+    assert lines[-1] == "noise_devices = 76"
+    shares = [float(line.split()[2]) for line in lines[:-1]]
+    assert shares == sorted(shares, reverse=True)
+    assert min(shares) >= 0.5
+    assert not any(line.startswith("nf_db") for line in lines)
+
+
+def test_default_log_from_signoff_dir(tmp_path):
+    (tmp_path / "run.log").write_text(TWO.read_text())
+    done = run_cli(env=os.environ | {"SIGNOFF_DIR": str(tmp_path)})
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.splitlines() == TWO_LINES
+
+
+# Refused logs
+
+FAULTS = {
+    "no_spectrum": (drop_lines("onoise_spectrum"), "no onoise_spectrum"),
+    "no_totals": (lambda text: "onoise_spectrum = 5.0e-09\n", "no device totals"),
+    "empty": (lambda text: "", "empty"),
+    "blank": (lambda text: "\n  \n", "empty"),
+    "total_halved": (replace("nr1 = 3.0000000000e-09", "nr1 = 1.5000000000e-09"), "garbled"),
+    "device_missing": (drop_lines("onoise_n.xdut.xcore.xrb"), "garbled"),
+    "bad_value": (replace("nmos = 4.0000000000e-09", "nmos = 4.0000000000e-09x"), "holds no number"),
+    "nan_value": (replace("nr1 = 3.0000000000e-09", "nr1 = nan"), "holds no number"),
+    "negative_value": (replace("nr1 = 3.0000000000e-09", "nr1 = -3.0000000000e-09"), "density"),
+    "no_equals": (replace("onoise_r.xdut.xcore.xcp.r1 = ", "onoise_r.xdut.xcore.xcp.r1 "), "holds no number"),
+    "cut_short": (lambda text: text[:text.index("onoise_spectrum") + 20], "ends inside a line"),
+    "printed_twice": (lambda text: text + text, "printed 2 times"),
+    "zero_spectrum": (replace("onoise_spectrum = 5.0000000000e-09", "onoise_spectrum = 0.0"), "zero"),
+}
+
+
+@pytest.mark.parametrize("fault", sorted(FAULTS))
+def test_fault_fails(tmp_path, fault):
+    edit, message = FAULTS[fault]
+    path = derived(tmp_path, edit)
+    with pytest.raises(noise.NoiseError, match=message):
+        noise.read(str(path))
+    done = run_cli(str(path))
+    assert done.returncode == 1
+    assert message in done.stderr
+    assert figure_lines(done.stdout) == []
+
+
+def test_missing_file(tmp_path):
+    done = run_cli(str(tmp_path / "run.log"))
+    assert done.returncode == 1
+    assert "no such file" in done.stderr
+    assert figure_lines(done.stdout) == []
+
+
+def test_directory_given(tmp_path):
+    done = run_cli(str(tmp_path))
+    assert done.returncode == 1
+    assert "no such file" in done.stderr
+
+
+def test_no_log_and_no_signoff_dir():
+    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    done = run_cli(env=env)
+    assert done.returncode == 1
+    assert "SIGNOFF_DIR is not set" in done.stderr
+    assert figure_lines(done.stdout) == []
+
+
+def test_bad_option_exit_code():
+    done = run_cli("--no-such-option")
+    assert done.returncode == 2
+    assert figure_lines(done.stdout) == []
