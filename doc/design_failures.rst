@@ -27,8 +27,8 @@ IDAC in triode at 1.14 V
 
 S21 changed by 2.2 dB over 1.14 to 1.32 V at ss_hot. The IDAC delivered 375 uA at
 1.14 V and 431 uA at 1.32 V, because its long PMOS had only 0.24 V across it at
-5 uA/um. The IDAC and its diode were made four times wider at the same ratio. The spread
-is now at most 0.73 dB.
+5 uA/um. The IDAC and its diode were made four times wider at the same ratio, and the spread
+fell to 0.73 dB at ss_hot.
 
 vbb source in triode at ss_cold
 -------------------------------

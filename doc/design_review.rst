@@ -42,15 +42,15 @@ bench or run that covers it. Rows S1 to S5 come from a second reading of the sam
      - Mp1 with 0.25 V of Vsd limits the input stage to about -16.6 dBm of IIP3.
      - serious
      - vgp comes from a MOS generator, not from a resistor. The schematic gives Mp1
-       0.24 to 0.32 V of Vsd over the corners, short of 0.3 V at four of them. Still
-       open.
+       0.26 to 0.35 V of Vsd over the corners, short of 0.3 V at ss_cold (0.28 V) and
+       ff_cold (0.26 V). Still open.
      - pending item swing_budget, and later the model bench at every corner
    * - R5
      - NF at ss 85 C near 5.1 dB, because the gain stage and the hot devices were left
        out of the budget.
      - serious
-     - Gain stage near 2.2 mA, Rgp and Rgf raised to 9.6 kohm, and the source resistor
-       of the noise bench at 290 K.
+     - Gain stage at 2.1 to 2.8 mA, Rgp and Rgf raised to 9.6 kohm, and the source
+       resistor of the noise bench at 290 K. NF is at most 4.12 dB, at ss_hot.
      - noise bench nf_db at every corner, with each device's share printed
    * - R6
      - rfin charges only through RB, so a 1 nF block with 10 kohm takes 13 us, and
@@ -98,17 +98,18 @@ bench or run that covers it. Rows S1 to S5 come from a second reading of the sam
      - The follower needs about 0.77 mA of peak current at -10 dBm, and hot rsil
        drops Rg's headroom. IIP3 would first be measured after layout.
      - serious
-     - The follower runs 0.57 to 0.82 mA over the corners, and Rg drops 0.16 to 0.35 V.
-       The two-tone record is to run at all five corners before the core is drawn.
-       Still open.
+     - The follower sink was raised to 24 times its diode, so the follower runs 0.72 to
+       1.02 mA over the corners (0.72 mA at ss_cold), and Rg drops 0.16 to 0.35 V. The
+       two-tone record is to run at all five corners before the core is drawn. Still
+       open.
      - pending items swing_budget and twotone
    * - S4
      - A vgp made by a current into rsil cannot keep both Mp1's 0.3 V and the header's
        0.15 V at ss_cold and ss_hot.
      - serious
      - vgp is a strong-inversion NMOS diode less a weak-inversion follower, which does
-       not follow rsil. It spans 0.22 to 0.30 V. The header keeps at least 0.21 V. Mp1's
-       share is still short.
+       not follow rsil. It spans 0.25 to 0.33 V. The header keeps at least 0.19 V. Mp1's
+       share is still short at ss_cold and ff_cold.
      - pending item swing_budget
    * - S5
      - A model that misses the 20 MHz beat through vloc can read IIP3 3 dB high, and

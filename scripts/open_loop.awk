@@ -1,8 +1,4 @@
 # Open the replica loop of a bonra_lna netlist
-#
-# Renames the top cell to bonra_lna_loop, brings vloc out as a port and gives
-# the vsense pin of the lna_dac instance a net of its own, also a port. Every
-# other line is passed through, so the bench measures the shipped netlist.
 
 # find the position of vsense among lna_dac's ports
 FNR == NR {
@@ -12,6 +8,7 @@ FNR == NR {
     next
 }
 
+# rename the top cell and bring vloc and vsense out
 tolower($1) == ".subckt" && $2 == "bonra_lna" {
     $2 = "bonra_lna_loop"
     print $0 " vloc vsense"
@@ -19,6 +16,7 @@ tolower($1) == ".subckt" && $2 == "bonra_lna" {
     next
 }
 
+# give the lna_dac instance's vsense pin a net of its own
 opened_top && $NF == "lna_dac" && tolower(substr($1, 1, 1)) == "x" {
     if (!position) { print "open_loop: lna_dac has no vsense port" > "/dev/stderr"; exit 1 }
     $(position + 1) = "vsense"

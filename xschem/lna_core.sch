@@ -48,17 +48,17 @@ C {lab_pin.sym} 780 210 0 1 {name=l19 sig_type=std_logic lab=vloc}
 C {lab_pin.sym} 740 240 0 0 {name=l20 sig_type=std_logic lab=gf}
 C {lab_pin.sym} 780 270 0 1 {name=l21 sig_type=std_logic lab=fs}
 C {lab_pin.sym} 780 240 0 1 {name=l22 sig_type=std_logic lab=vss}
-T {follower, 0.7 mA at 17 uA/um} 700 290 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 240 0 0 {name=Mfs l=0.26u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {follower, 0.86 mA at 21 uA/um} 700 290 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 240 0 0 {name=Mfs l=0.26u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 210 0 1 {name=l23 sig_type=std_logic lab=fs}
 C {lab_pin.sym} 1120 240 0 0 {name=l24 sig_type=std_logic lab=fbn}
 C {lab_pin.sym} 1160 270 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1160 240 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {sink, 20x the fbn diode} 1080 290 0 0 0.18 0.18 {}
-C {sg13g2_pr/rsil.sym} 1520 240 0 0 {name=Rf w=2u l=70u model=rsil body=vss spiceprefix=X b=0 m=1}
+T {sink, 24x the fbn diode, 0.8 mA or more} 1080 290 0 0 0.18 0.18 {}
+C {sg13g2_pr/rsil.sym} 1520 240 0 0 {name=Rf w=2u l=90u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1520 210 0 0 {name=l27 sig_type=std_logic lab=fs}
 C {lab_pin.sym} 1520 270 0 0 {name=l28 sig_type=std_logic lab=fcf}
-T {250 ohm, sets the real part of Zin} 1460 290 0 0 0.18 0.18 {}
+T {318 ohm, sets the real part of Zin} 1460 290 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 0 480 0 0 {name=Cf model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 450 0 0 {name=l29 sig_type=std_logic lab=fcf}
 C {lab_pin.sym} 0 510 0 0 {name=l30 sig_type=std_logic lab=rfin}

@@ -223,12 +223,12 @@ C {lab_pin.sym} 1500 1440 0 0 {name=l130 sig_type=std_logic lab=ga}
 C {lab_pin.sym} 1540 1470 0 1 {name=l131 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1540 1440 0 1 {name=l132 sig_type=std_logic lab=vss}
 T {strong inversion, long} 1460 1490 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1680 0 0 {name=Mgb l=2u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1680 0 0 {name=Mgb l=2u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1650 0 1 {name=l133 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 1680 0 0 {name=l134 sig_type=std_logic lab=ga}
 C {lab_pin.sym} 20 1710 0 1 {name=l135 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 20 1680 0 1 {name=l136 sig_type=std_logic lab=vss}
-T {weak-inversion follower, vgp near 0.25 V} -60 1730 0 0 0.18 0.18 {}
+T {weak-inversion follower, vgp near 0.28 V} -60 1730 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 1680 0 0 {name=Mgs l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 1650 0 1 {name=l137 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 360 1680 0 0 {name=l138 sig_type=std_logic lab=iref}

@@ -20,18 +20,19 @@ Every figure below comes from `signoff run signoff/bonra.toml` on the schematic 
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| S21 into the mixer, lowest from 0.5 to 2.5 GHz | at least 11 dB | 12.5 dB | ss_cold |
-| S11, highest from 0.5 to 2.5 GHz | at most -7 dB | -7.7 dB | ff_cold |
-| Rollett K, lowest from 10 MHz to 20 GHz | at least 1 | 52 | ff_hot |
-| NF at 2.4 GHz | at most 5 dB | 4.21 dB | ss_hot |
-| Ripple rejection, 10 MHz on VDD against S21 at 2.4 GHz | at least 26 dB | 31.0 dB | ss_hot |
-| S21 change at 2.4 GHz over 1.14 to 1.32 V, codes untrimmed | at most 1 dB | 0.74 dB | ss_hot |
-| Replica loop phase margin | at least 45 deg | 69 deg | ss_cold |
-| Start-up to 10 mV of final | at most 10 us | 1.1 us | ss_hot |
-| Supply power, reference excluded | at most 12 mW | 9.59 mW | tt |
-| Gain of a -30 dBm tone after power-up (transient) | at least 11 dB | 12.7 dB | ss_cold |
-| S21 over 20 mismatch samples, mean less 3 sigma | at least 11 dB | 13.6 dB | tt |
-| S11 over 20 mismatch samples, mean plus 3 sigma | at most -7 dB | -10.1 dB | tt |
+| S21 into the mixer, lowest from 0.5 to 2.5 GHz | at least 11 dB | 12.8 dB | ss_cold |
+| S11, highest from 0.5 to 2.5 GHz | at most -7 dB | -7.7 dB | ss_hot |
+| Rollett K, lowest from 10 MHz to 20 GHz | at least 1 | 50 | ff_hot |
+| NF at 2.4 GHz | at most 5 dB | 4.12 dB | ss_hot |
+| Ripple rejection, 10 MHz on VDD against S21 at 2.4 GHz | at least 26 dB | 29.5 dB | ss_hot |
+| S21 change at 2.4 GHz over 1.14 to 1.32 V, codes untrimmed | at most 1 dB | 0.86 dB | ss_hot |
+| Replica loop phase margin | at least 45 deg | 70 deg | ss_cold |
+| Start-up to 10 mV of final | at most 10 us | 1.12 us | ss_hot |
+| Supply power, reference excluded | at most 12 mW | 9.76 mW | tt |
+| Gain of a -30 dBm tone after power-up (transient) | at least 11 dB | 13.0 dB (14.9 dB at tt) | ss_cold |
+| S21 over 20 mismatch samples, mean less 3 sigma | at least 11 dB | 13.9 dB | tt |
+| S11 over 20 mismatch samples, mean plus 3 sigma | at most -7 dB | -9.6 dB | tt |
+| Settled start-up state against the operating point (own row) | at most 10 mV | 0.0005 mV | ff_cold |
 | IIP3 at 2.4 GHz, model | at least -10 dBm | not built | |
 | Model against transistors, S21 at 2.4 GHz | at most 0.5 dB | not built | |
 
