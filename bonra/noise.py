@@ -6,6 +6,8 @@ import os
 import re
 import sys
 
+from bonra.textfile import read_text
+
 PREFIX = "onoise_"
 SPECTRUM = "onoise_spectrum"
 SUM_TOLERANCE = 0.02
@@ -18,20 +20,7 @@ class NoiseError(Exception):
 
 
 def read_lines(path):
-    if not os.path.isfile(path):
-        raise NoiseError(f"{path}: no such file")
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except (OSError, UnicodeDecodeError) as error:
-        raise NoiseError(f"{path}: cannot read it ({error})") from error
-    if not text.strip():
-        raise NoiseError(f"{path}: file is empty")
-
-    # Refuse a log without a final newline, because a cut inside the last number still parses
-    if not text.endswith("\n"):
-        raise NoiseError(f"{path}: log ends inside a line")
-    return text.splitlines()
+    return read_text(path, NoiseError, "line").splitlines()
 
 
 def parse(path):

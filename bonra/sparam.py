@@ -7,6 +7,8 @@ import sys
 import numpy as np
 import skrf
 
+from bonra.textfile import read_text
+
 GAIN_BAND = (0.5e9, 2.5e9)
 K_BAND = (10e6, 20e9)
 REFERENCE_OHM = 50.0
@@ -43,19 +45,7 @@ def band(freq, values, low, high):
 
 
 def check_records(path):
-    if not os.path.isfile(path):
-        raise SparamError(f"{path}: no such file")
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except (OSError, UnicodeDecodeError) as error:
-        raise SparamError(f"{path}: cannot read it ({error})") from error
-    if not text.strip():
-        raise SparamError(f"{path}: file is empty")
-
-    # Refuse a file without a final newline, because a cut inside the last number still parses
-    if not text.endswith("\n"):
-        raise SparamError(f"{path}: file ends inside a record")
+    text = read_text(path, SparamError, "record")
 
     # Check every data line holds one full two-port record
     records = 0

@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while the first circuit was brought up. It gives what was
-seen, the cause and the fix. Figures come from the schematic.
+seen, the cause and the fix. Figures come from the schematic, in runs of
+``signoff sim signoff/bonra.toml BENCH --corner CORNER`` of the bench and corner named.
 
 Error amplifier in triode
 -------------------------

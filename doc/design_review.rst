@@ -5,6 +5,8 @@ The plan of bonra was reviewed before design work by reviewers who saw only the
 specification and the plan. Each finding below was worked as a concrete case at the
 worst corner. The fix is part of the first circuit, and the last column names the
 bench or run that covers it. Rows S1 to S5 come from a second reading of the same plan.
+Figures come from the schematic, in ``signoff run signoff/bonra.toml`` unless a row says
+otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -84,8 +86,9 @@ bench or run that covers it. Rows S1 to S5 come from a second reading of the sam
      - serious
      - The function bench powers up from zero before its tone. The start-up bench
        compares the settled nodes with the operating point (row startup_state, at most
-       10 mV). With the error amplifier's inputs swapped, start-up settles in 0.36 us at
-       3.47 mW, and the state error is 20.9 mV and the gain -28 dB.
+       10 mV). With the error amplifier's inputs swapped (``signoff sim`` at tt on a
+       patched copy), start-up settles in 0.36 us at 3.47 mW, and the state error is
+       20.9 mV and the gain -28 dB.
      - function bench, startup_state row, fault ea_inputs_swapped
    * - S2
      - Every planned run judges the schematic, so 0.1 pF of layout at x could cost
