@@ -2,11 +2,10 @@
 
 import argparse
 import math
-import os
 import re
 import sys
 
-from bonra.textfile import read_text
+from bonra.textfile import read_text, run_file
 
 PREFIX = "onoise_"
 SPECTRUM = "onoise_spectrum"
@@ -115,12 +114,7 @@ def main(argv=None):
     parser.add_argument("log", nargs="?", help="ngspice log, default $SIGNOFF_DIR/run.log")
     args = parser.parse_args(argv)
     try:
-        path = args.log
-        if path is None:
-            if not os.environ.get("SIGNOFF_DIR"):
-                raise NoiseError("no log given and SIGNOFF_DIR is not set")
-            path = os.path.join(os.environ["SIGNOFF_DIR"], "run.log")
-        devices, ranked = read(path)
+        devices, ranked = read(run_file(args.log, "run.log", NoiseError))
     except NoiseError as error:
         print(f"noise: error: {error}", file=sys.stderr)
         return 1

@@ -1,13 +1,12 @@
 """S-parameter figures of the bonra LNA."""
 
 import argparse
-import os
 import sys
 
 import numpy as np
 import skrf
 
-from bonra.textfile import read_text
+from bonra.textfile import read_text, run_file
 
 GAIN_BAND = (0.5e9, 2.5e9)
 K_BAND = (10e6, 20e9)
@@ -141,12 +140,7 @@ def main(argv=None):
                         help="Touchstone file, default $SIGNOFF_DIR/sparam.s2p")
     args = parser.parse_args(argv)
     try:
-        path = args.file
-        if path is None:
-            if not os.environ.get("SIGNOFF_DIR"):
-                raise SparamError("no file given and SIGNOFF_DIR is not set")
-            path = os.path.join(os.environ["SIGNOFF_DIR"], "sparam.s2p")
-        results = figures(read(path))
+        results = figures(read(run_file(args.file, "sparam.s2p", SparamError)))
     except SparamError as error:
         print(f"sparam: error: {error}", file=sys.stderr)
         return 1

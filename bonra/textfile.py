@@ -19,3 +19,12 @@ def read_text(path, error, unit):
     if not text.endswith("\n"):
         raise error(f"{path}: file ends inside a {unit}")
     return text
+
+
+def run_file(path, name, error):
+    """Return path, or the file name in the signoff run folder when no path is given."""
+    if path is not None:
+        return path
+    if not os.environ.get("SIGNOFF_DIR"):
+        raise error("no file given and SIGNOFF_DIR is not set")
+    return os.path.join(os.environ["SIGNOFF_DIR"], name)
