@@ -3,12 +3,11 @@
 import math
 import os
 import pathlib
-import subprocess
-import sys
 
 import pytest
 
 from bonra import noise
+from commands import figure_lines, run_module
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -23,12 +22,7 @@ TWO_LINES = [
 
 
 def run_cli(*args, env=None):
-    return subprocess.run([sys.executable, "-m", "bonra.noise", *args], cwd=ROOT, env=env,
-                          capture_output=True, text=True)
-
-
-def figure_lines(stdout):
-    return [line for line in stdout.splitlines() if " = " in line]
+    return run_module("bonra.noise", *args, env=env)
 
 
 def derived(tmp_path, edit, source=TWO):

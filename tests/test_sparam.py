@@ -3,13 +3,12 @@
 import math
 import os
 import pathlib
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
 from bonra import sparam
+from commands import figure_lines, run_module
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -17,12 +16,7 @@ ATTENUATOR = CASES / "attenuator.s2p"
 
 
 def run_cli(*args, env=None):
-    return subprocess.run([sys.executable, "-m", "bonra.sparam", *args], cwd=ROOT, env=env,
-                          capture_output=True, text=True)
-
-
-def figure_lines(stdout):
-    return [line for line in stdout.splitlines() if " = " in line]
+    return run_module("bonra.sparam", *args, env=env)
 
 
 def derived(tmp_path, name, edit):

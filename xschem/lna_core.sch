@@ -54,7 +54,7 @@ C {lab_pin.sym} 1160 210 0 1 {name=l23 sig_type=std_logic lab=fs}
 C {lab_pin.sym} 1120 240 0 0 {name=l24 sig_type=std_logic lab=fbn}
 C {lab_pin.sym} 1160 270 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1160 240 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {sink, 24x the fbn diode, 0.8 mA or more} 1080 290 0 0 0.18 0.18 {}
+T {sink, 24x the fbn diode, 0.72 to 1.02 mA} 1080 290 0 0 0.18 0.18 {}
 C {sg13g2_pr/rsil.sym} 1520 240 0 0 {name=Rf w=2u l=90u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1520 210 0 0 {name=l27 sig_type=std_logic lab=fs}
 C {lab_pin.sym} 1520 270 0 0 {name=l28 sig_type=std_logic lab=fcf}

@@ -206,7 +206,7 @@ C {lab_pin.sym} 400 1410 0 1 {name=l119 sig_type=std_logic lab=lev}
 C {lab_pin.sym} 360 1440 0 0 {name=l120 sig_type=std_logic lab=lev}
 C {lab_pin.sym} 400 1470 0 1 {name=l121 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 400 1440 0 1 {name=l122 sig_type=std_logic lab=vss}
-T {level diode, sets rfout near 0.4 V} 320 1490 0 0 0.18 0.18 {}
+T {level diode, sets rfout near 0.36 V} 320 1490 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 760 1440 0 0 {name=Cvbb model=cap_cmim w=140u l=140u m=1 spiceprefix=X}
 C {lab_pin.sym} 760 1410 0 0 {name=l123 sig_type=std_logic lab=vbb}
 C {lab_pin.sym} 760 1470 0 0 {name=l124 sig_type=std_logic lab=vss}
