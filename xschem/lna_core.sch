@@ -16,13 +16,13 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=x}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=rfin}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {2 mA at 20 uA/um, gm/Id near 10} -60 50 0 0 0.18 0.18 {}
+T {1.6 mA at 16 uA/um, gm/Id near 11} -60 50 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 0 0 0 {name=Mp1 l=0.13u w=200u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 400 30 0 1 {name=l5 sig_type=std_logic lab=x}
 C {lab_pin.sym} 360 0 0 0 {name=l6 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 400 -30 0 1 {name=l7 sig_type=std_logic lab=vloc}
 C {lab_pin.sym} 400 0 0 1 {name=l8 sig_type=std_logic lab=vloc}
-T {shares Mn1 current at 10 uA/um} 320 50 0 0 0.18 0.18 {}
+T {shares Mn1 current at 8 uA/um} 320 50 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 760 0 0 0 {name=Cp model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
 C {lab_pin.sym} 760 -30 0 0 {name=l9 sig_type=std_logic lab=rfin}
 C {lab_pin.sym} 760 30 0 0 {name=l10 sig_type=std_logic lab=gp}
@@ -43,26 +43,26 @@ C {sg13g2_pr/rsil.sym} 380 240 0 0 {name=Rgf w=0.5u l=700u model=rsil body=vss s
 C {lab_pin.sym} 380 210 0 0 {name=l17 sig_type=std_logic lab=vloc}
 C {lab_pin.sym} 380 270 0 0 {name=l18 sig_type=std_logic lab=gf}
 T {9.6 kohm, Cg corner at 9 MHz} 320 290 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 240 0 0 {name=Mf l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 240 0 0 {name=Mf l=0.13u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 210 0 1 {name=l19 sig_type=std_logic lab=vloc}
 C {lab_pin.sym} 740 240 0 0 {name=l20 sig_type=std_logic lab=gf}
 C {lab_pin.sym} 780 270 0 1 {name=l21 sig_type=std_logic lab=fs}
 C {lab_pin.sym} 780 240 0 1 {name=l22 sig_type=std_logic lab=vss}
-T {follower, 0.86 mA at 21 uA/um} 700 290 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 240 0 0 {name=Mfs l=0.26u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {follower, 1 mA at 12 uA/um, wide so that fs keeps the sink saturated} 700 290 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 240 0 0 {name=Mfs l=0.26u w=96u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 210 0 1 {name=l23 sig_type=std_logic lab=fs}
 C {lab_pin.sym} 1120 240 0 0 {name=l24 sig_type=std_logic lab=fbn}
 C {lab_pin.sym} 1160 270 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1160 240 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {sink, 24x the fbn diode, 0.72 to 1.02 mA} 1080 290 0 0 0.18 0.18 {}
-C {sg13g2_pr/rsil.sym} 1520 240 0 0 {name=Rf w=2u l=90u model=rsil body=vss spiceprefix=X b=0 m=1}
+T {sink, 24x the fbn diode, 0.1 V above saturation at ff_cold} 1080 290 0 0 0.18 0.18 {}
+C {sg13g2_pr/rsil.sym} 1520 240 0 0 {name=Rf w=2u l=60u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1520 210 0 0 {name=l27 sig_type=std_logic lab=fs}
 C {lab_pin.sym} 1520 270 0 0 {name=l28 sig_type=std_logic lab=fcf}
-T {318 ohm, sets the real part of Zin} 1460 290 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 0 480 0 0 {name=Cf model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+T {210 ohm, sets the real part of Zin} 1460 290 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 0 480 0 0 {name=Cf model=cap_cmim w=84u l=84u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 450 0 0 {name=l29 sig_type=std_logic lab=fcf}
 C {lab_pin.sym} 0 510 0 0 {name=l30 sig_type=std_logic lab=rfin}
-T {5 pF DC block in the feedback} -60 530 0 0 0.18 0.18 {}
+T {10.6 pF, keeps Zin resistive at 0.5 GHz} -60 530 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 480 0 0 {name=Mn1r l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 450 0 1 {name=l31 sig_type=std_logic lab=xr}
 C {lab_pin.sym} 360 480 0 0 {name=l32 sig_type=std_logic lab=xr}
@@ -73,31 +73,19 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 760 480 0 0 {name=Mp1r l=0.13u w=20u ng=4 m=1 mod
 C {lab_pin.sym} 780 510 0 1 {name=l35 sig_type=std_logic lab=xr}
 C {lab_pin.sym} 740 480 0 0 {name=l36 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 780 450 0 1 {name=l37 sig_type=std_logic lab=vrep}
-C {lab_pin.sym} 780 480 0 1 {name=l38 sig_type=std_logic lab=vrep}
-T {replica 1:10 of Mp1} 700 530 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 480 0 0 {name=Mgr l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 480 0 1 {name=l38 sig_type=std_logic lab=vloc}
+T {replica 1:10 of Mp1, well shared with Mp1} 700 530 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 480 0 0 {name=Mgr l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 450 0 1 {name=l39 sig_type=std_logic lab=gr}
 C {lab_pin.sym} 1120 480 0 0 {name=l40 sig_type=std_logic lab=xr}
 C {lab_pin.sym} 1160 510 0 1 {name=l41 sig_type=std_logic lab=sr}
 C {lab_pin.sym} 1160 480 0 1 {name=l42 sig_type=std_logic lab=vss}
 T {replica 1:10 of Mg} 1080 530 0 0 0.18 0.18 {}
-C {sg13g2_pr/rsil.sym} 1520 480 0 0 {name=Rgr w=0.5u l=71u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1520 480 0 0 {name=Rgr w=0.5u l=71.4u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1520 450 0 0 {name=l43 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 1520 510 0 0 {name=l44 sig_type=std_logic lab=gr}
 T {10x Rg} 1460 530 0 0 0.18 0.18 {}
-C {sg13g2_pr/rsil.sym} 0 720 0 0 {name=Rsr w=0.5u l=14u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 720 0 0 {name=Rsr w=0.5u l=10.5u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 690 0 0 {name=l45 sig_type=std_logic lab=sr}
 C {lab_pin.sym} 0 750 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {10x Rs} -60 770 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 380 720 0 0 {name=Cgp model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 380 690 0 0 {name=l47 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 380 750 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {wire load estimate} 320 770 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 760 720 0 0 {name=Cgf model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 760 690 0 0 {name=l49 sig_type=std_logic lab=gf}
-C {lab_pin.sym} 760 750 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {wire load estimate} 700 770 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 1140 720 0 0 {name=Cfs model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1140 690 0 0 {name=l51 sig_type=std_logic lab=fs}
-C {lab_pin.sym} 1140 750 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {wire load estimate} 1080 770 0 0 0.18 0.18 {}

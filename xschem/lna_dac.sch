@@ -21,13 +21,13 @@ C {opin.sym} -400 390 0 0 {name=p14 lab=vgp}
 C {opin.sym} -400 420 0 0 {name=p15 lab=fbn}
 C {opin.sym} -400 450 0 0 {name=p16 lab=vbb}
 C {opin.sym} -400 480 0 0 {name=p17 lab=bbn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mref l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mref l=1u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=iref}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {iref diode, 50 uA} -60 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 0 0 0 {name=Mnpb l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {iref diode, 50 uA, 1 um fingers like every mirror unit} -60 50 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 0 0 0 {name=Mnpb l=1u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 1 {name=l5 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 360 0 0 0 {name=l6 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 400 30 0 1 {name=l7 sig_type=std_logic lab=vss}
@@ -93,18 +93,18 @@ C {lab_pin.sym} 360 480 0 0 {name=l46 sig_type=std_logic lab=dac3}
 C {lab_pin.sym} 400 510 0 1 {name=l47 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 400 480 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {source switch} 320 530 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 480 0 0 {name=Mpd l=1u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 480 0 0 {name=Mpd l=1u w=128u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 510 0 1 {name=l49 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 740 480 0 0 {name=l50 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 780 450 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 480 0 1 {name=l52 sig_type=std_logic lab=vdd}
 T {IDAC diode, low density for headroom} 700 530 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 480 0 0 {name=Mpi l=1u w=432u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 480 0 0 {name=Mpi l=1u w=650u ng=65 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1160 510 0 1 {name=l53 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 1120 480 0 0 {name=l54 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1160 450 0 1 {name=l55 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1160 480 0 1 {name=l56 sig_type=std_logic lab=vdd}
-T {IDAC output 6.75x, long for ro} 1080 530 0 0 0.18 0.18 {}
+T {IDAC output 5.1x, wide to stay saturated at 0.2 V} 1080 530 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 1520 480 0 0 {name=Crep model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 C {lab_pin.sym} 1520 450 0 0 {name=l57 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 1520 510 0 0 {name=l58 sig_type=std_logic lab=vss}
@@ -163,7 +163,7 @@ C {lab_pin.sym} 1120 960 0 0 {name=l92 sig_type=std_logic lab=pf}
 C {lab_pin.sym} 1160 930 0 1 {name=l93 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1160 960 0 1 {name=l94 sig_type=std_logic lab=vdd}
 T {mirror 1:1 into the fbn diode} 1080 1010 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1520 960 0 0 {name=Mfd l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 960 0 0 {name=Mfd l=0.26u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1540 930 0 1 {name=l95 sig_type=std_logic lab=fbn}
 C {lab_pin.sym} 1500 960 0 0 {name=l96 sig_type=std_logic lab=fbn}
 C {lab_pin.sym} 1540 990 0 1 {name=l97 sig_type=std_logic lab=vss}
@@ -229,7 +229,7 @@ C {lab_pin.sym} -20 1680 0 0 {name=l134 sig_type=std_logic lab=ga}
 C {lab_pin.sym} 20 1710 0 1 {name=l135 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 20 1680 0 1 {name=l136 sig_type=std_logic lab=vss}
 T {weak-inversion follower, vgp near 0.28 V} -60 1730 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 1680 0 0 {name=Mgs l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 1680 0 0 {name=Mgs l=1u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 1650 0 1 {name=l137 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 360 1680 0 0 {name=l138 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 400 1710 0 1 {name=l139 sig_type=std_logic lab=vss}
@@ -239,7 +239,7 @@ C {sg13g2_pr/cap_cmim.sym} 760 1680 0 0 {name=Cvgp model=cap_cmim w=40u l=40u m=
 C {lab_pin.sym} 760 1650 0 0 {name=l141 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 760 1710 0 0 {name=l142 sig_type=std_logic lab=vss}
 T {2.4 pF on vgp} 700 1730 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 1680 0 0 {name=Met l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 1680 0 0 {name=Met l=1u w=20u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 1650 0 1 {name=l143 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1120 1680 0 0 {name=l144 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1160 1710 0 1 {name=l145 sig_type=std_logic lab=vss}
