@@ -8,10 +8,10 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; se
 
 CELLS := lna_core lna_gain lna_buffer lna_dac
 NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/bonra_lna.spice build/xschem/bonra_lna_loop.spice
-BENCHES := sparam noise ripple supply loop startup function
+BENCHES := sparam noise ripple supply loop startup function twotone
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists typical test pytest signoff pending clean
+.PHONY: all netlists typical twotone test pytest signoff pending clean
 
 all: netlists
 
@@ -38,12 +38,15 @@ build/xschem/bonra_lna.spice: xschem/bonra_lna.sch $(CELLS:%=xschem/%.sch) $(CEL
 build/xschem/bonra_lna_loop.spice: build/xschem/bonra_lna.spice build/xschem/lna_dac.spice scripts/open_loop.awk
 	awk -f scripts/open_loop.awk build/xschem/lna_dac.spice $< > $@
 
-# every bench at the typical corner
+# every bench at the typical corner, then one table of every row
 typical: netlists
-	@for bench in $(BENCHES); do \
-	  echo "== $$bench at tt"; \
-	  signoff sim signoff/bonra.toml $$bench --corner tt || exit 1; \
-	done
+	signoff sim signoff/bonra.toml $(BENCHES) --corner tt -j 4 --out build/typical
+	@echo "== every row at tt"
+	@cat build/typical/spec/table.md
+
+# settled two-tone record at every corner, written to doc/
+twotone: netlists
+	$(PYTHON) scripts/twotone_record.py
 
 test: pytest signoff pending
 

@@ -1,0 +1,112 @@
+"""Settled two-tone record of the bonra LNA at every corner."""
+
+import argparse
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CONFIG = "signoff/bonra.toml"
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+AGREEMENT_DB = 0.5
+FIGURE = re.compile(r"^(\w+) = (\S+)(?: at (\S+))?$")
+
+
+def simulate(bench, corners, out):
+    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners),
+               "-j", str(len(corners)), "--out", out]
+    print("twotone_record: " + " ".join(command), flush=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout, end="", flush=True)
+    if result.returncode != 0:
+        print(result.stderr, end="", file=sys.stderr)
+        raise SystemExit(f"twotone_record: signoff sim {bench} exited with {result.returncode}")
+    return command
+
+
+def figures(out, bench, corner):
+    """Read the figures that the post step printed for one corner."""
+    log = ROOT / out / "spec" / bench / corner / "post.log"
+    if not log.is_file():
+        raise SystemExit(f"twotone_record: no post step output {log}")
+    found = {}
+    for line in log.read_text().splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            name, value, node = match.groups()
+            found[f"{name} {node}" if node else name] = float(value)
+    if "iip3_dbm" not in found:
+        raise SystemExit(f"twotone_record: {log} gives no iip3_dbm")
+    return found
+
+
+def commit():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                          capture_output=True, text=True).stdout.strip() or "unknown"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    return head + (" with uncommitted changes" if dirty else "")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Record the settled two-tone run at every corner.")
+    parser.add_argument("--record", default="doc/twotone_record.rst", help="file to write")
+    parser.add_argument("--out", default="build/twotone", help="signoff run folder")
+    args = parser.parse_args(argv)
+
+    # Run the long record at every corner and the short bench at tt
+    long_command = simulate("twotone_long", CORNERS, args.out)
+    simulate("twotone", ["tt"], args.out + "_short")
+    records = {corner: figures(args.out, "twotone_long", corner) for corner in CORNERS}
+    short = figures(args.out + "_short", "twotone", "tt")["iip3_dbm"]
+    difference = short - records["tt"]["iip3_dbm"]
+    agrees = abs(difference) <= AGREEMENT_DB
+
+    # Write the record
+    worst = min(CORNERS, key=lambda corner: records[corner]["iip3_dbm"])
+    rows = []
+    for corner in CORNERS:
+        found = records[corner]
+        rows.append(f"   * - {corner}\n     - {found['iip3_dbm']:.2f}\n     - {found['im3_dbc']:.1f}\n"
+                    f"     - {found['tone_gain_db']:.2f}\n     - {found['node_iip3_dbm v(rfin)']:.1f}\n"
+                    f"     - {found['node_iip3_dbm v(xdut.x)']:.1f}\n     - {found['node_iip3_dbm v(xdut.g)']:.1f}")
+    verdict = "agrees" if agrees else "does not agree"
+    text = f"""Two-tone record
+===============
+
+This file is written by ``make twotone`` (scripts/twotone_record.py). Do not edit it by hand.
+
+The record is a transient of the whole LNA on the schematic, from the operating point, with two
+tones of -30 dBm available each at 2.40 and 2.42 GHz from the 50 ohm port. Each tone and each
+third-order product is taken on its exact bin from 30 to 130 ns, two beat periods after 30 ns of
+settling, and IIP3 is referred to the available power of one tone using the worse product. The
+node columns give the same intercept taken at rfin, x and g.
+
+It was made by ``{" ".join(long_command)}`` on commit {commit()}.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - IIP3 (dBm)
+     - IM3 below tone (dB)
+     - Tone gain (dB)
+     - IIP3 at rfin (dBm)
+     - IIP3 at x (dBm)
+     - IIP3 at g (dBm)
+{chr(10).join(rows)}
+
+The worst corner is {worst}, at {records[worst]['iip3_dbm']:.2f} dBm. The short CI bench (twotone,
+one beat period after 10 ns) gives {short:.2f} dBm at tt, {difference:+.2f} dB from this record, so it
+{verdict} within {AGREEMENT_DB} dB.
+"""
+    path = ROOT / args.record
+    path.write_text(text)
+    print(f"twotone_record: wrote {args.record}, worst {worst} at {records[worst]['iip3_dbm']:.2f} dBm, "
+          f"short bench {difference:+.2f} dB at tt")
+    return 0 if agrees else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
