@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/bonra_lna.spice build/x
 BENCHES := sparam noise ripple supply loop startup function twotone
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists typical twotone test pytest signoff pending clean
+.PHONY: all netlists typical twotone crossings test pytest signoff pending clean
 
 all: netlists
 
@@ -47,6 +47,10 @@ typical: netlists
 # settled two-tone record at every corner, written to doc/
 twotone: netlists
 	$(PYTHON) scripts/twotone_record.py
+
+# short benches at the crossings of the specification's ranges, written to doc/
+crossings: netlists
+	$(PYTHON) scripts/crossings.py
 
 test: pytest signoff pending
 
