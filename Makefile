@@ -3,17 +3,19 @@
 export PDK := ihp-sg13g2
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
+PNG_PYTHON ?= $(PYTHON_EXE)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 CELLS := lna_core lna_gain lna_buffer lna_dac
 NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/bonra_lna.spice build/xschem/bonra_lna_loop.spice
 BENCHES := sparam noise ripple supply loop startup function twotone
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists typical twotone crossings test pytest signoff pending clean
+.PHONY: all netlists layout layout_png typical twotone crossings test pytest signoff pending clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -38,18 +40,33 @@ build/xschem/bonra_lna.spice: xschem/bonra_lna.sch $(CELLS:%=xschem/%.sch) $(CEL
 build/xschem/bonra_lna_loop.spice: build/xschem/bonra_lna.spice build/xschem/lna_dac.spice scripts/open_loop.awk
 	awk -f scripts/open_loop.awk build/xschem/lna_dac.spice $< > $@
 
+# lna_core drawn by its Magic script
+layout: build/layout/lna_core.gds
+
+# Magic exits 0 after a script error, so the old GDS is removed first and the new one checked
+build/layout/lna_core.gds: layout/lna_core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	@echo "layout lna_core"
+	@$(MAGIC) layout/lna_core.tcl < /dev/null > build/layout/lna_core.log 2>&1
+	@test -s $@ || { grep -i -B2 -A2 error build/layout/lna_core.log; exit 1; }
+
+# picture of the layout for the documents
+layout_png: build/layout/lna_core.gds
+	$(PNG_PYTHON) scripts/layout_png.py build/layout/lna_core.gds doc/lna_core_layout.png
+
 # every bench at the typical corner, then one table of every row
-typical: netlists
+typical: netlists layout
 	signoff sim signoff/bonra.toml $(BENCHES) --corner tt -j 4 --out build/typical
 	@echo "== every row at tt"
 	@cat build/typical/spec/table.md
 
 # settled two-tone record at every corner, written to doc/
-twotone: netlists
+twotone: netlists layout
 	$(PYTHON) scripts/twotone_record.py
 
 # short benches at the crossings of the specification's ranges, written to doc/
-crossings: netlists
+crossings: netlists layout
 	$(PYTHON) scripts/crossings.py
 
 test: pytest signoff pending
@@ -57,7 +74,7 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \

@@ -58,14 +58,14 @@ C {lab_pin.sym} 1280 20 0 1 {name=l32 sig_type=std_logic lab=fbn}
 C {lab_pin.sym} 1280 40 0 1 {name=l33 sig_type=std_logic lab=vbb}
 C {lab_pin.sym} 1280 60 0 1 {name=l34 sig_type=std_logic lab=bbn}
 T {bias, IDAC, EA and header, vsense on vloc} 1080 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 1520 0 0 0 {name=Wrfin model=cparasitic C=30f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1520 0 0 0 {name=Wrfin model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l35 sig_type=std_logic lab=rfin}
 C {lab_pin.sym} 1520 30 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {wire load estimate} 1460 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 0 240 0 0 {name=Wx model=cparasitic C=30f spiceprefix=X}
+T {pad to the core, 150 um at 0.07 fF/um} 1460 50 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 0 240 0 0 {name=Wx model=cparasitic C=15f spiceprefix=X}
 C {lab_pin.sym} 0 210 0 0 {name=l37 sig_type=std_logic lab=x}
 C {lab_pin.sym} 0 270 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {wire load estimate} -60 290 0 0 0.18 0.18 {}
+T {core to the gain stage gates, 200 um} -60 290 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cpara.sym} 380 240 0 0 {name=Wg model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 380 210 0 0 {name=l39 sig_type=std_logic lab=g}
 C {lab_pin.sym} 380 270 0 0 {name=l40 sig_type=std_logic lab=vss}

@@ -24,9 +24,9 @@ C {lab_pin.sym} 400 -30 0 1 {name=l7 sig_type=std_logic lab=vloc}
 C {lab_pin.sym} 400 0 0 1 {name=l8 sig_type=std_logic lab=vloc}
 T {shares Mn1 current at 8 uA/um} 320 50 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 760 0 0 0 {name=Cp model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
-C {lab_pin.sym} 760 -30 0 0 {name=l9 sig_type=std_logic lab=rfin}
-C {lab_pin.sym} 760 30 0 0 {name=l10 sig_type=std_logic lab=gp}
-T {5 pF, Mp1 gate follows rfin above 20 MHz} 700 50 0 0 0.18 0.18 {}
+C {lab_pin.sym} 760 -30 0 0 {name=l9 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 760 30 0 0 {name=l10 sig_type=std_logic lab=rfin}
+T {5 pF, Mp1 gate follows rfin above 20 MHz, bottom plate on rfin} 700 50 0 0 0.18 0.18 {}
 C {sg13g2_pr/rsil.sym} 1140 0 0 0 {name=Rgp w=0.5u l=700u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1140 -30 0 0 {name=l11 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1140 30 0 0 {name=l12 sig_type=std_logic lab=vgp}
@@ -36,9 +36,9 @@ C {lab_pin.sym} 1520 -30 0 0 {name=l13 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1520 30 0 0 {name=l14 sig_type=std_logic lab=rfin}
 T {2.9 kohm, self-bias, under 5 kohm for start-up} 1460 50 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 0 240 0 0 {name=Cg model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 210 0 0 {name=l15 sig_type=std_logic lab=x}
-C {lab_pin.sym} 0 270 0 0 {name=l16 sig_type=std_logic lab=gf}
-T {1.9 pF, couples x to the follower gate} -60 290 0 0 0.18 0.18 {}
+C {lab_pin.sym} 0 210 0 0 {name=l15 sig_type=std_logic lab=gf}
+C {lab_pin.sym} 0 270 0 0 {name=l16 sig_type=std_logic lab=x}
+T {1.9 pF, couples x to the follower gate, bottom plate on x} -60 290 0 0 0.18 0.18 {}
 C {sg13g2_pr/rsil.sym} 380 240 0 0 {name=Rgf w=0.5u l=700u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 380 210 0 0 {name=l17 sig_type=std_logic lab=vloc}
 C {lab_pin.sym} 380 270 0 0 {name=l18 sig_type=std_logic lab=gf}
@@ -59,10 +59,14 @@ C {sg13g2_pr/rsil.sym} 1520 240 0 0 {name=Rf w=2u l=60u model=rsil body=vss spic
 C {lab_pin.sym} 1520 210 0 0 {name=l27 sig_type=std_logic lab=fs}
 C {lab_pin.sym} 1520 270 0 0 {name=l28 sig_type=std_logic lab=fcf}
 T {210 ohm, sets the real part of Zin} 1460 290 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 0 480 0 0 {name=Cf model=cap_cmim w=84u l=84u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 480 0 0 {name=Cf1 model=cap_cmim w=84u l=42u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 450 0 0 {name=l29 sig_type=std_logic lab=fcf}
 C {lab_pin.sym} 0 510 0 0 {name=l30 sig_type=std_logic lab=rfin}
-T {10.6 pF, keeps Zin resistive at 0.5 GHz} -60 530 0 0 0.18 0.18 {}
+T {half of 10.6 pF, which keeps Zin resistive at 0.5 GHz} -60 530 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1520 720 0 0 {name=Cf2 model=cap_cmim w=84u l=42u m=1 spiceprefix=X}
+C {lab_pin.sym} 1520 690 0 0 {name=l53 sig_type=std_logic lab=fcf}
+C {lab_pin.sym} 1520 750 0 0 {name=l54 sig_type=std_logic lab=rfin}
+T {other half, one MIM may not exceed 5625 um2} 1460 770 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 480 0 0 {name=Mn1r l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 450 0 1 {name=l31 sig_type=std_logic lab=xr}
 C {lab_pin.sym} 360 480 0 0 {name=l32 sig_type=std_logic lab=xr}
