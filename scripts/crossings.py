@@ -64,6 +64,11 @@ def main(argv=None):
         print(result.stderr, end="", file=sys.stderr)
         raise SystemExit(f"crossings: signoff sim exited with {result.returncode}")
 
+    closing = [line for line in result.stdout.splitlines() if line.startswith("Not a sign-off.")]
+    if not closing:
+        raise SystemExit("crossings: signoff sim printed no closing line")
+    simulated = closing[-1].removeprefix("Not a sign-off.").split("; runs in")[0].strip()
+
     # Collect each row's figure at each crossing
     table = {}
     with open(values) as handle:
@@ -96,8 +101,8 @@ This file is written by ``make crossings`` (scripts/crossings.py). Do not edit i
 The five CI corners pair each process corner with one supply and rsil extreme. The crossings
 below are the other combinations that the specification's ranges allow. Every short bench of the
 whole LNA (sparam, noise, ripple, supply, loop, startup and twotone, which together cover each
-block) was run once at each crossing on the schematic, with no mismatch samples, by
-``{" ".join(command)}``.
+block) was run once at each crossing, with no mismatch samples, by
+``{" ".join(command)}``. signoff sim reported: {simulated}.
 
 .. list-table::
    :header-rows: 1

@@ -22,7 +22,15 @@ def simulate(bench, corners, out):
     if result.returncode != 0:
         print(result.stderr, end="", file=sys.stderr)
         raise SystemExit(f"twotone_record: signoff sim {bench} exited with {result.returncode}")
-    return command
+    return command, netlists(result.stdout)
+
+
+def netlists(stdout):
+    """The closing line of signoff sim, which says what was simulated from layout and schematic."""
+    closing = [line for line in stdout.splitlines() if line.startswith("Not a sign-off.")]
+    if not closing:
+        raise SystemExit("twotone_record: signoff sim printed no closing line")
+    return closing[-1].removeprefix("Not a sign-off.").split("; runs in")[0].strip()
 
 
 def figures(out, bench, corner):
@@ -56,7 +64,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     # Run the long record at every corner and the short bench at tt
-    long_command = simulate("twotone_long", CORNERS, args.out)
+    long_command, simulated = simulate("twotone_long", CORNERS, args.out)
     simulate("twotone", ["tt"], args.out + "_short")
     records = {corner: figures(args.out, "twotone_long", corner) for corner in CORNERS}
     short = figures(args.out + "_short", "twotone", "tt")["iip3_dbm"]
@@ -77,13 +85,14 @@ def main(argv=None):
 
 This file is written by ``make twotone`` (scripts/twotone_record.py). Do not edit it by hand.
 
-The record is a transient of the whole LNA on the schematic, from the operating point, with two
+The record is a transient of the whole LNA, from the operating point, with two
 tones of -30 dBm available each at 2.40 and 2.42 GHz from the 50 ohm port. Each tone and each
 third-order product is taken on its exact bin from 30 to 130 ns, two beat periods after 30 ns of
 settling, and IIP3 is referred to the available power of one tone using the worse product. The
 node columns give the same intercept taken at rfin, x and g.
 
 It was made by ``{" ".join(long_command)}`` on commit {commit()}.
+signoff sim reported: {simulated}.
 
 .. list-table::
    :header-rows: 1
