@@ -7,6 +7,8 @@ import subprocess
 import sys
 import tomllib
 
+from simulated import describe
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 OUT = "build/crossings"
 BENCHES = ["sparam", "noise", "ripple", "supply", "loop", "startup", "twotone"]
@@ -34,7 +36,11 @@ def typical_rows():
 
 def write_config(path):
     lines = ['include = "signoff/bonra.toml"', 'name = "crossings"', ""]
+    config = tomllib.loads((ROOT / "signoff/bonra.toml").read_text())
+    defined = {corner["name"] for corner in config.get("corner", [])}
     for name, process, vdd, temp, res, cap, _ in CROSSINGS:
+        if name in defined:
+            continue
         lines += ["[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}",
                   f"temp = {temp}", f'res = "{res}"', f'cap = "{cap}"', f'hbt = "{cap}"', ""]
     path.write_text("\n".join(lines))
@@ -64,10 +70,7 @@ def main(argv=None):
         print(result.stderr, end="", file=sys.stderr)
         raise SystemExit(f"crossings: signoff sim exited with {result.returncode}")
 
-    closing = [line for line in result.stdout.splitlines() if line.startswith("Not a sign-off.")]
-    if not closing:
-        raise SystemExit("crossings: signoff sim printed no closing line")
-    simulated = closing[-1].removeprefix("Not a sign-off.").split("; runs in")[0].strip()
+    simulated = describe(result.stdout)
 
     # Collect each row's figure at each crossing
     table = {}
@@ -90,19 +93,24 @@ def main(argv=None):
     typical = typical_rows()
     missed = [line for line in result.stdout.splitlines() if line.startswith("row ") and "missed" in line
               and line.split()[1].rstrip(",") not in typical]
+    config = tomllib.loads((ROOT / "signoff/bonra.toml").read_text())
+    in_ci = {corner["name"] for corner in config.get("corner", [])}
     corners_text = "\n".join(f"   * - {name}\n     - {process}\n     - {vdd}\n     - {temp}\n"
-                             f"     - {res}\n     - {cap}\n     - {about}"
+                             f"     - {res}\n     - {cap}\n     - {about}\n"
+                             f"     - {'yes' if name in in_ci else 'no'}"
                              for name, process, vdd, temp, res, cap, about in CROSSINGS)
     text = f"""Crossings
 =========
 
 This file is written by ``make crossings`` (scripts/crossings.py). Do not edit it by hand.
 
-The five CI corners pair each process corner with one supply and rsil extreme. The crossings
-below are the other combinations that the specification's ranges allow. Every short bench of the
+The five corners of the locked limits pair each process corner with one supply and rsil
+extreme. The crossings below are the other combinations that the specification's ranges allow.
+A crossing where a row was once missed is kept as a corner of signoff/bonra.toml, so that CI
+runs every row there too. Every short bench of the
 whole LNA (sparam, noise, ripple, supply, loop, startup and twotone, which together cover each
 block) was run once at each crossing, with no mismatch samples, by
-``{" ".join(command)}``. signoff sim reported: {simulated}.
+``{" ".join(command)}``, with {simulated}.
 
 .. list-table::
    :header-rows: 1
@@ -113,6 +121,8 @@ block) was run once at each crossing, with no mismatch samples, by
      - Temperature (C)
      - rsil
      - cap_cmim
+     - What it tests
+     - Corner of CI
 {corners_text}
 
 .. list-table::

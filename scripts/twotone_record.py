@@ -6,6 +6,8 @@ import re
 import subprocess
 import sys
 
+from simulated import describe
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG = "signoff/bonra.toml"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
@@ -22,15 +24,7 @@ def simulate(bench, corners, out):
     if result.returncode != 0:
         print(result.stderr, end="", file=sys.stderr)
         raise SystemExit(f"twotone_record: signoff sim {bench} exited with {result.returncode}")
-    return command, netlists(result.stdout)
-
-
-def netlists(stdout):
-    """The closing line of signoff sim, which says what was simulated from layout and schematic."""
-    closing = [line for line in stdout.splitlines() if line.startswith("Not a sign-off.")]
-    if not closing:
-        raise SystemExit("twotone_record: signoff sim printed no closing line")
-    return closing[-1].removeprefix("Not a sign-off.").split("; runs in")[0].strip()
+    return command, describe(result.stdout)
 
 
 def figures(out, bench, corner):
@@ -92,7 +86,7 @@ settling, and IIP3 is referred to the available power of one tone using the wors
 node columns give the same intercept taken at rfin, x and g.
 
 It was made by ``{" ".join(long_command)}`` on commit {commit()}.
-signoff sim reported: {simulated}.
+It ran with {simulated}.
 
 .. list-table::
    :header-rows: 1

@@ -99,12 +99,12 @@ C {lab_pin.sym} 740 480 0 0 {name=l50 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 780 450 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 480 0 1 {name=l52 sig_type=std_logic lab=vdd}
 T {IDAC diode, low density for headroom} 700 530 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 480 0 0 {name=Mpi l=1u w=750u ng=75 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 480 0 0 {name=Mpi l=1u w=800u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1160 510 0 1 {name=l53 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 1120 480 0 0 {name=l54 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1160 450 0 1 {name=l55 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1160 480 0 1 {name=l56 sig_type=std_logic lab=vdd}
-T {IDAC output 5.9x, wide to stay saturated at 0.2 V} 1080 530 0 0 0.18 0.18 {}
+T {IDAC output 6.25x, wide to stay saturated at 0.2 V} 1080 530 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 1520 480 0 0 {name=Crep model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 C {lab_pin.sym} 1520 450 0 0 {name=l57 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 1520 510 0 0 {name=l58 sig_type=std_logic lab=vss}

@@ -1,0 +1,23 @@
+"""What a signoff sim run simulated from layout and from schematic."""
+
+import pathlib
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+
+def describe(stdout, config="signoff/bonra.toml"):
+    """Name the cells extracted from layout and those simulated from schematic."""
+    closing = [line for line in stdout.splitlines() if line.startswith("Not a sign-off.")]
+    if not closing:
+        raise SystemExit("signoff sim printed no closing line")
+    text = closing[-1].removeprefix("Not a sign-off.").split("; runs in")[0].strip()
+    if not text.startswith("Schematic of "):
+        raise SystemExit(f"signoff sim closing line not understood: {closing[-1]}")
+    schematic = [cell.strip() for cell in text.removeprefix("Schematic of ").split(",")]
+    cells = tomllib.loads((ROOT / config).read_text())["library"]["cells"]
+    extracted = [cell for cell in cells if cell not in schematic]
+    if not extracted:
+        return f"every cell ({', '.join(schematic)}) simulated from its schematic"
+    return (f"{', '.join(extracted)} extracted from its layout, "
+            f"{', '.join(schematic)} simulated from the schematic")
