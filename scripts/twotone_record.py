@@ -46,9 +46,12 @@ def figures(out, bench, corner):
 def commit():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                           capture_output=True, text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    return head + (" with uncommitted changes" if dirty else "")
+    # Count only changes that can move a figure, not documents
+    sources = ["xschem", "benches", "layout", "bonra", "scripts", "signoff/bonra.toml",
+               "signoff/bonra.limits.toml", "Makefile"]
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", *sources],
+                           cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    return head + (" with uncommitted changes to its sources" if dirty else "")
 
 
 def main(argv=None):
