@@ -1,9 +1,12 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first circuit was brought up. It gives what was
-seen, the cause and the fix. Figures come from the schematic, in runs of
-``signoff sim signoff/bonra.toml BENCH --corner CORNER`` of the bench and corner named.
+Each entry is a failure met while the circuit was brought up. It gives what was seen, the
+cause and the fix. Figures come from the schematic, in runs of
+``signoff sim signoff/bonra.toml BENCH --corner CORNER`` of the bench and corner named, unless
+an entry says that they come from a what-if run. A what-if run is the same bench deck run by
+ngspice on a copy of the schematic netlist with the edit that the entry names. Such copies are
+not kept in the project.
 
 Error amplifier in triode
 -------------------------
@@ -62,3 +65,78 @@ out 360 degrees off, so the phase is now taken relative to its value at 1 kHz. T
 function bench at first stepped over the 2.4 GHz tone with 20 ns steps, so a repeating
 PWL source now sets a breakpoint every 2 ps once the tone is on. ngspice counts list
 variables from 1, which the start-up bench at first got wrong.
+
+Mirror units of another width
+-----------------------------
+
+The replica current moved from 0.38 mA at ss_cold to 0.55 mA at ff_hot, although iref is
+fixed (operating point at each corner). The IDAC and follower-bias units are 1 um fingers,
+but the iref diode had 5 um fingers, and the narrow-width effect differs by corner. One IDAC
+unit gave 29 uA at ss_cold, 35 uA at tt and 40 uA at ff_hot against 40 uA by ratio. Every
+device mirrored from iref now has 1 um fingers (Mref, Mnpb, Mgs and Met), so the ratio holds
+at every corner.
+
+IIP3 set by second-order interaction through vloc
+-------------------------------------------------
+
+The two-tone bench gave -10.6 dBm at ss_cold on the first circuit, and lna_gain made nearly
+all of the third-order product. A polynomial fit of Mg's drain current against its gate and
+drain voltage, evaluated on the transient at tt, splits the product at 2.38 GHz into its
+terms. The vgs squared term gave 2.1e-5 A and the vgs cubed term 7.4e-6 A in the opposite
+phase, against 8.9e-6 A measured. Besides 35 mV of each tone, Mg's gate carried 2.9 mV at the
+20 MHz beat and 1.0 mV at 4.8 GHz, and the square term mixes these with the tones. The beat at
+x is Mg's own. Its square term draws 1.9e-4 A at 20 MHz from vloc through Rg, and vloc moves
+x through Mp1 (40 ohm from g to x at 20 MHz in an AC run). The shared rail therefore ties the
+gain stage's intercept to its gain, and every variant tried sat near IIP3 + S21 = 3.5 dB at its
+worst corner. Three attempts were made, each over all five corners on the twotone, sparam and
+noise benches (what-if runs):
+
+1. Gain-stage density, length and in-band degeneration with the gate DC-coupled to x, over
+   about 100 variants (2 to 3.4 mA, 9 to 60 uA/um, L of 0.13 to 0.3 um, 0 to 30 ohm with and
+   without Cs, inverter current 1.2 to 2.4 mA). A 0.3 um Mg at 24 uA/um with 14 ohm gave
+   -8.9 dBm at ss_cold but -12.6 dBm at ff_hot. The best trade is the adopted point, a wider Mg
+   at 9 uA/um with 15 ohm bypassed only near 5 GHz and less inverter gain (x/rfin about 3
+   instead of 3.7), which gave -7.6 to -9.1 dBm on the CI bench on the schematic before the
+   noise fix below.
+2. The gain stage's gate AC-coupled from x and biased by its own 1:10 diode with 30 to 40 ohm
+   of source resistance, fed by an ideal current in the what-if. This gave -8.1 to -10.9 dBm,
+   with S21 down to 11.4 dB at ff_cold. The beat at the gate rose to 4.6 mV, because the DC path
+   through Mg no longer held x at the beat frequency.
+3. The beat path itself: 120 pF more on vloc gave 0.5 dB. Mp1's gate tied to vloc below
+   100 MHz through 500 ohm and 50 pF gave 0.3 dB, because vloc then sees less load and its
+   impedance at 20 MHz rose from 12.8 to 32.9 ohm. A complementary PMOS beside Mg raised the
+   output intercept by 1 dB but added 6 dB of gain to give back. An ideal extra 0.3 V for Mg's
+   drain gave 1.3 dB.
+
+The adopted point meets the IIP3 row of the project's own (at least -10 dBm) at every corner
+and crossing. The goal of -8 dBm at every corner in the settled record is missed, and the item
+stands in signoff/pending with its best figure.
+
+Noise at the slow, hot, low-rsil crossing
+-----------------------------------------
+
+After the inverter current was lowered to 1.6 mA for linearity, NF reached 5.19 dB at ss and
+85 C with bcs rsil (``make crossings`` on the schematic), where Mp1 and Mn1 gave 44 % of the
+output noise. The IDAC was widened to 750/1 um, which brought NF there to 4.87 dB on the
+schematic, but the extracted core added 0.15 dB and the crossing missed again at 5.02 dB. The
+IDAC is now 800/1 um, so the inverter carries 2.0 mA at tt and NF is 4.89 dB at that crossing
+with the core extracted. The crossing is kept as the corner ss_hot_bcs of signoff/bonra.toml.
+The extra current cost 0.6 dB of IIP3 at ff_hot and 1 dB of ripple rejection at ss_hot.
+
+Follower sink and IDAC out of saturation
+----------------------------------------
+
+Once the mirror units matched, the follower ran 1 mA and its sink had no margin over
+saturation (fs at 0.19 V, 5 mV short at ff_cold). The follower was made twice as wide (80 um),
+which lowers its Vgs and raises fs, and the sink 96/0.26 um with a 4 um diode, which lowers its
+saturation voltage. The sink now keeps 0.1 V or more. The IDAC had 6 mV of margin at
+ss_hot and was made wider at the same length, now 800/1 um on a 128/1 um diode.
+
+DC level in the intermodulation bins
+------------------------------------
+
+A first correlation script read the x node's intercept 0.3 dB high and a gain-stage what-if
+3 dB low. Its window started at the first record point after 10 ns, so it held a fraction of
+a period less than one beat, and the node's DC level (about 0.6 V) leaked into the product
+bins at about 5e-5 V. bonra.twotone refuses a window that is not a whole number of periods of
+both the beat and f1, and integrates a spline fitted to the record over exactly the window.

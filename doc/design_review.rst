@@ -38,15 +38,17 @@ otherwise.
        cubic fitted there reads up to 6.7 dB above the transistors.
      - serious
      - The model's cubic is to come from sweeps in the RF state, checked against
-       ``make twotone`` at tt. Not built yet.
-     - pending items model and twotone
+       ``make twotone`` at tt. The two-tone record is built, the model is not yet.
+     - pending item model, and ``make twotone``
    * - R4
      - Mp1 with 0.25 V of Vsd limits the input stage to about -16.6 dBm of IIP3.
      - serious
-     - vgp comes from a MOS generator, not from a resistor. The schematic gives Mp1
-       0.26 to 0.35 V of Vsd over the corners, short of 0.3 V at ss_cold (0.28 V) and
-       ff_cold (0.26 V). Still open.
-     - pending item swing_budget, and later the model bench at every corner
+     - vgp comes from a MOS generator, not from a resistor. Mp1 keeps 0.25 to 0.34 V of Vsd
+       over the corners, short of 0.3 V at ss_cold and ff_cold, but the input stage is no
+       longer the limit: the two-tone record puts its intercept near 0 dBm or above at every
+       corner, well above the whole LNA's. The swing budget was replaced by the two-tone
+       figures at every corner.
+     - twotone bench at every corner (row iip3_transistors), ``make twotone``
    * - R5
      - NF at ss 85 C near 5.1 dB, because the gain stage and the hot devices were left
        out of the budget.
@@ -71,8 +73,9 @@ otherwise.
      - The corners cancelled rsil's temperature coefficient.
      - minor
      - rsil is paired against temperature in the corners. The crossings run once
-       outside CI. Not run yet.
-     - the five CI corners, and pending item crossings
+       outside CI, by ``make crossings``. NF at ss 85 C with bcs rsil was missed first and
+       is now met (doc/design_failures.rst).
+     - the five CI corners, and doc/crossings.rst
    * - R9
      - The loop bench could not reach its break point inside bonra_lna.
      - minor
@@ -94,30 +97,96 @@ otherwise.
      - Every planned run judges the schematic, so 0.1 pF of layout at x could cost
        1.2 dB of S21 unseen.
      - serious
-     - A configuration of kind analog with the extracted core inside the schematic LNA,
-       holding every binding row and model_match at all five corners. Not built yet.
-     - pending item drawn_core
+     - lna_core is drawn and has its layout key in signoff/bonra.toml, so every row runs
+       with the core extracted inside the otherwise schematic LNA at all five corners.
+       signoff/lna_core.toml holds DRC, LVS and one row on the core alone.
+     - every row of signoff/bonra.toml, and signoff/lna_core.toml
    * - S3
      - The follower needs about 0.77 mA of peak current at -10 dBm, and hot rsil
        drops Rg's headroom. IIP3 would first be measured after layout.
      - serious
-     - The follower sink was raised to 24 times its diode, so the follower runs 0.72 to
-       1.02 mA over the corners (0.72 mA at ss_cold), and Rg drops 0.16 to 0.35 V. The
-       two-tone record is to run at all five corners before the core is drawn. Still
-       open.
-     - pending items swing_budget and twotone
+     - The follower runs 0.87 to 1.1 mA over the corners with its sink saturated (row F3),
+       and the two-tone record ran at all five corners before the core was drawn and again
+       with the core extracted.
+     - twotone bench at every corner, ``make twotone``
    * - S4
      - A vgp made by a current into rsil cannot keep both Mp1's 0.3 V and the header's
        0.15 V at ss_cold and ss_hot.
      - serious
      - vgp is a strong-inversion NMOS diode less a weak-inversion follower, which does
-       not follow rsil. It spans 0.25 to 0.33 V. The header keeps at least 0.19 V. Mp1's
-       share is still short at ss_cold and ff_cold.
-     - pending item swing_budget
+       not follow rsil. It spans 0.24 to 0.32 V. The header reaches the edge of saturation
+       at ss_hot (0.19 V across it, 1 mV above its saturation voltage on the schematic),
+       which is why ripple rejection is lowest there (27.4 dB, limit 26). Mp1's Vsd is
+       covered under R4.
+     - startup and ripple benches at every corner, twotone bench
    * - S5
      - A model that misses the 20 MHz beat through vloc can read IIP3 3 dB high, and
        no difference to the two-tone record was set.
      - serious
      - The IIP3 row counts as met only once ``make twotone`` at tt agrees with
-       model.iip3_dbm within 1 dB. Not built yet.
-     - pending items model and twotone
+       model.iip3_dbm within 1 dB. The record is built, the model is not yet.
+     - pending item model, and ``make twotone``
+
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed again as netlists and runs, and rows F1 to F5 list what was
+found. The fixes are part of the circuit that draws lna_core. Figures with the core come from
+``signoff run signoff/bonra.toml`` with lna_core extracted (capacitance only) and the other
+cells on the schematic. The two-tone figures come from the short CI bench (``twotone``) of the
+same run and from ``make twotone`` (doc/twotone_record.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - IIP3 on transistors of -10.3 dBm at tt and -11.3 dBm at ss_cold, made nearly all in
+       lna_gain. A model within 1 dB of these transistors misses the IIP3 row.
+     - serious
+     - The product comes from Mg's square term acting on its own 20 MHz beat, which returns
+       to x through Rg, vloc and Mp1. The inverter now runs 2.0 mA for less gain ahead of Mg,
+       Mg is 300/0.13 um at 3 mA with 15 ohm of degeneration kept in band (Cs zero near
+       5 GHz), and the mirror units match at every corner. The CI bench gives -6.7 to
+       -9.2 dBm with the core extracted. The goal of -8 dBm at every corner is missed, and
+       three recorded attempts stand in doc/design_failures.rst.
+     - twotone bench, row iip3_transistors at every corner, ``make twotone``, pending item
+       linearity_goal
+   * - F2
+     - S11 had 0.7 dB of margin at ss_hot and ff_cold before layout, and the drawn core adds
+       capacitance at rfin and x.
+     - serious
+     - lna_core is drawn with rfin and x short (119 fF and 86 fF of wiring and plate
+       parasitic in the extraction), each MIM's bottom plate on its lower-impedance node
+       (rfin for Cp and Cf, x for Cg), and the top level's wire loads cut to the wiring
+       between cells. Cf grew to 10.6 pF so that the input stays resistive at 0.5 GHz when
+       cold. S11 is -7.45 dB at ff_cold with the core extracted.
+     - sparam bench with lna_core extracted at every corner, and row core_input_match of
+       signoff/lna_core.toml
+   * - F3
+     - The follower sink sat at the edge of saturation at ss_cold, so the follower current
+       followed the corner and the RF swing.
+     - minor
+     - The follower is 80 um wide, which raises fs, and the sink is 96/0.26 um on a 4 um
+       diode. The sink keeps 0.1 V or more above saturation at every corner (operating
+       point on the schematic), and the follower runs 0.87 to 1.1 mA.
+     - twotone bench at ss_cold and ff_cold, where the sink has least margin
+   * - F4
+     - Supply spread and ripple had little room for the gain-stage rework and the drawn
+       core.
+     - minor
+     - Re-checked after every change. With the core extracted the spread is 0.79 dB and the
+       rejection 27.4 dB, both at ss_hot. The rejection lost 1 dB to the noise fix at the
+       ss_hot_bcs crossing, which left the header with less margin.
+     - supply and ripple benches at every corner, and the crossings (doc/crossings.rst)
+   * - F5
+     - ``make typical`` printed each bench's rows but ended without one table.
+     - minor
+     - ``make typical`` runs every bench in one ``signoff sim`` call and ends with the table
+       of every row at tt.
+     - ``make typical``

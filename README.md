@@ -2,7 +2,7 @@
 
 bonra is an inductorless low-noise amplifier from 0.5 to 2.5 GHz for the receive path of a multi-standard radio on IHP SG13G2. It is built from sg13_lv MOS, rsil and cap_cmim only, and works from 1.14 to 1.32 V and from -20 to 85 C. It gives at least 11 dB into a mixer input of 150 fF in parallel with 1 kohm.
 
-The input stage is a current-reuse CMOS inverter with gyrator-like active shunt feedback. A source follower returns the inverter's output to the input through RF, and because the inverter's gain falls with frequency, the input looks like a series R-L branch that tunes out the pad and gate capacitance without a coil. A resistor-loaded gain stage with a bypassed source resistor lifts the top of the band, and a source follower drives the mixer. The input stage and the gain stage's load sit on a local rail (vloc) behind a PMOS header. A 1:10 replica of both stages is forced with the DAC current, and a five-transistor error amplifier copies the replica's rail onto vloc. The stages therefore draw ten times the DAC current whatever VDD and temperature do, and the header and its loop keep supply ripple off the rail. The technique follows M. de Souza, *Digitally Controlled Low-Noise Amplifier for Adaptive Radio Applications* (doctoral thesis, title translated from Portuguese), sections 2.3 and 3.3.
+The input stage is a current-reuse CMOS inverter with gyrator-like active shunt feedback. A source follower returns the inverter's output to the input through RF, and because the inverter's gain falls with frequency, the input looks like a series R-L branch that tunes out the pad and gate capacitance without a coil. A resistor-loaded gain stage lifts the top of the band with a source resistor that its capacitor bypasses only near 5 GHz, so that it still degenerates in band, and a source follower drives the mixer. The input stage and the gain stage's load sit on a local rail (vloc) behind a PMOS header. A 1:10 replica of both stages is forced with the DAC current, and a five-transistor error amplifier copies the replica's rail onto vloc. The stages therefore draw ten times the DAC current whatever VDD and temperature do, and the header and its loop keep supply ripple off the rail. The technique follows M. de Souza, *Digitally Controlled Low-Noise Amplifier for Adaptive Radio Applications* (doctoral thesis, title translated from Portuguese), sections 2.3 and 3.3.
 
 ```
   vdd ───────────┬───────────────────────────────────────────┐ (buffer drain)
@@ -16,27 +16,28 @@ The input stage is a current-reuse CMOS inverter with gyrator-like active shunt 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/bonra.toml` on the schematic (xschem netlists, wire loads estimated), as the worst of the five corners, which are listed under Sign-off. No layout has been extracted yet, and no figure comes from the model yet.
+Every figure below comes from `signoff run signoff/bonra.toml`, with lna_core extracted from its Magic layout (capacitance only) and lna_gain, lna_buffer and lna_dac simulated from their xschem netlists with estimated wire loads. Each is the worst of the six corners listed under Sign-off. No figure comes from the model yet.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
 | S21 into the mixer, lowest from 0.5 to 2.5 GHz | at least 11 dB | 12.8 dB | ss_cold |
-| S11, highest from 0.5 to 2.5 GHz | at most -7 dB | -7.7 dB | ss_hot |
-| Rollett K, lowest from 10 MHz to 20 GHz | at least 1 | 50 | ff_hot |
-| NF at 2.4 GHz | at most 5 dB | 4.12 dB | ss_hot |
-| Ripple rejection, 10 MHz on VDD against S21 at 2.4 GHz | at least 26 dB | 29.5 dB | ss_hot |
-| S21 change at 2.4 GHz over 1.14 to 1.32 V, codes untrimmed | at most 1 dB | 0.86 dB | ss_hot |
-| Replica loop phase margin | at least 45 deg | 70 deg | ss_cold |
-| Start-up to 10 mV of final | at most 10 us | 1.12 us | ss_hot |
-| Supply power, reference excluded | at most 12 mW | 9.76 mW | tt |
-| Gain of a -30 dBm tone after power-up (transient) | at least 11 dB | 13.0 dB (14.9 dB at tt) | ss_cold |
-| S21 over 20 mismatch samples, mean less 3 sigma | at least 11 dB | 13.9 dB | tt |
+| S11, highest from 0.5 to 2.5 GHz | at most -7 dB | -7.45 dB | ff_cold |
+| Rollett K, lowest from 10 MHz to 20 GHz | at least 1 | 61 | ff_hot |
+| NF at 2.4 GHz | at most 5 dB | 4.89 dB | ss_hot_bcs |
+| Ripple rejection, 10 MHz on VDD against S21 at 2.4 GHz | at least 26 dB | 27.4 dB | ss_hot |
+| S21 change at 2.4 GHz over 1.14 to 1.32 V, codes untrimmed | at most 1 dB | 0.79 dB | ss_hot |
+| Replica loop phase margin | at least 45 deg | 72 deg | ss_cold |
+| Start-up to 10 mV of final | at most 10 us | 1.27 us | ss_hot |
+| Supply power, reference excluded | at most 12 mW | 10.8 mW | tt |
+| Gain of a -30 dBm tone after power-up (transient) | at least 11 dB | 13.1 dB (14.2 dB at tt) | ss_cold |
+| S21 over 20 mismatch samples, mean less 3 sigma | at least 11 dB | 13.1 dB | tt |
 | S11 over 20 mismatch samples, mean plus 3 sigma | at most -7 dB | -9.6 dB | tt |
 | Settled start-up state against the operating point (own row) | at most 10 mV | 0.0005 mV | ff_cold |
+| IIP3 at 2.4 GHz on transistors, CI bench (own row) | at least -10 dBm | -9.2 dBm | ff_hot |
 | IIP3 at 2.4 GHz, model | at least -10 dBm | not built | |
 | Model against transistors, S21 at 2.4 GHz | at most 0.5 dB | not built | |
 
-signoff/pending lists what is not met or not built yet, with the reason for each.
+The settled two-tone record of `make twotone` (doc/twotone_record.rst, core extracted) gives IIP3 of -7.4 to -9.2 dBm on transistors, worst at ff_hot, against a goal of -8 dBm that is not met yet. The crossings of the specification's ranges, run once outside CI by `make crossings`, are in doc/crossings.rst. The drawn core passes `signoff run signoff/lna_core.toml` with no DRC error, an LVS match and S11 of -8.06 dB at ss_cold with the core alone. signoff/pending lists what is not met or not built yet, with the reason for each.
 
 ## Ports
 
@@ -53,7 +54,7 @@ The codes are static pins, set once at typical and never trimmed per corner. The
 
 ## Setting up
 
-You need the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), ngspice, xschem and `signoff` on PATH. To build and run every bench at the typical corner, which is the main job:
+You need the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), ngspice, xschem, Magic, netgen, KLayout and `signoff` on PATH. To build and run every bench at the typical corner, which is the main job:
 
     python3 -m pip install numpy scipy scikit-rf pytest matplotlib && make typical
 
@@ -61,7 +62,7 @@ To pass the tests as CI does (it installs what it uses, then runs `make test`):
 
     bash .ci/run
 
-`make` netlists the schematics into build/xschem. `make test` runs pytest on the measurement code, `signoff run` on each configuration in signoff/, and prints signoff/pending.
+`make` netlists the schematics into build/xschem and draws lna_core into build/layout/lna_core.gds. `make typical` ends with one table of every row at tt. `make test` runs pytest on the measurement code, `signoff run` on each configuration in signoff/, and prints signoff/pending. `make twotone` and `make crossings` run the longer records outside CI and rewrite doc/twotone_record.rst and doc/crossings.rst. `make layout_png` redraws doc/lna_core_layout.png from the GDS.
 
 ## Sign-off
 
@@ -74,33 +75,50 @@ The project's sign-off is the `signoff` command, which the project needs install
 | ss_hot | ss | 1.14 V | 85 C | wcs | wcs |
 | ff_cold | ff | 1.32 V | -20 C | bcs | bcs |
 | ff_hot | ff | 1.32 V | 85 C | wcs | bcs |
+| ss_hot_bcs | ss | 1.14 V | 85 C | bcs | wcs |
 
-Besides the specification's rows, the configuration holds one row of the project's own: after start-up from zero, every watched node must lie within 10 mV of its operating point, so that a latched rail cannot pass as a settled one. The planted fault ea_inputs_swapped (tests/faults/) swaps the error amplifier's inputs and must fail the typical function row.
+The first five corners are the locked ones. ss_hot_bcs is a crossing that the project keeps as a corner of its own, because NF is highest there.
+
+signoff/bonra.toml holds every row of the specification and two rows of the project's own. After start-up from zero, every watched node must lie within 10 mV of its operating point, so that a latched rail cannot pass as a settled one. IIP3 on transistors, from the short two-tone bench, must be at least -10 dBm at every corner, the specification's limit for the model. lna_core has its layout key there, so every row runs with the extracted core inside the otherwise schematic LNA. The planted fault ea_inputs_swapped (tests/faults/) swaps the error amplifier's inputs and must fail the typical function row.
+
+signoff/lna_core.toml is a configuration of kind analog for the drawn core alone, at tt, ss_cold and ff_hot. It requires zero DRC errors in the kit's KLayout deck and an LVS match in netgen, and holds one row of its own: S11 at most -7 dB from 0.5 to 2.5 GHz with the core extracted, driven from the port and loaded by lna_gain, with lna_dac for bias (benches/core.sp). The planted fault replica_source_on_vloc moves the first source strip of each replica PMOS group onto vloc and must fail LVS.
+
+## Layout
+
+layout/lna_core.tcl draws lna_core with the kit's Magic device generators and wires of its own, from one table of sizes at its top, which must match xschem/lna_core.sch (LVS names any difference). Mn1 and Mn1r share one common-centroid row of 5 um fingers (4, 1, 12, 1, 4), and Mp1 and Mp1r share the next (10, 2, 20, 2, 10) in one n-well on vloc. The rows sit under the gap between Cp and Cf, so rfin and x stay short. Each MIM's bottom plate, which carries more parasitic, faces its lower-impedance node: rfin for Cp and Cf, x for Cg. Cf is two 84 by 42 um devices, because one MIM may not exceed 5625 um2. The cell is 151.6 by 131.3 um.
+
+![lna_core layout](doc/lna_core_layout.png)
+
+The extraction puts 119 fF of wiring and plate parasitic on rfin and 86 fF on x. The top level's wire loads therefore cover only the wiring between cells (10 fF on rfin and 15 fF on x, from 0.07 fF/um for a 0.5 um Metal3 line in Magic's extraction).
 
 ## Benches
 
-Every bench is a plain ngspice deck in benches/ that includes the netlist of bonra_lna and the board fixture (benches/board.inc). The port has 50 ohm, a 100 pF DC block and 150 fF of pad. VDD comes through 1 ohm, and iref from a source with 1 Mohm and 1 pF across it. The run times are the "Total elapsed time" line of each bench's run.log at tt, on one ngspice thread, from `make typical`.
+Every bench is a plain ngspice deck in benches/ that includes the netlist of bonra_lna and the board fixture (benches/board.inc). The port has 50 ohm, a 100 pF DC block and 150 fF of pad. VDD comes through 1 ohm, and iref from a source with 1 Mohm and 1 pF across it. The run times are the "Total elapsed time" line of each bench's run.log at tt, on one ngspice thread with the core extracted, from the `signoff run` that made the results above.
 
 | Bench | Analysis | Figures | Run time at tt |
 |---|---|---|---|
-| sparam | .sp from 10 MHz to 20 GHz in 10 MHz steps, Touchstone read by bonra.sparam | s21_min_db, s11_max_db, k_min | 0.9 s |
-| noise | .noise at 2.4 GHz, source resistor at 290 K, shares by bonra.noise | nf_db | 0.4 s |
-| ripple | .ac at 10 MHz on VDD, then 2.4 GHz on the port | rejection_db | 0.4 s |
-| supply | .ac at 2.4 GHz with VDD at 1.14, 1.20, 1.26 and 1.32 V | s21_change_db | 0.6 s |
-| loop | .ac with the loop opened at vsense on build/xschem/bonra_lna_loop.spice | phase_margin_deg | 0.4 s |
-| startup | .tran 20 us from zero with uic, VDD ramped in 1 us | settle_us, supply_mw, state_error_mv | 2.3 s |
-| function | .tran from zero, -30 dBm tone at 2.4 GHz from 5 us | gain_db | 58 s |
+| sparam | .sp from 10 MHz to 20 GHz in 10 MHz steps, Touchstone read by bonra.sparam | s21_min_db, s11_max_db, k_min | 1.3 s |
+| noise | .noise at 2.4 GHz, source resistor at 290 K, shares by bonra.noise | nf_db | 0.6 s |
+| ripple | .ac at 10 MHz on VDD, then 2.4 GHz on the port | rejection_db | 0.6 s |
+| supply | .ac at 2.4 GHz with VDD at 1.14, 1.20, 1.26 and 1.32 V | s21_change_db | 0.9 s |
+| loop | .ac with the loop opened at vsense on build/xschem/bonra_lna_loop.spice | phase_margin_deg | 0.7 s |
+| startup | .tran 20 us from zero with uic, VDD ramped in 1 us | settle_us, supply_mw, state_error_mv | 4.0 s |
+| function | .tran from zero, -30 dBm tone at 2.4 GHz from 5 us | gain_db | 138 s |
+| twotone | .tran 60 ns from the operating point, tones of -30 dBm at 2.40 and 2.42 GHz, read by bonra.twotone from 10 to 60 ns | iip3_dbm | 88 s |
+| twotone_long | the same for 130 ns, read from 30 to 130 ns, run by `make twotone` only | iip3_dbm | |
+| core | .ac of lna_core alone from 0.5 to 2.5 GHz, in signoff/lna_core.toml | s11_max_db | 0.8 s |
 
-S21 into the mixer is 2 Z21 / (Z11 + 50) of the two-port that holds the mixer load, and K comes from the same two-port. The loop bench runs on a netlist that `scripts/open_loop.awk` derives from the shipped bonra_lna, so it always measures the top level that ships.
+S21 into the mixer is 2 Z21 / (Z11 + 50) of the two-port that holds the mixer load, and K comes from the same two-port. The loop bench runs on a netlist that `scripts/open_loop.awk` derives from the shipped bonra_lna, so it always measures the top level that ships. bonra.twotone takes each tone and both third-order products on their exact bins over a whole number of beat periods, and refers IIP3 to the available power of one tone with the worse product.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | xschem/ | one schematic and symbol per cell: lna_core, lna_gain, lna_buffer, lna_dac and the top level bonra_lna |
+| layout/ | the Magic script that draws lna_core |
 | benches/ | ngspice decks and the board fixture |
-| bonra/ | Python measurement code (S-parameter figures, noise shares) |
+| bonra/ | Python measurement code (S-parameter figures, noise shares, two-tone intercept) |
 | tests/ | pytest cases, with inputs in tests/cases/ and planted faults in tests/faults/ |
-| signoff/ | the configuration, the locked limits copy and the pending list |
-| scripts/ | the loop-opening netlist filter |
-| doc/ | design review table and design failure notes |
+| signoff/ | the configurations, the locked limits copy and the pending list |
+| scripts/ | the loop-opening netlist filter, the two-tone and crossing records and the layout picture |
+| doc/ | design review table, design failure notes, the two-tone and crossing records and the layout picture |
