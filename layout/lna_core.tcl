@@ -301,6 +301,17 @@ proc head {box} {
 # Tie a lane to the ring below it
 proc tie {x y} {stack $x $y 1 3}
 
+# Tie a lane down at both ends of its row, and return the lane's centre line
+proc ends {row net xa xb} {
+    lassign [lane $row $net] - ya - yb
+    set y [mid $ya $yb]
+    foreach x [list $xa $xb] {
+        reach $row $net $x
+        tie $x $y
+    }
+    return $y
+}
+
 # Split a main and replica pair into a common-centroid row, outer main groups even
 proc centroid {main replica mside rside} {
     set m [sz $main ng]
@@ -493,12 +504,7 @@ link $hx $hy [mid $ya $yb]
 # Wire vss to the Mn1, Mn1r and Mfs sources, both rings and Rsr
 lassign [dict get $n1 ring] r1x1 r1y1 r1x2 r1y2
 lassign [dict get $n2 ring] r2x1 r2y1 r2x2 r2y2
-lassign [lane $n1 vss] - ya - yb
-set n1_vss [mid $ya $yb]
-reach $n1 vss [expr {$r1x1 + 0.17}]
-reach $n1 vss [expr {$r1x2 - 0.17}]
-tie [expr {$r1x1 + 0.17}] $n1_vss
-tie [expr {$r1x2 - 0.17}] $n1_vss
+set n1_vss [ends $n1 vss [expr {$r1x1 + 0.17}] [expr {$r1x2 - 0.17}]]
 lassign [lane $n2 vss] - ya - yb
 reach $n2 vss [expr {$r2x1 + 0.17}]
 tie [expr {$r2x1 + 0.17}] [mid $ya $yb]
@@ -518,12 +524,7 @@ riser $hx $bus_vss $hy
 rect m3 $hx [expr {$bus_vss - 0.3}] $vss_x [expr {$bus_vss + 0.3}]
 
 # Wire vloc to the Mp1 sources, the Mf drain, the n-well ring and Rgf
-lassign [lane $p vloc] - ya - yb
-set p_vloc [mid $ya $yb]
-reach $p vloc [expr {$p_x1 + 0.17}]
-reach $p vloc [expr {$p_x2 - 0.17}]
-tie [expr {$p_x1 + 0.17}] $p_vloc
-tie [expr {$p_x2 - 0.17}] $p_vloc
+set p_vloc [ends $p vloc [expr {$p_x1 + 0.17}] [expr {$p_x2 - 0.17}]]
 set bus_vloc [expr {3.5 * $bus_pitch}]
 reach $n2 vloc $vloc_x
 reach $p vloc $vloc_x

@@ -1,5 +1,6 @@
 # Command-line runs of the measurement modules
 
+import os
 import pathlib
 import subprocess
 import sys
@@ -14,3 +15,12 @@ def run_module(module, *args, env=None):
 
 def figure_lines(stdout):
     return [line for line in stdout.splitlines() if " = " in line]
+
+
+def fails_without_file(module):
+    """Run module with neither a file nor SIGNOFF_DIR, and check that it fails cleanly."""
+    env = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+    result = run_module(module, env=env)
+    assert result.returncode != 0
+    assert figure_lines(result.stdout) == []
+    assert "SIGNOFF_DIR" in result.stderr

@@ -7,7 +7,7 @@ import pathlib
 import pytest
 
 from bonra import noise
-from commands import figure_lines, run_module
+from commands import fails_without_file, figure_lines, run_module
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -194,11 +194,7 @@ def test_directory_given(tmp_path):
 
 
 def test_no_log_and_no_signoff_dir():
-    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    done = run_cli(env=env)
-    assert done.returncode == 1
-    assert "SIGNOFF_DIR is not set" in done.stderr
-    assert figure_lines(done.stdout) == []
+    fails_without_file("bonra.noise")
 
 
 def test_bad_option_exit_code():

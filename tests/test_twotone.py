@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from bonra import twotone
-from commands import figure_lines, run_module
+from commands import fails_without_file, figure_lines, run_module
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -324,8 +324,4 @@ def test_cli_fails_on_bad_option():
 
 
 def test_cli_fails_without_file():
-    env = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
-    result = run_cli(env=env)
-    assert result.returncode != 0
-    assert figure_lines(result.stdout) == []
-    assert "SIGNOFF_DIR" in result.stderr
+    fails_without_file("bonra.twotone")
