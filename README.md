@@ -37,7 +37,7 @@ Every figure below comes from `signoff run signoff/bonra.toml`, with lna_core ex
 | IIP3 at 2.4 GHz, model | at least -10 dBm | not built | |
 | Model against transistors, S21 at 2.4 GHz | at most 0.5 dB | not built | |
 
-The settled two-tone record of `make twotone` (doc/twotone_record.rst, core extracted) gives IIP3 of -7.4 to -9.2 dBm on transistors, worst at ff_hot, against a goal of -8 dBm that is not met yet. The crossings of the specification's ranges, run once outside CI by `make crossings`, are in doc/crossings.rst. The drawn core passes `signoff run signoff/lna_core.toml` with no DRC error, an LVS match and S11 of -8.06 dB at ss_cold with the core alone. signoff/pending lists what is not met or not built yet, with the reason for each.
+The settled two-tone record of `make twotone` (doc/twotone_record.rst, core extracted) gives IIP3 of -7.4 to -9.2 dBm on transistors, worst at ff_hot, against a goal of -8 dBm that is not met yet. The crossings of the specification's ranges, run once outside CI by `make crossings`, are in doc/crossings.rst. The drawn core passes `signoff run signoff/lna_core.toml` with no DRC error, an LVS match and S11 of -7.94 dB at ss_cold with the core alone. signoff/pending lists what is not met or not built yet, with the reason for each.
 
 ## Ports
 
