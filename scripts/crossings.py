@@ -23,10 +23,9 @@ CROSSINGS = [
 ]
 
 
-def typical_rows():
+def typical_rows(config):
     """Rows that the specification sets at the typical corner only."""
     rows = set()
-    config = tomllib.loads((ROOT / "signoff/bonra.toml").read_text())
     limits = tomllib.loads((ROOT / config["include"]).read_text())
     for spec in limits.get("spec", []) + config.get("spec", []):
         if spec.get("corners") == ["tt"]:
@@ -34,12 +33,10 @@ def typical_rows():
     return rows
 
 
-def write_config(path):
+def write_config(path, in_ci):
     lines = ['include = "signoff/bonra.toml"', 'name = "crossings"', ""]
-    config = tomllib.loads((ROOT / "signoff/bonra.toml").read_text())
-    defined = {corner["name"] for corner in config.get("corner", [])}
     for name, process, vdd, temp, res, cap, _ in CROSSINGS:
-        if name in defined:
+        if name in in_ci:
             continue
         lines += ["[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}",
                   f"temp = {temp}", f'res = "{res}"', f'cap = "{cap}"', f'hbt = "{cap}"', ""]
@@ -51,11 +48,13 @@ def main(argv=None):
     parser.add_argument("--record", default="doc/crossings.rst", help="file to write")
     args = parser.parse_args(argv)
 
-    # Write a configuration with the crossing corners
+    # Write a configuration with the crossing corners that CI does not run already
+    bonra = tomllib.loads((ROOT / "signoff/bonra.toml").read_text())
+    in_ci = {corner["name"] for corner in bonra.get("corner", [])}
     folder = ROOT / OUT
     folder.mkdir(parents=True, exist_ok=True)
     config = folder / "crossings.toml"
-    write_config(config)
+    write_config(config, in_ci)
 
     # Run every short bench at every crossing
     corners = ",".join(crossing[0] for crossing in CROSSINGS)
@@ -90,11 +89,9 @@ def main(argv=None):
             for name, *_ in CROSSINGS)
     verdicts = "\n".join(f"- {line.strip()}" for line in result.stdout.splitlines()
                           if line.startswith("row "))
-    typical = typical_rows()
+    typical = typical_rows(bonra)
     missed = [line for line in result.stdout.splitlines() if line.startswith("row ") and "missed" in line
               and line.split()[1].rstrip(",") not in typical]
-    config = tomllib.loads((ROOT / "signoff/bonra.toml").read_text())
-    in_ci = {corner["name"] for corner in config.get("corner", [])}
     corners_text = "\n".join(f"   * - {name}\n     - {process}\n     - {vdd}\n     - {temp}\n"
                              f"     - {res}\n     - {cap}\n     - {about}\n"
                              f"     - {'yes' if name in in_ci else 'no'}"
