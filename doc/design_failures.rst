@@ -140,3 +140,11 @@ A first correlation script read the x node's intercept 0.3 dB high and a gain-st
 a period less than one beat, and the node's DC level (about 0.6 V) leaked into the product
 bins at about 5e-5 V. bonra.twotone refuses a window that is not a whole number of periods of
 both the beat and f1, and integrates a spline fitted to the record over exactly the window.
+
+Feedback capacitor larger than one MIM may be
+---------------------------------------------
+
+Cf was raised to one 84 by 84 um cap_cmim to keep the input resistive at 0.5 GHz when cold,
+but the kit's rule MIM.g allows at most 5625 um2 per MIM device, so the layout could not draw
+it as one device. Cf is now two 84 by 42 um devices in parallel in the schematic and the
+layout, which LVS matches device for device.
