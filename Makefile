@@ -10,12 +10,12 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 
 CELLS := lna_core lna_gain lna_buffer lna_dac
 NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/bonra_lna.spice build/xschem/bonra_lna_loop.spice
-BENCHES := sparam noise ripple supply loop startup function twotone
+BENCHES := sparam noise ripple supply loop startup function twotone model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout layout_png typical twotone crossings test pytest signoff pending clean
+.PHONY: all netlists layout model layout_png plots model_library typical twotone crossings test pytest signoff pending clean
 
-all: netlists layout
+all: netlists layout model
 
 netlists: $(NETLISTS)
 
@@ -40,6 +40,16 @@ build/xschem/bonra_lna.spice: xschem/bonra_lna.sch $(CELLS:%=xschem/%.sch) $(CEL
 build/xschem/bonra_lna_loop.spice: build/xschem/bonra_lna.spice build/xschem/lna_dac.spice scripts/open_loop.awk
 	awk -f scripts/open_loop.awk build/xschem/lna_dac.spice $< > $@
 
+# Verilog-A model compiled by OpenVAF
+model: build/model/bonra.osdi
+
+build/model/bonra.osdi: model/bonra.va
+	@mkdir -p build/model
+	@echo "openvaf bonra"
+	@rm -f $@
+	openvaf $< -o $@
+	@test -s $@
+
 # lna_core drawn by its Magic script
 layout: build/layout/lna_core.gds
 
@@ -56,14 +66,21 @@ layout_png: build/layout/lna_core.gds
 	$(PNG_PYTHON) scripts/layout_png.py build/layout/lna_core.gds doc/lna_core_layout.png
 
 # every bench at the typical corner, then one table of every row
-typical: netlists layout
+typical: netlists layout model
 	signoff sim signoff/bonra.toml $(BENCHES) --corner tt -j 4 --out build/typical
 	@echo "== every row at tt"
 	@cat build/typical/spec/table.md
 
 # settled two-tone record at every corner, written to doc/
-twotone: netlists layout
+twotone: netlists layout model
 	$(PYTHON) scripts/twotone_record.py
+
+# datasheet plots and the model's parameters at every corner, written to doc/ and model/
+plots: netlists layout
+	$(PYTHON) scripts/plots.py
+
+model_library: netlists layout model
+	$(PYTHON) scripts/model_library.py
 
 # short benches at the crossings of the specification's ranges, written to doc/
 crossings: netlists layout
@@ -74,7 +91,7 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff: netlists layout
+signoff: netlists layout model
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
