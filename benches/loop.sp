@@ -27,6 +27,7 @@ let loop_deg = 180/pi*cph(loop)
 * take the phase relative to the lowest frequency, where the loop is not inverting
 let turns = floor((loop_deg[0] + 180)/360)
 let loop_deg = loop_deg - 360*turns
+wrdata loop.txt loop_db loop_deg
 meas ac dc_gain_db find loop_db at=1k
 meas ac crossover_hz when loop_db=0 fall=1
 meas ac crossover_deg find loop_deg when loop_db=0 fall=1

@@ -1,0 +1,37 @@
+* bonra noise figure from 0.1 to 6 GHz
+.include build/xschem/bonra_lna.spice
+.include benches/board.inc
+
+* codes tied to the rails, dac 8 and fb 4
+xdut rfin rfout vdd 0 iref 0 0 0 vdd 0 0 vdd bonra_lna
+
+vsup vsup 0 dc {vdd}
+
+* source resistor at 290 K so that NF keeps its standard definition
+vsource source 0 dc 0 ac 1
+rsource source port1 50 temp=16.85
+cblock1 port1 rfin 100p
+cpad rfin 0 150f
+
+.control
+set num_threads=1
+noise v(rfout) vsource lin 60 0.1g 6g 1
+setplot noise1
+let total = onoise_spectrum^2
+let source_share = onoise_rsource^2
+let nf = 10*log10(total/source_share)
+
+* write the curve to the run folder
+set wr_singlescale
+set wr_vecnames
+wrdata nf.txt nf
+
+* pick the 2.4 GHz point, which lies on the 0.1 GHz grid
+let hit = abs(frequency - 2.4g) lt 1e6
+let nf_2g4 = mean(nf*hit)/mean(hit)
+echo "nf_2g4_db = $&nf_2g4"
+
+* log the run time, one thread
+rusage totalcputime
+.endc
+.end
