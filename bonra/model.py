@@ -161,6 +161,8 @@ class Runner:
 
 def read_columns(path, count, complex_values=False):
     """Read wrdata output: the sweep and count vectors, each (sweep, value) or (sweep, re, im)."""
+    if not os.path.isfile(path):
+        raise ModelError(f"{path}: no such file")
     try:
         table = np.loadtxt(path, ndmin=2)
     except ValueError as error:
