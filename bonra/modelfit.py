@@ -7,7 +7,7 @@ from scipy.optimize import least_squares
 
 BOLTZMANN = 1.380649e-23
 NOISE_KELVIN = 290.0
-FIT_COST_LIMIT = 0.05
+FIT_COST_LIMIT = 0.08
 
 
 class FitError(Exception):

@@ -148,3 +148,27 @@ Cf was raised to one 84 by 84 um cap_cmim to keep the input resistive at 0.5 GHz
 but the kit's rule MIM.g allows at most 5625 um2 per MIM device, so the layout could not draw
 it as one device. Cf is now two 84 by 42 um devices in parallel in the schematic and the
 layout, which LVS matches device for device.
+
+Model intercept from an inverter cubic and a static output
+----------------------------------------------------------
+
+The first model fit the inverter's cubic against the input with x held, put it ahead of the
+gain to x, and returned only the gain stage's square current to x. It read IIP3 2 dB high at tt
+(-5.8 against -7.8 dBm). The spectra at x in the two-tone runs showed why. The transistors
+carried 1.69 mV of 20 MHz beat and 0.85 mV at 4.82 GHz at x, the model 1.18 and 0.32 mV, and
+the gain stage's square term mixes exactly these with the tones. The inverter's own nonlinear
+current into x, including its terms in x and in the product of input and x, returns to x
+through about 55 ohm at 20 MHz. The model now takes every current of a two-dimensional sweep of
+input and x (inverter into x, gain stage, the rest of vloc) and returns each through its own
+transimpedance to x, fitted on fixed poles from 100 kHz to 10 GHz. The model then read
+-7.64 dBm at tt.
+
+Two slips in the RF state moved the operating point or the load. The resistor that brings the
+gain stage's degeneration to its 2.4 GHz value first went to ground and not to the source's
+operating voltage, so the sweep ran Mg at another current. It read -12.0 dBm at ff_hot, where
+Mg has least room. The Z matrix first included the board's mixer load, which the model then
+saw twice, and S21 differed by 0.34 dB. Both are fixed. A DC sweep also overstates the swing at
+Mg's drain, because the capacitance there lowers its load at 2.4 GHz but not at DC. A resistor to the drain's
+operating voltage now brings its DC load to its size at 2.4 GHz (63 against 84 ohm at tt), as
+the added resistor does for the degeneration. With these the model is within 1 dB of the
+two-tone record at every corner (doc/twotone_record.rst).

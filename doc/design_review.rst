@@ -37,9 +37,11 @@ otherwise.
      - A DC sweep sees Mp1's gate held by Cp and a fully degenerated gain stage, so a
        cubic fitted there reads up to 6.7 dB above the transistors.
      - serious
-     - The model's cubic is to come from sweeps in the RF state, checked against
-       ``make twotone`` at tt. The two-tone record is built, the model is not yet.
-     - pending item model, and ``make twotone``
+     - The model bench sweeps the input and x together with every capacitor held at its
+       operating voltage, the degeneration and the drain load brought to their size at
+       2.4 GHz, and returns each nonlinear current to x through its own transimpedance. At
+       tt the model gives -7.46 dBm against -7.82 dBm in the two-tone record.
+     - model bench, row iip3 at every corner, and ``make twotone`` (doc/twotone_record.rst)
    * - R4
      - Mp1 with 0.25 V of Vsd limits the input stage to about -16.6 dBm of IIP3.
      - serious
@@ -124,8 +126,11 @@ otherwise.
        no difference to the two-tone record was set.
      - serious
      - The IIP3 row counts as met only once ``make twotone`` at tt agrees with
-       model.iip3_dbm within 1 dB. The record is built, the model is not yet.
-     - pending item model, and ``make twotone``
+       model.iip3_dbm within 1 dB. The model carries the beat and the 4.8 GHz products at x
+       through fitted transimpedances, and agrees within 0.36 dB at tt and 0.65 dB at every
+       corner.
+     - ``make twotone``, which fails when the model and the record differ by more than 1 dB
+       at tt
 
 Review of the first circuit
 ---------------------------

@@ -1,0 +1,98 @@
+"""Performance table of the bonra datasheet from a signoff run."""
+
+import argparse
+import csv
+import pathlib
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CONFIG = "signoff/bonra.toml"
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ss_hot_bcs"]
+
+
+def rows():
+    """Every row of the specification and of the project, in the order of the configuration."""
+    config = tomllib.loads((ROOT / CONFIG).read_text())
+    limits = tomllib.loads((ROOT / config["include"]).read_text())
+    return limits["spec"] + config.get("spec", [])
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    text = " and ".join(parts) + f" {row.get('unit', '')}".rstrip()
+    return text + (" (stretch)" if row.get("stretch") else "")
+
+
+def source(row, extracted):
+    if row["figure"].startswith("model."):
+        return "model fitted to the transistors, " + extracted
+    return "transistors, " + extracted
+
+
+def read_values(path):
+    if not path.is_file():
+        raise SystemExit(f"datasheet_table: no {path}, run signoff run {CONFIG} first")
+    values = {}
+    with path.open() as handle:
+        for record in csv.DictReader(handle):
+            if set(record) < {"row", "where", "value"}:
+                raise SystemExit(f"datasheet_table: {path} lacks the row, where or value column")
+            try:
+                values.setdefault(record["row"], {}).setdefault(record["where"], []).append(
+                    float(record["value"]))
+            except ValueError:
+                raise SystemExit(f"datasheet_table: {path}: value {record['value']!r} of "
+                                 f"{record['row']} is not a number") from None
+    return values
+
+
+def worst(row, found):
+    """The judged value at each place, the lowest for a lower limit and the highest otherwise."""
+    pick = min if "min" in row else max
+    return {where: pick(values) for where, values in found.items()}
+
+
+def cell(found, corner):
+    return f"{found[corner]:.3g}" if corner in found else ""
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the datasheet's performance table.")
+    parser.add_argument("--values", default="build/signoff/bonra/spec/values.csv")
+    parser.add_argument("--table", default="doc/performance.rst")
+    parser.add_argument("--run", default=f"signoff run {CONFIG}",
+                        help="the command that made the values, for the table's note")
+    args = parser.parse_args(argv)
+    values = read_values(ROOT / args.values)
+    extracted = "lna_core extracted, the other cells from the schematic"
+
+    # Check every row has a figure
+    missing = [row["name"] for row in rows() if row["name"] not in values]
+    if missing:
+        raise SystemExit(f"datasheet_table: no value for {', '.join(missing)} in {args.values}")
+
+    # Write one line per row
+    header = ["Row", "Limit"] + CORNERS + ["Other", "Source"]
+    lines = ["   * - " + "\n     - ".join(header)]
+    for row in rows():
+        found = worst(row, values[row["name"]])
+        other = ", ".join(f"{where} {value:.3g}" for where, value in found.items()
+                          if where not in CORNERS)
+        fields = [row["about"], limit_text(row)] + [cell(found, corner) for corner in CORNERS]
+        fields += [other, source(row, extracted)]
+        lines.append("   * - " + "\n     - ".join(fields))
+    text = (".. This table is written by scripts/datasheet_table.py from the values of\n"
+            f"   ``{args.run}``. Do not edit it by hand.\n\n"
+            ".. list-table::\n   :header-rows: 1\n\n" + "\n".join(lines) + "\n")
+    (ROOT / args.table).write_text(text)
+    print(f"datasheet_table: wrote {args.table} with {len(lines) - 1} rows")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

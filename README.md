@@ -16,7 +16,7 @@ The input stage is a current-reuse CMOS inverter with gyrator-like active shunt 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/bonra.toml`, with lna_core extracted from its Magic layout (capacitance only) and lna_gain, lna_buffer and lna_dac simulated from their xschem netlists with estimated wire loads. Each is the worst of the six corners listed under Sign-off. No figure comes from the model yet.
+Every figure below comes from `signoff run signoff/bonra.toml`, with lna_core extracted from its Magic layout (capacitance only) and lna_gain, lna_buffer and lna_dac simulated from their xschem netlists with estimated wire loads. Each is the worst of the six corners listed under Sign-off. The two model rows come from the Verilog-A model fitted to those transistors at the same corner, the others from the transistors. doc/datasheet.rst gives every row at each corner.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
@@ -34,10 +34,15 @@ Every figure below comes from `signoff run signoff/bonra.toml`, with lna_core ex
 | S11 over 20 mismatch samples, mean plus 3 sigma | at most -7 dB | -9.6 dB | tt |
 | Settled start-up state against the operating point (own row) | at most 10 mV | 0.0005 mV | ff_cold |
 | IIP3 at 2.4 GHz on transistors, CI bench (own row) | at least -10 dBm | -9.2 dBm | ff_hot |
-| IIP3 at 2.4 GHz, model | at least -10 dBm | not built | |
-| Model against transistors, S21 at 2.4 GHz | at most 0.5 dB | not built | |
+| IIP3 at 2.4 GHz, model | at least -10 dBm | -8.85 dBm (-7.46 dBm at tt) | ff_hot |
+| IIP3 at 2.4 GHz, model, stretch (printed, not gating) | at least -5 dBm | -8.85 dBm, missed | ff_hot |
+| Model against transistors, S21 at 2.4 GHz | at most 0.5 dB | 0.20 dB | ff_cold |
 
-The settled two-tone record of `make twotone` (doc/twotone_record.rst, core extracted) gives IIP3 of -7.4 to -9.2 dBm on transistors, worst at ff_hot, against a goal of -8 dBm that is not met yet. The crossings of the specification's ranges, run once outside CI by `make crossings`, are in doc/crossings.rst. The drawn core passes `signoff run signoff/lna_core.toml` with no DRC error, an LVS match and S11 of -7.94 dB at ss_cold with the core alone. signoff/pending lists what is not met or not built yet, with the reason for each.
+The settled two-tone record of `make twotone` (doc/twotone_record.rst, core extracted) gives IIP3 of -7.4 to -9.2 dBm on transistors, worst at ff_hot, against a goal of -8 dBm that is not met. At tt the model gives -7.46 dBm against -7.82 dBm in that record, within the 1 dB that the IIP3 row requires, and it stays within 0.65 dB of the record at every corner. The crossings of the specification's ranges, run once outside CI by `make crossings`, are in doc/crossings.rst. The drawn core passes `signoff run signoff/lna_core.toml` with no DRC error, an LVS match and S11 of -7.94 dB at ss_cold with the core alone. signoff/pending lists what is not met or not built yet, with the reason for each.
+
+## Model
+
+model/bonra.va is a Verilog-A two-port for system simulation, compiled by OpenVAF into build/model/bonra.osdi. The model bench fits it at every corner from DC sweeps in the RF state and AC sweeps of the transistors, with the core extracted, and model/bonra_corners.lib holds one model card per corner. doc/datasheet.rst describes its equations, lists its parameters and shows how to use it in an ngspice deck.
 
 ## Ports
 
@@ -54,7 +59,7 @@ The codes are static pins, set once at typical and never trimmed per corner. The
 
 ## Setting up
 
-You need the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), ngspice, xschem, Magic, netgen, KLayout and `signoff` on PATH. To build and run every bench at the typical corner, which is the main job:
+You need the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), ngspice, OpenVAF, xschem, Magic, netgen, KLayout and `signoff` on PATH. To build and run every bench at the typical corner, which is the main job:
 
     python3 -m pip install numpy scipy scikit-rf pytest matplotlib && make typical
 
@@ -62,7 +67,7 @@ To pass the tests as CI does (it installs what it uses, then runs `make test`):
 
     bash .ci/run
 
-`make` netlists the schematics into build/xschem and draws lna_core into build/layout/lna_core.gds. `make typical` ends with one table of every row at tt. `make test` runs pytest on the measurement code, `signoff run` on each configuration in signoff/, and prints signoff/pending. `make twotone` and `make crossings` run the longer records outside CI and rewrite doc/twotone_record.rst and doc/crossings.rst. `make layout_png` redraws doc/lna_core_layout.png from the GDS.
+`make` netlists the schematics into build/xschem and draws lna_core into build/layout/lna_core.gds. `make typical` ends with one table of every row at tt. `make test` runs pytest on the measurement code, `signoff run` on each configuration in signoff/, and prints signoff/pending. `make` also compiles the Verilog-A model into build/model/bonra.osdi. `make twotone` and `make crossings` run the longer records outside CI and rewrite doc/twotone_record.rst and doc/crossings.rst. `make plots` redraws the datasheet's curves, `make model_library` refits the model at every corner and rewrites model/bonra_corners.lib and doc/model_parameters.rst, and `python3 scripts/datasheet_table.py` rewrites the datasheet's table from the last `signoff run`. `make layout_png` redraws doc/lna_core_layout.png from the GDS.
 
 ## Sign-off
 
@@ -79,7 +84,7 @@ The project's sign-off is the `signoff` command, which the project needs install
 
 The first five corners are the locked ones. ss_hot_bcs is a crossing that the project keeps as a corner of its own, because NF is highest there.
 
-signoff/bonra.toml holds every row of the specification and two rows of the project's own. After start-up from zero, every watched node must lie within 10 mV of its operating point, so that a latched rail cannot pass as a settled one. IIP3 on transistors, from the short two-tone bench, must be at least -10 dBm at every corner, the specification's limit for the model. lna_core has its layout key there, so every row runs with the extracted core inside the otherwise schematic LNA. The planted fault ea_inputs_swapped (tests/faults/) swaps the error amplifier's inputs and must fail the typical function row.
+signoff/bonra.toml holds every row of the specification and two rows of the project's own. After start-up from zero, every watched node must lie within 10 mV of its operating point, so that a latched rail cannot pass as a settled one. IIP3 on transistors, from the short two-tone bench, must be at least -10 dBm at every corner, the specification's limit for the model. lna_core has its layout key there, so every row runs with the extracted core inside the otherwise schematic LNA. The planted fault ea_inputs_swapped (tests/faults/) swaps the error amplifier's inputs and must fail the typical function row. The planted fault source_resistor_wide draws the gain stage's source resistor 20 um wide instead of 5 um, and must fail the model's IIP3 row (the model then reads -17.6 dBm at ff_hot).
 
 signoff/lna_core.toml is a configuration of kind analog for the drawn core alone, at tt, ss_cold and ff_hot. It requires zero DRC errors in the kit's KLayout deck and an LVS match in netgen, and holds one row of its own: S11 at most -7 dB from 0.5 to 2.5 GHz with the core extracted, driven from the port and loaded by lna_gain, with lna_dac for bias (benches/core.sp). The planted fault replica_source_on_vloc moves the first source strip of each replica PMOS group onto vloc and must fail LVS.
 
@@ -106,6 +111,8 @@ Every bench is a plain ngspice deck in benches/ that includes the netlist of bon
 | function | .tran from zero, -30 dBm tone at 2.4 GHz from 5 us | gain_db | 138 s |
 | twotone | .tran 60 ns from the operating point, tones of -30 dBm at 2.40 and 2.42 GHz, read by bonra.twotone from 10 to 60 ns | iip3_dbm | 88 s |
 | twotone_long | the same for 130 ns, read from 30 to 130 ns, run by `make twotone` only | iip3_dbm | |
+| model | command bench `python3 -m bonra.model`: DC and AC sweeps of the transistors, the fit, then the model on the sparam, twotone and noise benches | iip3_dbm, s21_error_db | 14 s (wall clock, all its runs) |
+| noise_sweep | .noise from 0.1 to 6 GHz, for the datasheet only | nf_2g4_db | |
 | core | .ac of lna_core alone from 0.5 to 2.5 GHz, in signoff/lna_core.toml | s11_max_db | 0.8 s |
 
 S21 into the mixer is 2 Z21 / (Z11 + 50) of the two-port that holds the mixer load, and K comes from the same two-port. The loop bench runs on a netlist that `scripts/open_loop.awk` derives from the shipped bonra_lna, so it always measures the top level that ships. bonra.twotone takes each tone and both third-order products on their exact bins over a whole number of beat periods, and refers IIP3 to the available power of one tone with the worse product.
@@ -117,8 +124,9 @@ S21 into the mixer is 2 Z21 / (Z11 + 50) of the two-port that holds the mixer lo
 | xschem/ | one schematic and symbol per cell: lna_core, lna_gain, lna_buffer, lna_dac and the top level bonra_lna |
 | layout/ | the Magic script that draws lna_core |
 | benches/ | ngspice decks and the board fixture |
-| bonra/ | Python measurement code (S-parameter figures, noise shares, two-tone intercept) |
+| bonra/ | Python measurement code (S-parameter figures, noise shares, two-tone intercept) and the model fit |
+| model/ | the Verilog-A model and its generated model cards, one per corner |
 | tests/ | pytest cases, with inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits copy and the pending list |
-| scripts/ | the loop-opening netlist filter, the two-tone and crossing records and the layout picture |
-| doc/ | design review table, design failure notes, the two-tone and crossing records and the layout picture |
+| scripts/ | the loop-opening netlist filter, the two-tone and crossing records, the datasheet's plots, tables and model cards, and the layout picture |
+| doc/ | the datasheet with its plots and tables, design review table, design failure notes, the two-tone and crossing records |
