@@ -6,6 +6,8 @@ import pathlib
 import sys
 import tomllib
 
+from rst import list_table
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG = "signoff/bonra.toml"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ss_hot_bcs"]
@@ -78,19 +80,18 @@ def main(argv=None):
 
     # Write one line per row
     header = ["Row", "Limit"] + CORNERS + ["Other", "Source"]
-    lines = ["   * - " + "\n     - ".join(header)]
+    lines = []
     for row in rows():
         found = worst(row, values[row["name"]])
         other = ", ".join(f"{where} {value:.3g}" for where, value in found.items()
                           if where not in CORNERS)
         fields = [row["about"], limit_text(row)] + [cell(found, corner) for corner in CORNERS]
         fields += [other, source(row, extracted)]
-        lines.append("   * - " + "\n     - ".join(fields))
+        lines.append(fields)
     text = (".. This table is written by scripts/datasheet_table.py from the values of\n"
-            f"   ``{args.run}``. Do not edit it by hand.\n\n"
-            ".. list-table::\n   :header-rows: 1\n\n" + "\n".join(lines) + "\n")
+            f"   ``{args.run}``. Do not edit it by hand.\n\n" + list_table(header, lines))
     (ROOT / args.table).write_text(text)
-    print(f"datasheet_table: wrote {args.table} with {len(lines) - 1} rows")
+    print(f"datasheet_table: wrote {args.table} with {len(lines)} rows")
     return 0
 
 

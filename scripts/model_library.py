@@ -7,6 +7,7 @@ import subprocess
 import sys
 import tomllib
 
+from rst import list_table
 from simulated import describe
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -76,15 +77,12 @@ def main(argv=None):
     (ROOT / args.library).write_text(header + "\n" + "\n\n".join(blocks) + "\n")
 
     # Write the datasheet table
-    rows = ["   * - Parameter\n" + "".join(f"     - {name}\n" for name in names).rstrip("\n")]
-    for key, scale, unit in TABLE:
-        label = f"{key} ({unit})" if unit else key
-        cells = "".join(f"     - {cards[name][key] * scale:.4g}\n" for name in names)
-        rows.append(f"   * - {label}\n" + cells.rstrip("\n"))
+    rows = [[f"{key} ({unit})" if unit else key]
+            + [f"{cards[name][key] * scale:.4g}" for name in names] for key, scale, unit in TABLE]
     table = (".. This table is written by scripts/model_library.py (make model_library). "
              "Do not edit it by hand.\n\n"
              f"Fitted by ``{' '.join(command)}`` with {simulated}.\n\n"
-             ".. list-table::\n   :header-rows: 1\n\n" + "\n".join(rows) + "\n")
+             + list_table(["Parameter"] + names, rows))
     (ROOT / args.table).write_text(table)
     print(f"model_library: wrote {args.library} and {args.table} for {', '.join(names)}")
     return 0
