@@ -190,8 +190,8 @@ filtered by a second second-order section, behind an output resistance and capac
 The model bench (``python3 -m bonra.model``, bench model of signoff/bonra.toml) fits every
 parameter at each corner with lna_core extracted, and then simulates the model on the sparam,
 twotone and noise benches. At tt the model's IIP3 is within 0.36 dB of the settled two-tone
-record of the transistors (doc/twotone_record.rst), and its S21 at 2.4 GHz within 0.21 dB at
-every corner. The fit holds from 0.3 to 6 GHz. Below 0.3 GHz the model keeps its in-band gain,
+record of the transistors (doc/twotone_record.rst). In ``signoff run signoff/bonra.toml`` its
+S21 at 2.4 GHz is within 0.20 dB of the transistors' at every corner. The fit holds from 0.3 to 6 GHz. Below 0.3 GHz the model keeps its in-band gain,
 where the transistors roll off, and it has no reverse transmission.
 
 The parameters at each corner, from ``make model_library`` (scripts/model_library.py), which

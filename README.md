@@ -84,7 +84,7 @@ The project's sign-off is the `signoff` command, which the project needs install
 
 The first five corners are the locked ones. ss_hot_bcs is a crossing that the project keeps as a corner of its own, because NF is highest there.
 
-signoff/bonra.toml holds every row of the specification and two rows of the project's own. After start-up from zero, every watched node must lie within 10 mV of its operating point, so that a latched rail cannot pass as a settled one. IIP3 on transistors, from the short two-tone bench, must be at least -10 dBm at every corner, the specification's limit for the model. lna_core has its layout key there, so every row runs with the extracted core inside the otherwise schematic LNA. The planted fault ea_inputs_swapped (tests/faults/) swaps the error amplifier's inputs and must fail the typical function row. The planted fault source_resistor_wide draws the gain stage's source resistor 20 um wide instead of 5 um, and must fail the model's IIP3 row (the model then reads -17.6 dBm at ff_hot).
+signoff/bonra.toml holds every row of the specification and two rows of the project's own. After start-up from zero, every watched node must lie within 10 mV of its operating point, so that a latched rail cannot pass as a settled one. IIP3 on transistors, from the short two-tone bench, must be at least -10 dBm at every corner, the specification's limit for the model. lna_core has its layout key there, so every row runs with the extracted core inside the otherwise schematic LNA. The planted fault ea_inputs_swapped (tests/faults/) swaps the error amplifier's inputs and must fail the typical function row. The planted fault source_resistor_wide draws the gain stage's source resistor 20 um wide instead of 5 um, and must fail the model's IIP3 row. On a patched copy, `signoff sim` of the model bench at ff_hot gave -17.6 dBm.
 
 signoff/lna_core.toml is a configuration of kind analog for the drawn core alone, at tt, ss_cold and ff_hot. It requires zero DRC errors in the kit's KLayout deck and an LVS match in netgen, and holds one row of its own: S11 at most -7 dB from 0.5 to 2.5 GHz with the core extracted, driven from the port and loaded by lna_gain, with lna_dac for bias (benches/core.sp). The planted fault replica_source_on_vloc moves the first source strip of each replica PMOS group onto vloc and must fail LVS.
 
