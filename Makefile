@@ -9,6 +9,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; se
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 CELLS := lna_core lna_gain lna_buffer lna_dac
+DRAWN := lna_core
 NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/bonra_lna.spice build/xschem/bonra_lna_loop.spice
 BENCHES := sparam noise ripple supply loop startup function twotone model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -50,16 +51,16 @@ build/model/bonra.osdi: model/bonra.va
 	openvaf $< -o $@
 	@test -s $@
 
-# lna_core drawn by its Magic script
-layout: build/layout/lna_core.gds
+# drawn blocks, each by its own Magic script on the shared drawing procedures
+layout: $(DRAWN:%=build/layout/%.gds)
 
 # Magic exits 0 after a script error, so the old GDS is removed first and the new one checked
-build/layout/lna_core.gds: layout/lna_core.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	@rm -f $@
-	@echo "layout lna_core"
-	@$(MAGIC) layout/lna_core.tcl < /dev/null > build/layout/lna_core.log 2>&1
-	@test -s $@ || { grep -i -B2 -A2 error build/layout/lna_core.log; exit 1; }
+	@echo "layout $*"
+	@$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { grep -i -B2 -A2 error build/layout/$*.log; exit 1; }
 
 # picture of the layout for the documents
 layout_png: build/layout/lna_core.gds

@@ -1,0 +1,270 @@
+# Drawing procedures for the Magic layout scripts
+
+proc fmt {v} {format %.3f [expr {round($v / 0.005) * 0.005}]}
+proc sz {dev key} {dict get $::size $dev $key}
+
+# Paint a rectangle in um
+proc rect {layer x1 y1 x2 y2} {
+    set xa [expr {min($x1, $x2)}]
+    set xb [expr {max($x1, $x2)}]
+    set ya [expr {min($y1, $y2)}]
+    set yb [expr {max($y1, $y2)}]
+    box [fmt $xa]um [fmt $ya]um [fmt $xb]um [fmt $yb]um
+    paint $layer
+}
+
+# Place a cell with its origin at x y
+proc place {cell x y} {
+    box [fmt $x]um [fmt $y]um [fmt $x]um [fmt $y]um
+    getcell $cell child 0 0
+}
+
+# Draw vias from metal lo up to metal hi, centred at x y
+proc stack {x y lo hi {s 0.3}} {
+    for {set n $lo} {$n < $hi} {incr n} {
+        set c [expr {$n == 5 ? max($s, 0.8) : $s}]
+        set h [expr {$c / 2.0}]
+        set p [expr {$h + 0.1}]
+        rect m$n [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+        if {$n == 5} {set p [expr {max($h + 0.35, 0.85)}]}
+        rect m[expr {$n + 1}] [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+        rect via$n [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
+}
+
+# Label a port on a drawn metal shape
+proc pin {name layer x y index} {
+    box [fmt $x]um [fmt $y]um [fmt $x]um [fmt $y]um
+    label $name c $layer
+    port make $index
+}
+
+# Draw a tap ring of contacted diffusion
+proc ring {kind x1 y1 x2 y2} {
+    set diff [expr {$kind eq "n" ? "psd" : "nsd"}]
+    set cont [expr {$kind eq "n" ? "psc" : "nsc"}]
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.34}] \
+                            $x1 [expr {$y2 - 0.34}] $x2 $y2 \
+                            $x1 $y1 [expr {$x1 + 0.34}] $y2 \
+                            [expr {$x2 - 0.34}] $y1 $x2 $y2] {
+        rect $diff $a $b $c $d
+        rect m1 [expr {$a + 0.02}] [expr {$b + 0.02}] [expr {$c - 0.02}] [expr {$d - 0.02}]
+        rect $cont [expr {$a + 0.07}] [expr {$b + 0.07}] [expr {$c - 0.07}] [expr {$d - 0.07}]
+    }
+    if {$kind eq "p"} {
+        rect nwell [expr {$x1 - 0.35}] [expr {$y1 - 0.35}] [expr {$x2 + 0.35}] [expr {$y2 + 0.35}]
+    }
+}
+
+# Draw a row of finger groups {device fingers gate-side} centred on xc, diffusion centred on yc
+# The row reads the calling script's size and pins tables and its group_gap and lane_gap.
+proc mos_row {kind xc yc groups lanes} {
+    set type [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+
+    # Measure the groups, and share the narrowest strip height among the metal3 lanes
+    set total [expr {-$::group_gap}]
+    set wmin 1e9
+    foreach g $groups {
+        lassign $g dev nf side
+        set l [sz $dev l]
+        set half [expr {$nf * ($l + 0.38) / 2.0 + 0.15}]
+        set total [expr {$total + 2 * $half + $::group_gap}]
+        set wmin [expr {min($wmin, [sz $dev w] / double([sz $dev ng]))}]
+    }
+    set reach [expr {$wmin / 2 - 0.135}]
+    set count [llength $lanes]
+    set height [expr {(2 * $reach - $::lane_gap * ($count - 1)) / $count}]
+
+    # Place the groups and record strips and gates
+    set row [dict create]
+    set x [expr {$xc - $total / 2.0}]
+    set top $yc
+    set bottom $yc
+    foreach g $groups {
+        lassign $g dev nf side
+        set l [sz $dev l]
+        set w [expr {[sz $dev w] / double([sz $dev ng])}]
+        set pitch [expr {$l + 0.38}]
+        set half [expr {$nf * $pitch / 2.0 + 0.15}]
+        set cx [expr {$x + $half}]
+        set topc [expr {$side eq "top"}]
+        set d [dict get $::pins $dev d]
+        set s [dict get $::pins $dev s]
+
+        # Run metal2 on each strip only as far as its own lane, drains and sources from opposite
+        # ends, so that neighbouring strips of the two nets never run side by side
+        set span [expr {$w - 0.36}]
+        set ld [lsearch $lanes $d]
+        set ls [lsearch $lanes $s]
+        set cover {}
+        foreach lane_index [list $ld $ls] from_top [list [expr {$ld < $ls}] [expr {$ls < $ld}]] {
+            if {$from_top} {
+                set edge [expr {$reach - ($lane_index + 1) * $height - $lane_index * $::lane_gap - 0.2}]
+                set part [expr {($span / 2 - $edge) / $span}]
+                lappend cover -[expr {min(100, int(ceil($part * 100)) + 1)}]
+            } else {
+                set edge [expr {$reach - $lane_index * ($height + $::lane_gap) + 0.2}]
+                set part [expr {($span / 2 + $edge) / $span}]
+                lappend cover +[expr {min(100, int(ceil($part * 100)) + 1)}]
+            }
+        }
+        set cell [magic::gencell_makecell sg13g2::$type w $w l $l nf $nf \
+            topc $topc botc [expr {1 - $topc}] conn_gates [expr {$nf > 1}] \
+            viasrc [lindex $cover 0] viadrn [lindex $cover 1] guard 0 doports 0]
+
+        # The generator centres a device on its poly, which reaches further on the contacted side
+        set shift [expr {$topc ? -0.095 : 0.095}]
+        place $cell $cx [expr {$yc - $shift}]
+        for {set k 0} {$k <= $nf} {incr k} {
+            set net [expr {$k % 2 ? $d : $s}]
+            dict lappend row strips,$net [expr {$cx + ($k - $nf / 2.0) * $pitch}]
+        }
+        set gnet [dict get $::pins $dev g]
+        set gy [expr {$topc ? $yc + $w / 2 + 0.22 : $yc - $w / 2 - 0.22}]
+        set ga [expr {$cx - ($nf - 1) * $pitch / 2.0 - 0.1}]
+        set gb [expr {$cx + ($nf - 1) * $pitch / 2.0 + 0.1}]
+        if {$topc} {
+            set box [list $ga [expr {$gy - 0.1}] $gb [expr {$gy + 0.4}]]
+        } else {
+            set box [list $ga [expr {$gy - 0.4}] $gb [expr {$gy + 0.1}]]
+        }
+        if {[dict exists $row strap,$gnet]} {
+            lassign [dict get $row strap,$gnet] a b c e
+            set box [list [expr {min($a, $ga)}] $b [expr {max($c, $gb)}] $e]
+        }
+        dict set row strap,$gnet $box
+        set top [expr {max($top, $topc ? $gy + 0.4 : $yc + $w / 2 + 0.18)}]
+        set bottom [expr {min($bottom, $topc ? $yc - $w / 2 - 0.18 : $gy - 0.4)}]
+        set x [expr {$x + 2 * $half + $::group_gap}]
+    }
+
+    # Strap the gates on metal2
+    dict for {key box} $row {
+        if {[string match strap,* $key]} {rect m2 {*}$box}
+    }
+
+    # Collect sources and drains in metal3 lanes, with a via2 on each strip of the lane's net
+    set y2 [expr {$yc + $reach}]
+    foreach net $lanes {
+        set y1 [expr {$y2 - $height}]
+        set xs [lsort -real [dict get $row strips,$net]]
+        set xa [expr {[lindex $xs 0] - 0.1}]
+        set xb [expr {[lindex $xs end] + 0.1}]
+        rect m3 $xa $y1 $xb $y2
+        foreach xv $xs {
+            rect via2 [expr {$xv - 0.1}] [expr {$y1 + 0.05}] [expr {$xv + 0.1}] [expr {$y2 - 0.05}]
+        }
+        dict set row lane,$net [list $xa $y1 $xb $y2]
+        set y2 [expr {$y1 - $::lane_gap}]
+    }
+
+    # Surround the row with taps
+    set x1 [expr {$xc - $total / 2.0 - 0.74}]
+    set x2 [expr {$xc + $total / 2.0 + 0.74}]
+    set y1 [expr {$bottom - 0.74}]
+    set y2 [expr {$top + 0.74}]
+    ring $kind $x1 $y1 $x2 $y2
+    dict set row ring [list $x1 $y1 $x2 $y2]
+    return $row
+}
+
+# Measure a row from its diffusion centre to the outside of its ring
+proc row_half {dev} {
+    set w [expr {[sz $dev w] / double([sz $dev ng])}]
+    expr {$w / 2 + 0.62 + 0.74}
+}
+
+# Split a resistor into straight strips, joined at alternate ends by metal2, strip_pitch apart
+proc bank {dev x0 y0 count} {
+    set w [sz $dev w]
+    set l [sz $dev l]
+    set piece [expr {floor($l / double($count) * 100) / 100.0}]
+    set last [expr {$l - ($count - 1) * $piece}]
+    set half [expr {($w - 0.14) / 2}]
+    set heads {}
+    for {set i 0} {$i < $count} {incr i} {
+        set len [expr {$i == $count - 1 ? $last : $piece}]
+        set cell [magic::gencell_makecell sg13g2::rsil w $w l [format %.2f $len] \
+            bar 0 guard 0 doports 0]
+        set cx [expr {$x0 + $i * $::strip_pitch}]
+        set cy [expr {$y0 + 0.35 + $len / 2}]
+        place $cell $cx $cy
+        set bottom [list [expr {$cx - $half}] [expr {$cy - $len / 2 - 0.345}] \
+                         [expr {$cx + $half}] [expr {$cy - $len / 2 - 0.055}]]
+        set top [list [expr {$cx - $half}] [expr {$cy + $len / 2 + 0.055}] \
+                      [expr {$cx + $half}] [expr {$cy + $len / 2 + 0.345}]]
+        lappend heads [list $bottom $top]
+    }
+
+    # Join neighbours, at the bottom after even strips and at the top after odd ones
+    for {set i 0} {$i < $count - 1} {incr i} {
+        set end [expr {$i % 2}]
+        lassign [lindex $heads $i $end] a b c d
+        lassign [lindex $heads [expr {$i + 1}] $end] e f g h
+        rect m2 $a [expr {min($b, $f)}] $g [expr {max($d, $h)}]
+    }
+
+    # Return the free ends, first strip's top then last strip's open end
+    set end [expr {$count % 2 ? 0 : 1}]
+    return [list [lindex $heads 0 1] [lindex $heads end $end]]
+}
+
+# Count the fewest strips of a given parity that are no longer than longest
+proc strips {dev longest parity} {
+    set count [expr {int(ceil([sz $dev l] / double($longest)))}]
+    if {$count % 2 != $parity} {incr count}
+    return $count
+}
+
+# Find the centre of a box
+proc centre {box} {
+    lassign $box a b c d
+    list [expr {($a + $c) / 2}] [expr {($b + $d) / 2}]
+}
+
+proc lane {row net} {dict get $row lane,$net}
+proc strap {row net} {dict get $row strap,$net}
+proc mid {a b} {expr {($a + $b) / 2.0}}
+
+# Extend a lane on metal3 to x
+proc reach {row net x} {
+    lassign [lane $row $net] xa ya xb yb
+    rect m3 [expr {min($xa, $x - 0.3)}] $ya [expr {max($xb, $x + 0.3)}] $yb
+}
+
+# Run metal4 up between two metal3 points
+proc riser {x ya yb} {
+    stack $x $ya 3 4
+    stack $x $yb 3 4
+    rect m4 [expr {$x - 0.25}] $ya [expr {$x + 0.25}] $yb
+}
+
+# Join two metal3 points on one vertical, through metal4 unless they are close
+proc link {x ya yb} {
+    if {abs($yb - $ya) < 1.5} {
+        rect m3 [expr {$x - 0.25}] [expr {min($ya, $yb) - 0.25}] [expr {$x + 0.25}] [expr {max($ya, $yb) + 0.25}]
+    } else {
+        riser $x $ya $yb
+    }
+}
+
+# Drop a via2 on a resistor head and return its centre
+proc head {box} {
+    lassign [centre $box] x y
+    stack $x $y 2 3 0.2
+    list $x $y
+}
+
+# Tie a lane to the ring below it
+proc tie {x y} {stack $x $y 1 3}
+
+# Tie a lane down at both ends of its row, and return the lane's centre line
+proc ends {row net xa xb} {
+    lassign [lane $row $net] - ya - yb
+    set y [mid $ya $yb]
+    foreach x [list $xa $xb] {
+        reach $row $net $x
+        tie $x $y
+    }
+    return $y
+}
