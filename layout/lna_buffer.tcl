@@ -1,0 +1,117 @@
+# lna_buffer layout
+
+# Device sizes of the schematic (um)
+set size {
+    Mb  {w 240 l 0.13 ng 48}
+    Mbs {w 100 l 0.26 ng 20}
+    Cb  {w 42  l 42}
+    Rbb {w 0.5 l 140}
+}
+
+# Transistor terminals
+set pins {
+    Mb  {d vdd   g bg  s rfout}
+    Mbs {d rfout g bbn s vss}
+}
+
+# Spacings (um)
+set group_gap 0.6
+set lane_gap 0.4
+set strip_pitch 1.0
+set cap_gap 1.5
+set margin 0.5
+
+# Longest resistor strip (um)
+set strip_max 30.0
+
+# Largest MIM device (um2, rule MIM.g)
+set mim_area_max 5625.0
+
+set out build/layout/lna_buffer.gds
+
+source [file join [file dirname [info script]] draw.tcl]
+
+cellname rename (UNNAMED) lna_buffer
+load lna_buffer
+
+# Generate the capacitor
+if {[sz Cb w] * [sz Cb l] > $mim_area_max} {error "Cb exceeds the largest MIM device"}
+set cb_cell [magic::gencell_makecell sg13g2::cap_cmim w [sz Cb w] l [sz Cb l] doports 0]
+set cb_width [expr {[sz Cb w] + 1.2}]
+set cb_height [expr {[sz Cb l] + 1.2}]
+
+# Lay out Rbb in a column on the left, Cb right of it, and the row of Mb and Mbs under Cb
+set rbb_x [expr {$margin + [sz Rbb w] / 2}]
+set rbb_count [strips Rbb $strip_max 1]
+set cb_x [expr {$rbb_x + ($rbb_count - 1) * $strip_pitch + [sz Rbb w] / 2 + $cap_gap}]
+set row_x [expr {$cb_x + $cb_width / 2}]
+set row_y [expr {$margin + 1.5 + [row_half Mbs]}]
+set row [mos_row n $row_x $row_y [list [list Mb [sz Mb ng] top] [list Mbs [sz Mbs ng] bottom]] \
+    {vdd rfout vss}]
+lassign [dict get $row ring] ring_x1 ring_y1 ring_x2 ring_y2
+if {$ring_x1 < $cb_x || $ring_x2 > $cb_x + $cb_width} {error "the transistor row is wider than Cb"}
+set cb_y [expr {$ring_y2 + $cap_gap}]
+place $cb_cell [expr {$cb_x + $cb_width / 2}] [expr {$cb_y + $cb_height / 2}]
+set right [expr {$cb_x + $cb_width + $margin}]
+set top [expr {$cb_y + $cb_height + $margin}]
+
+# Start Rbb level with the Mb gate strap, so that its lower end joins the strap on metal2
+lassign [strap $row bg] bg_x1 bg_y1 bg_x2 bg_y2
+set rbb_y [expr {$bg_y1 - 0.1}]
+lassign [bank Rbb $rbb_x $rbb_y $rbb_count] rbb_vbb rbb_bg
+
+# Wire bg from the lower end of Rbb along the Mb gate strap to the Cb bottom plate
+# The schematic puts the top plate of Cb on g, and LVS holds a MIM's plates in order, so the
+# bottom plate and its larger parasitic stay on bg.
+lassign $rbb_bg hx1 hy1 hx2 hy2
+rect m2 $hx1 $bg_y1 $bg_x1 $bg_y2
+rect m2 $hx1 $hy1 $hx2 $bg_y2
+set plate_x [expr {$bg_x1 + 1.0}]
+set plate_y [mid $bg_y1 $bg_y2]
+stack $plate_x $plate_y 2 5
+rect m5 [expr {$plate_x - 0.5}] [expr {$plate_y - 0.5}] [expr {$plate_x + 0.5}] [expr {$cb_y + 2.0}]
+
+# Bring vbb out from the upper end of Rbb
+lassign [head $rbb_vbb] vbb_x vbb_y
+rect m3 [expr {$vbb_x - 0.3}] $vbb_y [expr {$vbb_x + 0.3}] [expr {$vbb_y + 1.5}]
+
+# Bring g out from the Cb top plate on topmetal1
+set g_x [expr {$cb_x + 4.0}]
+rect m6 [expr {$g_x - 1.0}] [expr {$top - 4.0}] [expr {$g_x + 1.0}] $top
+
+# Run rfout out to the right edge, widened past the ring
+reach $row rfout [expr {$right - 0.3}]
+lassign [lane $row rfout] - rf_y1 - rf_y2
+rect m3 [expr {$ring_x2 - 0.3}] [expr {$rf_y1 - 1.0}] $right [expr {$rf_y2 + 1.0}]
+
+# Run vdd out to the left edge under Rbb, widened over the rfout band past the ring
+reach $row vdd 0.3
+lassign [lane $row vdd] - vdd_y1 - vdd_y2
+rect m3 0 $rf_y1 [expr {$ring_x1 + 0.3}] $vdd_y2
+
+# Tie vss to the ring at both ends of the Mbs lane, and bring it out at the bottom
+lassign [lane $row vss] vss_x1 vss_y1 vss_x2 vss_y2
+set tie_y [expr {$ring_y1 + 0.17}]
+foreach x [list [expr {$vss_x1 + 0.5}] [expr {$vss_x2 - 0.5}]] {
+    stack $x $tie_y 1 3
+    rect m3 [expr {$x - 0.25}] $tie_y [expr {$x + 0.25}] $vss_y2
+}
+set vss_x [expr {$vss_x2 - 1.0}]
+rect m3 [expr {$vss_x - 1.0}] 0 [expr {$vss_x + 1.0}] $vss_y2
+
+# Bring bbn out from the Mbs gate strap at the bottom
+lassign [strap $row bbn] xa ya xb yb
+set bbn_x [mid $xa $xb]
+stack $bbn_x [mid $ya $yb] 2 4
+rect m4 [expr {$bbn_x - 0.25}] 0 [expr {$bbn_x + 0.25}] [mid $ya $yb]
+
+# Label the ports in schematic order
+pin g m6 $g_x [expr {$top - 1.0}] 1
+pin rfout m3 [expr {$right - 1.0}] [mid $rf_y1 $rf_y2] 2
+pin vbb m3 $vbb_x [expr {$vbb_y + 1.0}] 3
+pin bbn m4 $bbn_x 0.5 4
+pin vdd m3 0.5 [mid $vdd_y1 $vdd_y2] 5
+pin vss m3 $vss_x 0.5 6
+
+gds write $out
+quit -noprompt
