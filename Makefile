@@ -62,9 +62,9 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1
 	@test -s $@ || { grep -i -B2 -A2 error build/layout/$*.log; exit 1; }
 
-# picture of the layout for the documents
-layout_png: build/layout/lna_core.gds
-	$(PNG_PYTHON) scripts/layout_png.py build/layout/lna_core.gds doc/lna_core_layout.png
+# pictures of the drawn blocks, doc/CELL_layout.png, generated here and committed with the script
+layout_png: $(DRAWN:%=build/layout/%.gds)
+	$(PNG_PYTHON) scripts/layout_png.py --out doc $^
 
 # every bench at the typical corner, then one table of every row
 typical: netlists layout model

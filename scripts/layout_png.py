@@ -1,4 +1,4 @@
-"""Picture of a GDS layout as PNG, in the kit's layer colours."""
+"""Pictures of GDS layouts as PNG, in the kit's layer colours."""
 
 import argparse
 import os
@@ -6,18 +6,10 @@ import os
 import klayout.lay as lay
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("gds")
-    parser.add_argument("png")
-    parser.add_argument("--width", type=int, default=900)
-    args = parser.parse_args()
-
+def draw(gds, out, scale, width_max, layers):
     # Load the layout with the kit's layer properties
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    layers = os.path.join(pdk_root, "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
     view = lay.LayoutView()
-    view.load_layout(args.gds)
+    view.load_layout(gds)
     view.load_layer_props(layers)
     view.max_hier()
 
@@ -26,12 +18,30 @@ def main():
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
 
-    # Frame the top cell with a small margin
-    box = view.active_cellview().cell.dbbox()
-    height = int(args.width * box.height() / box.width())
+    # Frame the top cell with a small margin, every cell at one scale unless it is too wide
+    cell = view.active_cellview().cell
+    box = cell.dbbox()
+    width = min(width_max, int(round(box.width() * scale)))
+    height = int(width * box.height() / box.width())
     view.zoom_box(box.enlarged(box.width() * 0.01, box.height() * 0.01))
-    print(f"writing {args.png} ({args.width} x {height} pixels)")
-    view.save_image(args.png, args.width, height)
+    # Name the picture after the top cell
+    png = os.path.join(out, f"{cell.name}_layout.png")
+    print(f"writing {png} ({width} x {height} pixels)")
+    view.save_image(png, width, height)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("gds", nargs="+")
+    parser.add_argument("--out", default="doc", help="folder for the pictures")
+    parser.add_argument("--scale", type=float, default=6.0, help="pixels per um")
+    parser.add_argument("--width", type=int, default=900, help="widest picture in pixels")
+    args = parser.parse_args()
+
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    layers = os.path.join(pdk_root, "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+    for gds in args.gds:
+        draw(gds, args.out, args.scale, args.width, layers)
 
 
 if __name__ == "__main__":
