@@ -38,7 +38,7 @@ Every figure below comes from `signoff run signoff/bonra.toml`, with lna_core ex
 | IIP3 at 2.4 GHz, model, stretch (printed, not gating) | at least -5 dBm | -8.85 dBm, missed | ff_hot |
 | Model against transistors, S21 at 2.4 GHz | at most 0.5 dB | 0.20 dB | ff_cold |
 
-The settled two-tone record of `make twotone` (doc/twotone_record.rst, core extracted) gives IIP3 of -7.4 to -9.2 dBm on transistors, worst at ff_hot, against a goal of -8 dBm that is not met. At tt the model gives -7.46 dBm against -7.82 dBm in that record, within the 1 dB that the IIP3 row requires, and it stays within 0.65 dB of the record at every corner. The crossings of the specification's ranges, run once outside CI by `make crossings`, are in doc/crossings.rst. The drawn core passes `signoff run signoff/lna_core.toml` with no DRC error, an LVS match and S11 of -7.94 dB at ss_cold with the core alone. signoff/pending lists what is not met or not built yet, with the reason for each.
+The settled two-tone record of `make twotone` (doc/twotone_record.rst, core extracted) gives IIP3 of -7.4 to -9.2 dBm on transistors, worst at ff_hot, against a goal of -8 dBm that is not met. At tt the model gives -7.46 dBm against -7.82 dBm in that record, within the 1 dB that the IIP3 row requires, and it stays within 0.65 dB of the record at every corner. The crossings of the specification's ranges, run once outside CI by `make crossings`, are in doc/crossings.rst. The drawn core passes `signoff run signoff/lna_core.toml` with no DRC error, an LVS match and S11 of -7.94 dB at ss_cold with the core alone. The drawn buffer passes `signoff run signoff/lna_buffer.toml` with no DRC error, an LVS match and a gain of -2.81 dB at ff_hot with the buffer alone. signoff/pending lists what is not met or not built yet, with the reason for each.
 
 ## Model
 
@@ -67,7 +67,7 @@ To pass the tests as CI does (it installs what it uses, then runs `make test`):
 
     bash .ci/run
 
-`make` netlists the schematics into build/xschem and draws lna_core into build/layout/lna_core.gds. `make typical` ends with one table of every row at tt. `make test` runs pytest on the measurement code, `signoff run` on each configuration in signoff/, and prints signoff/pending. `make` also compiles the Verilog-A model into build/model/bonra.osdi. `make twotone` and `make crossings` run the longer records outside CI and rewrite doc/twotone_record.rst and doc/crossings.rst. `make plots` redraws the datasheet's curves, `make model_library` refits the model at every corner and rewrites model/bonra_corners.lib and doc/model_parameters.rst, and `python3 scripts/datasheet_table.py` rewrites the datasheet's table from the last `signoff run`. `make layout_png` redraws doc/lna_core_layout.png from the GDS.
+`make` netlists the schematics into build/xschem and draws lna_core and lna_buffer into build/layout/lna_core.gds and build/layout/lna_buffer.gds. `make typical` ends with one table of every row at tt. `make test` runs pytest on the measurement code, `signoff run` on each configuration in signoff/, and prints signoff/pending. `make` also compiles the Verilog-A model into build/model/bonra.osdi. `make twotone` and `make crossings` run the longer records outside CI and rewrite doc/twotone_record.rst and doc/crossings.rst. `make plots` redraws the datasheet's curves, `make model_library` refits the model at every corner and rewrites model/bonra_corners.lib and doc/model_parameters.rst, and `python3 scripts/datasheet_table.py` rewrites the datasheet's table from the last `signoff run`. `make layout_png` redraws the layout pictures (doc/lna_core_layout.png and doc/lna_buffer_layout.png) from the GDS, every block at one scale.
 
 ## Sign-off
 
@@ -88,13 +88,23 @@ signoff/bonra.toml holds every row of the specification and two rows of the proj
 
 signoff/lna_core.toml is a configuration of kind analog for the drawn core alone, at tt, ss_cold and ff_hot. It requires zero DRC errors in the kit's KLayout deck and an LVS match in netgen, and holds one row of its own: S11 at most -7 dB from 0.5 to 2.5 GHz with the core extracted, driven from the port and loaded by lna_gain, with lna_dac for bias (benches/core.sp). The planted fault replica_source_on_vloc moves the first source strip of each replica PMOS group onto vloc and must fail LVS.
 
+signoff/lna_buffer.toml judges the drawn buffer alone in the same way and at the same corners. Its one row asks for a gain from g to rfout of at least -3.5 dB from 0.5 to 2.5 GHz with the buffer extracted, driven through the gain stage's 100 ohm load resistor and loaded by the mixer, with lna_dac for bias (benches/buffer.sp). The run also prints the buffer's area and wiring capacitance. The planted fault sink_gate_on_vss drops a via where a vss tie crosses the Mbs gate strap, which shorts bbn to vss, and must fail LVS.
+
 ## Layout
 
-layout/lna_core.tcl draws lna_core with the kit's Magic device generators and wires of its own, from one table of sizes at its top, which must match xschem/lna_core.sch (LVS names any difference). Mn1 and Mn1r share one common-centroid row of 5 um fingers (4, 1, 12, 1, 4), and Mp1 and Mp1r share the next (10, 2, 20, 2, 10) in one n-well on vloc. The rows sit under the gap between Cp and Cf, so rfin and x stay short. Each MIM's bottom plate, which carries more parasitic, faces its lower-impedance node: rfin for Cp and Cf, x for Cg. Cf is two 84 by 42 um devices, because one MIM may not exceed 5625 um2. The cell is 151.6 by 131.3 um.
+Each drawn block has its own Magic script in layout/, which draws it with the kit's device generators and wires of its own, from one table of sizes at its top. That table must match the block's schematic (LVS names any difference). The scripts share the drawing procedures in layout/draw.tcl: rectangles, via stacks, port labels, transistor rows with their metal3 lanes and tap ring, and resistor banks.
+
+In lna_core, Mn1 and Mn1r share one common-centroid row of 5 um fingers (4, 1, 12, 1, 4), and Mp1 and Mp1r share the next (10, 2, 20, 2, 10) in one n-well on vloc. The rows sit under the gap between Cp and Cf, so rfin and x stay short. Each MIM's bottom plate, which carries more parasitic, faces its lower-impedance node: rfin for Cp and Cf, x for Cg. Cf is two 84 by 42 um devices, because one MIM may not exceed 5625 um2. The cell is 151.6 by 131.3 um.
 
 ![lna_core layout](doc/lna_core_layout.png)
 
 The extraction puts 119 fF of wiring and plate parasitic on rfin and 86 fF on x. The top level's wire loads therefore cover only the wiring between cells (10 fF on rfin and 15 fF on x, from 0.07 fF/um for a 0.5 um Metal3 line in Magic's extraction).
+
+In lna_buffer, Mb and Mbs share one row of 5 um fingers under Cb, with rfout on the middle lane between them. rfout leaves at the right edge on a 3.3 um wide Metal3 strip, and vdd at the left edge on a 3.0 um one. Rbb is five 28 um strips beside Cb, and its lower end joins the Mb gate strap on Metal2. The schematic gives Cb its top plate on g, and LVS holds a MIM's plates in order, so Cb's bottom plate is on bg although g is the lower-impedance side. The cell is 50.2 by 54.9 um.
+
+![lna_buffer layout](doc/lna_buffer_layout.png)
+
+The extraction puts 137 fF of wiring in the buffer. rfout carries 66 fF of it, mostly 44 fF to vdd between the neighbouring Metal1 strips of Mb's own fingers and 16 fF to vss, where the top level's wire load estimates 20 fF. bg has 27 fF to the substrate, mostly the bottom plate of Cb. At ff_hot the extracted buffer gives 0.25 dB less than its schematic (-2.81 against -2.56 dB). The same bench with the bottom plate's parasitic moved to g gives -2.74 dB.
 
 ## Benches
 
@@ -114,6 +124,7 @@ Every bench is a plain ngspice deck in benches/ that includes the netlist of bon
 | model | command bench `python3 -m bonra.model`: DC and AC sweeps of the transistors, the fit, then the model on the sparam, twotone and noise benches | iip3_dbm, s21_error_db | 14 s (wall clock, all its runs) |
 | noise_sweep | .noise from 0.1 to 6 GHz, for the datasheet only | nf_2g4_db | |
 | core | .ac of lna_core alone from 0.5 to 2.5 GHz, in signoff/lna_core.toml | s11_max_db | 0.8 s |
+| buffer | .ac of lna_buffer alone from 0.5 to 2.5 GHz, in signoff/lna_buffer.toml | buffer_gain_db | 0.8 s |
 
 S21 into the mixer is 2 Z21 / (Z11 + 50) of the two-port that holds the mixer load, and K comes from the same two-port. The loop bench runs on a netlist that `scripts/open_loop.awk` derives from the shipped bonra_lna, so it always measures the top level that ships. bonra.twotone takes each tone and both third-order products on their exact bins over a whole number of beat periods, and refers IIP3 to the available power of one tone with the worse product.
 
@@ -122,11 +133,11 @@ S21 into the mixer is 2 Z21 / (Z11 + 50) of the two-port that holds the mixer lo
 | Folder | Contents |
 |---|---|
 | xschem/ | one schematic and symbol per cell: lna_core, lna_gain, lna_buffer, lna_dac and the top level bonra_lna |
-| layout/ | the Magic script that draws lna_core |
+| layout/ | the Magic scripts that draw lna_core and lna_buffer, and their shared drawing procedures |
 | benches/ | ngspice decks and the board fixture |
 | bonra/ | Python measurement code (S-parameter figures, noise shares, two-tone intercept) and the model fit |
 | model/ | the Verilog-A model and its generated model cards, one per corner |
 | tests/ | pytest cases, with inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits copy and the pending list |
-| scripts/ | the loop-opening netlist filter, the two-tone and crossing records, the datasheet's plots, tables and model cards, and the layout picture |
+| scripts/ | the loop-opening netlist filter, the two-tone and crossing records, the datasheet's plots, tables and model cards, and the layout pictures |
 | doc/ | the datasheet with its plots and tables, design review table, design failure notes, the two-tone and crossing records |
