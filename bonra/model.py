@@ -199,7 +199,7 @@ def operating_point(runner):
 def degeneration(runner):
     """Resistance that, beside the gain stage's source resistor, gives its 2.4 GHz real part."""
     text = (f"* bonra model fit, degeneration\n{runner.transistors()}\n"
-            "xgain 0 0 0 0 lna_gain\nidegen 0 xgain.s dc 0 ac 1\n"
+            "xgain 0 0 0 0 0 lna_gain\nidegen 0 xgain.s dc 0 ac 1\n"
             f".control\nset num_threads=1\nac lin 3 1k {RF_HZ:g}\n"
             "wrdata degeneration.txt v(xgain.s)\n.endc\n.end\n")
     runner.run("degeneration", text, ["degeneration.txt"])

@@ -8,7 +8,7 @@ set size {
     Mp1r {w 20  l 0.13 ng 4}
     Mf   {w 80  l 0.13 ng 16}
     Mfs  {w 96  l 0.26 ng 16}
-    Mgr  {w 30  l 0.13 ng 6}
+    Mgr  {w 27.5 l 0.13 ng 5}
     Cp   {w 58  l 58}
     Cf   {w 84  l 42 ny 2}
     Cg   {w 36  l 36}
@@ -17,7 +17,7 @@ set size {
     Rb   {w 0.5 l 210}
     Rf   {w 2   l 60}
     Rgr  {w 0.5 l 71.4}
-    Rsr  {w 0.5 l 10.5}
+    Rsr  {w 0.5 l 14.29}
 }
 
 # Transistor terminals
@@ -28,7 +28,7 @@ set pins {
     Mp1r {d xr   g vgp  s vrep}
     Mf   {d vloc g gf   s fs}
     Mfs  {d fs   g fbn  s vss}
-    Mgr  {d gr   g xr   s sr}
+    Mgr  {d gr   g vbg  s sr}
 }
 
 # Spacings (um)
@@ -190,7 +190,7 @@ lassign [head $rgp_gp] hx hy
 stack $hx $hy 3 6
 rect m6 [expr {$hx - 0.85}] $hy [expr {$hx + 0.85}] [expr {$cap_y + 2.0}]
 
-# Wire xr to the Mn1r and Mgr gates and the Mn1r and Mp1r drains
+# Wire xr to the Mn1r gates and the Mn1r and Mp1r drains
 lassign [strap $n1 xr] xa ya xb yb
 rect m2 $spine_xr $ya $xb $yb
 stack $spine_xr [mid $ya $yb] 2 4
@@ -199,11 +199,16 @@ reach $p xr $spine_xr
 lassign [lane $n1 xr] - ya - yb
 set xr_high [mid $ya $yb]
 lassign [lane $p xr] - ya - yb
-stack $spine_xr [mid $ya $yb] 3 4
-lassign [strap $n2 xr] xa ya xb yb
-rect m2 $spine_xr $ya $xb $yb
-stack $spine_xr [mid $ya $yb] 2 3
 riser $spine_xr [mid $ya $yb] $xr_high
+
+# Bring vbg down from the Mgr gates, left of the xr spine
+lassign [strap $n2 vbg] xa ya xb yb
+set vbg_x [expr {$spine_xr - 0.9}]
+set vbg_top [mid $ya $yb]
+set vbg_low [expr {[lindex [dict get $n2 ring] 1] - 1.0}]
+rect m2 $vbg_x $ya $xb $yb
+stack $vbg_x $vbg_top 2 4
+rect m4 [expr {$vbg_x - 0.25}] $vbg_low [expr {$vbg_x + 0.25}] $vbg_top
 
 # Wire vgp to the Mp1r gates and Rgp along the bus
 lassign [dict get $n2 ring] r2x1
@@ -310,7 +315,8 @@ pin vloc m3 [expr {$vloc_x + 5.0}] $bus_vloc 3
 pin vrep m3 {*}$vrep_label 4
 pin vgp m3 [expr {$vgp_x - 3.0}] $bus_vgp 5
 pin fbn m4 $fbn_x [expr {$fbn_y + 0.3}] 6
-pin vss m3 [expr {$vss_x - 3.0}] $bus_vss 7
+pin vbg m4 $vbg_x [expr {$vbg_low + 0.3}] 7
+pin vss m3 [expr {$vss_x - 3.0}] $bus_vss 8
 
 gds write $out
 quit -noprompt

@@ -10,7 +10,8 @@ C {iopin.sym} -400 60 0 0 {name=p3 lab=vloc}
 C {iopin.sym} -400 90 0 0 {name=p4 lab=vrep}
 C {ipin.sym} -400 120 0 0 {name=p5 lab=vgp}
 C {ipin.sym} -400 150 0 0 {name=p6 lab=fbn}
-C {iopin.sym} -400 180 0 0 {name=p7 lab=vss}
+C {ipin.sym} -400 180 0 0 {name=p8 lab=vbg}
+C {iopin.sym} -400 210 0 0 {name=p7 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mn1 l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=x}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=rfin}
@@ -79,17 +80,17 @@ C {lab_pin.sym} 740 480 0 0 {name=l36 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 780 450 0 1 {name=l37 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 780 480 0 1 {name=l38 sig_type=std_logic lab=vloc}
 T {replica 1:10 of Mp1, well shared with Mp1} 700 530 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 480 0 0 {name=Mgr l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 480 0 0 {name=Mgr l=0.13u w=27.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 450 0 1 {name=l39 sig_type=std_logic lab=gr}
-C {lab_pin.sym} 1120 480 0 0 {name=l40 sig_type=std_logic lab=xr}
+C {lab_pin.sym} 1120 480 0 0 {name=l40 sig_type=std_logic lab=vbg}
 C {lab_pin.sym} 1160 510 0 1 {name=l41 sig_type=std_logic lab=sr}
 C {lab_pin.sym} 1160 480 0 1 {name=l42 sig_type=std_logic lab=vss}
-T {replica 1:10 of Mg} 1080 530 0 0 0.18 0.18 {}
+T {replica 1:10 of Mg, mirrors the vbg diode} 1080 530 0 0 0.18 0.18 {}
 C {sg13g2_pr/rsil.sym} 1520 480 0 0 {name=Rgr w=0.5u l=71.4u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1520 450 0 0 {name=l43 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 1520 510 0 0 {name=l44 sig_type=std_logic lab=gr}
 T {10x Rg} 1460 530 0 0 0.18 0.18 {}
-C {sg13g2_pr/rsil.sym} 0 720 0 0 {name=Rsr w=0.5u l=10.5u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 720 0 0 {name=Rsr w=0.5u l=14.29u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 690 0 0 {name=l45 sig_type=std_logic lab=sr}
 C {lab_pin.sym} 0 750 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {10x Rs} -60 770 0 0 0.18 0.18 {}

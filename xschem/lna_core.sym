@@ -27,7 +27,10 @@ L 4 140 -10 120 -10 {}
 B 5 137.5 -12.5 142.5 -7.5 {name=fbn dir=in}
 T {fbn} 115 -16 0 1 0.2 0.2 {}
 L 4 140 10 120 10 {}
-B 5 137.5 7.5 142.5 12.5 {name=vss dir=inout}
-T {vss} 115 4 0 1 0.2 0.2 {}
+B 5 137.5 7.5 142.5 12.5 {name=vbg dir=in}
+T {vbg} 115 4 0 1 0.2 0.2 {}
+L 4 140 30 120 30 {}
+B 5 137.5 27.5 142.5 32.5 {name=vss dir=inout}
+T {vss} 115 24 0 1 0.2 0.2 {}
 T {@symname} 0 -70 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 55 0 0 0.2 0.2 {hcenter=true}

@@ -21,6 +21,7 @@ C {opin.sym} -400 390 0 0 {name=p14 lab=vgp}
 C {opin.sym} -400 420 0 0 {name=p15 lab=fbn}
 C {opin.sym} -400 450 0 0 {name=p16 lab=vbb}
 C {opin.sym} -400 480 0 0 {name=p17 lab=bbn}
+C {opin.sym} -400 510 0 0 {name=p18 lab=vbg}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mref l=1u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=iref}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=iref}
@@ -291,3 +292,27 @@ C {sg13g2_pr/cap_cmim.sym} 760 2160 0 0 {name=Cloc model=cap_cmim w=160u l=160u 
 C {lab_pin.sym} 760 2130 0 0 {name=l173 sig_type=std_logic lab=vloc}
 C {lab_pin.sym} 760 2190 0 0 {name=l174 sig_type=std_logic lab=vss}
 T {38 pF on vloc for the second pole} 700 2210 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=Mpg l=1u w=430u ng=43 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2430 0 1 {name=l175 sig_type=std_logic lab=vbgd}
+C {lab_pin.sym} -20 2400 0 0 {name=l176 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 20 2370 0 1 {name=l177 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 2400 0 1 {name=l178 sig_type=std_logic lab=vdd}
+T {gain-stage bias, 3.36x the IDAC diode} -60 2450 0 0 0.18 0.18 {}
+C {sg13g2_pr/rsil.sym} 380 2400 0 0 {name=Rdrop w=0.5u l=71.4u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 380 2370 0 0 {name=l179 sig_type=std_logic lab=vbgd}
+C {lab_pin.sym} 380 2430 0 0 {name=l180 sig_type=std_logic lab=vbg}
+T {1 kohm, brings Mpg's drain near its diode's} 320 2450 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 2400 0 0 {name=Mgd l=0.13u w=27.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 2370 0 1 {name=l181 sig_type=std_logic lab=vbg}
+C {lab_pin.sym} 740 2400 0 0 {name=l182 sig_type=std_logic lab=vbg}
+C {lab_pin.sym} 780 2430 0 1 {name=l183 sig_type=std_logic lab=sgd}
+C {lab_pin.sym} 780 2400 0 1 {name=l184 sig_type=std_logic lab=vss}
+T {1:10 diode copy of Mg} 700 2450 0 0 0.18 0.18 {}
+C {sg13g2_pr/rsil.sym} 1140 2400 0 0 {name=Rsd w=0.5u l=14.29u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1140 2370 0 0 {name=l185 sig_type=std_logic lab=sgd}
+C {lab_pin.sym} 1140 2430 0 0 {name=l186 sig_type=std_logic lab=vss}
+T {10x Rs} 1080 2450 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1520 2400 0 0 {name=Cvbg model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+C {lab_pin.sym} 1520 2370 0 0 {name=l187 sig_type=std_logic lab=vbg}
+C {lab_pin.sym} 1520 2430 0 0 {name=l188 sig_type=std_logic lab=vss}
+T {5 pF on vbg} 1460 2450 0 0 0.18 0.18 {}
