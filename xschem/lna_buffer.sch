@@ -11,9 +11,9 @@ C {ipin.sym} -400 90 0 0 {name=p4 lab=bbn}
 C {iopin.sym} -400 120 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 150 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cb model=cap_cmim w=42u l=42u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=g}
-C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=bg}
-T {2.6 pF, corner near 30 MHz with Rbb} -60 50 0 0 0.18 0.18 {}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=bg}
+C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=g}
+T {2.6 pF, corner near 30 MHz with Rbb, bottom plate on g} -60 50 0 0 0.18 0.18 {}
 C {sg13g2_pr/rsil.sym} 380 0 0 0 {name=Rbb w=0.5u l=140u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 380 -30 0 0 {name=l3 sig_type=std_logic lab=bg}
 C {lab_pin.sym} 380 30 0 0 {name=l4 sig_type=std_logic lab=vbb}

@@ -31,7 +31,7 @@ C {sg13g2_pr/cap_cmim.sym} 0 240 0 0 {name=Cc model=cap_cmim w=52u l=52u m=1 spi
 C {lab_pin.sym} 0 210 0 0 {name=l11 sig_type=std_logic lab=gb}
 C {lab_pin.sym} 0 270 0 0 {name=l12 sig_type=std_logic lab=x}
 T {4 pF from x, bottom plate on x} -60 290 0 0 0.18 0.18 {}
-C {sg13g2_pr/rsil.sym} 380 240 0 0 {name=Rbg w=0.5u l=142.9u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 380 240 0 0 {name=Rbg w=0.5u l=71.4u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 380 210 0 0 {name=l13 sig_type=std_logic lab=gb}
 C {lab_pin.sym} 380 270 0 0 {name=l14 sig_type=std_logic lab=vbg}
-T {2 kohm to vbg, corner near 17 MHz} 320 290 0 0 0.18 0.18 {}
+T {1 kohm to vbg, corner near 35 MHz, above the loop crossover} 320 290 0 0 0.18 0.18 {}
