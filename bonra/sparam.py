@@ -35,6 +35,13 @@ def worst(freq, values, mode):
     return values[index], freq[index]
 
 
+def flatness(freq, values):
+    """Highest less lowest value, with the frequencies of both."""
+    highest, high_freq = worst(freq, values, "max")
+    lowest, low_freq = worst(freq, values, "min")
+    return highest - lowest, high_freq, low_freq
+
+
 def band(freq, values, low, high):
     """Samples from low to high, with edges inside the grid interpolated onto it."""
     inside = (freq > low) & (freq < high)
@@ -110,6 +117,7 @@ def figures(network):
     # Gain into the mixer load and input match
     gain = db(2 * z21 / (z11 + REFERENCE_OHM))
     s21_min, s21_freq = worst(*band(freq, gain, *GAIN_BAND), "min")
+    s21_flatness, s21_max_freq, _ = flatness(*band(freq, gain, *GAIN_BAND))
     s11_max, _ = worst(*band(freq, db(s11), *GAIN_BAND), "max")
 
     # Rollett stability factor
@@ -126,6 +134,8 @@ def figures(network):
         "k_min": k_min,
         "k_min_freq_ghz": k_freq / 1e9,
         "s21_2g4_db": np.interp(2.4e9, freq, gain),
+        "s21_flatness_db": s21_flatness,
+        "s21_max_freq_ghz": s21_max_freq / 1e9,
     }
     for name, value in results.items():
         if not np.isfinite(value):

@@ -68,6 +68,31 @@ def test_amplifier_figures():
     assert results["k_min"] == pytest.approx(1.84 / 0.16, rel=1e-5)
 
 
+def test_rolloff_flatness():
+    results = sparam.figures(sparam.read(str(CASES / "rolloff.s2p")))
+    # As the amplifier case with 1 pF on the output: 2 Z21 / (Z11 + 50) = 0.32 / (0.0368 + j 2 w C)
+    def gain_db(freq):
+        return 20 * math.log10(0.32 / abs(0.0368 + 2j * 2 * math.pi * freq * 1e-12))
+    assert results["s21_flatness_db"] == pytest.approx(gain_db(0.5e9) - gain_db(2.5e9), abs=1e-3)
+    assert results["s21_max_freq_ghz"] == pytest.approx(0.5)
+    assert results["s21_min_freq_ghz"] == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_flatness_ignores_order(order):
+    freq = np.array([0.5e9, 1.0e9, 1.5e9, 2.0e9, 2.5e9])[::order]
+    gain = np.array([12.0, 15.5, 13.0, 14.0, 11.0])[::order]
+    span, high_freq, low_freq = sparam.flatness(freq, gain)
+    assert span == pytest.approx(4.5)
+    assert high_freq == 1.0e9
+    assert low_freq == 2.5e9
+
+
+def test_flatness_of_rising_gain():
+    span, high_freq, low_freq = sparam.flatness(np.array([0.5e9, 2.5e9]), np.array([10.0, 13.0]))
+    assert (span, high_freq, low_freq) == (pytest.approx(3.0), 2.5e9, 0.5e9)
+
+
 def test_swapped_ports_fail():
     network = sparam.read(str(CASES / "amplifier_swapped.s2p"))
     with pytest.raises(sparam.SparamError, match="swapped"):
@@ -163,20 +188,21 @@ def test_cli_prints_figures():
     lines = figure_lines(result.stdout)
     names = [line.split(" = ")[0] for line in lines]
     assert names == ["s21_min_db", "s21_min_freq_ghz", "s11_max_db", "k_min",
-                     "k_min_freq_ghz", "s21_2g4_db"]
+                     "k_min_freq_ghz", "s21_2g4_db", "s21_flatness_db", "s21_max_freq_ghz"]
     values = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
     assert values["s21_min_db"] == pytest.approx(-3.52183, abs=1e-5)
     assert values["s21_min_freq_ghz"] == 0.5
     assert values["k_min"] == pytest.approx(4.55556, abs=1e-5)
     assert values["k_min_freq_ghz"] == 0.01
     assert values["s21_2g4_db"] == pytest.approx(-3.52183, abs=1e-5)
+    assert values["s21_flatness_db"] == pytest.approx(0, abs=1e-6)
 
 
 def test_cli_reads_signoff_dir(tmp_path):
     (tmp_path / "sparam.s2p").write_text(ATTENUATOR.read_text())
     result = run_cli(env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode == 0, result.stderr
-    assert len(figure_lines(result.stdout)) == 6
+    assert len(figure_lines(result.stdout)) == 8
 
 
 @pytest.mark.parametrize("case", ["amplifier_swapped.s2p", "absent.s2p"])

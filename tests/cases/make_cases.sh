@@ -4,7 +4,7 @@
 set -e
 cd "$(dirname "$0")"
 
-for deck in attenuator amplifier amplifier_swapped; do
+for deck in attenuator amplifier amplifier_swapped rolloff; do
     echo "make_cases: $deck.s2p from $deck.cir"
 
     # Run the deck on one thread
