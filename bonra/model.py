@@ -29,6 +29,7 @@ X_NET = "xdut.x"
 G_NET = "xdut.g"
 VLOC_NET = "xdut.vloc"
 SOURCE_NET = "xdut.xgain.s"
+GATE_NET = "xdut.xgain.gb"
 DEGENERATION_CAP = "xdut.xgain.xcs"
 
 MIXER_LOAD = ("cmixer", "rmixer", "cmixer_dc")
@@ -40,6 +41,7 @@ SWEEP_STEPS = 25
 NOISE_SOURCES_OHM = (50.0, 400.0)
 RETURN_BAND = (1e5, 1e10)
 STAGE_BAND = (0.3e9, 6e9)
+GATE_BAND = (1e6, 6e9)
 
 
 class ModelError(Exception):
@@ -304,15 +306,16 @@ def small_signal(runner):
     """Z matrix of the LNA alone, and the gain to x, by AC current at each port."""
     sweep = "ac dec 40 1meg 20g"
     runner.bench("zmatrix", "iz1 0 rfin dc 0 ac 1\niz2 0 rfout dc 0 ac 0",
-                 f"{sweep}\nwrdata zmatrix1.txt v(rfin) v(rfout) v({X_NET})\n"
+                 f"{sweep}\nwrdata zmatrix1.txt v(rfin) v(rfout) v({X_NET}) v({GATE_NET})\n"
                  f"alter iz1 ac = 0\nalter iz2 ac = 1\n{sweep}\n"
                  "wrdata zmatrix2.txt v(rfin) v(rfout)", ["zmatrix1.txt", "zmatrix2.txt"],
                  board=runner.unloaded_board())
-    freq, (z11, z21, x1) = read_columns(runner.path("zmatrix1.txt"), 3, complex_values=True)
+    freq, (z11, z21, x1, gate1) = read_columns(runner.path("zmatrix1.txt"), 4,
+                                               complex_values=True)
     freq2, (_, z22) = read_columns(runner.path("zmatrix2.txt"), 2, complex_values=True)
     if len(freq) != len(freq2) or not np.allclose(freq, freq2):
         raise ModelError("zmatrix: the two sweeps differ in frequency")
-    return freq, z11, z21, z22, x1 / z11
+    return freq, z11, z21, z22, x1 / z11, gate1 / x1
 
 
 def return_paths(runner):
@@ -369,7 +372,7 @@ def fit(runner, cells):
     r_drain = drain_load(runner, op, state)
     state += f"\nrdrain {G_NET} drain_level {r_drain:.6g}\nvdrain drain_level 0 dc {op[G_NET]:.9g}"
     static = static_sweep(runner, op, state, hold_vloc, 1 / (1 / r_source + 1 / r_added))
-    freq, z11, z21, z22, gain_x = small_signal(runner)
+    freq, z11, z21, z22, gain_x, gate_x = small_signal(runner)
     parameters, costs = {"vin_dc": op["rfin"], "vout_dc": op["rfout"]}, {}
 
     # Input and output impedance
@@ -377,6 +380,10 @@ def fit(runner, cells):
     parameters.update(found)
     found, costs["output"] = modelfit.fit_output(freq, z22)
     parameters.update(found)
+
+    # Coupling from x to the gain stage's gate
+    parameters["a_gate"], parameters["tau_gate"], costs["gate"] = modelfit.fit_highpass(
+        "gate coupling", freq, gate_x, GATE_BAND)
 
     # Gain to x and from x to the output
     for prefix, transfer in (("x", gain_x), ("out", (z21 / z11) / gain_x)):
@@ -398,11 +405,13 @@ def fit(runner, cells):
 
     # Paths by which the nonlinear currents return to x
     poles = modelfit.pole_frequencies()
-    for key, (path_freq, z) in return_paths(runner).items():
-        residues, direct, costs[f"return_{key}"] = modelfit.fit_poles(
-            f"return from {key} to x", path_freq, z, RETURN_BAND, poles)
+    parameters["f_res"], parameters["q_res"], fits = modelfit.fit_returns(
+        return_paths(runner), RETURN_BAND, poles)
+    for key, (residues, direct, pair, cost) in fits.items():
         parameters.update({f"r_{key}_{index}": value for index, value in enumerate(residues)})
         parameters[f"d_{key}"] = direct
+        parameters[f"ra_{key}"], parameters[f"rb_{key}"] = pair
+        costs[f"return_{key}"] = cost
 
     # Input noise from two source resistances
     spectra = noise_spectra(runner, runner.transistors(), DUT_LINE, "transistors")
@@ -497,8 +506,9 @@ def main(argv=None):
         runner = Runner(folder, header, netlist, top_cell(TOP_NETLIST))
         parameters, costs = fit(runner, cells)
         for name, cost in costs.items():
-            print(f"model: {name} fit, relative RMS error {cost:.4f}")
+            print(f"model: {name} fit, relative error {cost:.4f}")
         figures = compare(runner, parameters)
+        figures["fit_error"] = max(costs.values())
     except (ModelError, FitError, twotone.TwotoneError, sparam.SparamError, OSError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1

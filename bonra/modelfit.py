@@ -7,7 +7,6 @@ from scipy.optimize import least_squares
 
 BOLTZMANN = 1.380649e-23
 NOISE_KELVIN = 290.0
-FIT_COST_LIMIT = 0.08
 
 
 class FitError(Exception):
@@ -76,16 +75,16 @@ def complex_data(name, freq, values, band):
     return freq[inside], values[inside]
 
 
-def solve(name, residual, start, lower, upper, limit=FIT_COST_LIMIT):
-    """Least squares on the logarithm of each positive parameter."""
+def solve(name, residual, start, lower, upper):
+    """Least squares on the logarithm of each positive parameter, and its relative RMS error."""
     start = np.asarray(start, dtype=float)
     result = least_squares(residual, start, bounds=(lower, upper), x_scale="jac",
                            max_nfev=4000, xtol=1e-12, ftol=1e-12)
     if not result.success:
         raise FitError(f"{name}: the fit did not converge ({result.message})")
     cost = math.sqrt(np.mean(result.fun ** 2))
-    if cost > limit:
-        raise FitError(f"{name}: relative RMS error {cost:.3g} exceeds {limit:g}")
+    if not math.isfinite(cost):
+        raise FitError(f"{name}: the fit gives no finite error")
     return result.x, cost
 
 
@@ -175,6 +174,26 @@ def fit_stage(name, freq, h, band, signal_band=(0.5e9, 2.5e9), weight=3.0):
     return best
 
 
+def highpass(freq, gain, tau):
+    s = 2j * math.pi * np.asarray(freq)
+    return gain * s * tau / (1 + s * tau)
+
+
+def fit_highpass(name, freq, h, band):
+    """Gain and time constant of a first-order high-pass, fitted to a complex transfer."""
+    freq, h = complex_data(name, freq, h, band)
+
+    def residual(log_values):
+        error = (highpass(freq, *np.exp(log_values)) - h) / np.abs(h)
+        return np.concatenate([error.real, error.imag])
+
+    tau = 1 / (2 * math.pi * math.sqrt(band[0] * band[1]))
+    start = np.log([np.max(np.abs(h)), tau])
+    values, cost = solve(name, residual, start, np.log([1e-3, tau / 1e4]), np.log([1e3, tau * 1e4]))
+    gain, tau = np.exp(values)
+    return gain, tau, cost
+
+
 def pole_frequencies(count=16, lowest=1e5, per_decade=3):
     """Real poles of the return transimpedances, as the model places them."""
     return lowest * 10.0 ** (np.arange(count) / per_decade)
@@ -185,7 +204,31 @@ def pole_sum(freq, residues, direct, poles):
     return np.sum(residues / (1 + s / (2 * math.pi * poles)), axis=1) + direct
 
 
-def fit_poles(name, freq, z, band, poles, limit=0.1):
+def resonance(freq, f0, q):
+    """Resonant pair of the return transimpedances: 1/D and (s/w0)/D, D = 1 + s/(w0 q) + (s/w0)^2."""
+    s = 2j * math.pi * np.asarray(freq) / (2 * math.pi * f0)
+    denominator = 1 + s / q + s * s
+    return np.stack([1 / denominator, s / denominator], axis=1)
+
+
+def fit_returns(paths, band, poles, f0_grid=np.logspace(6, 8, 41), q_grid=np.linspace(0.4, 4.0, 19)):
+    """Fixed real poles and one resonant pair shared by every return path.
+
+    The pair's frequency and Q are taken from a grid, as the pair that leaves the smallest error
+    on the worst path. Returns (f0, q, {path: (residues, direct, pair, error)}).
+    """
+    best = None
+    for f0 in f0_grid:
+        for q in q_grid:
+            fits = {key: fit_poles(key, freq, z, band, poles, pair=(f0, q))
+                    for key, (freq, z) in paths.items()}
+            worst = max(fit[3] for fit in fits.values())
+            if best is None or worst < best[0]:
+                best = (worst, f0, q, fits)
+    return best[1], best[2], best[3]
+
+
+def fit_poles(name, freq, z, band, poles, pair=None):
     """Real residues and a direct term on fixed poles, weighted to the transimpedance's size.
 
     The error of each point is taken against its own size plus a tenth of the peak, so the
@@ -194,16 +237,22 @@ def fit_poles(name, freq, z, band, poles, limit=0.1):
     freq, z = complex_data(name, freq, z, band)
     weight = 1 / (np.abs(z) + 0.1 * np.max(np.abs(z)))
     s = 2j * math.pi * freq[:, None]
-    basis = np.concatenate([1 / (1 + s / (2 * math.pi * poles)), np.ones((len(freq), 1))], axis=1)
+    columns = [1 / (1 + s / (2 * math.pi * poles)), np.ones((len(freq), 1))]
+    if pair is not None:
+        columns.append(resonance(freq, *pair))
+    basis = np.concatenate(columns, axis=1)
     weighted = basis * weight[:, None]
     target = z * weight
     values, *_ = np.linalg.lstsq(np.concatenate([weighted.real, weighted.imag]),
                                  np.concatenate([target.real, target.imag]), rcond=None)
-    residues, direct = values[:-1], values[-1]
-    error = np.max(np.abs(pole_sum(freq, residues, direct, poles) - z) * weight)
-    if error > limit:
-        raise FitError(f"{name}: fixed-pole fit leaves {error:.3g} of the weighted transimpedance")
-    return residues, direct, error
+    error = np.max(np.abs(basis @ values - z) * weight)
+    if not np.all(np.isfinite(values)) or not math.isfinite(error):
+        raise FitError(f"{name}: the fixed-pole fit gives no finite residue")
+    count = len(poles)
+    residues, direct = values[:count], values[count]
+    if pair is None:
+        return residues, direct, error
+    return residues, direct, values[count + 1:], error
 
 
 def noise_sources(zs_list, spectra, zin):

@@ -14,6 +14,7 @@ module bonra(rfin, rfout, vss);
 
     electrical bias, series_c, noise_node, x_state, x_rate, x_low, x;
     electrical out_state, out_rate, out_low;
+    electrical res_a, res_a_rate, res_b, res_b_rate, gate_low;
     electrical lag0, lag1, lag2, lag3, lag4, lag5, lag6, lag7, lag8, lag9, lag10, lag11, lag12, lag13, lag14, lag15;
     branch (rfin, series_c) series_rl;
 
@@ -40,6 +41,10 @@ module bonra(rfin, rfout, vss);
     // drawn from vloc by the rest (u is the input, x the x node, both from their bias)
     parameter real m20 = 0.0, m11 = 0.0, m02 = 0.0, m30 = 0.0, m21 = 0.0, m12 = 0.0, m03 = 0.0;
     parameter real k2_gain = 0.0, k3_gain = 0.0;
+
+    // Coupling from x to the gain stage's gate: gain at RF and high-pass time constant
+    parameter real a_gate = 1.0 from (0:inf);
+    parameter real tau_gate = 1e-6 from (0:inf);
     parameter real n20 = 0.0, n11 = 0.0, n02 = 0.0;
 
     // Transimpedance from each current to x: residues of the poles, and a direct term
@@ -61,6 +66,12 @@ module bonra(rfin, rfout, vss);
     parameter real r_inv_15 = 0.0, r_gain_15 = 0.0, r_loc_15 = 0.0;
     parameter real d_inv = 0.0, d_gain = 0.0, d_loc = 0.0;
 
+    // Resonant pair of the return transimpedances, (ra + rb s/w) / (1 + s/(w q) + (s/w)^2)
+    parameter real f_res = 1e7 from (0:inf);
+    parameter real q_res = 1.0 from (0:inf);
+    parameter real ra_inv = 0.0, ra_gain = 0.0, ra_loc = 0.0;
+    parameter real rb_inv = 0.0, rb_gain = 0.0, rb_loc = 0.0;
+
     // Gain stage to the output, normalized second and third order against x
     parameter real c2_gain = 0.0;
     parameter real c3_gain = 0.0;
@@ -77,7 +88,7 @@ module bonra(rfin, rfout, vss);
     parameter real r_out = 34.0 from (0:inf);
     parameter real c_out = 0.0 from [0:inf);
 
-    real u, x_lin, x_now, i_inv, i_gain, i_loc, y, out_lin, drive;
+    real u, x_lin, x_now, v_gate, i_inv, i_gain, i_loc, y, out_lin, drive, w_res;
 
     analog begin
         // Input network around the bias point
@@ -104,7 +115,10 @@ module bonra(rfin, rfout, vss);
         i_inv = m20 * u * u + m11 * u * x_now + m02 * x_now * x_now
                 + m30 * u * u * u + m21 * u * u * x_now + m12 * u * x_now * x_now
                 + m03 * x_now * x_now * x_now;
-        i_gain = k2_gain * x_now * x_now + k3_gain * x_now * x_now * x_now;
+        I(gate_low) <+ V(gate_low) - x_now;
+        I(gate_low) <+ tau_gate * ddt(V(gate_low));
+        v_gate = a_gate * (x_now - V(gate_low));
+        i_gain = k2_gain * v_gate * v_gate + k3_gain * v_gate * v_gate * v_gate;
         i_loc = n20 * u * u + n11 * u * x_now + n02 * x_now * x_now;
 
         // Each current returns to x through its transimpedance
@@ -124,12 +138,21 @@ module bonra(rfin, rfout, vss);
         `LAG(lag13, 13, r_inv_13, r_gain_13, r_loc_13)
         `LAG(lag14, 14, r_inv_14, r_gain_14, r_loc_14)
         `LAG(lag15, 15, r_inv_15, r_gain_15, r_loc_15)
-        I(x) <+ V(x) - (x_lin - V(x_low))
+        // Resonant pair, one section for each part of its numerator
+        w_res = `M_TWO_PI * f_res;
+        I(res_a_rate) <+ V(res_a_rate) - ddt(V(res_a));
+        I(res_a) <+ V(res_a) - (ra_inv * i_inv + ra_gain * i_gain + ra_loc * i_loc)
+                    + ddt(V(res_a)) / (w_res * q_res) + ddt(V(res_a_rate)) / (w_res * w_res);
+        I(res_b_rate) <+ V(res_b_rate) - ddt(V(res_b));
+        I(res_b) <+ V(res_b) - (rb_inv * i_inv + rb_gain * i_gain + rb_loc * i_loc)
+                    + ddt(V(res_b)) / (w_res * q_res) + ddt(V(res_b_rate)) / (w_res * w_res);
+
+        I(x) <+ V(x) - (x_lin - V(x_low)) - (V(res_a) + V(res_b_rate) / w_res)
                      - (V(lag0) + V(lag1) + V(lag2) + V(lag3) + V(lag4) + V(lag5) + V(lag6) + V(lag7) + V(lag8) + V(lag9) + V(lag10) + V(lag11) + V(lag12) + V(lag13) + V(lag14) + V(lag15))
                      - (d_inv * i_inv + d_gain * i_gain + d_loc * i_loc);
 
-        // Gain stage, normalized
-        y = x_now + c2_gain * x_now * x_now + c3_gain * x_now * x_now * x_now;
+        // Gain stage, normalized to x, its nonlinearity taken at the gate
+        y = x_now + (c2_gain * v_gate * v_gate + c3_gain * v_gate * v_gate * v_gate) / a_gate;
 
         // Gain to the output: second-order section with its zero, then the coupling high-pass
         I(out_rate) <+ V(out_rate) - ddt(V(out_state));

@@ -146,3 +146,41 @@ def test_command_without_run_folder_fails():
     assert result.returncode != 0
     assert figure_lines(result.stdout) == []
     assert "SIGNOFF_DIR" in result.stderr
+
+
+def test_poor_fit_gives_its_error():
+    # An inductive output cannot be an R with a shunt C, so the fit must report a large error
+    z = 30 + 2j * math.pi * FREQ * 2e-9
+    found, cost = modelfit.fit_output(FREQ, z)
+    assert set(found) == {"r_out", "c_out"}
+    assert cost > 0.05
+
+
+def test_resonant_return_recovered():
+    s = 2j * math.pi * FREQ
+    w = 2 * math.pi * 8e6
+    peak = (120 - 40 * s / w) / (1 + s / (w * 1.5) + (s / w) ** 2)
+    paths = {"gain": (FREQ, peak - 7 * s * 1e-10 / (1 + s * 1e-10)), "loc": (FREQ, 0.5 * peak + 3)}
+    poles = modelfit.pole_frequencies()
+
+    # Real poles alone cannot follow the peak, the shared pair can
+    assert modelfit.fit_poles("gain", *paths["gain"], (1e6, 1e10), poles)[2] > 0.05
+    f0, q, fits = modelfit.fit_returns(paths, (1e6, 1e10), poles)
+    assert f0 == pytest.approx(8e6, rel=0.06)
+    assert q == pytest.approx(1.5, rel=0.15)
+    for key, (residues, direct, pair, error) in fits.items():
+        assert error < 0.02, key
+    residues, direct, pair, _ = fits["gain"]
+    at_peak = np.array([8e6])
+    fitted = (modelfit.pole_sum(at_peak, residues, direct, poles)
+              + modelfit.resonance(at_peak, f0, q) @ pair)[0]
+    expected = paths["gain"][1][np.argmin(np.abs(FREQ - 8e6))]
+    assert abs(fitted - expected) < 0.03 * abs(expected)
+
+
+def test_gate_coupling_recovered():
+    h = modelfit.highpass(FREQ, 0.88, 1 / (2 * math.pi * 35e6))
+    gain, tau, cost = modelfit.fit_highpass("gate", FREQ, h, (1e6, 6e9))
+    assert gain == pytest.approx(0.88, rel=1e-4)
+    assert 1 / (2 * math.pi * tau) == pytest.approx(35e6, rel=1e-4)
+    assert cost < 1e-6

@@ -1,0 +1,29 @@
+* bonra two-tone intermodulation at 0.9 GHz from the operating point
+.include build/xschem/bonra_lna.spice
+.include benches/board.inc
+
+* codes tied to the rails, dac 8 and fb 4
+xdut rfin rfout vdd 0 iref 0 0 0 vdd 0 0 vdd bonra_lna
+
+vsup vsup 0 dc {vdd}
+
+* two tones of -30 dBm available each, 20 mV open-circuit, from 50 ohm
+vtone1 source tone2 dc 0 sin(0 20m 0.90g)
+vtone2 tone2 0 dc 0 sin(0 20m 0.92g)
+rsource source port1 50
+cblock1 port1 rfin 100p
+cpad rfin 0 150f
+
+.control
+set num_threads=1
+tran 1p 60n 0 5p
+
+* keep one beat period after 10 ns of settling
+set wr_singlescale
+set wr_vecnames
+wrdata twotone.txt v(rfout) v(rfin) v(xdut.x) v(xdut.g) v(xdut.vloc)
+
+* log the run time, one thread
+rusage totalcputime
+.endc
+.end
