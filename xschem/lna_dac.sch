@@ -298,10 +298,10 @@ C {lab_pin.sym} -20 2400 0 0 {name=l176 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 20 2370 0 1 {name=l177 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 2400 0 1 {name=l178 sig_type=std_logic lab=vdd}
 T {gain-stage bias, 3.36x the IDAC diode} -60 2450 0 0 0.18 0.18 {}
-C {sg13g2_pr/rsil.sym} 380 2400 0 0 {name=Rdrop w=0.5u l=71.4u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 380 2400 0 0 {name=Rdrop w=0.5u l=57.1u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 380 2370 0 0 {name=l179 sig_type=std_logic lab=vbgd}
 C {lab_pin.sym} 380 2430 0 0 {name=l180 sig_type=std_logic lab=vbg}
-T {1 kohm, brings Mpg's drain near its diode's} 320 2450 0 0 0.18 0.18 {}
+T {800 ohm, lifts Mpg's drain toward its diode's, 0.23 V left at ss_hot} 320 2450 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 2400 0 0 {name=Mgd l=0.13u w=27.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 2370 0 1 {name=l181 sig_type=std_logic lab=vbg}
 C {lab_pin.sym} 740 2400 0 0 {name=l182 sig_type=std_logic lab=vbg}
