@@ -46,7 +46,8 @@ meas ac s21_0g9_db find s21_db at=0.9g
 meas ac s21_2g4_db find s21_db at=2.4g
 meas ac s21_2g5_db find s21_db at=2.5g
 
-* keep the curves for the datasheet
+* keep the curves for the datasheet, one frequency column
+set wr_singlescale
 wrdata nodes.txt input_db stage_x_db stage_g_db stage_out_db s21_db
 
 * log the run time, one thread

@@ -11,7 +11,7 @@ from simulated import describe
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 OUT = "build/crossings"
-BENCHES = ["sparam", "noise", "ripple", "supply", "loop", "startup", "twotone"]
+BENCHES = ["sparam", "noise", "ripple", "supply", "loop", "startup", "twotone", "twotone_low"]
 
 # Corners that the specification's ranges allow beyond the five CI corners
 CROSSINGS = [

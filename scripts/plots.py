@@ -25,7 +25,7 @@ from bonra.textfile import read_text
 CONFIG = "signoff/bonra.toml"
 LIMITS = "signoff/bonra.limits.toml"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-BENCHES = ["sparam", "noise", "noise_sweep", "loop", "twotone"]
+BENCHES = ["sparam", "nodes", "noise", "noise_sweep", "loop", "twotone"]
 SIM_LOG = "sim.log"
 DOC = ROOT / "doc"
 
@@ -219,6 +219,30 @@ def plot_sparam(out, source):
     finish(figure, caption(source, "sparam", CORNERS), "s21_s11.png")
 
 
+def plot_nodes(out, source):
+    """Gain of the input stage and of the gain stage across the band at every corner."""
+    figure, (top, bottom) = new_figure(2)
+    for corner in CORNERS:
+        path = run_folder(out, "nodes", corner) / "nodes.txt"
+        # Columns: frequency, gain into rfin, x/rfin, g/x, rfout/g, S21
+        table = read_table(path, 6)
+        freq = table[:, 0]
+        check_span(path, freq, BAND_GHZ[0] * 1e9, BAND_GHZ[1] * 1e9)
+        top.plot(freq / 1e9, table[:, 2], color=COLORS[corner], linewidth=1.2, label=corner)
+        bottom.plot(freq / 1e9, table[:, 3], color=COLORS[corner], linewidth=1.2)
+        print(f"plots: nodes {corner}: x/rfin {table[0, 2]:.2f} to {table[-1, 2]:.2f} dB, "
+              f"g/x {table[0, 3]:.2f} to {table[-1, 3]:.2f} dB", flush=True)
+    for axis in (top, bottom):
+        axis.grid(True, color="0.85", linewidth=0.5)
+    top.set_ylabel("x / rfin (dB)")
+    bottom.set_ylabel("g / x (dB)")
+    bottom.set_xlabel("Frequency (GHz)")
+    bottom.set_xlim(*BAND_GHZ)
+    top.set_title("Gain of the input stage and of the peaking gain stage", fontsize=10)
+    top.legend(fontsize=7, ncol=2, loc="upper right")
+    finish(figure, caption(source, "nodes", CORNERS), "stage_gain.png")
+
+
 def plot_noise(out, source):
     nf_limit = spec_limit("noise_figure", "max")
     figure, (axis,) = new_figure()
@@ -394,6 +418,7 @@ def main(argv=None):
 
         # Draw every plot
         plot_sparam(args.out, source)
+        plot_nodes(args.out, source)
         plot_noise(args.out, source)
         plot_twotone(args.out, source)
         plot_loop(args.out, source)
