@@ -151,7 +151,12 @@ proc mos_row {kind xc yc groups lanes} {
         set xa [expr {[lindex $xs 0] - 0.1}]
         set xb [expr {[lindex $xs end] + 0.1}]
         rect m3 $xa $y1 $xb $y2
+
+        # Cover each strip with metal2 across its lane, so that every via2 bar keeps its endcap
+        # The generator ends a strip's metal2 where its via1 array ends, which can fall inside
+        # an outer lane, and Magic sets the via2 cuts on a fixed grid (V2.c1).
         foreach xv $xs {
+            rect m2 [expr {$xv - 0.1}] $y1 [expr {$xv + 0.1}] $y2
             rect via2 [expr {$xv - 0.1}] [expr {$y1 + 0.05}] [expr {$xv + 0.1}] [expr {$y2 - 0.05}]
         }
         dict set row lane,$net [list $xa $y1 $xb $y2]
