@@ -273,3 +273,9 @@ proc ends {row net xa xb} {
     }
     return $y
 }
+
+# Name an inner net on a drawn metal shape, without making it a port
+proc tag {net layer x y} {
+    box [fmt $x]um [fmt $y]um [fmt $x]um [fmt $y]um
+    label $net c $layer
+}
