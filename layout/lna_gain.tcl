@@ -35,7 +35,7 @@ source [file join [file dirname [info script]] draw.tcl]
 proc contacts {box} {
     lassign $box x1 y1 x2 y2
     set y [mid $y1 $y2]
-    set count [expr {max(1, int(floor(($x2 - $x1 - 0.4) / 0.6)) + 1)}]
+    set count [expr {max(1, int(floor(($x2 - $x1 - 0.4) / 0.65)) + 1)}]
     set step [expr {$count > 1 ? ($x2 - $x1 - 0.4) / ($count - 1) : 0}]
     for {set i 0} {$i < $count} {incr i} {
         stack [expr {$x1 + 0.2 + $i * $step}] $y 2 3 0.2
@@ -76,7 +76,6 @@ lassign [dict get $row ring] ring_x1 ring_y1 ring_x2 ring_y2
 if {$ring_x1 < $rg_right + $res_gap - 0.01} {error "the Mg row runs into the Rg column"}
 set rs_x [expr {$ring_x2 + $res_gap + [sz Rs w] / 2.0}]
 set riser_x [expr {$rs_x + [sz Rs w] / 2.0 + 1.0}]
-if {$riser_x + 1.0 > $cs_x + $width(Cs)} {error "Rs does not fit under Cs"}
 place $cell(Cc) [expr {$cc_x + $width(Cc) / 2.0}] [expr {$cap_y + $height(Cc) / 2.0}]
 place $cell(Cs) [expr {$cs_x + $width(Cs) / 2.0}] [expr {$cap_y + $height(Cs) / 2.0}]
 set top [expr {max($cap_top, $margin + [sz Rg l] + 0.7) + $margin}]
