@@ -60,24 +60,24 @@ lassign [strap $row bg] bg_x1 bg_y1 bg_x2 bg_y2
 set rbb_y [expr {$bg_y1 - 0.1}]
 lassign [bank Rbb $rbb_x $rbb_y $rbb_count] rbb_vbb rbb_bg
 
-# Wire bg from the lower end of Rbb along the Mb gate strap to the Cb bottom plate
-# The schematic puts the top plate of Cb on g, and LVS holds a MIM's plates in order, so the
-# bottom plate and its larger parasitic stay on bg.
+# Wire bg from the lower end of Rbb along the Mb gate strap to the Cb top plate
+# The vias to the top plate sit below Cb and reach in on topmetal1, because the bottom plate
+# fills metal5 under the whole device.
 lassign $rbb_bg hx1 hy1 hx2 hy2
 rect m2 $hx1 $bg_y1 $bg_x1 $bg_y2
 rect m2 $hx1 $hy1 $hx2 $bg_y2
 set plate_x [expr {$bg_x1 + 1.0}]
 set plate_y [mid $bg_y1 $bg_y2]
-stack $plate_x $plate_y 2 5
-rect m5 [expr {$plate_x - 0.5}] [expr {$plate_y - 0.5}] [expr {$plate_x + 0.5}] [expr {$cb_y + 2.0}]
+stack $plate_x $plate_y 2 6
+rect m6 [expr {$plate_x - 0.85}] [expr {$plate_y - 0.85}] [expr {$plate_x + 0.85}] [expr {$cb_y + 2.0}]
 
 # Bring vbb out from the upper end of Rbb
 lassign [head $rbb_vbb] vbb_x vbb_y
 rect m3 [expr {$vbb_x - 0.3}] $vbb_y [expr {$vbb_x + 0.3}] [expr {$vbb_y + 1.5}]
 
-# Bring g out from the Cb top plate on topmetal1
+# Bring g out from the Cb bottom plate on metal5
 set g_x [expr {$cb_x + 4.0}]
-rect m6 [expr {$g_x - 1.0}] [expr {$top - 4.0}] [expr {$g_x + 1.0}] $top
+rect m5 [expr {$g_x - 1.0}] [expr {$top - 4.0}] [expr {$g_x + 1.0}] $top
 
 # Run rfout out to the right edge, widened past the ring
 reach $row rfout [expr {$right - 0.3}]
@@ -106,7 +106,7 @@ stack $bbn_x [mid $ya $yb] 2 4
 rect m4 [expr {$bbn_x - 0.25}] 0 [expr {$bbn_x + 0.25}] [mid $ya $yb]
 
 # Label the ports in schematic order
-pin g m6 $g_x [expr {$top - 1.0}] 1
+pin g m5 $g_x [expr {$top - 1.0}] 1
 pin rfout m3 [expr {$right - 1.0}] [mid $rf_y1 $rf_y2] 2
 pin vbb m3 $vbb_x [expr {$vbb_y + 1.0}] 3
 pin bbn m4 $bbn_x 0.5 4
