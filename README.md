@@ -38,7 +38,7 @@ Every figure below comes from `signoff run signoff/bonra.toml`, with lna_core ex
 | IIP3 at 2.4 GHz, model, stretch (printed, not gating) | at least -5 dBm | -8.85 dBm, missed | ff_hot |
 | Model against transistors, S21 at 2.4 GHz | at most 0.5 dB | 0.20 dB | ff_cold |
 
-The settled two-tone record of `make twotone` (doc/twotone_record.rst, core extracted) gives IIP3 of -7.4 to -9.2 dBm on transistors, worst at ff_hot, against a goal of -8 dBm that is not met. At tt the model gives -7.46 dBm against -7.82 dBm in that record, within the 1 dB that the IIP3 row requires, and it stays within 0.65 dB of the record at every corner. The crossings of the specification's ranges, run once outside CI by `make crossings`, are in doc/crossings.rst. The drawn core passes `signoff run signoff/lna_core.toml` with no DRC error, an LVS match and S11 of -7.94 dB at ss_cold with the core alone. The drawn buffer passes `signoff run signoff/lna_buffer.toml` with no DRC error, an LVS match and a gain of -2.81 dB at ff_hot with the buffer alone. signoff/pending lists what is not met or not built yet, with the reason for each.
+The settled two-tone record of `make twotone` (doc/twotone_record.rst, core extracted) gives IIP3 of -7.4 to -9.2 dBm on transistors, worst at ff_hot, against a goal of -8 dBm that is not met. At tt the model gives -7.46 dBm against -7.82 dBm in that record, within the 1 dB that the IIP3 row requires, and it stays within 0.65 dB of the record at every corner. The crossings of the specification's ranges, run once outside CI by `make crossings`, are in doc/crossings.rst. The drawn core passes `signoff run signoff/lna_core.toml` with no DRC error, an LVS match and S11 of -10.30 dB at ss_cold with the core alone. The drawn gain stage passes `signoff run signoff/lna_gain.toml` with no DRC error, an LVS match and a gain rise of 0.59 dB from 0.5 to 2.4 GHz at ss_cold with the stage alone. The drawn buffer passes `signoff run signoff/lna_buffer.toml` with no DRC error, an LVS match and a gain of -2.77 dB at ff_hot with the buffer alone. signoff/pending lists what is not met or not built yet, with the reason for each.
 
 ## Model
 
@@ -67,7 +67,7 @@ To pass the tests as CI does (it installs what it uses, then runs `make test`):
 
     bash .ci/run
 
-`make` netlists the schematics into build/xschem and draws lna_core and lna_buffer into build/layout/lna_core.gds and build/layout/lna_buffer.gds. `make typical` ends with one table of every row at tt. `make test` runs pytest on the measurement code, `signoff run` on each configuration in signoff/, and prints signoff/pending. `make` also compiles the Verilog-A model into build/model/bonra.osdi. `make twotone` and `make crossings` run the longer records outside CI and rewrite doc/twotone_record.rst and doc/crossings.rst. `make plots` redraws the datasheet's curves, `make model_library` refits the model at every corner and rewrites model/bonra_corners.lib and doc/model_parameters.rst, and `python3 scripts/datasheet_table.py` rewrites the datasheet's table from the last `signoff run`. `make layout_png` redraws the layout pictures (doc/lna_core_layout.png and doc/lna_buffer_layout.png) from the GDS, every block at one scale.
+`make` netlists the schematics into build/xschem and draws lna_core, lna_gain and lna_buffer into build/layout/lna_core.gds, build/layout/lna_gain.gds and build/layout/lna_buffer.gds. `make typical` ends with one table of every row at tt. `make test` runs pytest on the measurement code, `signoff run` on each configuration in signoff/, and prints signoff/pending. `make` also compiles the Verilog-A model into build/model/bonra.osdi. `make twotone` and `make crossings` run the longer records outside CI and rewrite doc/twotone_record.rst and doc/crossings.rst. `make plots` redraws the datasheet's curves, `make model_library` refits the model at every corner and rewrites model/bonra_corners.lib and doc/model_parameters.rst, and `python3 scripts/datasheet_table.py` rewrites the datasheet's table from the last `signoff run`. `make layout_png` redraws the layout pictures (doc/lna_core_layout.png, doc/lna_gain_layout.png and doc/lna_buffer_layout.png) from the GDS, every block at one scale.
 
 ## Sign-off
 
@@ -84,15 +84,17 @@ The project's sign-off is the `signoff` command, which the project needs install
 
 The first five corners are the locked ones. ss_hot_bcs is a crossing that the project keeps as a corner of its own, because NF is highest there.
 
-signoff/bonra.toml holds every row of the specification and two rows of the project's own. After start-up from zero, every watched node must lie within 10 mV of its operating point, so that a latched rail cannot pass as a settled one. IIP3 on transistors, from the short two-tone bench, must be at least -10 dBm at every corner, the specification's limit for the model. lna_core has its layout key there, so every row runs with the extracted core inside the otherwise schematic LNA. The planted fault ea_inputs_swapped (tests/faults/) swaps the error amplifier's inputs and must fail the typical function row. The planted fault source_resistor_wide draws the gain stage's source resistor 20 um wide instead of 5 um, and must fail the model's IIP3 row. On a patched copy, `signoff sim` of the model bench at ff_hot gave -17.6 dBm.
+signoff/bonra.toml holds every row of the specification and two rows of the project's own. After start-up from zero, every watched node must lie within 10 mV of its operating point, so that a latched rail cannot pass as a settled one. IIP3 on transistors, from the short two-tone bench, must be at least -10 dBm at every corner, the specification's limit for the model. lna_core has its layout key there, so every row runs with the extracted core inside the otherwise schematic LNA. The planted fault ea_inputs_swapped (tests/faults/) swaps the error amplifier's inputs and must fail the typical function row. The planted fault source_resistor_wide draws the gain stage's source resistor 20 um wide instead of 5 um in the lna_gain layout, a quarter of its resistance, and must fail the model's IIP3 row once lna_gain runs from its layout.
 
 signoff/lna_core.toml is a configuration of kind analog for the drawn core alone, at tt, ss_cold and ff_hot. It requires zero DRC errors in the kit's KLayout deck and an LVS match in netgen, and holds one row of its own: S11 at most -7 dB from 0.5 to 2.5 GHz with the core extracted, driven from the port and loaded by lna_gain, with lna_dac for bias (benches/core.sp). The planted fault replica_source_on_vloc moves the first source strip of each replica PMOS group onto vloc and must fail LVS.
 
 signoff/lna_buffer.toml judges the drawn buffer alone in the same way and at the same corners. Its one row asks for a gain from g to rfout of at least -3.5 dB from 0.5 to 2.5 GHz with the buffer extracted, driven through the gain stage's 100 ohm load resistor and loaded by the mixer, with lna_dac for bias (benches/buffer.sp). The run also prints the buffer's area and wiring capacitance. The planted fault sink_gate_on_vss drops a via where a vss tie crosses the Mbs gate strap, which shorts bbn to vss, and must fail LVS.
 
+signoff/lna_gain.toml judges the drawn gain stage alone in the same way and at the same corners. Its one row asks for the peaking that the stage is drawn for: the gain from x to g at 2.4 GHz must be at least 0.5 dB above that at 0.5 GHz, with the stage extracted, x driven through 100 ohm at 0.55 V as by the input stage, g loaded by lna_buffer into the mixer, and lna_dac for bias (benches/gain.sp). Rg returns to vdd in that bench. On the DAC's own vloc, which has no replica to regulate it there and only Cloc to decouple it, the schematic gives a rise of 0.49 dB at ss_cold against 0.75 dB on vdd. The bench also prints the gain at 2.4 GHz and the lowest gain in the band. The planted fault cc_plates_swapped takes x from the Cc top plate and puts the bottom plate on gb, and must fail LVS.
+
 ## Layout
 
-Each drawn block has its own Magic script in layout/, which draws it with the kit's device generators and wires of its own, from one table of sizes at its top. That table must match the block's schematic (LVS names any difference). The scripts share the drawing procedures in layout/draw.tcl: rectangles, via stacks, port labels, transistor rows with their metal3 lanes and tap ring, and resistor banks.
+Each drawn block has its own Magic script in layout/, which draws it with the kit's device generators and wires of its own, from one table of sizes at its top. That table must match the block's schematic (LVS names any difference). The scripts share the drawing procedures in layout/draw.tcl: rectangles, via stacks, port and net labels, transistor rows with their metal3 lanes and tap ring, and resistor banks.
 
 In lna_core, Mn1 and Mn1r share one common-centroid row of 5 um fingers (4, 1, 12, 1, 4), and Mp1 and Mp1r share the next (10, 2, 20, 2, 10) in one n-well on vloc. The rows sit under the gap between Cp and Cf, so rfin and x stay short. Each MIM's bottom plate, which carries more parasitic, faces its lower-impedance node: rfin for Cp and Cf, x for Cg. Cf is two 84 by 42 um devices, because one MIM may not exceed 5625 um2. The cell is 151.6 by 131.3 um.
 
@@ -100,11 +102,17 @@ In lna_core, Mn1 and Mn1r share one common-centroid row of 5 um fingers (4, 1, 1
 
 The extraction puts 119 fF of wiring and plate parasitic on rfin and 86 fF on x. The top level's wire loads therefore cover only the wiring between cells (10 fF on rfin and 15 fF on x, from 0.07 fF/um for a 0.5 um Metal3 line in Magic's extraction).
 
-In lna_buffer, Mb and Mbs share one row of 5 um fingers under Cb, with rfout on the middle lane between them. rfout leaves at the right edge on a 3.3 um wide Metal3 strip, and vdd at the left edge on a 3.0 um one. Rbb is five 28 um strips beside Cb, and its lower end joins the Mb gate strap on Metal2. The schematic gives Cb its top plate on g, and LVS holds a MIM's plates in order, so Cb's bottom plate is on bg although g is the lower-impedance side. The cell is 50.2 by 54.9 um.
+In lna_buffer, Mb and Mbs share one row of 5 um fingers under Cb, with rfout on the middle lane between them. rfout leaves at the right edge on a 3.3 um wide Metal3 strip, and vdd at the left edge on a 3.0 um one. Rbb is five 28 um strips beside Cb, and its lower end joins the Mb gate strap on Metal2. Cb's bottom plate faces g, the lower-impedance side, and g leaves at the top edge on Metal5. bg reaches the top plate on TopMetal1 from a via stack below Cb. The cell is 50.2 by 54.9 um.
 
 ![lna_buffer layout](doc/lna_buffer_layout.png)
 
-The extraction puts 137 fF of wiring in the buffer. rfout carries 66 fF of it, mostly 44 fF to vdd between the neighbouring Metal1 strips of Mb's own fingers and 16 fF to vss, where the top level's wire load estimates 20 fF. bg has 27 fF to the substrate, mostly the bottom plate of Cb. At ff_hot the extracted buffer gives 0.25 dB less than its schematic (-2.81 against -2.56 dB). The same bench with the bottom plate's parasitic moved to g gives -2.74 dB.
+The extraction puts 137 fF of wiring in the buffer. rfout carries 66 fF of it, mostly 44 fF to vdd between the neighbouring Metal1 strips of Mb's own fingers and 16 fF to vss, where the top level's wire load estimates 20 fF. g has 22 fF, of which 18 fF is the bottom plate of Cb to the substrate, and bg has 28 fF. At ff_hot the extracted buffer gives 0.20 dB less than its schematic (-2.77 against -2.56 dB).
+
+In lna_gain, Cc and Cs sit side by side with a column of Rg between them, and the Mg row of 50 fingers of 5.5 um sits under the left edge of Cs. Rs stands beside the row with its upper end on the source lane, and the same end rises on three via stacks to the Cs top plate, so the source, Rs and Cs close a loop of a few micrometres. The top edge of the row's ring ties to the Cs bottom plate, and a vss bus runs along the bottom edge to the lower end of Rs. The gate strap reaches the Cc top plate on TopMetal1 from below and crosses the Rg column on Metal2 to Rbg, six 11.9 um strips under Cc. g runs on the drain lane to the foot of the Rg column and leaves at the bottom edge on a 4.9 um wide Metal3 strip. Rg is one 71.4 um strip, because each joint between strips would add the contact resistance of two heads (0.9 ohm each at 5 um) to the load. Cc's bottom plate faces x, which leaves at the left edge on Metal5. The cell is 107.9 by 73.2 um.
+
+![lna_gain layout](doc/lna_gain_layout.png)
+
+The extraction puts 193 fF of wiring in the gain stage. g carries 60 fF, mostly 50 fF to s between the interleaved source and drain strips of Mg. x carries 31 fF, 26 fF of it to vss, mostly the bottom plate of Cc, and gb carries 33 fF, 18 fF of it to vss. Labels on the source lane and the gate strap keep the names s and gb in the extracted netlist, so that benches can probe v(xdut.xgain.s). The extracted stage gives a rise of 0.59 dB at ss_cold against 0.75 dB for its schematic. Roughly half of the difference comes from simulating Mg finger by finger, and about a quarter from the capacitance between g and s.
 
 ## Benches
 
@@ -125,6 +133,7 @@ Every bench is a plain ngspice deck in benches/ that includes the netlist of bon
 | noise_sweep | .noise from 0.1 to 6 GHz, for the datasheet only | nf_2g4_db | |
 | core | .ac of lna_core alone from 0.5 to 2.5 GHz, in signoff/lna_core.toml | s11_max_db | 0.8 s |
 | buffer | .ac of lna_buffer alone from 0.5 to 2.5 GHz, in signoff/lna_buffer.toml | buffer_gain_db | 0.8 s |
+| gain | .ac of lna_gain alone from 0.5 to 2.5 GHz, in signoff/lna_gain.toml | gain_rise_db, gain_2g4_db, gain_min_db | 0.6 s |
 
 S21 into the mixer is 2 Z21 / (Z11 + 50) of the two-port that holds the mixer load, and K comes from the same two-port. The loop bench runs on a netlist that `scripts/open_loop.awk` derives from the shipped bonra_lna, so it always measures the top level that ships. bonra.twotone takes each tone and both third-order products on their exact bins over a whole number of beat periods, and refers IIP3 to the available power of one tone with the worse product.
 
@@ -133,7 +142,7 @@ S21 into the mixer is 2 Z21 / (Z11 + 50) of the two-port that holds the mixer lo
 | Folder | Contents |
 |---|---|
 | xschem/ | one schematic and symbol per cell: lna_core, lna_gain, lna_buffer, lna_dac and the top level bonra_lna |
-| layout/ | the Magic scripts that draw lna_core and lna_buffer, and their shared drawing procedures |
+| layout/ | the Magic scripts that draw lna_core, lna_gain and lna_buffer, and their shared drawing procedures |
 | benches/ | ngspice decks and the board fixture |
 | bonra/ | Python measurement code (S-parameter figures, noise shares, two-tone intercept) and the model fit |
 | model/ | the Verilog-A model and its generated model cards, one per corner |
