@@ -30,7 +30,6 @@ G_NET = "xdut.g"
 VLOC_NET = "xdut.vloc"
 SOURCE_NET = "xdut.xgain.s"
 GATE_NET = "xdut.xgain.gb"
-DEGENERATION_CAP = "xdut.xgain.xcs"
 
 MIXER_LOAD = ("cmixer", "rmixer", "cmixer_dc")
 
@@ -218,11 +217,13 @@ def rf_state(op, cells, top, r_added):
     top_cells = subcircuits(top)
     cells = dict(cells, **top_cells)
     found = capacitors(cells, "bonra_lna", "xdut", dict(zip(cells["bonra_lna"]["ports"], TOP_PINS)))
-    if not any(name == DEGENERATION_CAP for name, _, _ in found):
-        raise ModelError(f"no degeneration capacitor {DEGENERATION_CAP} among the capacitors")
+    # Find the degeneration capacitor by its nets, because extraction renames devices
+    bypass = {SOURCE_NET, "0"}
+    if not any({first, second} == bypass for _, first, second in found):
+        raise ModelError(f"no capacitor between {SOURCE_NET} and ground among the capacitors")
     lines, held = [], set()
     for name, first, second in found:
-        if name == DEGENERATION_CAP:
+        if {first, second} == bypass:
             continue
         pair = tuple(sorted((first, second)))
         if pair in held:

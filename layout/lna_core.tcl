@@ -16,7 +16,7 @@ set size {
     Rgf  {w 0.5 l 700}
     Rb   {w 0.5 l 210}
     Rf   {w 2   l 60}
-    Rgr  {w 0.5 l 71.4}
+    Rgr  {w 0.5 l 75}
     Rsr  {w 0.5 l 14.29}
 }
 

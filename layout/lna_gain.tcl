@@ -3,11 +3,11 @@
 # Device sizes of the schematic (um)
 set size {
     Mg  {w 275 l 0.13 ng 50}
-    Rg  {w 5   l 71.4}
+    Rg  {w 5   l 75}
     Rs  {w 5   l 14.29}
     Cs  {w 45  l 45}
     Cc  {w 52  l 52}
-    Rbg {w 0.5 l 71.4}
+    Rbg {w 0.5 l 35.7}
 }
 
 # Transistor terminals

@@ -65,19 +65,19 @@ C {sg13g2_pr/cap_cpara.sym} 1520 0 0 0 {name=Wrfin model=cparasitic C=10f spicep
 C {lab_pin.sym} 1520 -30 0 0 {name=l35 sig_type=std_logic lab=rfin}
 C {lab_pin.sym} 1520 30 0 0 {name=l36 sig_type=std_logic lab=vss}
 T {pad to the core, 150 um at 0.07 fF/um} 1460 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 0 240 0 0 {name=Wx model=cparasitic C=15f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 240 0 0 {name=Wx model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 0 210 0 0 {name=l37 sig_type=std_logic lab=x}
 C {lab_pin.sym} 0 270 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {core to the gain stage gates, 200 um} -60 290 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 380 240 0 0 {name=Wg model=cparasitic C=20f spiceprefix=X}
+T {core to the gain stage, 150 um} -60 290 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 380 240 0 0 {name=Wg model=cparasitic C=6f spiceprefix=X}
 C {lab_pin.sym} 380 210 0 0 {name=l39 sig_type=std_logic lab=g}
 C {lab_pin.sym} 380 270 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {wire load estimate} 320 290 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 760 240 0 0 {name=Wout model=cparasitic C=20f spiceprefix=X}
+T {gain stage to the buffer, 80 um} 320 290 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 760 240 0 0 {name=Wout model=cparasitic C=7f spiceprefix=X}
 C {lab_pin.sym} 760 210 0 0 {name=l41 sig_type=std_logic lab=rfout}
 C {lab_pin.sym} 760 270 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {wire load estimate} 700 290 0 0 0.18 0.18 {}
+T {buffer to the IP edge, 100 um} 700 290 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cpara.sym} 1140 240 0 0 {name=Wloc model=cparasitic C=50f spiceprefix=X}
 C {lab_pin.sym} 1140 210 0 0 {name=l43 sig_type=std_logic lab=vloc}
 C {lab_pin.sym} 1140 270 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {wire load estimate} 1080 290 0 0 0.18 0.18 {}
+T {rail from lna_dac to the core and gain stage, 700 um} 1080 290 0 0 0.18 0.18 {}

@@ -86,7 +86,7 @@ C {lab_pin.sym} 1120 480 0 0 {name=l40 sig_type=std_logic lab=vbg}
 C {lab_pin.sym} 1160 510 0 1 {name=l41 sig_type=std_logic lab=sr}
 C {lab_pin.sym} 1160 480 0 1 {name=l42 sig_type=std_logic lab=vss}
 T {replica 1:10 of Mg, mirrors the vbg diode} 1080 530 0 0 0.18 0.18 {}
-C {sg13g2_pr/rsil.sym} 1520 480 0 0 {name=Rgr w=0.5u l=71.4u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1520 480 0 0 {name=Rgr w=0.5u l=75u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1520 450 0 0 {name=l43 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 1520 510 0 0 {name=l44 sig_type=std_logic lab=gr}
 T {10x Rg} 1460 530 0 0 0.18 0.18 {}

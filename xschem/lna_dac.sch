@@ -100,12 +100,12 @@ C {lab_pin.sym} 740 480 0 0 {name=l50 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 780 450 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 480 0 1 {name=l52 sig_type=std_logic lab=vdd}
 T {IDAC diode, low density for headroom} 700 530 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 480 0 0 {name=Mpi l=1u w=800u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 480 0 0 {name=Mpi l=1u w=860u ng=86 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1160 510 0 1 {name=l53 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 1120 480 0 0 {name=l54 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1160 450 0 1 {name=l55 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1160 480 0 1 {name=l56 sig_type=std_logic lab=vdd}
-T {IDAC output 6.25x, wide to stay saturated at 0.2 V} 1080 530 0 0 0.18 0.18 {}
+T {IDAC output 6.72x, 2.7 mA of inverter, wide to stay saturated at 0.2 V} 1080 530 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 1520 480 0 0 {name=Crep model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 C {lab_pin.sym} 1520 450 0 0 {name=l57 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 1520 510 0 0 {name=l58 sig_type=std_logic lab=vss}
@@ -224,12 +224,12 @@ C {lab_pin.sym} 1500 1440 0 0 {name=l130 sig_type=std_logic lab=ga}
 C {lab_pin.sym} 1540 1470 0 1 {name=l131 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1540 1440 0 1 {name=l132 sig_type=std_logic lab=vss}
 T {strong inversion, long} 1460 1490 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1680 0 0 {name=Mgb l=2u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1680 0 0 {name=Mgb l=2u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1650 0 1 {name=l133 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 1680 0 0 {name=l134 sig_type=std_logic lab=ga}
 C {lab_pin.sym} 20 1710 0 1 {name=l135 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 20 1680 0 1 {name=l136 sig_type=std_logic lab=vss}
-T {weak-inversion follower, vgp near 0.28 V} -60 1730 0 0 0.18 0.18 {}
+T {weak-inversion follower, narrow so the header keeps 0.18 V at ss_hot} -60 1730 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 1680 0 0 {name=Mgs l=1u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 1650 0 1 {name=l137 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 360 1680 0 0 {name=l138 sig_type=std_logic lab=iref}

@@ -15,10 +15,10 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=gb}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=s}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {2.7 mA at 10 uA/um, ten times the vbg diode} -60 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/rsil.sym} 380 0 0 0 {name=Rg w=5u l=71.4u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 380 0 0 0 {name=Rg w=5u l=75u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 380 -30 0 0 {name=l5 sig_type=std_logic lab=vloc}
 C {lab_pin.sym} 380 30 0 0 {name=l6 sig_type=std_logic lab=g}
-T {100 ohm, 0.27 V drop} 320 50 0 0 0.18 0.18 {}
+T {105 ohm, 0.29 V drop} 320 50 0 0 0.18 0.18 {}
 C {sg13g2_pr/rsil.sym} 760 0 0 0 {name=Rs w=5u l=14.29u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 760 -30 0 0 {name=l7 sig_type=std_logic lab=s}
 C {lab_pin.sym} 760 30 0 0 {name=l8 sig_type=std_logic lab=vss}
@@ -31,7 +31,7 @@ C {sg13g2_pr/cap_cmim.sym} 0 240 0 0 {name=Cc model=cap_cmim w=52u l=52u m=1 spi
 C {lab_pin.sym} 0 210 0 0 {name=l11 sig_type=std_logic lab=gb}
 C {lab_pin.sym} 0 270 0 0 {name=l12 sig_type=std_logic lab=x}
 T {4 pF from x, bottom plate on x} -60 290 0 0 0.18 0.18 {}
-C {sg13g2_pr/rsil.sym} 380 240 0 0 {name=Rbg w=0.5u l=71.4u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 380 240 0 0 {name=Rbg w=0.5u l=35.7u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 380 210 0 0 {name=l13 sig_type=std_logic lab=gb}
 C {lab_pin.sym} 380 270 0 0 {name=l14 sig_type=std_logic lab=vbg}
-T {1 kohm to vbg, corner near 35 MHz, above the loop crossover} 320 290 0 0 0.18 0.18 {}
+T {500 ohm to vbg, corner near 70 MHz, keeps x ripple off the gate} 320 290 0 0 0.18 0.18 {}
