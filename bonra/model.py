@@ -383,7 +383,8 @@ def fit(runner, cells):
     parameters.update(found)
 
     # Coupling from x to the gain stage's gate
-    parameters["a_gate"], parameters["tau_gate"], costs["gate"] = modelfit.fit_highpass(
+    (parameters["a_gate"], parameters["tau_gate"], parameters["a_gate2"],
+     parameters["tau_gate2"], costs["gate"]) = modelfit.fit_highpass(
         "gate coupling", freq, gate_x, GATE_BAND)
 
     # Gain to x and from x to the output

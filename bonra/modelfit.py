@@ -174,24 +174,31 @@ def fit_stage(name, freq, h, band, signal_band=(0.5e9, 2.5e9), weight=3.0):
     return best
 
 
-def highpass(freq, gain, tau):
+def highpass(freq, gain, tau, gain2=0.0, tau2=1.0):
+    """Sum of two first-order high-passes, each with its own gain and time constant."""
     s = 2j * math.pi * np.asarray(freq)
-    return gain * s * tau / (1 + s * tau)
+    return gain * s * tau / (1 + s * tau) + gain2 * s * tau2 / (1 + s * tau2)
 
 
 def fit_highpass(name, freq, h, band):
-    """Gain and time constant of a first-order high-pass, fitted to a complex transfer."""
+    """Gains and time constants of two first-order high-passes, fitted to a complex transfer."""
     freq, h = complex_data(name, freq, h, band)
 
     def residual(log_values):
         error = (highpass(freq, *np.exp(log_values)) - h) / np.abs(h)
         return np.concatenate([error.real, error.imag])
 
-    tau = 1 / (2 * math.pi * math.sqrt(band[0] * band[1]))
-    start = np.log([np.max(np.abs(h)), tau])
-    values, cost = solve(name, residual, start, np.log([1e-3, tau / 1e4]), np.log([1e3, tau * 1e4]))
-    gain, tau = np.exp(values)
-    return gain, tau, cost
+    # Start one corner near the bottom of the band and one a decade and a half above it
+    top = np.max(np.abs(h))
+    tau = 1 / (2 * math.pi * band[0] * 30)
+    start = np.log([0.7 * top, tau, 0.3 * top, tau / 30])
+    lower = np.log([1e-4, tau / 1e4, 1e-4, tau / 1e5])
+    upper = np.log([1e3, tau * 1e3, 1e3, tau * 1e2])
+    values, cost = solve(name, residual, start, lower, upper)
+    gain, tau, gain2, tau2 = np.exp(values)
+    if tau2 > tau:
+        gain, tau, gain2, tau2 = gain2, tau2, gain, tau
+    return gain, tau, gain2, tau2, cost
 
 
 def pole_frequencies(count=16, lowest=1e5, per_decade=3):

@@ -195,3 +195,158 @@ same run and from ``make twotone`` (doc/twotone_record.rst).
      - ``make typical`` runs every bench in one ``signoff sim`` call and ends with the table
        of every row at tt.
      - ``make typical``
+
+Review of the landed design for a flat band
+-------------------------------------------
+
+The design with lna_core drawn was reviewed again as runs (rows G1 to G8), and its plan for a
+flat band was reviewed before the rework (rows P1 to P5). Unless a row says otherwise, figures
+come from ``signoff run signoff/bonra.toml`` with lna_core, lna_gain and lna_buffer extracted
+from their layouts and lna_dac from its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - S21 into the mixer spans 6.3 dB at tt and 7.9 dB at ss_hot from 0.5 to 2.5 GHz,
+       because the input stage's gain falls and the gain stage does not rise.
+     - serious
+     - The gain stage is AC-coupled from x, biased from its own 1:10 diode and degenerated
+       by 20 ohm with a 3 pF bypass, so its gain rises across the band. The span is 2.7 to
+       5.8 dB (ss_hot). A flat band within 3 dB was not reached without losing the
+       intercept at 2.4 GHz or NF (doc/design_failures.rst, Flat band), so the row stands
+       in signoff/pending with its best figure.
+     - row flatness at every corner (sparam bench), row gain_rise of signoff/lna_gain.toml
+   * - G2
+     - IIP3 at 0.9 GHz is -12.9 dBm at tt and -16.0 dBm at ff_hot.
+     - serious
+     - The low band's excess gain is partly cut before Mg's output. IIP3 at 0.9 GHz is now
+       -9.5 to -13.9 dBm (ff_hot). The row stands in signoff/pending with its best figure and
+       its attempts (doc/design_failures.rst, Low-band intercept).
+     - twotone_low bench, row iip3_low at every corner
+   * - G3
+     - The mismatch rows run only at tt, while S11 at ff_cold had 0.13 dB at 3 sigma and
+       S21 at ss_cold 0.9 dB.
+     - serious
+     - Rows gain_mismatch_corners and input_match_mismatch_corners run 20 fixed-seed samples
+       at every corner with the specification's limits. S11 has 1 dB more margin than
+       before at its worst corner.
+     - sparam bench, both rows at every corner
+   * - G4
+     - NF at ss_hot_bcs (0.11 dB to spare) and the supply spread at ss_hot (0.21 dB) had no
+       room for the layouts of lna_gain and lna_buffer.
+     - minor
+     - Both were re-met with every RF cell extracted, after the rebalance described in
+       doc/design_failures.rst (Gain lost to the drawn gain stage and buffer).
+     - noise and supply benches at every corner
+   * - G5
+     - Compression was not reported.
+     - minor
+     - The compression command bench steps one tone from -30 to -4 dBm at 0.9 and 2.4 GHz
+       and prints the input 1 dB point (bonra.compression). The datasheet gives it at every
+       corner.
+     - ``signoff sim signoff/bonra.toml compression``, outside CI
+   * - G6
+     - The model bench stopped on a fit bar that had been raised from 5 to 8 % for the
+       planted fault.
+     - minor
+     - The fits no longer stop on their error. The bench prints fit_error, and row model_fit
+       holds it to 5 % at every corner. The bench stops only when a simulation fails or a
+       fit gives no finite number.
+     - model bench, row model_fit
+   * - G7
+     - lna_dac's Cloc, Clp, Cvbb and Cc exceed the 5625 um2 of rule MIM.g.
+     - minor
+     - Open. lna_dac is not drawn yet, and its capacitors are split when it is.
+     - the next work, when lna_dac is drawn
+   * - G8
+     - The model's return paths on fixed poles hide the header's output impedance and
+       Mp1's transconductance.
+     - minor
+     - Open. The return paths now add one fitted resonant pair (the loop's peak near
+       8 MHz), but vloc is still not a node of its own in the model.
+     - the next work on the model
+   * - P1
+     - Degeneration with Mg's gate on x costs Mg current at ff_hot, which the replica loop
+       moves into the inverter.
+     - serious
+     - Mg's gate is AC-coupled and its current comes from the IDAC's own mirror through a
+       diode copy, so both currents are set by mirrors. The bench ratios prints each stage's
+       main and replica current at every corner.
+     - ratios bench, twotone bench at ff_hot
+   * - P2
+     - Flatness of 3 dB is looser than the intercept at 0.9 GHz allows.
+     - serious
+     - The window for the low band's gain at each corner is given in the datasheet (section
+       Low band), from the intercept and the mismatch rows.
+     - rows flatness, iip3_low and gain_mismatch_corners
+   * - P3
+     - The input stage limits the low band at ff_hot on its own.
+     - serious
+     - Confirmed: with the gain stage replaced by its capacitance the input stage gives
+       -7.6 dBm at 0.9 GHz at ff_hot. Cutting x's low-band gain by resistance costs NF, and
+       raising vloc at the fast corners costs the supply row (doc/design_failures.rst).
+     - twotone_low bench, node intercepts printed by bonra.twotone
+   * - P4
+     - Mg's drawn gate and overlap capacitance land on x and g.
+     - serious
+     - Not carried in the schematic at first, so the drawn stage cost 1.2 dB of S21 and put
+       NF at 5.02 dB. The stage was rebalanced on the extracted layouts, which every row now
+       simulates.
+     - every row with lna_gain extracted
+   * - P5
+     - The gain stage's replica is drawn in lna_core, so a schematic change alone is judged
+       against the old replica.
+     - serious
+     - Mgr (27.5/0.13 um on vbg), Rgr and Rsr changed in lna_core's size table and layout
+       with the gain stage, and signoff/lna_core.toml passes with its fault. The main to
+       replica ratio is 9.4 to 9.8 for both stages at every corner.
+     - signoff/lna_core.toml, ratios bench
+
+Review of the change to the gain stage
+--------------------------------------
+
+The change to an AC-coupled, diode-biased gain stage was reviewed by one reviewer who saw only
+the specification and the changed plan, with what-if figures on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - With Cc in series, a DC sweep with the gate held at vbg sees no gain through Mg, so
+       a cubic from DC sweeps would leave out the stage that sets IIP3.
+     - serious
+     - The model's sweep holds every coupling capacitor at its operating voltage, so Mg's
+       gate follows x in the sweep. The model then takes the gate as x through two fitted
+       high-passes (the coupling corner and the gate divider), and is within 0.4 dB of the
+       transistors' two-tone figure at every corner.
+     - model bench, rows iip3 and model_fit, ``make twotone``
+   * - C2
+     - The stages' load on vloc is ten times lighter at 100 kHz, and the loop's phase margin
+       was not shown.
+     - serious
+     - Confirmed at 48 degrees. Rbg is 500 ohm, so Mg follows x above about 70 MHz, and the
+       margin is 57 degrees or more at every corner.
+     - loop bench, row loop_phase_margin
+   * - C3
+     - Rdrop of 1 kohm leaves Mpg at its saturation voltage at ss_hot.
+     - minor
+     - Rdrop is 800 ohm, and Mpg keeps 0.23 V there.
+     - ratios bench, mpg_vsd_v
+   * - C4
+     - The plan's figures left out ff at 85 C on 1.14 V and ss at -20 C with high rsil.
+     - minor
+     - Both are crossings of ``make crossings`` (doc/crossings.rst).
+     - ``make crossings``

@@ -14,7 +14,7 @@ module bonra(rfin, rfout, vss);
 
     electrical bias, series_c, noise_node, x_state, x_rate, x_low, x;
     electrical out_state, out_rate, out_low;
-    electrical res_a, res_a_rate, res_b, res_b_rate, gate_low;
+    electrical res_a, res_a_rate, res_b, res_b_rate, gate_low, gate_low2;
     electrical lag0, lag1, lag2, lag3, lag4, lag5, lag6, lag7, lag8, lag9, lag10, lag11, lag12, lag13, lag14, lag15;
     branch (rfin, series_c) series_rl;
 
@@ -42,9 +42,11 @@ module bonra(rfin, rfout, vss);
     parameter real m20 = 0.0, m11 = 0.0, m02 = 0.0, m30 = 0.0, m21 = 0.0, m12 = 0.0, m03 = 0.0;
     parameter real k2_gain = 0.0, k3_gain = 0.0;
 
-    // Coupling from x to the gain stage's gate: gain at RF and high-pass time constant
+    // Coupling from x to the gain stage's gate: two high-passes, each a gain and a time constant
     parameter real a_gate = 1.0 from (0:inf);
     parameter real tau_gate = 1e-6 from (0:inf);
+    parameter real a_gate2 = 0.0 from [0:inf);
+    parameter real tau_gate2 = 1e-9 from (0:inf);
     parameter real n20 = 0.0, n11 = 0.0, n02 = 0.0;
 
     // Transimpedance from each current to x: residues of the poles, and a direct term
@@ -117,7 +119,9 @@ module bonra(rfin, rfout, vss);
                 + m03 * x_now * x_now * x_now;
         I(gate_low) <+ V(gate_low) - x_now;
         I(gate_low) <+ tau_gate * ddt(V(gate_low));
-        v_gate = a_gate * (x_now - V(gate_low));
+        I(gate_low2) <+ V(gate_low2) - x_now;
+        I(gate_low2) <+ tau_gate2 * ddt(V(gate_low2));
+        v_gate = a_gate * (x_now - V(gate_low)) + a_gate2 * (x_now - V(gate_low2));
         i_gain = k2_gain * v_gate * v_gate + k3_gain * v_gate * v_gate * v_gate;
         i_loc = n20 * u * u + n11 * u * x_now + n02 * x_now * x_now;
 
@@ -152,7 +156,8 @@ module bonra(rfin, rfout, vss);
                      - (d_inv * i_inv + d_gain * i_gain + d_loc * i_loc);
 
         // Gain stage, normalized to x, its nonlinearity taken at the gate
-        y = x_now + (c2_gain * v_gate * v_gate + c3_gain * v_gate * v_gate * v_gate) / a_gate;
+        y = x_now + (c2_gain * v_gate * v_gate + c3_gain * v_gate * v_gate * v_gate)
+                     / (a_gate + a_gate2);
 
         // Gain to the output: second-order section with its zero, then the coupling high-pass
         I(out_rate) <+ V(out_rate) - ddt(V(out_state));

@@ -179,8 +179,17 @@ def test_resonant_return_recovered():
 
 
 def test_gate_coupling_recovered():
+    h = modelfit.highpass(FREQ, 0.70, 1 / (2 * math.pi * 35e6), 0.18, 1 / (2 * math.pi * 400e6))
+    gain, tau, gain2, tau2, cost = modelfit.fit_highpass("gate", FREQ, h, (1e6, 6e9))
+    assert (gain, gain2) == (pytest.approx(0.70, rel=1e-3), pytest.approx(0.18, rel=1e-3))
+    assert 1 / (2 * math.pi * tau) == pytest.approx(35e6, rel=1e-3)
+    assert 1 / (2 * math.pi * tau2) == pytest.approx(400e6, rel=1e-3)
+    assert cost < 1e-5
+
+
+def test_single_gate_corner_recovered():
     h = modelfit.highpass(FREQ, 0.88, 1 / (2 * math.pi * 35e6))
-    gain, tau, cost = modelfit.fit_highpass("gate", FREQ, h, (1e6, 6e9))
-    assert gain == pytest.approx(0.88, rel=1e-4)
-    assert 1 / (2 * math.pi * tau) == pytest.approx(35e6, rel=1e-4)
-    assert cost < 1e-6
+    gain, tau, gain2, tau2, cost = modelfit.fit_highpass("gate", FREQ, h, (1e6, 6e9))
+    at_rf = modelfit.highpass(np.array([2.4e9]), gain, tau, gain2, tau2)[0]
+    assert abs(at_rf) == pytest.approx(0.88, rel=1e-3)
+    assert cost < 1e-3
