@@ -11,10 +11,10 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 CELLS := lna_core lna_gain lna_buffer lna_dac
 DRAWN := lna_core lna_gain lna_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/bonra_lna.spice build/xschem/bonra_lna_loop.spice
-BENCHES := sparam noise ripple supply loop startup function twotone model
+BENCHES := sparam noise ripple supply loop startup function twotone twotone_low model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout model layout_png plots model_library typical twotone crossings test pytest signoff pending clean
+.PHONY: all netlists layout model layout_png plots model_library typical twotone compression crossings test pytest signoff pending clean
 
 all: netlists layout model
 
@@ -82,6 +82,10 @@ plots: netlists layout
 
 model_library: netlists layout model
 	$(PYTHON) scripts/model_library.py
+
+# input 1 dB compression at every corner, written to doc/
+compression: netlists layout
+	$(PYTHON) scripts/compression_record.py
 
 # short benches at the crossings of the specification's ranges, written to doc/
 crossings: netlists layout

@@ -30,6 +30,18 @@ def limit_text(row):
     return text + (" (stretch)" if row.get("stretch") else "")
 
 
+def provenance():
+    """Which cells every row simulates from their layouts, from the configuration's layout keys."""
+    config = tomllib.loads((ROOT / CONFIG).read_text())
+    cells = config["library"]["cells"]
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    schematic = [cell for cell in cells if cell not in drawn]
+    text = f"{', '.join(drawn)} extracted" if drawn else "every cell from the schematic"
+    if drawn and schematic:
+        text += f", {', '.join(schematic)} from the schematic"
+    return text
+
+
 def source(row, extracted):
     if row["figure"].startswith("model."):
         return "model fitted to the transistors, " + extracted
@@ -71,7 +83,7 @@ def main(argv=None):
                         help="the command that made the values, for the table's note")
     args = parser.parse_args(argv)
     values = read_values(ROOT / args.values)
-    extracted = "lna_core extracted, the other cells from the schematic"
+    extracted = provenance()
 
     # Check every row has a figure
     missing = [row["name"] for row in rows() if row["name"] not in values]
