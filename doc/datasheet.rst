@@ -9,12 +9,14 @@ so it needs no inductor and no thick metal.
 The input stage is a current-reuse CMOS inverter (Mn1, Mp1) with gyrator-like active shunt
 feedback. A source follower (Mf) returns the inverter's output x to the input through Rf and Cf,
 and because the inverter's gain falls with frequency, the input looks like a series R-L branch
-that tunes out the pad and gate capacitance. A resistor-loaded gain stage (Mg) follows, with a
-source resistor that its capacitor bypasses only near 5 GHz, and a source follower drives the
-mixer. The input stage and the gain stage's load sit on a local rail, vloc, behind a PMOS
+that tunes out the pad and gate capacitance. A resistor-loaded peaking gain stage (Mg) follows.
+Its gate is AC-coupled from x and biased from a diode copy, and its source resistor is bypassed
+by a capacitor with its zero near 2.6 GHz, so that it degenerates the low band more than the top
+and its gain rises across the band. A source follower drives the mixer. The input stage and the gain stage's load sit on a local rail, vloc, behind a PMOS
 header. A 1:10 replica of both stages is forced with the DAC current, and an error amplifier
 copies the replica's rail onto vloc, so the stages draw ten times the DAC current whatever VDD
-and temperature do. The header keeps supply ripple off vloc. The technique follows M. de Souza,
+and temperature do. The gain stage and its replica take their share from a second output of
+the same IDAC, so both stages' currents are set by mirrors and follow the code. The header keeps supply ripple off vloc. The technique follows M. de Souza,
 *Digitally Controlled Low-Noise Amplifier for Adaptive Radio Applications* (doctoral thesis,
 title translated from Portuguese), sections 2.3 and 3.3.
 
@@ -26,10 +28,10 @@ Block diagram
     vdd ───────────┬───────────────────────────────────────────┐ (buffer drain)
              [header Mh] ◄── EA ◄─ RC ─ vrep ◄── IDAC into replica (1:10)
                    vloc ──┬──────────────┐
-    port ─ pad ─ rfin ─►[inverter Mn1/Mp1]─ x ─►[gain stage]─ g ─┤├─►[buffer]─► rfout ─ mixer
-                   ▲                    │
+    port ─ pad ─ rfin ─►[inverter Mn1/Mp1]─ x ─┤├─►[gain stage]─ g ─┤├─►[buffer]─► rfout ─ mixer
+                   ▲                    │            ▲ vbg
                    └── Cf ─ Rf ─[follower Mf]◄─┤├─ x
-    iref, dac[3:0], fb[2:0] ─► lna_dac: mirrors, DACs, vgp and vbb, EA, header
+    iref, dac[3:0], fb[2:0] ─► lna_dac: mirrors, DACs, vgp, vbg and vbb, EA, header
 
 The top cell is bonra_lna (xschem/bonra_lna.sch). It holds lna_core (inverter, follower and
 replica), lna_gain, lna_buffer and lna_dac (mirrors, DACs, bias and the error amplifier with the
@@ -128,18 +130,83 @@ high cap), where NF is highest.
 Performance
 -----------
 
-Every row of the specification is met at every corner, with lna_core extracted from its layout
-and the other cells from their schematics. The figures below are the worst over the six corners
-from ``signoff run signoff/bonra.toml``. Gain into the mixer is at least 12.8 dB from 0.5 to
-2.5 GHz (ss_cold), S11 at most -7.45 dB (ff_cold), NF at 2.4 GHz at most 4.89 dB (ss_hot_bcs)
-and ripple rejection at 10 MHz at least 27.4 dB (ss_hot). The model's IIP3 is at least
--8.85 dBm (ff_hot), and -7.46 dBm at tt. The stretch goal of -5 dBm for IIP3 is missed. The
-supply power is 10.8 mW at tt.
+Every row of the specification is met at every corner, with lna_core, lna_gain and lna_buffer
+extracted from their layouts and lna_dac from its schematic. The figures below are the worst over
+the six corners from ``signoff run signoff/bonra.toml``. Gain into the mixer is at least
+11.5 dB from 0.5 to 2.5 GHz (ff_cold), S11 at most -8.64 dB (ss_hot), NF at 2.4 GHz at most
+4.86 dB (ss_hot_bcs), ripple rejection at 10 MHz at least 27.5 dB (ss_hot) and the S21 change
+over supply at most 0.79 dB (ss_hot). IIP3 at 2.4 GHz is at least -9.38 dBm on the transistors
+and -9.24 dBm on the model (ff_hot). The supply power is 11.6 mW at tt. Two rows of the
+project's own are missed: S21 spans up to 5.8 dB across the band (ss_hot, limit 3 dB), and IIP3
+at 0.9 GHz is -13.9 dBm at ff_hot (limit -10 dBm). Both stand in signoff/pending. The stretch
+goal of -5 dBm for IIP3 is missed.
 
-The table gives every row of the specification and the project's own rows at each corner.
-Mismatch rows run 20 fixed-seed samples at tt. The power row is specified at tt only.
+The table gives every row of the specification and the project's own rows at each corner. The
+specification's mismatch rows run 20 fixed-seed samples at tt, and the project's own at every
+corner. The power row is specified at tt only.
 
 .. include:: performance.rst
+
+Low band
+--------
+
+The input stage's gain falls across the band, because that makes its input inductive, and the
+peaking gain stage takes back only part of it. The low band therefore carries more gain, and its
+intercept is set by its output intercept less that gain. The window for the gain at 0.9 GHz at
+each corner runs from 11 dB plus three sigma of the mismatch run (rows gain_mismatch_corners)
+to the output intercept at 0.9 GHz plus 10 dB, which gives IIP3 of -10 dBm if the output
+intercept is held. The figures come from the twotone_low, twotone and sparam benches of
+``signoff run signoff/bonra.toml``, with the RF path extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain at 0.9 GHz (dB)
+     - OIP3 at 0.9 GHz (dBm)
+     - Window (dB)
+     - IIP3 at 0.9 GHz (dBm)
+     - IIP3 at 2.4 GHz (dBm)
+   * - tt
+     - 16.4
+     - 5.7
+     - 11.4 to 15.7
+     - -10.6
+     - -8.0
+   * - ss_cold
+     - 14.5
+     - 4.7
+     - 11.4 to 14.7
+     - -9.8
+     - -8.3
+   * - ss_hot
+     - 18.5
+     - 7.4
+     - 11.4 to 17.4
+     - -11.1
+     - -7.7
+   * - ff_cold
+     - 14.0
+     - 4.1
+     - 11.4 to 14.1
+     - -9.9
+     - -8.2
+   * - ff_hot
+     - 17.5
+     - 3.7
+     - 11.4 to 13.7
+     - -13.9
+     - -9.4
+   * - ss_hot_bcs
+     - 16.5
+     - 7.0
+     - 11.4 to 17.0
+     - -9.5
+     - -6.9
+
+The input 1 dB compression point, from one tone stepped from -30 to -4 dBm at each frequency:
+
+.. include:: compression.rst
 
 Main curves
 -----------
@@ -147,6 +214,10 @@ Main curves
 S21 into the mixer and S11 at the five corners:
 
 .. image:: s21_s11.png
+
+The gain of the input stage (x over rfin) and of the peaking gain stage (g over x):
+
+.. image:: stage_gain.png
 
 NF against frequency at the five corners:
 
@@ -161,17 +232,48 @@ Gain and phase of the replica loop, opened at the error amplifier's sense input:
 .. image:: loop.png
 
 The plots are made by ``make plots`` (scripts/plots.py) from one ``signoff sim`` run of the
-sparam, noise, noise_sweep, loop and twotone benches at the five corners, with lna_core extracted
-and the other cells from the schematic. Each plot names its bench and corners.
+sparam, nodes, noise, noise_sweep, loop and twotone benches at the five corners, with lna_core,
+lna_gain and lna_buffer extracted and lna_dac from the schematic. Each plot names its bench and
+corners.
 
 Layout
 ------
 
-lna_core is drawn (layout/lna_core.tcl, 151.6 by 131.3 um). Mn1 and Mp1 share common-centroid
-rows with their replica units, and each MIM's bottom plate faces its lower-impedance node. The
-other cells are simulated from their schematics with estimated wire loads.
+lna_core, lna_gain and lna_buffer are drawn, each by its own Magic script in layout/ on one
+shared file of drawing procedures (layout/draw.tcl). lna_dac is simulated from its schematic
+with estimated wire loads. Each drawn cell passes its own configuration of kind analog, with
+zero DRC errors, an LVS match and one row on the cell alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - Wiring (fF)
+     - Row on the cell alone
+   * - lna_core
+     - 19902
+     - 564
+     - S11 at most -7 dB, -10.3 dB at ss_cold
+   * - lna_gain
+     - 9350
+     - 204
+     - gain rise from 0.5 to 2.4 GHz at least 0.5 dB, 0.56 dB at its worst corner
+   * - lna_buffer
+     - 2757
+     - 137
+     - gain at least -3.5 dB, -2.77 dB at ff_hot
+
+In lna_core, Mn1 and Mp1 share common-centroid rows with their replica units, and each MIM's
+bottom plate faces its lower-impedance node. In lna_gain, Cc's bottom plate is on x and Cs sits
+beside Rs and the source lane. In lna_buffer, Cb's bottom plate is on g and rfout leaves on a
+wide strip.
 
 .. image:: lna_core_layout.png
+
+.. image:: lna_gain_layout.png
+
+.. image:: lna_buffer_layout.png
 
 Verilog-A model
 ---------------
@@ -181,17 +283,21 @@ input is a series R-L-C branch with shunt capacitance and conductance around the
 level, and it carries a white input noise voltage and current. The input drives the x node
 through a second-order section. Three nonlinear currents are taken from DC sweeps of the
 transistors in the RF state: the inverter's current into x, the gain stage's drain current and
-the rest of the current drawn from vloc, each a polynomial in the input and x. Each current
-returns to x through its own transimpedance, fitted on sixteen real poles from 100 kHz to
-10 GHz. This carries the 20 MHz beat through vloc and the 4.8 GHz products back to the gain
-stage, where its cubic in x mixes them with the tones. The output is the gain stage's cubic,
+the rest of the current drawn from vloc, each a polynomial in the input and x. The gain stage
+sees x through two fitted first-order high-passes, which stand for its coupling capacitor with
+the bias resistor and for the divider with its gate. Each current returns to x through its own
+transimpedance, fitted on sixteen real poles from 100 kHz to 10 GHz and one resonant pair shared
+by the three paths, which follows the replica loop's peak near 8 MHz. This carries the 20 MHz
+beat through vloc and the 4.8 GHz products back to the gain stage, where its cubic at the gate
+mixes them with the tones. The output is the gain stage's cubic,
 filtered by a second second-order section, behind an output resistance and capacitance.
 
 The model bench (``python3 -m bonra.model``, bench model of signoff/bonra.toml) fits every
-parameter at each corner with lna_core extracted, and then simulates the model on the sparam,
+parameter at each corner with the RF path extracted, prints its largest fit error (at most
+2.7 % in the run above, row model_fit), and then simulates the model on the sparam,
 twotone and noise benches. At tt the model's IIP3 is within 0.36 dB of the settled two-tone
 record of the transistors (doc/twotone_record.rst). In ``signoff run signoff/bonra.toml`` its
-S21 at 2.4 GHz is within 0.20 dB of the transistors' at every corner. The fit holds from 0.3 to 6 GHz. Below 0.3 GHz the model keeps its in-band gain,
+S21 at 2.4 GHz is within 0.09 dB of the transistors' at every corner. The fit holds from 0.3 to 6 GHz. Below 0.3 GHz the model keeps its in-band gain,
 where the transistors roll off, and it has no reverse transmission.
 
 The parameters at each corner, from ``make model_library`` (scripts/model_library.py), which

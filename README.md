@@ -2,43 +2,48 @@
 
 bonra is an inductorless low-noise amplifier from 0.5 to 2.5 GHz for the receive path of a multi-standard radio on IHP SG13G2. It is built from sg13_lv MOS, rsil and cap_cmim only, and works from 1.14 to 1.32 V and from -20 to 85 C. It gives at least 11 dB into a mixer input of 150 fF in parallel with 1 kohm.
 
-The input stage is a current-reuse CMOS inverter with gyrator-like active shunt feedback. A source follower returns the inverter's output to the input through RF, and because the inverter's gain falls with frequency, the input looks like a series R-L branch that tunes out the pad and gate capacitance without a coil. A resistor-loaded gain stage lifts the top of the band with a source resistor that its capacitor bypasses only near 5 GHz, so that it still degenerates in band, and a source follower drives the mixer. The input stage and the gain stage's load sit on a local rail (vloc) behind a PMOS header. A 1:10 replica of both stages is forced with the DAC current, and a five-transistor error amplifier copies the replica's rail onto vloc. The stages therefore draw ten times the DAC current whatever VDD and temperature do, and the header and its loop keep supply ripple off the rail. The technique follows M. de Souza, *Digitally Controlled Low-Noise Amplifier for Adaptive Radio Applications* (doctoral thesis, title translated from Portuguese), sections 2.3 and 3.3.
+The input stage is a current-reuse CMOS inverter with gyrator-like active shunt feedback. A source follower returns the inverter's output to the input through RF, and because the inverter's gain falls with frequency, the input looks like a series R-L branch that tunes out the pad and gate capacitance without a coil. A resistor-loaded peaking gain stage follows. Its gate is AC-coupled from the inverter's output and biased from a diode copy, and its source resistor is bypassed by a capacitor whose zero sits near 2.6 GHz, so the stage degenerates the low band more than the top and its gain rises across the band. A source follower drives the mixer. The input stage and the gain stage's load sit on a local rail (vloc) behind a PMOS header. A 1:10 replica of both stages is forced with the DAC current, and a five-transistor error amplifier copies the replica's rail onto vloc. The gain stage and its replica take their share from a second output of the same DAC, through the diode that biases the gain stage. The stages therefore draw ten times the DAC current whatever VDD and temperature do, and the header and its loop keep supply ripple off the rail. The technique follows M. de Souza, *Digitally Controlled Low-Noise Amplifier for Adaptive Radio Applications* (doctoral thesis, title translated from Portuguese), sections 2.3 and 3.3.
 
 ```
   vdd ───────────┬───────────────────────────────────────────┐ (buffer drain)
            [header Mh] ◄── EA ◄─ RC ─ vrep ◄── IDAC into replica (1:10)
                  vloc ──┬──────────────┐
-  port ─ pad ─ rfin ─►[inverter Mn1/Mp1]─ x ─►[gain stage]─ g ─┤├─►[buffer]─► rfout ─ mixer
-                 ▲                    │
+  port ─ pad ─ rfin ─►[inverter Mn1/Mp1]─ x ─┤├─►[gain stage]─ g ─┤├─►[buffer]─► rfout ─ mixer
+                 ▲                    │            ▲ vbg
                  └── Cf ─ RF ─[follower Mf]◄─┤├─ x
-  iref, dac[3:0], fb[2:0] ─► lna_dac: mirrors, DACs, vgp and vbb, EA, header
+  iref, dac[3:0], fb[2:0] ─► lna_dac: mirrors, DACs, vgp, vbg and vbb, EA, header
 ```
 
 ## Results
 
-Every figure below comes from `signoff run signoff/bonra.toml`, with lna_core extracted from its Magic layout (capacitance only) and lna_gain, lna_buffer and lna_dac simulated from their xschem netlists with estimated wire loads. Each is the worst of the six corners listed under Sign-off. The two model rows come from the Verilog-A model fitted to those transistors at the same corner, the others from the transistors. doc/datasheet.rst gives every row at each corner.
+Every figure below comes from `signoff run signoff/bonra.toml`, with lna_core, lna_gain and lna_buffer extracted from their Magic layouts (capacitance only) and lna_dac simulated from its xschem netlist with estimated wire loads. Each is the worst of the six corners listed under Sign-off. The model rows come from the Verilog-A model fitted to those transistors at the same corner, the others from the transistors. doc/datasheet.rst gives every row at each corner.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| S21 into the mixer, lowest from 0.5 to 2.5 GHz | at least 11 dB | 12.8 dB | ss_cold |
-| S11, highest from 0.5 to 2.5 GHz | at most -7 dB | -7.45 dB | ff_cold |
-| Rollett K, lowest from 10 MHz to 20 GHz | at least 1 | 61 | ff_hot |
-| NF at 2.4 GHz | at most 5 dB | 4.89 dB | ss_hot_bcs |
-| Ripple rejection, 10 MHz on VDD against S21 at 2.4 GHz | at least 26 dB | 27.4 dB | ss_hot |
+| S21 into the mixer, lowest from 0.5 to 2.5 GHz | at least 11 dB | 11.5 dB | ff_cold |
+| S11, highest from 0.5 to 2.5 GHz | at most -7 dB | -8.64 dB | ss_hot |
+| Rollett K, lowest from 10 MHz to 20 GHz | at least 1 | 79 | ss_hot |
+| NF at 2.4 GHz | at most 5 dB | 4.86 dB | ss_hot_bcs |
+| Ripple rejection, 10 MHz on VDD against S21 at 2.4 GHz | at least 26 dB | 27.5 dB | ss_hot |
 | S21 change at 2.4 GHz over 1.14 to 1.32 V, codes untrimmed | at most 1 dB | 0.79 dB | ss_hot |
-| Replica loop phase margin | at least 45 deg | 72 deg | ss_cold |
-| Start-up to 10 mV of final | at most 10 us | 1.27 us | ss_hot |
-| Supply power, reference excluded | at most 12 mW | 10.8 mW | tt |
-| Gain of a -30 dBm tone after power-up (transient) | at least 11 dB | 13.1 dB (14.2 dB at tt) | ss_cold |
-| S21 over 20 mismatch samples, mean less 3 sigma | at least 11 dB | 13.1 dB | tt |
-| S11 over 20 mismatch samples, mean plus 3 sigma | at most -7 dB | -9.6 dB | tt |
-| Settled start-up state against the operating point (own row) | at most 10 mV | 0.0005 mV | ff_cold |
-| IIP3 at 2.4 GHz on transistors, CI bench (own row) | at least -10 dBm | -9.2 dBm | ff_hot |
-| IIP3 at 2.4 GHz, model | at least -10 dBm | -8.85 dBm (-7.46 dBm at tt) | ff_hot |
-| IIP3 at 2.4 GHz, model, stretch (printed, not gating) | at least -5 dBm | -8.85 dBm, missed | ff_hot |
-| Model against transistors, S21 at 2.4 GHz | at most 0.5 dB | 0.20 dB | ff_cold |
+| Replica loop phase margin | at least 45 deg | 57 deg | ff_cold |
+| Start-up to 10 mV of final | at most 10 us | 1.15 us | ss_hot |
+| Supply power, reference excluded | at most 12 mW | 11.6 mW | tt |
+| Gain of a -30 dBm tone after power-up (transient) | at least 11 dB | 11.7 dB (13.0 dB at tt) | ff_cold |
+| S21 over 20 mismatch samples, mean less 3 sigma | at least 11 dB | 12.3 dB | tt |
+| S11 over 20 mismatch samples, mean plus 3 sigma | at most -7 dB | -11.4 dB | tt |
+| IIP3 at 2.4 GHz, model | at least -10 dBm | -9.24 dBm | ff_hot |
+| IIP3 at 2.4 GHz, model, stretch (printed, not gating) | at least -5 dBm | -9.24 dBm, missed | ff_hot |
+| Model against transistors, S21 at 2.4 GHz | at most 0.5 dB | 0.09 dB | ff_cold |
+| Settled start-up state against the operating point (own row) | at most 10 mV | 0.001 mV | ff_cold |
+| IIP3 at 2.4 GHz on transistors, CI bench (own row) | at least -10 dBm | -9.38 dBm | ff_hot |
+| S21 flatness, highest less lowest from 0.5 to 2.5 GHz (own row) | at most 3 dB | 5.78 dB, missed | ss_hot |
+| IIP3 at 0.9 GHz on transistors (own row) | at least -10 dBm | -13.9 dBm, missed | ff_hot |
+| S21 over 20 mismatch samples at every corner, mean less 3 sigma (own row) | at least 11 dB | 11.13 dB | ff_cold |
+| S11 over 20 mismatch samples at every corner, mean plus 3 sigma (own row) | at most -7 dB | -8.11 dB | ss_hot |
+| Largest relative error of the model's fits (own row) | at most 0.05 | 0.027 | ss_hot |
 
-The settled two-tone record of `make twotone` (doc/twotone_record.rst, core extracted) gives IIP3 of -7.4 to -9.2 dBm on transistors, worst at ff_hot, against a goal of -8 dBm that is not met. At tt the model gives -7.46 dBm against -7.82 dBm in that record, within the 1 dB that the IIP3 row requires, and it stays within 0.65 dB of the record at every corner. The crossings of the specification's ranges, run once outside CI by `make crossings`, are in doc/crossings.rst. The drawn core passes `signoff run signoff/lna_core.toml` with no DRC error, an LVS match and S11 of -10.30 dB at ss_cold with the core alone. The drawn gain stage passes `signoff run signoff/lna_gain.toml` with no DRC error, an LVS match and a gain rise of 0.59 dB from 0.5 to 2.4 GHz at ss_cold with the stage alone. The drawn buffer passes `signoff run signoff/lna_buffer.toml` with no DRC error, an LVS match and a gain of -2.77 dB at ff_hot with the buffer alone. signoff/pending lists what is not met or not built yet, with the reason for each.
+The verdict is SIGNOFF OPEN: the flatness and low-band intercept rows are missed and stand in signoff/pending with their best figures, and doc/design_failures.rst records the attempts. The crossings of the specification's ranges, run once outside CI by `make crossings`, are in doc/crossings.rst, the settled two-tone record of `make twotone` in doc/twotone_record.rst, and the compression points of `make compression` in doc/compression.rst. The drawn core passes `signoff run signoff/lna_core.toml` with S11 of -11.0 dB at ff_hot with the core alone, the drawn gain stage passes `signoff run signoff/lna_gain.toml` with a gain rise of 0.56 dB at ff_hot, and the drawn buffer passes `signoff run signoff/lna_buffer.toml` with a gain of -2.77 dB at ff_hot, each with no DRC error and an LVS match. signoff/pending lists what is not met or not built yet, with the reason for each.
 
 ## Model
 
@@ -67,7 +72,7 @@ To pass the tests as CI does (it installs what it uses, then runs `make test`):
 
     bash .ci/run
 
-`make` netlists the schematics into build/xschem and draws lna_core, lna_gain and lna_buffer into build/layout/lna_core.gds, build/layout/lna_gain.gds and build/layout/lna_buffer.gds. `make typical` ends with one table of every row at tt. `make test` runs pytest on the measurement code, `signoff run` on each configuration in signoff/, and prints signoff/pending. `make` also compiles the Verilog-A model into build/model/bonra.osdi. `make twotone` and `make crossings` run the longer records outside CI and rewrite doc/twotone_record.rst and doc/crossings.rst. `make plots` redraws the datasheet's curves, `make model_library` refits the model at every corner and rewrites model/bonra_corners.lib and doc/model_parameters.rst, and `python3 scripts/datasheet_table.py` rewrites the datasheet's table from the last `signoff run`. `make layout_png` redraws the layout pictures (doc/lna_core_layout.png, doc/lna_gain_layout.png and doc/lna_buffer_layout.png) from the GDS, every block at one scale.
+`make` netlists the schematics into build/xschem and draws lna_core, lna_gain and lna_buffer into build/layout/lna_core.gds, build/layout/lna_gain.gds and build/layout/lna_buffer.gds. `make typical` ends with one table of every row at tt. `make test` runs pytest on the measurement code, `signoff run` on each configuration in signoff/, and prints signoff/pending. `make` also compiles the Verilog-A model into build/model/bonra.osdi. `make twotone`, `make compression` and `make crossings` run the longer records outside CI and rewrite doc/twotone_record.rst, doc/compression.rst and doc/crossings.rst. `make plots` redraws the datasheet's curves, `make model_library` refits the model at every corner and rewrites model/bonra_corners.lib and doc/model_parameters.rst, and `python3 scripts/datasheet_table.py` rewrites the datasheet's table from the last `signoff run`. `make layout_png` redraws the layout pictures (doc/lna_core_layout.png, doc/lna_gain_layout.png and doc/lna_buffer_layout.png) from the GDS, every block at one scale.
 
 ## Sign-off
 
@@ -84,7 +89,7 @@ The project's sign-off is the `signoff` command, which the project needs install
 
 The first five corners are the locked ones. ss_hot_bcs is a crossing that the project keeps as a corner of its own, because NF is highest there.
 
-signoff/bonra.toml holds every row of the specification and two rows of the project's own. After start-up from zero, every watched node must lie within 10 mV of its operating point, so that a latched rail cannot pass as a settled one. IIP3 on transistors, from the short two-tone bench, must be at least -10 dBm at every corner, the specification's limit for the model. lna_core has its layout key there, so every row runs with the extracted core inside the otherwise schematic LNA. The planted fault ea_inputs_swapped (tests/faults/) swaps the error amplifier's inputs and must fail the typical function row. The planted fault source_resistor_wide draws the gain stage's source resistor 20 um wide instead of 5 um in the lna_gain layout, a quarter of its resistance, and must fail the model's IIP3 row once lna_gain runs from its layout.
+signoff/bonra.toml holds every row of the specification and rows of the project's own: the start-up state, IIP3 on transistors at 2.4 and 0.9 GHz, the flatness of S21 across the band, S21 and S11 over 20 mismatch samples at every corner, and the model's fit error. After start-up from zero, every watched node must lie within 10 mV of its operating point, so that a latched rail cannot pass as a settled one. IIP3 on transistors, from the short two-tone bench, must be at least -10 dBm at every corner, the specification's limit for the model. lna_core, lna_gain and lna_buffer have their layout keys there, so every row runs with the RF path extracted and lna_dac from its schematic. The planted fault ea_inputs_swapped (tests/faults/) swaps the error amplifier's inputs and must fail the typical function row. The planted fault source_resistor_wide draws the gain stage's source resistor 20 um wide instead of 5 um in the lna_gain layout, a quarter of its resistance, and must fail the model's IIP3 row (a run on a patched copy gave -15.9 dBm at ff_hot).
 
 signoff/lna_core.toml is a configuration of kind analog for the drawn core alone, at tt, ss_cold and ff_hot. It requires zero DRC errors in the kit's KLayout deck and an LVS match in netgen, and holds one row of its own: S11 at most -7 dB from 0.5 to 2.5 GHz with the core extracted, driven from the port and loaded by lna_gain, with lna_dac for bias (benches/core.sp). The planted fault replica_source_on_vloc moves the first source strip of each replica PMOS group onto vloc and must fail LVS.
 
@@ -100,40 +105,44 @@ In lna_core, Mn1 and Mn1r share one common-centroid row of 5 um fingers (4, 1, 1
 
 ![lna_core layout](doc/lna_core_layout.png)
 
-The extraction puts 119 fF of wiring and plate parasitic on rfin and 86 fF on x. The top level's wire loads therefore cover only the wiring between cells (10 fF on rfin and 15 fF on x, from 0.07 fF/um for a 0.5 um Metal3 line in Magic's extraction).
+The extraction puts 119 fF of wiring and plate parasitic on rfin and 86 fF on x. The top level's wire loads therefore cover only the wiring between cells, at 0.07 fF/um for a 0.5 um Metal3 line in Magic's extraction: 10 fF from the pad to rfin (150 um), 10 fF on x (150 um to the gain stage), 6 fF on g (80 um to the buffer), 7 fF on rfout (100 um to the IP's edge) and 50 fF on vloc (700 um from lna_dac to the core and the gain stage).
 
 In lna_buffer, Mb and Mbs share one row of 5 um fingers under Cb, with rfout on the middle lane between them. rfout leaves at the right edge on a 3.3 um wide Metal3 strip, and vdd at the left edge on a 3.0 um one. Rbb is five 28 um strips beside Cb, and its lower end joins the Mb gate strap on Metal2. Cb's bottom plate faces g, the lower-impedance side, and g leaves at the top edge on Metal5. bg reaches the top plate on TopMetal1 from a via stack below Cb. The cell is 50.2 by 54.9 um.
 
 ![lna_buffer layout](doc/lna_buffer_layout.png)
 
-The extraction puts 137 fF of wiring in the buffer. rfout carries 66 fF of it, mostly 44 fF to vdd between the neighbouring Metal1 strips of Mb's own fingers and 16 fF to vss, where the top level's wire load estimates 20 fF. g has 22 fF, of which 18 fF is the bottom plate of Cb to the substrate, and bg has 28 fF. At ff_hot the extracted buffer gives 0.20 dB less than its schematic (-2.77 against -2.56 dB).
+The extraction puts 137 fF of wiring in the buffer. rfout carries 66 fF of it, mostly 44 fF to vdd between the neighbouring Metal1 strips of Mb's own fingers and 16 fF to vss, which the top level no longer estimates. g has 22 fF, of which 18 fF is the bottom plate of Cb to the substrate, and bg has 28 fF. At ff_hot the extracted buffer gives 0.20 dB less than its schematic (-2.77 against -2.56 dB).
 
-In lna_gain, Cc and Cs sit side by side with a column of Rg between them, and the Mg row of 50 fingers of 5.5 um sits under the left edge of Cs. Rs stands beside the row with its upper end on the source lane, and the same end rises on three via stacks to the Cs top plate, so the source, Rs and Cs close a loop of a few micrometres. The top edge of the row's ring ties to the Cs bottom plate, and a vss bus runs along the bottom edge to the lower end of Rs. The gate strap reaches the Cc top plate on TopMetal1 from below and crosses the Rg column on Metal2 to Rbg, six 11.9 um strips under Cc. g runs on the drain lane to the foot of the Rg column and leaves at the bottom edge on a 4.9 um wide Metal3 strip. Rg is one 71.4 um strip, because each joint between strips would add the contact resistance of two heads (0.9 ohm each at 5 um) to the load. Cc's bottom plate faces x, which leaves at the left edge on Metal5. The cell is 107.9 by 73.2 um.
+In lna_gain, Cc and Cs sit side by side with a column of Rg between them, and the Mg row of 50 fingers of 5.5 um sits under the left edge of Cs. Rs stands beside the row with its upper end on the source lane, and the same end rises on three via stacks to the Cs top plate, so the source, Rs and Cs close a loop of a few micrometres. The top edge of the row's ring ties to the Cs bottom plate, and a vss bus runs along the bottom edge to the lower end of Rs. The gate strap reaches the Cc top plate on TopMetal1 from below and crosses the Rg column on Metal2 to Rbg, six 11.9 um strips under Cc. g runs on the drain lane to the foot of the Rg column and leaves at the bottom edge on a 4.9 um wide Metal3 strip. Rg is one 75 um strip (105 ohm), because each joint between strips would add the contact resistance of two heads (0.9 ohm each at 5 um) to the load. Cc's bottom plate faces x, which leaves at the left edge on Metal5. The cell is 9350 um2.
 
 ![lna_gain layout](doc/lna_gain_layout.png)
 
-The extraction puts 193 fF of wiring in the gain stage. g carries 60 fF, mostly 50 fF to s between the interleaved source and drain strips of Mg. x carries 31 fF, 26 fF of it to vss, mostly the bottom plate of Cc, and gb carries 33 fF, 18 fF of it to vss. Labels on the source lane and the gate strap keep the names s and gb in the extracted netlist, so that benches can probe v(xdut.xgain.s). The extracted stage gives a rise of 0.59 dB at ss_cold against 0.75 dB for its schematic. Roughly half of the difference comes from simulating Mg finger by finger, and about a quarter from the capacitance between g and s.
+The extraction puts 204 fF of wiring in the gain stage. g carries 60 fF, mostly 50 fF to s between the interleaved source and drain strips of Mg. x carries 31 fF, 26 fF of it to vss, mostly the bottom plate of Cc, and gb carries 33 fF, 18 fF of it to vss. Labels on the source lane and the gate strap keep the names s and gb in the extracted netlist, so that benches can probe v(xdut.xgain.s). With the stage first drawn (Rg 100 ohm), the extraction gave a rise of 0.59 dB at ss_cold against 0.75 dB for its schematic. Roughly half of the difference comes from simulating Mg finger by finger, and about a quarter from the capacitance between g and s.
 
 ## Benches
 
-Every bench is a plain ngspice deck in benches/ that includes the netlist of bonra_lna and the board fixture (benches/board.inc). The port has 50 ohm, a 100 pF DC block and 150 fF of pad. VDD comes through 1 ohm, and iref from a source with 1 Mohm and 1 pF across it. The run times are the "Total elapsed time" line of each bench's run.log at tt, on one ngspice thread with the core extracted, from the `signoff run` that made the results above.
+Every bench is a plain ngspice deck in benches/ that includes the netlist of bonra_lna and the board fixture (benches/board.inc). The port has 50 ohm, a 100 pF DC block and 150 fF of pad. VDD comes through 1 ohm, and iref from a source with 1 Mohm and 1 pF across it. The run times are the "Total elapsed time" line of each bench's run.log at tt, on one ngspice thread with the RF path extracted, from the `signoff run` that made the results above.
 
 | Bench | Analysis | Figures | Run time at tt |
 |---|---|---|---|
-| sparam | .sp from 10 MHz to 20 GHz in 10 MHz steps, Touchstone read by bonra.sparam | s21_min_db, s11_max_db, k_min | 1.3 s |
-| noise | .noise at 2.4 GHz, source resistor at 290 K, shares by bonra.noise | nf_db | 0.6 s |
-| ripple | .ac at 10 MHz on VDD, then 2.4 GHz on the port | rejection_db | 0.6 s |
-| supply | .ac at 2.4 GHz with VDD at 1.14, 1.20, 1.26 and 1.32 V | s21_change_db | 0.9 s |
-| loop | .ac with the loop opened at vsense on build/xschem/bonra_lna_loop.spice | phase_margin_deg | 0.7 s |
-| startup | .tran 20 us from zero with uic, VDD ramped in 1 us | settle_us, supply_mw, state_error_mv | 4.0 s |
-| function | .tran from zero, -30 dBm tone at 2.4 GHz from 5 us | gain_db | 138 s |
-| twotone | .tran 60 ns from the operating point, tones of -30 dBm at 2.40 and 2.42 GHz, read by bonra.twotone from 10 to 60 ns | iip3_dbm | 88 s |
+| sparam | .sp from 10 MHz to 20 GHz in 10 MHz steps, Touchstone read by bonra.sparam | s21_min_db, s11_max_db, k_min, s21_flatness_db | 3.0 s |
+| noise | .noise at 2.4 GHz, source resistor at 290 K, shares by bonra.noise | nf_db | 1.6 s |
+| ripple | .ac at 10 MHz on VDD, then 2.4 GHz on the port | rejection_db | 1.2 s |
+| supply | .ac at 2.4 GHz with VDD at 1.14, 1.20, 1.26 and 1.32 V | s21_change_db | 1.2 s |
+| loop | .ac with the loop opened at vsense on build/xschem/bonra_lna_loop.spice | phase_margin_deg | 1.1 s |
+| startup | .tran 20 us from zero with uic, VDD ramped in 1 us | settle_us, supply_mw, state_error_mv | 6.0 s |
+| function | .tran from zero, -30 dBm tone at 2.4 GHz from 5 us | gain_db | 205 s |
+| twotone | .tran 60 ns from the operating point, tones of -30 dBm at 2.40 and 2.42 GHz, read by bonra.twotone from 10 to 60 ns | iip3_dbm | 139 s |
+| twotone_low | the same with tones at 0.90 and 0.92 GHz and 5 ps steps | iip3_dbm | 52 s |
 | twotone_long | the same for 130 ns, read from 30 to 130 ns, run by `make twotone` only | iip3_dbm | |
-| model | command bench `python3 -m bonra.model`: DC and AC sweeps of the transistors, the fit, then the model on the sparam, twotone and noise benches | iip3_dbm, s21_error_db | 14 s (wall clock, all its runs) |
+| model | command bench `python3 -m bonra.model`: DC and AC sweeps of the transistors, the fit, then the model on the sparam, twotone and noise benches | iip3_dbm, s21_error_db, fit_error | |
 | noise_sweep | .noise from 0.1 to 6 GHz, for the datasheet only | nf_2g4_db | |
+| nodes | .ac from 0.5 to 2.5 GHz, gain into rfin and of each stage, for the datasheet only | stage_x_2g4_db and the like | |
+| ratios | command bench `python3 -m bonra.ratios`: operating point, each stage's main and replica current summed over its fingers, and the headroom of the stages | inverter_ratio, gain_ratio, header_vsd_v | |
+| compression | command bench `python3 -m bonra.compression`: one tone stepped from -30 to -4 dBm at 0.9 and 2.4 GHz, one transient each, run by `make compression` only | p1db_0g9_dbm, p1db_2g4_dbm | |
 | core | .ac of lna_core alone from 0.5 to 2.5 GHz, in signoff/lna_core.toml | s11_max_db | 0.8 s |
-| buffer | .ac of lna_buffer alone from 0.5 to 2.5 GHz, in signoff/lna_buffer.toml | buffer_gain_db | 0.8 s |
-| gain | .ac of lna_gain alone from 0.5 to 2.5 GHz, in signoff/lna_gain.toml | gain_rise_db, gain_2g4_db, gain_min_db | 0.6 s |
+| buffer | .ac of lna_buffer alone from 0.5 to 2.5 GHz, in signoff/lna_buffer.toml | buffer_gain_db | 0.9 s |
+| gain | .ac of lna_gain alone from 0.5 to 2.5 GHz, in signoff/lna_gain.toml | gain_rise_db, gain_2g4_db, gain_min_db | 0.4 s |
 
 S21 into the mixer is 2 Z21 / (Z11 + 50) of the two-port that holds the mixer load, and K comes from the same two-port. The loop bench runs on a netlist that `scripts/open_loop.awk` derives from the shipped bonra_lna, so it always measures the top level that ships. bonra.twotone takes each tone and both third-order products on their exact bins over a whole number of beat periods, and refers IIP3 to the available power of one tone with the worse product.
 
@@ -144,7 +153,7 @@ S21 into the mixer is 2 Z21 / (Z11 + 50) of the two-port that holds the mixer lo
 | xschem/ | one schematic and symbol per cell: lna_core, lna_gain, lna_buffer, lna_dac and the top level bonra_lna |
 | layout/ | the Magic scripts that draw lna_core, lna_gain and lna_buffer, and their shared drawing procedures |
 | benches/ | ngspice decks and the board fixture |
-| bonra/ | Python measurement code (S-parameter figures, noise shares, two-tone intercept) and the model fit |
+| bonra/ | Python measurement code (S-parameter figures, noise shares, two-tone intercept, compression, replica ratios) and the model fit |
 | model/ | the Verilog-A model and its generated model cards, one per corner |
 | tests/ | pytest cases, with inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits copy and the pending list |
