@@ -14,6 +14,10 @@ rsource source port1 50
 cblock1 port1 rfin 100p
 cpad rfin 0 150f
 
+* shunt every node by 1 Tohm, because at ff, 85 C and 1.14 V the operating point leaves inner
+* nodes of the extracted resistor strips singular and the first transient step fails
+.options rshunt=1e12
+
 .control
 set num_threads=1
 tran 1p 130n 0 2p

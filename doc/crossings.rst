@@ -9,7 +9,7 @@ A crossing where a row was once missed is kept as a corner of signoff/bonra.toml
 runs every row there too. Every short bench of the
 whole LNA (sparam, noise, ripple, supply, loop, startup and twotone, which together cover each
 block) was run once at each crossing, with no mismatch samples, by
-``signoff sim build/crossings/crossings.toml sparam noise ripple supply loop startup twotone --corner ss_cold_wcs,ss_hot_bcs,ff_hot_bcs,ff_hot_low,ss_cold_high --samples 0 -j 5 --out build/crossings/run``, with lna_core extracted from its layout, lna_gain, lna_buffer, lna_dac simulated from the schematic.
+``signoff sim build/crossings/crossings.toml sparam noise ripple supply loop startup twotone twotone_low --corner ss_cold_wcs,ss_hot_bcs,ff_hot_bcs,ff_hot_low,ss_cold_high --samples 0 -j 5 --out build/crossings/run``, with lna_core, lna_gain, lna_buffer extracted from its layout, lna_dac simulated from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -73,84 +73,86 @@ block) was run once at each crossing, with no mismatch samples, by
      - ff_hot_low
      - ss_cold_high
    * - gain
-     - 14.44
-     - 13.1
-     - 13.44
-     - 13.99
-     - 13.56
+     - 13.34
+     - 12.16
+     - 12.22
+     - 12.81
+     - 12.3
    * - input_match
-     - -9.645
-     - -9.182
-     - -9.974
-     - -8.981
-     - -7.406
+     - -12.54
+     - -10.33
+     - -12.54
+     - -9.795
+     - -11.34
    * - stability
-     - 60.64
-     - 73.99
-     - 71.25
-     - 63.64
-     - 70.58
+     - 78.94
+     - 91.44
+     - 93.65
+     - 85.65
+     - 89.67
    * - noise_figure
-     - 3.616
-     - 4.885
-     - 4.551
-     - 4.288
-     - 3.861
+     - 3.597
+     - 4.863
+     - 4.573
+     - 4.307
+     - 3.862
    * - supply_ripple
-     - 30.34
-     - 30.33
-     - 35.66
-     - 31.82
-     - 37.18
+     - 32.05
+     - 28.85
+     - 34.43
+     - 32.49
+     - 36.74
    * - supply_gain_change
-     - 0.7151
-     - 0.7826
-     - 0.574
-     - 0.5599
-     - 0.7194
+     - 0.6704
+     - 0.7774
+     - 0.538
+     - 0.5249
+     - 0.6586
    * - loop_phase_margin
-     - 74.52
-     - 75.87
-     - 73.7
-     - 78.16
-     - 70.71
+     - 59.92
+     - 67.75
+     - 60.58
+     - 64.05
+     - 54.83
    * - startup
-     - 0.9238
-     - 0.9334
-     - 0.5935
-     - 0.931
-     - 0.6273
+     - 0.8697
+     - 0.8841
+     - 0.5323
+     - 0.8271
+     - 0.5991
    * - power
-     - 9.349
-     - 9.55
-     - 12.92
-     - 10.53
-     - 11.81
+     - 10.08
+     - 10.27
+     - 13.94
+     - 11.35
+     - 12.76
    * - startup_state
-     - 0.0004634
-     - 0.0004286
-     - 0.0004356
-     - 0.0004781
-     - 0.001895
-   * - iip3_transistors
-     - -8.679
-     - -6.747
-     - -7.558
-     - -8.893
-     - -8.347
+     - 0.0004525
+     - 0.00049
+     - 0.0004703
+     - 0.0005499
+     - 0.004828
+   * - flatness
+     - 3.968
+     - 4.813
+     - 4.162
+     - 5.247
+     - 2.874
 
 The limits of every row are those of signoff/bonra.toml. signoff sim judged them as follows. The
 rows function_typical, power hold at the typical corner only, so their figures at a crossing are
 given for information and are not counted as misses.
 
-- row gain, met on the schematic: 13.0951 dB (at least 11) at ss_hot_bcs; 5 values from 13.095 to 14.438
-- row input_match, met on the schematic: -7.40551 dB (at most -7) at ss_cold_high; 5 values from -9.9738 to -7.4055
-- row stability, met on the schematic: 60.64 (at least 1) at ss_cold_wcs; 5 values from 60.64 to 73.991
-- row noise_figure, met on the schematic: 4.88537 dB (at most 5) at ss_hot_bcs; 5 values from 3.6162 to 4.8854
-- row supply_ripple, met on the schematic: 30.3304 dB (at least 26) at ss_hot_bcs; 5 values from 30.33 to 37.183
-- row supply_gain_change, met on the schematic: 0.7826 dB (at most 1) at ss_hot_bcs; 5 values from 0.5599 to 0.7826
-- row loop_phase_margin, met on the schematic: 70.7106 deg (at least 45) at ss_cold_high; 5 values from 70.711 to 78.158
-- row startup, met on the schematic: 0.933414 us (at most 10) at ss_hot_bcs; 5 values from 0.59346 to 0.93341
-- row power, missed on the schematic: 12.9224 mW (at most 12) at ff_hot_bcs; 5 values from 9.3491 to 12.922, 1 outside
-- row startup_state, met on the schematic: 0.00189468 mV (at most 10) at ss_cold_high; 5 values from 0.00042861 to 0.0018947
-- row iip3_transistors, met on the schematic: -8.89255 dBm (at least -10) at ff_hot_low; 5 values from -8.8925 to -6.747
+- row gain, met on the schematic: 12.1599 dB (at least 11) at ss_hot_bcs; 5 values from 12.16 to 13.337
+- row input_match, met on the schematic: -9.795 dB (at most -7) at ff_hot_low; 5 values from -12.539 to -9.795
+- row stability, met on the schematic: 78.9365 (at least 1) at ss_cold_wcs; 5 values from 78.936 to 93.648
+- row noise_figure, met on the schematic: 4.86264 dB (at most 5) at ss_hot_bcs; 5 values from 3.5968 to 4.8626
+- row supply_ripple, met on the schematic: 28.8525 dB (at least 26) at ss_hot_bcs; 5 values from 28.852 to 36.736
+- row supply_gain_change, met on the schematic: 0.7774 dB (at most 1) at ss_hot_bcs; 5 values from 0.5249 to 0.7774
+- row loop_phase_margin, met on the schematic: 54.8315 deg (at least 45) at ss_cold_high; 5 values from 54.831 to 67.755
+- row startup, met on the schematic: 0.8841 us (at most 10) at ss_hot_bcs; 5 values from 0.53233 to 0.8841
+- row power, missed on the schematic: 13.9438 mW (at most 12) at ff_hot_bcs; 5 values from 10.079 to 13.944, 2 outside
+- row startup_state, met on the schematic: 0.00482779 mV (at most 10) at ss_cold_high; 5 values from 0.00045254 to 0.0048278
+- row iip3_transistors, not measured: 1 of 5 runs gave no value: at ff_hot_low, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2e-14, timestep = 2.5e-24: trouble with node "n.xdut.xdac.xrlp.nr1#flow(b_re1)", tran simulation(s) aborted and 1 more; see build/crossings/run/spec/twotone/ff_hot_low/run.log
+- row flatness, missed on the schematic: 5.24749 dB (at most 3) at ff_hot_low; 5 values from 2.8742 to 5.2475, 4 outside
+- row iip3_low, not measured: 1 of 5 runs gave no value: at ff_hot_low, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1e-14, timestep = 6.25e-24: trouble with node "n.xdut.xcore.x152.nr1#flow(b_re1)", tran simulation(s) aborted and 1 more; see build/crossings/run/spec/twotone_low/ff_hot_low/run.log

@@ -1,6 +1,6 @@
 .. This table is written by scripts/model_library.py (make model_library). Do not edit it by hand.
 
-Fitted by ``signoff sim signoff/bonra.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_hot_bcs -j 6 --out build/twotone_model`` with lna_core extracted from its layout, lna_gain, lna_buffer, lna_dac simulated from the schematic.
+Fitted by ``signoff sim signoff/bonra.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_hot_bcs -j 6 --out build/model_library`` with lna_core, lna_gain, lna_buffer extracted from its layout, lna_dac simulated from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -13,121 +13,121 @@ Fitted by ``signoff sim signoff/bonra.toml model --corner tt,ss_cold,ss_hot,ff_c
      - ff_hot
      - ss_hot_bcs
    * - r_in (ohm)
-     - 46.89
-     - 33.58
-     - 57.24
-     - 36.39
-     - 66.92
-     - 44.85
+     - 69.56
+     - 53.66
+     - 81.64
+     - 53.35
+     - 93
+     - 67.33
    * - l_in (nH)
-     - 9.241
-     - 7.019
-     - 13.33
-     - 5.692
-     - 12.19
-     - 10.46
+     - 8.428
+     - 6.268
+     - 13.05
+     - 4.616
+     - 11.32
+     - 9.925
    * - c_in_series (pF)
-     - 6.273
-     - 8.054
-     - 6.464
-     - 6.798
-     - 4.697
-     - 7.425
+     - 6.277
+     - 8.395
+     - 6.424
+     - 7.487
+     - 4.585
+     - 7.499
    * - c_in (pF)
-     - 0.5364
-     - 0.5398
-     - 0.4838
-     - 0.6745
-     - 0.545
+     - 0.5332
+     - 0.5295
      - 0.4891
+     - 0.6337
+     - 0.5432
+     - 0.491
    * - g_in (mS)
-     - 9.211
-     - 9.687
-     - 8.032
-     - 9.141
-     - 8.858
-     - 8.453
+     - 9.619
+     - 10.13
+     - 8.251
+     - 9.327
+     - 9.157
+     - 8.79
    * - a_x
-     - -1.137
-     - -1.199
-     - -1.253
-     - -1.108
-     - -1.028
-     - -1.371
+     - -2.576
+     - -2.611
+     - -2.765
+     - -2.482
+     - -2.571
+     - -2.808
    * - a_out
-     - -1.506
-     - -1.396
-     - -1.62
-     - -1.406
-     - -1.574
-     - -1.452
+     - -1.213
+     - -1.142
+     - -1.348
+     - -1.1
+     - -1.247
+     - -1.213
    * - c2_gain (1/V)
-     - 1.349
-     - 1.823
-     - 1.297
-     - 1.447
-     - 0.7551
-     - 1.396
+     - 1.697
+     - 2.103
+     - 1.742
+     - 1.655
+     - 1.077
+     - 1.743
    * - c3_gain (1/V^2)
-     - -2.87
-     - -3.014
-     - -2.89
-     - -3.221
-     - -5.429
-     - -2.408
+     - -2.828
+     - -2.858
+     - -3.132
+     - -3.056
+     - -6.496
+     - -2.379
    * - k2_gain (mA/V^2)
-     - 30.3
-     - 47.7
-     - 25.68
-     - 38.76
-     - 15.9
-     - 30.03
+     - 38.41
+     - 53.06
+     - 37.08
+     - 41.66
+     - 23.32
+     - 38.5
    * - k3_gain (mA/V^3)
-     - -55.72
-     - -74.22
-     - -46.65
-     - -75.77
-     - -80.64
-     - -42.63
+     - -55.41
+     - -67.77
+     - -54.81
+     - -67.96
+     - -106
+     - -42.9
    * - r_out (ohm)
-     - 34.19
-     - 33.5
-     - 37.16
-     - 31.1
-     - 33.89
-     - 36.8
+     - 34.2
+     - 33.47
+     - 37.24
+     - 31.03
+     - 33.93
+     - 36.88
    * - c_out (pF)
-     - 0.0564
-     - 0.07378
-     - 0.06088
-     - 0.05719
-     - 0.03889
-     - 0.07883
+     - 0.1239
+     - 0.1354
+     - 0.1356
+     - 0.1211
+     - 0.1148
+     - 0.1446
    * - noise_v (nV/rtHz)
-     - 0.677
-     - 0.6475
-     - 0.7863
-     - 0.5834
-     - 0.7046
-     - 0.8239
+     - 0.6477
+     - 0.612
+     - 0.7639
+     - 0.5571
+     - 0.686
+     - 0.7923
    * - noise_i (pA/rtHz)
-     - 7.567
-     - 7.794
-     - 7.595
-     - 7.336
-     - 7.123
-     - 8.58
+     - 6.976
+     - 7.05
+     - 7.215
+     - 6.518
+     - 6.651
+     - 8.029
    * - vin_dc (V)
-     - 0.5782
-     - 0.6347
-     - 0.6009
-     - 0.5507
-     - 0.5164
-     - 0.5921
+     - 0.6045
+     - 0.6625
+     - 0.6215
+     - 0.5808
+     - 0.5391
+     - 0.6169
    * - vout_dc (V)
-     - 0.3639
-     - 0.3922
-     - 0.3706
-     - 0.3512
+     - 0.3638
+     - 0.392
+     - 0.3705
+     - 0.3511
      - 0.3244
-     - 0.3706
+     - 0.3705

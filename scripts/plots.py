@@ -62,9 +62,16 @@ def simulate(out):
     for line in process.stdout:
         print("  " + line, end="", flush=True)
         lines.append(line)
-    if process.wait() != 0:
-        raise PlotError(f"signoff sim exited with {process.returncode}")
     stdout = "".join(lines)
+
+    # A missed row still leaves its curves to plot, a run that gave no value does not
+    if process.wait() != 0:
+        failed = [line for line in lines
+                  if re.search(r"not measured|exited with|runs? failed|gave no value|error", line)]
+        if failed or "missed" not in stdout:
+            raise PlotError(f"signoff sim exited with {process.returncode}")
+        print("plots: signoff sim reports missed rows, the curves are plotted as they are",
+              flush=True)
     (ROOT / out / SIM_LOG).write_text(stdout)
     return stdout
 
