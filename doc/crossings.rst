@@ -132,12 +132,24 @@ block) was run once at each crossing, with no mismatch samples, by
      - 0.0004703
      - 0.0005499
      - 0.004828
+   * - iip3_transistors
+     - -8.893
+     - -6.877
+     - -7.653
+     - -9.108
+     - -8.317
    * - flatness
      - 3.968
      - 4.813
      - 4.162
      - 5.247
      - 2.874
+   * - iip3_low
+     - -11.09
+     - -9.464
+     - -10.72
+     - -13.61
+     - -9.606
 
 The limits of every row are those of signoff/bonra.toml. signoff sim judged them as follows. The
 rows function_typical, power hold at the typical corner only, so their figures at a crossing are
@@ -153,6 +165,6 @@ given for information and are not counted as misses.
 - row startup, met on the schematic: 0.8841 us (at most 10) at ss_hot_bcs; 5 values from 0.53233 to 0.8841
 - row power, missed on the schematic: 13.9438 mW (at most 12) at ff_hot_bcs; 5 values from 10.079 to 13.944, 2 outside
 - row startup_state, met on the schematic: 0.00482779 mV (at most 10) at ss_cold_high; 5 values from 0.00045254 to 0.0048278
-- row iip3_transistors, not measured: 1 of 5 runs gave no value: at ff_hot_low, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2e-14, timestep = 2.5e-24: trouble with node "n.xdut.xdac.xrlp.nr1#flow(b_re1)", tran simulation(s) aborted and 1 more; see build/crossings/run/spec/twotone/ff_hot_low/run.log
+- row iip3_transistors, met on the schematic: -9.10817 dBm (at least -10) at ff_hot_low; 5 values from -9.1082 to -6.877
 - row flatness, missed on the schematic: 5.24749 dB (at most 3) at ff_hot_low; 5 values from 2.8742 to 5.2475, 4 outside
-- row iip3_low, not measured: 1 of 5 runs gave no value: at ff_hot_low, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1e-14, timestep = 6.25e-24: trouble with node "n.xdut.xcore.x152.nr1#flow(b_re1)", tran simulation(s) aborted and 1 more; see build/crossings/run/spec/twotone_low/ff_hot_low/run.log
+- row iip3_low, missed on the schematic: -13.6108 dBm (at least -10) at ff_hot_low; 5 values from -13.611 to -9.4642, 3 outside
