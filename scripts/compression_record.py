@@ -3,11 +3,10 @@
 import argparse
 import pathlib
 import re
-import subprocess
 import sys
 
 from rst import list_table
-from simulated import describe
+from simulated import describe, run
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG = "signoff/bonra.toml"
@@ -41,13 +40,8 @@ def main(argv=None):
     # Run the bench at every corner in one call
     command = ["signoff", "sim", CONFIG, "compression", "--corner", ",".join(CORNERS),
                "-j", str(len(CORNERS)), "--out", args.out]
-    print("compression_record: " + " ".join(command), flush=True)
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    print(result.stdout, end="", flush=True)
-    if result.returncode != 0 or "exited with" in result.stdout:
-        print(result.stderr, end="", file=sys.stderr)
-        raise SystemExit("compression_record: the compression bench failed")
-    simulated = describe(result.stdout)
+    stdout = run(command, "compression_record")
+    simulated = describe(stdout)
 
     # Write one line per corner
     rows = []

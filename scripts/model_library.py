@@ -3,12 +3,11 @@
 import argparse
 import pathlib
 import re
-import subprocess
 import sys
 import tomllib
 
 from rst import list_table
-from simulated import describe
+from simulated import describe, run
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG = "signoff/bonra.toml"
@@ -55,13 +54,8 @@ def main(argv=None):
     names = corners()
     command = ["signoff", "sim", CONFIG, "model", "--corner", ",".join(names),
                "-j", str(len(names)), "--out", args.out]
-    print("model_library: " + " ".join(command), flush=True)
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    print(result.stdout, end="", flush=True)
-    if result.returncode != 0 or "exited with" in result.stdout:
-        print(result.stderr, end="", file=sys.stderr)
-        raise SystemExit("model_library: the model bench failed")
-    simulated = describe(result.stdout)
+    stdout = run(command, "model_library")
+    simulated = describe(stdout)
     cards = {name: read_card(ROOT / args.out / "spec" / "model" / name / "bonra_fit.mod")
              for name in names}
 

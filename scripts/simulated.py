@@ -1,6 +1,8 @@
 """What a signoff sim run simulated from layout and from schematic."""
 
 import pathlib
+import subprocess
+import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -21,3 +23,14 @@ def describe(stdout, config="signoff/bonra.toml"):
         return f"every cell ({', '.join(schematic)}) simulated from its schematic"
     return (f"{', '.join(extracted)} extracted from its layout, "
             f"{', '.join(schematic)} simulated from the schematic")
+
+
+def run(command, who):
+    """Run a signoff sim command from the project's root, and stop on a failed bench."""
+    print(f"{who}: " + " ".join(command), flush=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout, end="", flush=True)
+    if result.returncode != 0 or "exited with" in result.stdout:
+        print(result.stderr, end="", file=sys.stderr)
+        raise SystemExit(f"{who}: signoff sim failed")
+    return result.stdout
