@@ -32,6 +32,50 @@ proc stack {x y lo hi {s 0.3}} {
     }
 }
 
+# Fill a box with via arrays from metal lo up to metal hi, every level covering the box
+# Magic cuts each via area into its array of cuts, and counts each cut's resistance.
+# TopVia1 (via5) sits 0.35 um inside the box, for its TopMetal1 enclosure.
+proc vias {x1 y1 x2 y2 lo hi} {
+    set xa [expr {min($x1, $x2)}]
+    set xb [expr {max($x1, $x2)}]
+    set ya [expr {min($y1, $y2)}]
+    set yb [expr {max($y1, $y2)}]
+    for {set n $lo} {$n < $hi} {incr n} {
+        set inset [expr {$n == 5 ? 0.35 : 0.1}]
+        set least [expr {$n == 5 ? 0.62 : 0.2}]
+        if {$xb - $xa - 2 * $inset < $least || $yb - $ya - 2 * $inset < $least} {
+            error "via box [fmt $xa] [fmt $ya] [fmt $xb] [fmt $yb] is too small for via$n"
+        }
+        rect m$n $xa $ya $xb $yb
+        rect m[expr {$n + 1}] $xa $ya $xb $yb
+        rect via$n [expr {$xa + $inset}] [expr {$ya + $inset}] [expr {$xb - $inset}] [expr {$yb - $inset}]
+    }
+}
+
+# Count the cuts of one via level along a side of a via area
+proc cuts {n side} {
+    if {$n == 5} {return [expr {max(0, int(floor(($side - 0.2 + 0.42) / 0.84 + 1e-9)))}]}
+    set pitch [expr {$side >= 1.42 ? 0.48 : 0.41}]
+    expr {max(0, int(floor(($side - 0.01 + $pitch - 0.19) / $pitch + 1e-9)))}
+}
+
+# Draw a square via stack at x y whose every level has at most ohms, and return its half width
+# A cut is 9 ohm from via1 to via4 and 2.2 ohm for TopVia1, in the kit's extraction rules.
+proc array {x y lo hi ohms} {
+    set half 0.15
+    for {set n $lo} {$n < $hi} {incr n} {
+        set each [expr {$n == 5 ? 2.2 : 9.0}]
+        set need [expr {int(ceil($each / double($ohms) - 1e-9))}]
+        set inset [expr {$n == 5 ? 0.35 : 0.1}]
+        set side [expr {$n == 5 ? 0.62 : 0.2}]
+        while {[cuts $n $side] ** 2 < $need} {set side [expr {$side + 0.05}]}
+        set half [expr {max($half, $side / 2.0 + $inset)}]
+    }
+    if {$hi == 6} {set half [expr {max($half, 0.82)}]}
+    vias [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] $lo $hi
+    return $half
+}
+
 # Label a port on a drawn metal shape
 proc pin {name layer x y index} {
     box [fmt $x]um [fmt $y]um [fmt $x]um [fmt $y]um
