@@ -1,8 +1,8 @@
-* bonra replica loop gain, opened at vsense
+* bonra replica loop gain, opened at the error amplifier's sense input
 .include build/xschem/bonra_lna_loop.spice
 .include benches/board.inc
 
-xdut rfin rfout vdd 0 iref 0 0 0 vdd 0 0 vdd vloc vsense bonra_lna_loop
+xdut rfin rfout vdd 0 iref 0 0 0 vdd 0 0 vdd vsense vsense_open bonra_lna_loop
 
 vsup vsup 0 dc {vdd}
 
@@ -13,14 +13,14 @@ cblock1 port1 rfin 100p
 cpad rfin 0 150f
 
 * break: DC closed through the inductor, AC driven through the capacitor
-lbreak vloc vsense 1e6
-cinject vsense inject 1
+lbreak vsense vsense_open 1e6
+cinject vsense_open inject 1
 vinject inject 0 dc 0 ac 1
 
 .control
 set num_threads=1
 ac dec 40 1k 10g
-let loop = -v(vloc)/v(vsense)
+let loop = -v(vsense)/v(vsense_open)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
 

@@ -8,10 +8,10 @@ FNR == NR {
     next
 }
 
-# rename the top cell and bring vloc and vsense out
+# rename the top cell and bring out the sensed net and the error amplifier's input
 tolower($1) == ".subckt" && $2 == "bonra_lna" {
     $2 = "bonra_lna_loop"
-    print $0 " vloc vsense"
+    print $0 " vsense vsense_open"
     opened_top = 1
     next
 }
@@ -19,7 +19,8 @@ tolower($1) == ".subckt" && $2 == "bonra_lna" {
 # give the lna_dac instance's vsense pin a net of its own
 opened_top && $NF == "lna_dac" && tolower(substr($1, 1, 1)) == "x" {
     if (!position) { print "open_loop: lna_dac has no vsense port" > "/dev/stderr"; exit 1 }
-    $(position + 1) = "vsense"
+    if ($(position + 1) != "vsense") { print "open_loop: lna_dac does not sense the net vsense" > "/dev/stderr"; exit 1 }
+    $(position + 1) = "vsense_open"
     cut = 1
 }
 

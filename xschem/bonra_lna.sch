@@ -25,7 +25,8 @@ C {lab_pin.sym} 140 -30 0 1 {name=l5 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 140 -10 0 1 {name=l6 sig_type=std_logic lab=fbn}
 C {lab_pin.sym} 140 10 0 1 {name=l45 sig_type=std_logic lab=vbg}
 C {lab_pin.sym} 140 30 0 1 {name=l7 sig_type=std_logic lab=vss}
-T {input stage, feedback and replica} -60 50 0 0 0.18 0.18 {}
+C {lab_pin.sym} 140 50 0 1 {name=l48 sig_type=std_logic lab=vsense}
+T {input stage, feedback and replica} -60 90 0 0 0.18 0.18 {}
 C {lna_gain.sym} 380 0 0 0 {name=xgain}
 C {lab_pin.sym} 240 -20 0 0 {name=l8 sig_type=std_logic lab=x}
 C {lab_pin.sym} 240 0 0 0 {name=l9 sig_type=std_logic lab=g}
@@ -54,13 +55,13 @@ C {lab_pin.sym} 1000 0 0 0 {name=l26 sig_type=std_logic lab=fb1}
 C {lab_pin.sym} 1280 -80 0 1 {name=l27 sig_type=std_logic lab=fb2}
 C {lab_pin.sym} 1280 -60 0 1 {name=l28 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 1280 -40 0 1 {name=l29 sig_type=std_logic lab=vloc}
-C {lab_pin.sym} 1280 -20 0 1 {name=l30 sig_type=std_logic lab=vloc}
+C {lab_pin.sym} 1280 -20 0 1 {name=l30 sig_type=std_logic lab=vsense}
 C {lab_pin.sym} 1280 0 0 1 {name=l31 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 1280 20 0 1 {name=l32 sig_type=std_logic lab=fbn}
 C {lab_pin.sym} 1280 40 0 1 {name=l33 sig_type=std_logic lab=vbb}
 C {lab_pin.sym} 1280 60 0 1 {name=l34 sig_type=std_logic lab=bbn}
 C {lab_pin.sym} 1280 80 0 1 {name=l47 sig_type=std_logic lab=vbg}
-T {bias, IDAC, EA and header, vsense on vloc} 1080 50 0 0 0.18 0.18 {}
+T {bias, IDAC, EA and header, vloc sensed at the core} 1080 50 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cpara.sym} 1520 0 0 0 {name=Wrfin model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l35 sig_type=std_logic lab=rfin}
 C {lab_pin.sym} 1520 30 0 0 {name=l36 sig_type=std_logic lab=vss}

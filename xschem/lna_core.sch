@@ -12,6 +12,7 @@ C {ipin.sym} -400 120 0 0 {name=p5 lab=vgp}
 C {ipin.sym} -400 150 0 0 {name=p6 lab=fbn}
 C {ipin.sym} -400 180 0 0 {name=p8 lab=vbg}
 C {iopin.sym} -400 210 0 0 {name=p7 lab=vss}
+C {opin.sym} -400 240 0 0 {name=p9 lab=vsense}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mn1 l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=x}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=rfin}
@@ -94,3 +95,7 @@ C {sg13g2_pr/rsil.sym} 0 720 0 0 {name=Rsr w=0.5u l=14.29u model=rsil body=vss s
 C {lab_pin.sym} 0 690 0 0 {name=l45 sig_type=std_logic lab=sr}
 C {lab_pin.sym} 0 750 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {10x Rs} -60 770 0 0 0.18 0.18 {}
+C {sg13g2_pr/rsil.sym} 380 720 0 0 {name=Rsense w=0.5u l=10u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 380 690 0 0 {name=l47 sig_type=std_logic lab=vloc}
+C {lab_pin.sym} 380 750 0 0 {name=l48 sig_type=std_logic lab=vsense}
+T {140 ohm, carries no current, takes vloc at the Mp1 sources to the error amplifier} 320 770 0 0 0.18 0.18 {}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -120 -50 120 50 {}
+B 4 -120 -70 120 70 {}
 L 4 -140 -60 -120 -60 {}
 B 5 -142.5 -62.5 -137.5 -57.5 {name=rfin dir=in}
 T {rfin} -115 -66 0 0 0.2 0.2 {}
@@ -32,5 +32,8 @@ T {vbg} 115 4 0 1 0.2 0.2 {}
 L 4 140 30 120 30 {}
 B 5 137.5 27.5 142.5 32.5 {name=vss dir=inout}
 T {vss} 115 24 0 1 0.2 0.2 {}
-T {@symname} 0 -70 0 0 0.25 0.25 {hcenter=true}
-T {@name} 0 55 0 0 0.2 0.2 {hcenter=true}
+L 4 140 50 120 50 {}
+B 5 137.5 47.5 142.5 52.5 {name=vsense dir=out}
+T {vsense} 115 44 0 1 0.2 0.2 {}
+T {@symname} 0 -90 0 0 0.25 0.25 {hcenter=true}
+T {@name} 0 75 0 0 0.2 0.2 {hcenter=true}
