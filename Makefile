@@ -67,10 +67,16 @@ layout_png: $(DRAWN:%=build/layout/%.gds)
 	$(PNG_PYTHON) scripts/layout_png.py --out doc $^
 
 # every bench at the typical corner, then one table of every row
+# signoff sim exits 1 on a missed row too, so the table is printed whatever it holds, and
+# the target fails only when the table is missing or a row could not be measured.
 typical: netlists layout model
-	signoff sim signoff/bonra.toml $(BENCHES) --corner tt -j 4 --out build/typical
+	@rm -rf build/typical
+	@signoff sim signoff/bonra.toml $(BENCHES) --corner tt -j 4 --out build/typical || \
+	  echo "typical: signoff sim marked some rows, see the table"
 	@echo "== every row at tt"
 	@cat build/typical/spec/table.md
+	@! grep -q "not measured" build/typical/spec/table.md || \
+	  { echo "typical: a bench could not run, see the rows marked not measured"; exit 1; }
 
 # settled two-tone record at every corner, written to doc/
 twotone: netlists layout model

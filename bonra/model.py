@@ -84,21 +84,30 @@ def subcircuits(text):
     return cells
 
 
-def capacitors(cells, cell, path, nets, found=None):
-    """Every cap_cmim below cell, with its two nets named as the top level sees them."""
+def capacitors(cells, cell, path, nets, found=None, owners=None):
+    """Every cap_cmim below cell, with its two nodes and the nets they belong to, named as the
+    top level sees them.
+
+    A resistive extraction names the pieces of a net NET__..., so a piece of a port's net
+    belongs to the net that the port is joined to.
+    """
     found = [] if found is None else found
+    owners = nets if owners is None else owners
     for fields in cells[cell]["lines"]:
         if fields[0][0].lower() != "x":
             continue
         nodes = [field for field in fields[1:] if "=" not in field]
         model, nodes = nodes[-1], nodes[:-1]
         mapped = [nets.get(node, f"{path}.{node}") for node in nodes]
+        bases = [node.split("__")[0] for node in nodes]
+        belong = [owners.get(base, f"{path}.{base}") for base in bases]
         name = f"{path}.{fields[0].lower()}"
         if model in cells:
             ports = cells[model]["ports"]
-            capacitors(cells, model, name, dict(zip(ports, mapped)), found)
+            capacitors(cells, model, name, dict(zip(ports, mapped)), found,
+                       dict(zip(ports, belong)))
         elif model == "cap_cmim":
-            found.append((name, mapped[0], mapped[1]))
+            found.append((name, mapped[0], mapped[1], belong[0], belong[1]))
     return found
 
 
@@ -219,27 +228,29 @@ def rf_state(op, cells, top, r_added):
     found = capacitors(cells, "bonra_lna", "xdut", dict(zip(cells["bonra_lna"]["ports"], TOP_PINS)))
     # Find the degeneration capacitor by its nets, because extraction renames devices
     bypass = {SOURCE_NET, "0"}
-    if not any({first, second} == bypass for _, first, second in found):
+    if not any({first, second} == bypass for *_, first, second in found):
         raise ModelError(f"no capacitor between {SOURCE_NET} and ground among the capacitors")
-    lines, held = [], set()
-    for name, first, second in found:
-        if {first, second} == bypass:
+    lines, held, holds_vloc = [], set(), []
+    for name, first, second, first_net, second_net in found:
+        if {first_net, second_net} == bypass:
             continue
         pair = tuple(sorted((first, second)))
         if pair in held:
             continue
         held.add(pair)
-        level = [0.0 if net == "0" else op.get(net) for net in (first, second)]
+        level = [0.0 if node == "0" else op.get(node.lower()) for node in (first, second)]
         if None in level:
-            raise ModelError(f"no operating point for the nets of {name}")
-        lines.append(f"vhold{len(lines)} {first} {second} dc {level[0] - level[1]:.9g}")
-    hold_vloc = [line.split()[0] for line in lines if VLOC_NET in line.split()[1:3]]
-    if len(hold_vloc) != 1:
+            raise ModelError(f"no operating point for the nodes of {name}")
+        source = f"vhold{len(lines)}"
+        lines.append(f"{source} {first} {second} dc {level[0] - level[1]:.9g}")
+        if {first_net, second_net} == {VLOC_NET, "0"}:
+            holds_vloc.append(source)
+    if not holds_vloc:
         raise ModelError("vloc has no bypass capacitor to hold")
     # Hold the added resistors' far ends at the operating point, so the bias does not move
     lines.append(f"rdegen {SOURCE_NET} source_level {r_added:.6g}\n"
                  f"vsource_level source_level 0 dc {op[SOURCE_NET]:.9g}")
-    return "\n".join(lines), hold_vloc[0]
+    return "\n".join(lines), holds_vloc
 
 
 def drain_load(runner, op, state):
@@ -270,7 +281,7 @@ def drain_load(runner, op, state):
     return 1 / (1 / z_rf - 1 / z_dc)
 
 
-def static_sweep(runner, op, state, hold_vloc, r_source):
+def static_sweep(runner, op, state, holds_vloc, r_source):
     """DC sweep of the input and x together in the RF state, and the currents that it moves."""
     rfin, x = op["rfin"], op[X_NET]
     steps = SWEEP_STEPS - 1
@@ -279,8 +290,11 @@ def static_sweep(runner, op, state, hold_vloc, r_source):
                  f"dc vin {rfin - INPUT_SPAN_V:.9g} {rfin + INPUT_SPAN_V:.9g} "
                  f"{2 * INPUT_SPAN_V / steps:.9g} vx {x - X_SPAN_V:.9g} {x + X_SPAN_V:.9g} "
                  f"{2 * X_SPAN_V / steps:.9g}\n"
-                 f"wrdata sweep.txt i(vx) i({hold_vloc}) v(rfout) v({SOURCE_NET})", ["sweep.txt"])
-    vin, (into_x, hold, out, source) = read_columns(runner.path("sweep.txt"), 4)
+                 f"wrdata sweep.txt i(vx) v(rfout) v({SOURCE_NET}) "
+                 + " ".join(f"i({name})" for name in holds_vloc), ["sweep.txt"])
+    vin, (into_x, out, source, *holds) = read_columns(runner.path("sweep.txt"),
+                                                      3 + len(holds_vloc))
+    hold = np.sum(holds, axis=0)
 
     # The outer sweep of x repeats the inner sweep of the input
     if len(vin) != SWEEP_STEPS * SWEEP_STEPS:
@@ -369,10 +383,10 @@ def fit(runner, cells):
     """Every model parameter at this corner, with the relative RMS error of each fit."""
     op = operating_point(runner)
     r_source, r_added = degeneration(runner)
-    state, hold_vloc = rf_state(op, cells, runner.top, r_added)
+    state, holds_vloc = rf_state(op, cells, runner.top, r_added)
     r_drain = drain_load(runner, op, state)
     state += f"\nrdrain {G_NET} drain_level {r_drain:.6g}\nvdrain drain_level 0 dc {op[G_NET]:.9g}"
-    static = static_sweep(runner, op, state, hold_vloc, 1 / (1 / r_source + 1 / r_added))
+    static = static_sweep(runner, op, state, holds_vloc, 1 / (1 / r_source + 1 / r_added))
     freq, z11, z21, z22, gain_x, gate_x = small_signal(runner)
     parameters, costs = {"vin_dc": op["rfin"], "vout_dc": op["rfout"]}, {}
 

@@ -32,7 +32,10 @@ class RatioError(Exception):
 
 
 def devices(cells, cell, kind, gate, channel):
-    """Instance names of every MOS in cell with this gate and these two channel nets."""
+    """Instance names of every MOS in cell with this gate and these two channel nets.
+
+    A resistive extraction names the pieces of a net NET__..., and a piece counts as its net.
+    """
     if cell not in cells:
         raise RatioError(f"no subcircuit {cell} in the netlist")
     model = f"sg13_lv_{kind}"
@@ -41,7 +44,7 @@ def devices(cells, cell, kind, gate, channel):
         nodes = [field for field in fields[1:] if "=" not in field]
         if fields[0][0].lower() != "x" or not nodes or nodes[-1] != model or len(nodes) != 5:
             continue
-        drain, gate_net, source = nodes[:3]
+        drain, gate_net, source = (node.split("__")[0] for node in nodes[:3])
         if gate_net == gate and {drain, source} == channel:
             found.append(fields[0].lower())
     if not found:

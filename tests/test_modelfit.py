@@ -131,8 +131,25 @@ xc3 out vss cap_cmim w=1u l=1u
 """
     cells = model.subcircuits(text)
     found = model.capacitors(cells, "top", "xdut", {"in": "rfin", "out": "rfout", "vss": "0"})
-    assert found == [("xdut.xi.xc1", "rfin", "xdut.xi.n"), ("xdut.xi.xc2", "xdut.xi.n", "0"),
-                     ("xdut.xc3", "rfout", "0")]
+    assert found == [("xdut.xi.xc1", "rfin", "xdut.xi.n", "rfin", "xdut.xi.n"),
+                     ("xdut.xi.xc2", "xdut.xi.n", "0", "xdut.xi.n", "0"),
+                     ("xdut.xc3", "rfout", "0", "rfout", "0")]
+
+
+def test_capacitors_on_pieces_of_a_resistive_net():
+    text = """.subckt inner a b vss
+xc1 a__t1 n__t2 cap_cmim w=1u l=1u
+xc2 n__t3 vss__t4 cap_cmim w=1u l=1u
+rw1 a a__t1 0.5
+.ends
+.subckt top in out vss
+xi in out vss inner
+.ends
+"""
+    cells = model.subcircuits(text)
+    found = model.capacitors(cells, "top", "xdut", {"in": "rfin", "out": "rfout", "vss": "0"})
+    assert found == [("xdut.xi.xc1", "xdut.xi.a__t1", "xdut.xi.n__t2", "rfin", "xdut.xi.n"),
+                     ("xdut.xi.xc2", "xdut.xi.n__t3", "xdut.xi.vss__t4", "xdut.xi.n", "0")]
 
 
 def test_bench_line_missing_fails():

@@ -13,6 +13,7 @@ X2 xr xr vss vss sg13_lv_nmos w=5u l=0.13u
 X3 gr vbg sr vss sg13_lv_nmos w=5.5u l=0.13u
 X4 x gp vloc vloc sg13_lv_pmos w=5u l=0.13u
 X5 fs rfin vss vss sg13_lv_nmos w=5u l=0.13u
+X6 x__label1xt3 rfin__label0xt9 vss__label5xt2 vss__label5xt1 sg13_lv_nmos w=5u l=0.13u
 .ends
 .subckt lna_gain x g vloc vbg vss
 XMg g gb s vss sg13_lv_nmos w=275u l=0.13u ng=50 m=1
@@ -22,7 +23,7 @@ XMg g gb s vss sg13_lv_nmos w=275u l=0.13u ng=50 m=1
 
 def test_fingers_found_in_either_orientation():
     cells = subcircuits(NETLIST)
-    assert ratios.devices(cells, "lna_core", "nmos", "rfin", {"x", "vss"}) == ["x0", "x1"]
+    assert ratios.devices(cells, "lna_core", "nmos", "rfin", {"x", "vss"}) == ["x0", "x1", "x6"]
     assert ratios.devices(cells, "lna_core", "nmos", "vbg", {"gr", "sr"}) == ["x3"]
 
 
