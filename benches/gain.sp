@@ -4,7 +4,7 @@
 .include build/xschem/lna_dac.spice
 .include benches/board.inc
 
-* codes tied to the rails, dac 8 and fb 4, vsense on vloc as at the top level
+* codes tied to the rails, dac 8 and fb 4, the DAC sensing its own vloc as no core is here
 * Rg returns to vdd rather than to the DAC's vloc, so that the row judges the stage's own peaking.
 * With no replica on vrep the DAC's header sits in triode with only Cloc on vloc, which is neither
 * the bias nor the impedance of the top level, and its ripple at 0.5 GHz would add lna_dac's
