@@ -16,7 +16,7 @@ set pins {
 
 # Spacings (um)
 set group_gap 0.6
-set lane_gap 0.4
+set lane_gap 0.65
 set strip_pitch 1.0
 set cap_gap 1.5
 set margin 0.5
@@ -30,6 +30,41 @@ set mim_area_max 5625.0
 set out build/layout/lna_buffer.gds
 
 source [file join [file dirname [info script]] draw.tcl]
+
+# Drawing procedures to share
+
+# Fill a box with via arrays from metal lo up to metal hi, like vias, in pieces about step um
+# across and gap um apart
+# Magic's resistive extraction ties each via area to its metals at one node, so a single long
+# area would carry a strap's current through one point.
+proc rungs {x1 y1 x2 y2 lo hi {step 4.0} {gap 0.05}} {
+    set xa [expr {min($x1, $x2)}]
+    set xb [expr {max($x1, $x2)}]
+    set ya [expr {min($y1, $y2)}]
+    set yb [expr {max($y1, $y2)}]
+    for {set n $lo} {$n <= $hi} {incr n} {rect m$n $xa $ya $xb $yb}
+    set nx [expr {max(1, int(round(($xb - $xa + $gap) / ($step + $gap))))}]
+    set ny [expr {max(1, int(round(($yb - $ya + $gap) / ($step + $gap))))}]
+    set px [expr {($xb - $xa - ($nx - 1) * $gap) / $nx}]
+    set py [expr {($yb - $ya - ($ny - 1) * $gap) / $ny}]
+    for {set i 0} {$i < $nx} {incr i} {
+        for {set j 0} {$j < $ny} {incr j} {
+            set x [expr {$xa + $i * ($px + $gap)}]
+            set y [expr {$ya + $j * ($py + $gap)}]
+            vias $x $y [expr {$x + $px}] [expr {$y + $py}] $lo $hi
+        }
+    }
+}
+
+# Widen the via2 bars of a net's strips inside a lane to two columns of cuts
+# The pads keep their metal2 spacing only at a strip pitch of 0.64 um or more (a 0.26 um gate).
+proc pads {row net x1 y1 x2 y2} {
+    foreach x [dict get $row strips,$net] {
+        if {$x < $x1 || $x > $x2} continue
+        rect m2 [expr {$x - 0.31}] $y1 [expr {$x + 0.31}] $y2
+        rect via2 [expr {$x - 0.31}] [expr {$y1 + 0.05}] [expr {$x + 0.31}] [expr {$y2 - 0.05}]
+    }
+}
 
 cellname rename (UNNAMED) lna_buffer
 load lna_buffer
@@ -55,21 +90,27 @@ place $cb_cell [expr {$cb_x + $cb_width / 2}] [expr {$cb_y + $cb_height / 2}]
 set right [expr {$cb_x + $cb_width + $margin}]
 set top [expr {$cb_y + $cb_height + $margin}]
 
+lassign [lane $row vdd] vdd_x1 vdd_y1 vdd_x2 vdd_y2
+lassign [lane $row rfout] rf_x1 rf_y1 rf_x2 rf_y2
+lassign [lane $row vss] vss_x1 vss_y1 vss_x2 vss_y2
+
 # Start Rbb level with the Mb gate strap, so that its lower end joins the strap on metal2
 lassign [strap $row bg] bg_x1 bg_y1 bg_x2 bg_y2
 set rbb_y [expr {$bg_y1 - 0.1}]
 lassign [bank Rbb $rbb_x $rbb_y $rbb_count] rbb_vbb rbb_bg
-
-# Wire bg from the lower end of Rbb along the Mb gate strap to the Cb top plate
-# The vias to the top plate sit below Cb and reach in on topmetal1, because the bottom plate
-# fills metal5 under the whole device.
 lassign $rbb_bg hx1 hy1 hx2 hy2
 rect m2 $hx1 $bg_y1 $bg_x1 $bg_y2
 rect m2 $hx1 $hy1 $hx2 $bg_y2
-set plate_x [expr {$bg_x1 + 1.0}]
-set plate_y [mid $bg_y1 $bg_y2]
-stack $plate_x $plate_y 2 6
-rect m6 [expr {$plate_x - 0.85}] [expr {$plate_y - 0.85}] [expr {$plate_x + 0.85}] [expr {$cb_y + 2.0}]
+
+# Lift the Mb gate strap on via arrays along its length to topmetal1, and run that into the
+# Cb top plate
+# The arrays start above the strap, away from the vdd lane, and stay 0.6 um clear of the
+# bottom plate, which fills metal5 under the whole device.
+set lift_y1 [expr {$bg_y2 + 0.3}]
+set lift_y2 [expr {$cb_y - 0.6}]
+rect m2 $bg_x1 $bg_y1 $bg_x2 $lift_y2
+rungs $bg_x1 $lift_y1 $bg_x2 $lift_y2 2 6
+rect m6 $bg_x1 $lift_y1 $bg_x2 [expr {$cb_y + 2.0}]
 
 # Bring vbb out from the upper end of Rbb
 lassign [head $rbb_vbb] vbb_x vbb_y
@@ -79,39 +120,44 @@ rect m3 [expr {$vbb_x - 0.3}] $vbb_y [expr {$vbb_x + 0.3}] [expr {$vbb_y + 1.5}]
 set g_x [expr {$cb_x + 4.0}]
 rect m5 [expr {$g_x - 1.0}] [expr {$top - 4.0}] [expr {$g_x + 1.0}] $top
 
-# Run rfout out to the right edge, widened past the ring
-reach $row rfout [expr {$right - 0.3}]
-lassign [lane $row rfout] - rf_y1 - rf_y2
-rect m3 [expr {$ring_x2 - 0.3}] [expr {$rf_y1 - 1.0}] $right [expr {$rf_y2 + 1.0}]
+# Lift the rfout lane onto metal4 along its length, and run both out to the right edge
+rungs $rf_x1 $rf_y1 $right $rf_y2 3 4
 
-# Run vdd out to the left edge under Rbb, widened over the rfout band past the ring
-reach $row vdd 0.3
-lassign [lane $row vdd] - vdd_y1 - vdd_y2
-rect m3 0 $rf_y1 [expr {$ring_x1 + 0.3}] $vdd_y2
+# Keep the vdd and vss straps back from the rfout side of their lanes
+# Their edges beside the rfout strap would add to rfout's capacitance into the mixer.
+set pull 0.4
 
-# Tie vss to the ring at both ends of the Mbs lane, and bring it out at the bottom
-lassign [lane $row vss] vss_x1 vss_y1 vss_x2 vss_y2
-set tie_y [expr {$ring_y1 + 0.17}]
-foreach x [list [expr {$vss_x1 + 0.5}] [expr {$vss_x2 - 0.5}]] {
-    stack $x $tie_y 1 3
-    rect m3 [expr {$x - 0.25}] $tie_y [expr {$x + 0.25}] $vss_y2
+# Lift the vdd lane onto metal4 and metal5, and run it out to the left edge beside the row
+set vdd_edge [expr {$rf_x1 - 0.5}]
+rungs 0 $vss_y1 [expr {$vdd_edge - 0.3}] $vdd_y2 3 5
+foreach layer {m3 m4 m5} {
+    rect $layer [expr {$vdd_edge - 0.5}] [expr {$vdd_y1 + $pull}] $vdd_x1 $vdd_y2
 }
-set vss_x [expr {$vss_x2 - 1.0}]
-rect m3 [expr {$vss_x - 1.0}] 0 [expr {$vss_x + 1.0}] $vss_y2
+rungs $vdd_x1 [expr {$vdd_y1 + $pull}] $vdd_x2 $vdd_y2 3 5
 
-# Bring bbn out from the Mbs gate strap at the bottom
-lassign [strap $row bbn] xa ya xb yb
-set bbn_x [mid $xa $xb]
-stack $bbn_x [mid $ya $yb] 2 4
-rect m4 [expr {$bbn_x - 0.25}] 0 [expr {$bbn_x + 0.25}] [mid $ya $yb]
+# Give every vss strip two columns of via2 cuts in its lane
+pads $row vss $vss_x1 $vss_y1 $vss_x2 $vss_y2
+
+# Tie vss to the ring along the bottom edge of Mbs
+vias $vss_x1 [expr {$ring_y1 - 0.08}] $vss_x2 [expr {$ring_y1 + 0.42}] 1 3
+
+# Fill metal3 to metal5 from the vss lane down to the bottom edge, over the Mbs gate strap
+rect m3 [expr {$vss_x1 - 0.3}] 0 [expr {$vss_x2 + 0.3}] $vss_y2
+rungs $vss_x1 0 $vss_x2 [expr {$vss_y2 - $pull}] 3 5
+
+# Bring bbn out from the Mbs gate strap on metal2, right of the ring and down to the bottom edge
+lassign [strap $row bbn] bbn_x1 bbn_y1 bbn_x2 bbn_y2
+set bbn_x [expr {$ring_x2 + 0.8}]
+rect m2 $bbn_x2 $bbn_y1 [expr {$bbn_x + 0.3}] $bbn_y2
+rect m2 [expr {$bbn_x - 0.3}] 0 [expr {$bbn_x + 0.3}] $bbn_y2
 
 # Label the ports in schematic order
 pin g m5 $g_x [expr {$top - 1.0}] 1
-pin rfout m3 [expr {$right - 1.0}] [mid $rf_y1 $rf_y2] 2
+pin rfout m4 [expr {$right - 0.5}] [mid $rf_y1 $rf_y2] 2
 pin vbb m3 $vbb_x [expr {$vbb_y + 1.0}] 3
-pin bbn m4 $bbn_x 0.5 4
-pin vdd m3 0.5 [mid $vdd_y1 $vdd_y2] 5
-pin vss m3 $vss_x 0.5 6
+pin bbn m2 $bbn_x 0.5 4
+pin vdd m5 0.5 [mid $vss_y1 $vdd_y2] 5
+pin vss m5 [mid $vss_x1 $vss_x2] 0.5 6
 
 gds write $out
 quit -noprompt
