@@ -19,10 +19,18 @@ set pins {
 set group_gap 0.6
 set lane_gap 0.4
 set strip_pitch 1.0
-set wide_pitch 7.0
 set res_gap 1.5
 set cap_gap 1.5
 set margin 0.5
+
+# Contacted poly added beyond each head of Rg and Rs (um)
+# Rs has the shorter heads, because their resistance adds to its 20 ohm and the extracted stage
+# needs about 1 ohm more than Rs in its source branch to hold the gain rise at ff_hot.
+set rg_reach 2.0
+set rs_reach 1.2
+
+# Metal2 pads reach this far over the body from each lengthened head, for more via2 cuts (um)
+set pad_reach 2.0
 
 # Largest MIM device (um2, rule MIM.g)
 set mim_area_max 5625.0
@@ -31,16 +39,39 @@ set out build/layout/lna_gain.gds
 
 source [file join [file dirname [info script]] draw.tcl]
 
-# Drop a row of via2 stacks along a resistor head, so that a wide strip takes its full width
-proc contacts {box} {
+# Drawing procedures to share
+
+# Lengthen a resistor head away from its body, with more rows of poly contacts and a via1 array
+# The generator gives a head one row of poly contacts and one of via1, about 2 ohm at 5 um wide.
+# The added cuts keep their spacing from the generator's own, which lie in another cell, and
+# the via1 array keeps 0.29 um from its row (V1.b1). Returns the metal2 box of the whole head.
+proc terminal {box side reach} {
     lassign $box x1 y1 x2 y2
-    set y [mid $y1 $y2]
-    set count [expr {max(1, int(floor(($x2 - $x1 - 0.4) / 0.65)) + 1)}]
-    set step [expr {$count > 1 ? ($x2 - $x1 - 0.4) / ($count - 1) : 0}]
-    for {set i 0} {$i < $count} {incr i} {
-        stack [expr {$x1 + 0.2 + $i * $step}] $y 2 3 0.2
+    if {$side eq "top"} {
+        set edge [expr {$y1 - 0.055}]
+        set dir 1
+    } else {
+        set edge [expr {$y2 + 0.055}]
+        set dir -1
     }
-    list [mid $x1 $x2] $y
+    foreach {name depth} [list poly 0.3 end [expr {0.35 + $reach}] cut 0.48 cut_end [expr {0.28 + $reach}] \
+                              metal 0.095 metal_end [expr {0.33 + $reach}] via 0.5 pad 0.055] {
+        set y($name) [expr {$edge + $dir * $depth}]
+    }
+    rect poly [expr {$x1 - 0.07}] $y(poly) [expr {$x2 + 0.07}] $y(end)
+    rect pc $x1 $y(cut) $x2 $y(cut_end)
+    rect m1 $x1 $y(metal) $x2 $y(metal_end)
+    vias $x1 $y(via) $x2 $y(metal_end) 1 2
+    rect m2 $x1 $y(pad) $x2 $y(metal_end)
+    list $x1 [expr {min($y(pad), $y(metal_end))}] $x2 [expr {max($y(pad), $y(metal_end))}]
+}
+
+# Widen a head's metal2 pad over the resistor body by reach, and fill it with vias from metal2 up to hi
+proc pad {box side reach hi} {
+    lassign $box x1 y1 x2 y2
+    if {$side eq "top"} {set y1 [expr {$y1 - $reach}]} else {set y2 [expr {$y2 + $reach}]}
+    vias $x1 $y1 $x2 $y2 2 $hi
+    list $x1 $y1 $x2 $y2
 }
 
 cellname rename (UNNAMED) lna_gain
@@ -54,103 +85,107 @@ foreach c {Cc Cs} {
     set height($c) [expr {[sz $c l] + 1.2}]
 }
 
-# Set the row so that the upper lane, s, is level with the top of Rs standing on the margin
+# Stand Rs on the margin, and set the row so that its source lane is level with the upper head of Rs
+set rs_top [expr {$margin + 0.35 + $rs_reach + [sz Rs l]}]
+set s_y [expr {$rs_top + (0.385 + $rs_reach) / 2.0}]
 set finger [expr {[sz Mg w] / double([sz Mg ng])}]
 set reach [expr {$finger / 2.0 - 0.135}]
 set s_offset [expr {($reach + $lane_gap / 2.0) / 2.0}]
-set row_y [expr {$margin + [sz Rs l] + 0.55 - $s_offset}]
+set row_y [expr {$s_y - $s_offset}]
 set ring_top [expr {$row_y + [row_half Mg]}]
 set cap_y [expr {$ring_top + $cap_gap}]
-set cap_top [expr {$cap_y + max($height(Cc), $height(Cs))}]
 
-# Lay out Cc on the left, a column of Rg beside it, then Cs with the Mg row and Rs under it
-set strip_pitch $wide_pitch
-set rg_count [strips Rg [expr {$cap_top - $margin - 0.7}] 1]
+# Lay out Cc on the left, Rg as one strip beside it, then the Mg row under Cs, and Rs
 set cc_x $margin
 set rg_x [expr {$cc_x + $width(Cc) + $res_gap + [sz Rg w] / 2.0}]
-set rg_right [expr {$rg_x + ($rg_count - 1) * $strip_pitch + [sz Rg w] / 2.0}]
-set cs_x [expr {$rg_right + $res_gap}]
+set rg_x1 [expr {$rg_x - [sz Rg w] / 2.0}]
+set rg_x2 [expr {$rg_x + [sz Rg w] / 2.0}]
+set cs_x [expr {$rg_x2 + $res_gap}]
 set row_width [expr {[sz Mg ng] * ([sz Mg l] + 0.38) + 0.3 + 1.48}]
 set row [mos_row n [expr {$cs_x + $row_width / 2.0}] $row_y [list [list Mg [sz Mg ng] top]] {s g}]
 lassign [dict get $row ring] ring_x1 ring_y1 ring_x2 ring_y2
-if {$ring_x1 < $rg_right + $res_gap - 0.01} {error "the Mg row runs into the Rg column"}
 set rs_x [expr {$ring_x2 + $res_gap + [sz Rs w] / 2.0}]
-set riser_x [expr {$rs_x + [sz Rs w] / 2.0 + 1.0}]
+set rs_x1 [expr {$rs_x - [sz Rs w] / 2.0}]
+set rs_x2 [expr {$rs_x + [sz Rs w] / 2.0}]
+set cs_x2 [expr {$cs_x + $width(Cs)}]
 place $cell(Cc) [expr {$cc_x + $width(Cc) / 2.0}] [expr {$cap_y + $height(Cc) / 2.0}]
 place $cell(Cs) [expr {$cs_x + $width(Cs) / 2.0}] [expr {$cap_y + $height(Cs) / 2.0}]
-set top [expr {max($cap_top, $margin + [sz Rg l] + 0.7) + $margin}]
 
-# Draw Rg up the column, Rs from the s lane down to the margin, and Rbg under Cc
-lassign [bank Rg $rg_x $margin $rg_count] rg_vloc rg_g
-lassign [lane $row s] - s_y1 - s_y2
-set s_y [mid $s_y1 $s_y2]
-lassign [bank Rs $rs_x [expr {$s_y - [sz Rs l] - 0.55}] 1] rs_s rs_vss
-lassign [strap $row gb] gb_x1 gb_y1 gb_x2 gb_y2
-set gb_y [mid $gb_y1 $gb_y2]
+# Draw Rg and Rs, each with both heads lengthened
 set strip_pitch 1.0
-set rbg_count [strips Rbg [expr {$gb_y - $margin - 0.55}] 0]
-set rbg_piece [expr {floor([sz Rbg l] / double($rbg_count) * 100) / 100.0}]
-set rbg_x [expr {$rg_x - [sz Rg w] / 2.0 - $res_gap - [sz Rbg w] / 2.0 - ($rbg_count - 1) * $strip_pitch}]
-lassign [bank Rbg $rbg_x [expr {$gb_y - $rbg_piece - 0.55}] $rbg_count] rbg_vbg rbg_gb
+lassign [bank Rg $rg_x [expr {$margin + $rg_reach}] 1] rg_top rg_bottom
+set rg_vloc [terminal $rg_top top $rg_reach]
+set rg_g [terminal $rg_bottom bottom $rg_reach]
+lassign [bank Rs $rs_x [expr {$margin + $rs_reach}] 1] rs_head rs_foot
+set rs_s [terminal $rs_head top $rs_reach]
+set rs_vss [terminal $rs_foot bottom $rs_reach]
+set top [expr {[lindex $rg_vloc 3] + $margin}]
 
-# Wire gb from the Mg gate strap across the Rg column to the Rbg head, and up to the Cc top plate
-# The vias to the top plate sit below Cc and reach in on topmetal1, because the bottom plate
-# fills metal5 under the whole device.
+# Draw Rbg under Cc in three strips, right to left, so that gb is the top of the first
+# and vbg the foot of the last
+lassign [lane $row s] s_x1 s_y1 s_x2 s_y2
+lassign [lane $row g] g_x1 g_y1 g_x2 g_y2
+lassign [strap $row gb] gb_x1 gb_y1 gb_x2 gb_y2
+set rbg_piece [expr {floor([sz Rbg l] / 3.0 * 100) / 100.0}]
+set rbg_x [expr {$rg_x1 - $res_gap - [sz Rbg w] / 2.0}]
+set strip_pitch -1.0
+lassign [bank Rbg $rbg_x [expr {$gb_y1 - $rbg_piece - 0.35}] 3] rbg_gb rbg_vbg
+set strip_pitch 1.0
+
+# Lift the s lane onto metal4, metal5 and topmetal1 along its whole length, out over the Rs head,
+# and up into the Cs top plate past the end of the row
+set s_pad [pad $rs_s top $pad_reach 3]
+vias $s_x1 $s_y1 $rs_x2 $s_y2 3 6
+set plate_y [expr {$cap_y + 2.5}]
+rect m6 $rs_x1 $s_y1 $rs_x2 $plate_y
+
+# Lift the g lane onto metal4, and take it left across the ring and down over Rg to its foot
+set g_pad [pad $rg_g bottom $pad_reach 4]
+vias $rg_x1 $g_y1 [expr {$g_x1 + 0.5}] $g_y2 3 4
+vias $rg_x1 [lindex $g_pad 3] $rg_x2 $g_y2 3 4
+rect m3 $rg_x1 0 $rg_x2 [expr {[lindex $g_pad 1] + 0.5}]
+rect m4 $rg_x1 0 $rg_x2 [expr {[lindex $g_pad 1] + 0.5}]
+
+# Bring vloc out at the top edge from the upper Rg head
+set vloc_pad [pad $rg_vloc top $pad_reach 4]
+rect m3 $rg_x1 [lindex $vloc_pad 3] $rg_x2 $top
+rect m4 $rg_x1 [lindex $vloc_pad 3] $rg_x2 $top
+
+# Thicken the gate strap into a band up to metal5 over the top of the ring, from the Rbg head
+# to the far end of the row
+set band_y1 $gb_y1
+set band_y2 [expr {$ring_top + 0.5}]
 lassign $rbg_gb hx1 hy1 hx2 hy2
-rect m2 $hx1 [expr {min($hy1, $gb_y1)}] $gb_x1 [expr {max($hy2, $gb_y2)}]
-set gb_via [expr {$rg_right - [sz Rg w] / 2.0}]
-stack $gb_via $gb_y 2 6
-set plate_x [expr {$cc_x + $width(Cc) - 1.0}]
-rect m6 [expr {$plate_x - 2.0}] [expr {$gb_y - 0.85}] [expr {$gb_via + 0.85}] [expr {$gb_y + 0.85}]
-rect m6 [expr {$plate_x - 2.0}] [expr {$gb_y - 0.85}] $plate_x [expr {$cap_y + 2.5}]
+rect m2 $hx1 $band_y1 $gb_x2 $band_y2
+vias [expr {$hx2 + 0.3}] $band_y1 $gb_x2 $band_y2 2 3
 
-# Wire s from the lane to the Rs head and, on three stacks, up to the Cs top plate
-reach $row s [expr {$rs_x + [sz Rs w] / 2.0 - 0.3}]
-contacts $rs_s
-set s_vias [list [expr {$rs_x - 1.6}] $rs_x [expr {$rs_x + 1.6}]]
-foreach x $s_vias {stack $x $s_y 3 6}
-rect m4 [expr {$rs_x - 1.85}] [expr {$s_y - 0.25}] [expr {$rs_x + 1.85}] [expr {$s_y + 0.25}]
-rect m5 [expr {$rs_x - 2.1}] [expr {$s_y - 0.5}] [expr {$rs_x + 2.1}] [expr {$s_y + 0.5}]
-rect m6 [expr {$rs_x - 2.45}] [expr {$s_y - 0.85}] [expr {$rs_x + 2.45}] [expr {$cap_y + 2.5}]
+# Rise onto topmetal1 above Rg and reach the Cc top plate
+# Topmetal1 keeps 1.64 um from the Cs top plate, which starts 0.8 um inside the device.
+set tower_x2 [expr {$cs_x + 0.8 - 1.7}]
+set tower_y2 [expr {$cap_y + 1.0}]
+vias $rg_x1 $band_y1 $tower_x2 $tower_y2 2 6
+set plate_x [expr {$cc_x + $width(Cc) - 0.8}]
+rect m6 [expr {$plate_x - 2.5}] $band_y1 $tower_x2 [expr {$cap_y + 3.0}]
 
-# Wire g from the lane across the ring to the foot of the Rg column, wide, and out at the bottom
-lassign [lane $row g] - g_y1 - g_y2
-reach $row g [expr {$rg_right - [sz Rg w] / 2.0}]
-lassign $rg_g hx1 hy1 hx2 hy2
-lassign [contacts $rg_g] g_x
-rect m3 $hx1 0 $hx2 $g_y2
+# Run vss from the foot of Rs on metal5 to the Cs bottom plate past the end of Rs
+set vss_pad [pad $rs_vss bottom $pad_reach 5]
+set vss_x1 [expr {$rs_x2 + 1.0}]
+set vss_x2 [expr {max($cs_x2, $vss_x1 + 5.0)}]
+rect m5 $rs_x1 0 $vss_x2 [lindex $vss_pad 3]
+rect m5 $vss_x1 0 $vss_x2 [expr {$cap_y + 2.0}]
 
-# Bring vloc out from the head of the Rg column at the top
-lassign $rg_vloc hx1 hy1 hx2 hy2
-lassign [contacts $rg_vloc] vloc_x
-rect m3 $hx1 $hy1 $hx2 $top
-
-# Run a vss bus along the bottom from the ring to the foot of Rs
-lassign $rs_vss hx1 hy1 hx2 hy2
-contacts $rs_vss
-set bus_x1 [expr {$ring_x2 - 5.0}]
-rect m3 $bus_x1 0 [expr {$riser_x + 0.5}] [expr {$margin + 0.6}]
-foreach x [list [expr {$ring_x2 - 0.17}] [expr {$ring_x2 - 2.5}] [expr {$ring_x2 - 4.5}]] {
-    set y [expr {$ring_y1 + 0.17}]
-    stack $x $y 1 3
-    rect m3 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] $y
+# Tie the bottom of the ring to the foot of Rs on a metal3 bus
+set bus_y [expr {$margin + 0.5}]
+rect m3 [expr {$ring_x1 + 4.0}] $margin $rs_x [expr {$bus_y + 0.5}]
+set tie_y [expr {$ring_y1 + 0.17}]
+foreach x [list [expr {$ring_x1 + 4.5}] [mid $ring_x1 $ring_x2] [expr {$ring_x2 - 1.0}]] {
+    stack $x $tie_y 1 3
+    rect m3 [expr {$x - 0.3}] $margin [expr {$x + 0.3}] $tie_y
 }
 
-# Tie the Cs bottom plate to vss from the bus, past Rs, and from the top of the ring
-stack $riser_x [expr {$margin + 0.3}] 3 4
-set plate_y [expr {$cap_y - 0.8}]
-rect m4 [expr {$riser_x - 0.5}] [expr {$margin + 0.3}] [expr {$riser_x + 0.5}] $plate_y
-stack $riser_x $plate_y 4 5
-rect m5 [expr {$riser_x - 0.5}] $plate_y [expr {$riser_x + 0.5}] [expr {$cap_y + 1.0}]
-set ring_tie_y [expr {$ring_y2 - 0.17}]
-foreach x [list [expr {$ring_x1 + 4.0}] [expr {($ring_x1 + $ring_x2) / 2.0}] [expr {$ring_x2 - 2.0}]] {
-    stack $x $ring_tie_y 1 5
-    rect m5 [expr {$x - 0.5}] $ring_tie_y [expr {$x + 0.5}] [expr {$cap_y + 1.0}]
-}
-
-# Bring vbg out to the left edge from the first Rbg head
+# Bring vbg out at the bottom edge from the foot of the last Rbg strip
 lassign [head $rbg_vbg] vbg_x vbg_y
-rect m3 0 [expr {$vbg_y - 0.3}] $vbg_x [expr {$vbg_y + 0.3}]
+rect m3 [expr {$vbg_x - 0.3}] 0 [expr {$vbg_x + 0.3}] $vbg_y
 
 # Bring x out to the left edge from the Cc bottom plate
 set x_y [expr {$cap_y + $height(Cc) / 2.0}]
@@ -158,12 +193,12 @@ rect m5 0 [expr {$x_y - 1.0}] [expr {$cc_x + 1.0}] [expr {$x_y + 1.0}]
 
 # Label the ports in schematic order, and name the inner nets s and gb
 pin x m5 0.5 $x_y 1
-pin g m3 $g_x 0.5 2
-pin vloc m3 $vloc_x [expr {$top - 0.3}] 3
-pin vbg m3 0.5 $vbg_y 4
-pin vss m3 [expr {$bus_x1 + 0.5}] 0.5 5
-tag s m3 [expr {$ring_x2 - 1.0}] $s_y
-tag gb m2 [expr {$gb_x1 + 1.0}] $gb_y
+pin g m4 $rg_x 0.25 2
+pin vloc m4 $rg_x [expr {$top - 0.25}] 3
+pin vbg m3 $vbg_x 0.25 4
+pin vss m5 [mid $vss_x1 $vss_x2] 0.25 5
+tag s m3 [expr {$s_x2 - 1.0}] [mid $s_y1 $s_y2]
+tag gb m2 [expr {$gb_x1 + 1.0}] [mid $gb_y1 $gb_y2]
 
 gds write $out
 quit -noprompt
