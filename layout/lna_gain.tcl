@@ -24,8 +24,8 @@ set cap_gap 1.5
 set margin 0.5
 
 # Contacted poly added beyond each head of Rg and Rs (um)
-# Rs has the shorter heads, because their resistance adds to its 20 ohm and the extracted stage
-# needs about 1 ohm more than Rs in its source branch to hold the gain rise at ff_hot.
+# Rs has the shorter heads, because their resistance adds to its 20 ohm. With heads as long as
+# those of Rg, the extracted stage falls below its 0.5 dB gain rise at ff_hot (0.49 dB).
 set rg_reach 2.0
 set rs_reach 1.2
 
@@ -134,14 +134,15 @@ set strip_pitch 1.0
 
 # Lift the s lane onto metal4, metal5 and topmetal1 along its whole length, out over the Rs head,
 # and up into the Cs top plate past the end of the row
+# The straps cover the upper 1.7 um of the lane only, to keep them 1.1 um from the g strap.
 set s_pad [pad $rs_s top $pad_reach 3]
-vias $s_x1 $s_y1 $rs_x2 $s_y2 3 6
+vias $s_x1 [expr {$s_y2 - 1.7}] $rs_x2 $s_y2 3 6
 set plate_y [expr {$cap_y + 2.5}]
 rect m6 $rs_x1 $s_y1 $rs_x2 $plate_y
 
 # Lift the g lane onto metal4, and take it left across the ring and down over Rg to its foot
 set g_pad [pad $rg_g bottom $pad_reach 4]
-vias $rg_x1 $g_y1 [expr {$g_x1 + 0.5}] $g_y2 3 4
+vias $rg_x1 $g_y1 $g_x2 $g_y2 3 4
 vias $rg_x1 [lindex $g_pad 3] $rg_x2 $g_y2 3 4
 rect m3 $rg_x1 0 $rg_x2 [expr {[lindex $g_pad 1] + 0.5}]
 rect m4 $rg_x1 0 $rg_x2 [expr {[lindex $g_pad 1] + 0.5}]
