@@ -135,7 +135,7 @@ set strip_pitch 1.0
 # Lift the s lane onto metal4, metal5 and topmetal1 along its whole length, out over the Rs head,
 # and up into the Cs top plate past the end of the row
 # The straps cover the upper 1.7 um of the lane only, to keep them 1.1 um from the g strap.
-set s_pad [pad $rs_s top $pad_reach 3]
+pad $rs_s top $pad_reach 3
 vias $s_x1 [expr {$s_y2 - 1.7}] $rs_x2 $s_y2 3 6
 set plate_y [expr {$cap_y + 2.5}]
 rect m6 $rs_x1 $s_y1 $rs_x2 $plate_y
@@ -152,8 +152,8 @@ set vloc_pad [pad $rg_vloc top $pad_reach 4]
 rect m3 $rg_x1 [lindex $vloc_pad 3] $rg_x2 $top
 rect m4 $rg_x1 [lindex $vloc_pad 3] $rg_x2 $top
 
-# Thicken the gate strap into a band up to metal5 over the top of the ring, from the Rbg head
-# to the far end of the row
+# Thicken the gate strap into a band on metal2 and metal3 over the top of the ring, from the Rbg
+# head to the far end of the row
 set band_y1 $gb_y1
 set band_y2 [expr {$ring_top + 0.5}]
 lassign $rbg_gb hx1 hy1 hx2 hy2
@@ -176,8 +176,7 @@ rect m5 $rs_x1 0 $vss_x2 [lindex $vss_pad 3]
 rect m5 $vss_x1 0 $vss_x2 [expr {$cap_y + 2.0}]
 
 # Tie the bottom of the ring to the foot of Rs on a metal3 bus
-set bus_y [expr {$margin + 0.5}]
-rect m3 [expr {$ring_x1 + 4.0}] $margin $rs_x [expr {$bus_y + 0.5}]
+rect m3 [expr {$ring_x1 + 4.0}] $margin $rs_x [expr {$margin + 1.0}]
 set tie_y [expr {$ring_y1 + 0.17}]
 foreach x [list [expr {$ring_x1 + 4.5}] [mid $ring_x1 $ring_x2] [expr {$ring_x2 - 1.0}]] {
     stack $x $tie_y 1 3
