@@ -142,6 +142,8 @@ def measure(text, cell_name, nets):
     results = {}
     for net in nets:
         name, _, driver = net.partition(":")
+        if name in results:
+            raise SeriesError(f"net {name} is asked for twice")
         if not driver:
             if name not in cell["ports"]:
                 raise SeriesError(f"{cell_name} has no port {name}")

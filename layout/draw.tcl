@@ -52,6 +52,72 @@ proc vias {x1 y1 x2 y2 lo hi} {
     }
 }
 
+# Fill a box with via arrays from metal lo up to metal hi, like vias, in pieces about step um
+# across and gap um apart
+# Magic's resistive extraction ties each via area to its metals at one node, so a single long
+# area would carry a strap's current through one point.
+proc rungs {x1 y1 x2 y2 lo hi {step 4.0} {gap 0.05}} {
+    set xa [expr {min($x1, $x2)}]
+    set xb [expr {max($x1, $x2)}]
+    set ya [expr {min($y1, $y2)}]
+    set yb [expr {max($y1, $y2)}]
+    for {set n $lo} {$n <= $hi} {incr n} {rect m$n $xa $ya $xb $yb}
+    set nx [expr {max(1, int(round(($xb - $xa + $gap) / ($step + $gap))))}]
+    set ny [expr {max(1, int(round(($yb - $ya + $gap) / ($step + $gap))))}]
+    set px [expr {($xb - $xa - ($nx - 1) * $gap) / $nx}]
+    set py [expr {($yb - $ya - ($ny - 1) * $gap) / $ny}]
+    for {set i 0} {$i < $nx} {incr i} {
+        for {set j 0} {$j < $ny} {incr j} {
+            set x [expr {$xa + $i * ($px + $gap)}]
+            set y [expr {$ya + $j * ($py + $gap)}]
+            vias $x $y [expr {$x + $px}] [expr {$y + $py}] $lo $hi
+        }
+    }
+}
+
+# Widen the via2 bars of a net's strips inside a lane to two columns of cuts
+# The pads keep their metal2 spacing only at a strip pitch of 0.64 um or more (a 0.26 um gate).
+proc pads {row net x1 y1 x2 y2} {
+    foreach x [dict get $row strips,$net] {
+        if {$x < $x1 || $x > $x2} continue
+        rect m2 [expr {$x - 0.31}] $y1 [expr {$x + 0.31}] $y2
+        rect via2 [expr {$x - 0.31}] [expr {$y1 + 0.05}] [expr {$x + 0.31}] [expr {$y2 - 0.05}]
+    }
+}
+
+# Lengthen a resistor head away from its body, with more rows of poly contacts and a via1 array
+# The generator gives a head one row of poly contacts and one of via1, about 2 ohm at 5 um wide.
+# The added cuts keep their spacing from the generator's own, which lie in another cell, and
+# the via1 array keeps 0.29 um from its row (V1.b1). Returns the metal2 box of the whole head.
+proc terminal {box side reach} {
+    lassign $box x1 y1 x2 y2
+    if {$side eq "top"} {
+        set edge [expr {$y1 - 0.055}]
+        set dir 1
+    } else {
+        set edge [expr {$y2 + 0.055}]
+        set dir -1
+    }
+    foreach {name depth} [list poly 0.3 end [expr {0.35 + $reach}] cut 0.48 cut_end [expr {0.28 + $reach}] \
+                              metal 0.095 metal_end [expr {0.33 + $reach}] via 0.5 pad 0.055] {
+        set y($name) [expr {$edge + $dir * $depth}]
+    }
+    rect poly [expr {$x1 - 0.07}] $y(poly) [expr {$x2 + 0.07}] $y(end)
+    rect pc $x1 $y(cut) $x2 $y(cut_end)
+    rect m1 $x1 $y(metal) $x2 $y(metal_end)
+    vias $x1 $y(via) $x2 $y(metal_end) 1 2
+    rect m2 $x1 $y(pad) $x2 $y(metal_end)
+    list $x1 [expr {min($y(pad), $y(metal_end))}] $x2 [expr {max($y(pad), $y(metal_end))}]
+}
+
+# Widen a head's metal2 pad over the resistor body by reach, and fill it with vias from metal2 up to hi
+proc pad {box side reach hi} {
+    lassign $box x1 y1 x2 y2
+    if {$side eq "top"} {set y1 [expr {$y1 - $reach}]} else {set y2 [expr {$y2 + $reach}]}
+    vias $x1 $y1 $x2 $y2 2 $hi
+    list $x1 $y1 $x2 $y2
+}
+
 # Count the cuts of one via level along a side of a via area
 proc cuts {n side} {
     if {$n == 5} {return [expr {max(0, int(floor(($side - 0.2 + 0.42) / 0.84 + 1e-9)))}]}

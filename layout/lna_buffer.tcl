@@ -31,41 +31,6 @@ set out build/layout/lna_buffer.gds
 
 source [file join [file dirname [info script]] draw.tcl]
 
-# Drawing procedures to share
-
-# Fill a box with via arrays from metal lo up to metal hi, like vias, in pieces about step um
-# across and gap um apart
-# Magic's resistive extraction ties each via area to its metals at one node, so a single long
-# area would carry a strap's current through one point.
-proc rungs {x1 y1 x2 y2 lo hi {step 4.0} {gap 0.05}} {
-    set xa [expr {min($x1, $x2)}]
-    set xb [expr {max($x1, $x2)}]
-    set ya [expr {min($y1, $y2)}]
-    set yb [expr {max($y1, $y2)}]
-    for {set n $lo} {$n <= $hi} {incr n} {rect m$n $xa $ya $xb $yb}
-    set nx [expr {max(1, int(round(($xb - $xa + $gap) / ($step + $gap))))}]
-    set ny [expr {max(1, int(round(($yb - $ya + $gap) / ($step + $gap))))}]
-    set px [expr {($xb - $xa - ($nx - 1) * $gap) / $nx}]
-    set py [expr {($yb - $ya - ($ny - 1) * $gap) / $ny}]
-    for {set i 0} {$i < $nx} {incr i} {
-        for {set j 0} {$j < $ny} {incr j} {
-            set x [expr {$xa + $i * ($px + $gap)}]
-            set y [expr {$ya + $j * ($py + $gap)}]
-            vias $x $y [expr {$x + $px}] [expr {$y + $py}] $lo $hi
-        }
-    }
-}
-
-# Widen the via2 bars of a net's strips inside a lane to two columns of cuts
-# The pads keep their metal2 spacing only at a strip pitch of 0.64 um or more (a 0.26 um gate).
-proc pads {row net x1 y1 x2 y2} {
-    foreach x [dict get $row strips,$net] {
-        if {$x < $x1 || $x > $x2} continue
-        rect m2 [expr {$x - 0.31}] $y1 [expr {$x + 0.31}] $y2
-        rect via2 [expr {$x - 0.31}] [expr {$y1 + 0.05}] [expr {$x + 0.31}] [expr {$y2 - 0.05}]
-    }
-}
-
 cellname rename (UNNAMED) lna_buffer
 load lna_buffer
 

@@ -39,41 +39,6 @@ set out build/layout/lna_gain.gds
 
 source [file join [file dirname [info script]] draw.tcl]
 
-# Drawing procedures to share
-
-# Lengthen a resistor head away from its body, with more rows of poly contacts and a via1 array
-# The generator gives a head one row of poly contacts and one of via1, about 2 ohm at 5 um wide.
-# The added cuts keep their spacing from the generator's own, which lie in another cell, and
-# the via1 array keeps 0.29 um from its row (V1.b1). Returns the metal2 box of the whole head.
-proc terminal {box side reach} {
-    lassign $box x1 y1 x2 y2
-    if {$side eq "top"} {
-        set edge [expr {$y1 - 0.055}]
-        set dir 1
-    } else {
-        set edge [expr {$y2 + 0.055}]
-        set dir -1
-    }
-    foreach {name depth} [list poly 0.3 end [expr {0.35 + $reach}] cut 0.48 cut_end [expr {0.28 + $reach}] \
-                              metal 0.095 metal_end [expr {0.33 + $reach}] via 0.5 pad 0.055] {
-        set y($name) [expr {$edge + $dir * $depth}]
-    }
-    rect poly [expr {$x1 - 0.07}] $y(poly) [expr {$x2 + 0.07}] $y(end)
-    rect pc $x1 $y(cut) $x2 $y(cut_end)
-    rect m1 $x1 $y(metal) $x2 $y(metal_end)
-    vias $x1 $y(via) $x2 $y(metal_end) 1 2
-    rect m2 $x1 $y(pad) $x2 $y(metal_end)
-    list $x1 [expr {min($y(pad), $y(metal_end))}] $x2 [expr {max($y(pad), $y(metal_end))}]
-}
-
-# Widen a head's metal2 pad over the resistor body by reach, and fill it with vias from metal2 up to hi
-proc pad {box side reach hi} {
-    lassign $box x1 y1 x2 y2
-    if {$side eq "top"} {set y1 [expr {$y1 - $reach}]} else {set y2 [expr {$y2 + $reach}]}
-    vias $x1 $y1 $x2 $y2 2 $hi
-    list $x1 $y1 $x2 $y2
-}
-
 cellname rename (UNNAMED) lna_gain
 load lna_gain
 

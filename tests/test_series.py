@@ -93,6 +93,8 @@ def test_bad_input_fails():
         series.measure(unknown, "u", ["a"])
     with pytest.raises(series.SeriesError, match="not one"):
         series.measure(text, "ladder", ["a:cap_cmim"])
+    with pytest.raises(series.SeriesError, match="twice"):
+        series.measure(text, "ladder", ["a", "a:sg13_lv_nmos"])
 
 
 def test_command_prints_figures():
