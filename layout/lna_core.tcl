@@ -2,22 +2,26 @@
 
 # Device sizes of the schematic (um)
 set size {
-    Mn1  {w 100 l 0.13 ng 20}
-    Mn1r {w 10  l 0.13 ng 2}
-    Mp1  {w 200 l 0.13 ng 40}
-    Mp1r {w 20  l 0.13 ng 4}
-    Mf   {w 80  l 0.13 ng 16}
-    Mfs  {w 96  l 0.26 ng 16}
-    Mgr  {w 27.5 l 0.13 ng 5}
-    Cp   {w 58  l 58}
-    Cf   {w 84  l 42 ny 2}
-    Cg   {w 36  l 36}
-    Rgp  {w 0.5 l 700}
-    Rgf  {w 0.5 l 700}
-    Rb   {w 0.5 l 210}
-    Rf   {w 2   l 60}
-    Rgr  {w 0.5 l 75}
-    Rsr  {w 0.5 l 14.29}
+    Mn1    {w 100 l 0.13 ng 20}
+    Mn1r   {w 10  l 0.13 ng 2}
+    Mp1    {w 200 l 0.13 ng 40}
+    Mp1r   {w 20  l 0.13 ng 4}
+    Mf     {w 80  l 0.13 ng 16}
+    Mfs    {w 96  l 0.26 ng 16}
+    Mgr    {w 27.5 l 0.13 ng 5}
+    Cp     {w 58  l 58}
+    Cf     {w 84  l 42 ny 2}
+    Cg     {w 36  l 36}
+    Cdec1  {w 66  l 60}
+    Cdec2  {w 41  l 50}
+    Cdec3  {w 19  l 36}
+    Rgp    {w 0.5 l 700}
+    Rgf    {w 0.5 l 700}
+    Rb     {w 0.5 l 210}
+    Rf     {w 2   l 60}
+    Rgr    {w 0.5 l 75}
+    Rsr    {w 0.5 l 14.29}
+    Rsense {w 0.5 l 10}
 }
 
 # Transistor terminals
@@ -32,12 +36,15 @@ set pins {
 }
 
 # Spacings (um)
+set margin 0.5
 set group_gap 0.6
-set row_gap 2.0
+set row_gap 1.5
 set lane_gap 0.4
 set strip_pitch 1.0
-set cap_gap 4.0
-set bus_pitch 1.0
+set cap_gap 1.0
+
+# Gap between the MIM edges of Cp and Cf, which holds rfin, gp and Rf (um)
+set gap_mim 5.8
 
 # Largest MIM device (um2, rule MIM.g)
 set mim_area_max 5625.0
@@ -45,6 +52,45 @@ set mim_area_max 5625.0
 set out build/layout/lna_core.gds
 
 source [file join [file dirname [info script]] draw.tcl]
+
+# Drawing procedures to share
+
+# Cover a box with metal from lo up to hi, and join the levels by via arrays in separate pieces
+# Magic lumps each via area into one contact at one point, so a long strap is joined piece by
+# piece to carry its current along its whole length.
+proc strap_vias {x1 y1 x2 y2 lo hi {piece 3.0} {space 0.6}} {
+    set xa [expr {min($x1, $x2)}]
+    set xb [expr {max($x1, $x2)}]
+    set ya [expr {min($y1, $y2)}]
+    set yb [expr {max($y1, $y2)}]
+    for {set n $lo} {$n <= $hi} {incr n} {rect m$n $xa $ya $xb $yb}
+    set along [expr {$xb - $xa >= $yb - $ya}]
+    set length [expr {$along ? $xb - $xa : $yb - $ya}]
+    set count [expr {max(1, int(floor(($length + $space) / ($piece + $space))))}]
+    set step [expr {($length + $space) / $count}]
+    for {set i 0} {$i < $count} {incr i} {
+        set a [expr {$i * $step}]
+        set b [expr {$a + $step - $space}]
+        if {$along} {
+            vias [expr {$xa + $a}] $ya [expr {$xa + $b}] $yb $lo $hi
+        } else {
+            vias $xa [expr {$ya + $a}] $xb [expr {$ya + $b}] $lo $hi
+        }
+    }
+}
+
+# Generate a MIM device of the size table and place its lower left corner at x y
+# Return the outline of its metal5 bottom plate.
+proc mim {dev x y} {
+    set pieces [expr {[dict exists $::size $dev ny] ? [sz $dev ny] : 1}]
+    if {[sz $dev w] * [sz $dev l] > $::mim_area_max} {error "$dev exceeds the largest MIM device"}
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w [sz $dev w] l [sz $dev l] \
+        ny $pieces doports 0]
+    set width [expr {[sz $dev w] + 1.2}]
+    set height [expr {$pieces * ([sz $dev l] + 1.2) + ($pieces - 1) * 0.6}]
+    place $cell [expr {$x + $width / 2}] [expr {$y + $height / 2}]
+    list $x $y [expr {$x + $width}] [expr {$y + $height}]
+}
 
 # Split a main and replica pair into a common-centroid row, outer main groups even
 proc centroid {main replica mside rside} {
@@ -81,242 +127,307 @@ foreach {main replica} {Mn1 Mn1r Mp1 Mp1r} {
 cellname rename (UNNAMED) lna_core
 load lna_core
 
-# Generate the capacitors, each a column of ny MIM devices with joined plates
-foreach c {Cp Cf Cg} {
-    set pieces [expr {[dict exists $size $c ny] ? [sz $c ny] : 1}]
-    if {[sz $c w] * [sz $c l] > $mim_area_max} {error "$c exceeds the largest MIM device"}
-    set cell($c) [magic::gencell_makecell sg13g2::cap_cmim w [sz $c w] l [sz $c l] \
-        ny $pieces doports 0]
-    set width($c) [expr {[sz $c w] + 1.2}]
-    set height($c) [expr {$pieces * ([sz $c l] + 1.2) + ($pieces - 1) * 0.6}]
-}
+# Floorplan
+# Cp and Cf sit at the top with rfin, gp and Rf in the gap between them, and Cg with Cdec3
+# under Cp. The rows stand under the gap from the bottom edge: Mn1 with Mn1r, Mp1 with Mp1r,
+# then Mf with Mfs. Cdec2 covers the resistors left of the rows and Cdec1 those right of them,
+# up to Cf.
+set mim_edge [expr {$margin + [sz Cp w] + 0.6}]
+set gap_x [expr {$mim_edge + $gap_mim / 2}]
+set cf_x [expr {$mim_edge + $gap_mim - 0.6}]
+set right [expr {$cf_x + [sz Cf w] + 1.2 + $margin}]
+set cdec2_top [expr {$margin + [sz Cdec2 l] + 1.2}]
+set cg_y [expr {$cdec2_top + $cap_gap}]
+set cp_y [expr {$cg_y + [sz Cg l] + 1.2 + 3.3}]
+set top [expr {$cp_y + [sz Cp l] + 1.2 + $margin}]
+set cf_y [expr {$top - $margin - 2 * ([sz Cf l] + 1.2) - 0.6}]
+set cdec1_x [expr {$right - $margin - [sz Cdec1 w] - 1.2}]
 
-# Lay out a bus channel at the bottom, resistors and transistors above it, Cp and Cf on top
-set bus_top [expr {4 * $bus_pitch}]
-set tier [expr {$bus_top + 0.5}]
-set cg_y [expr {$tier + 0.5}]
-set cap_y [expr {$cg_y + $height(Cg) + 2.0}]
-set longest [expr {$cap_y - 2.0 - $tier - 0.7}]
-set cf_x [expr {$width(Cp) + $cap_gap}]
-set gap_x [expr {$width(Cp) + $cap_gap / 2}]
+set cp_box [mim Cp $margin $cp_y]
+set cf_box [mim Cf $cf_x $cf_y]
+set cg_box [mim Cg [expr {$mim_edge + 0.6 - [sz Cg w] - 1.2}] $cg_y]
+set cdec1_box [mim Cdec1 $cdec1_x $margin]
+set cdec2_box [mim Cdec2 $margin $margin]
+set cdec3_box [mim Cdec3 $margin $cg_y]
+if {[lindex $cdec3_box 2] + $cap_gap > [lindex $cg_box 0]} {error "Cdec3 runs into Cg"}
+if {[lindex $cdec1_box 3] + $cap_gap > $cf_y} {error "Cdec1 runs into Cf"}
 
-# Stack the rows under the capacitor gap, Mn1 with Mn1r on top, then Mp1 with Mp1r, then Mgr, Mfs and Mf
-set n1_y [expr {$cap_y - 1.2 - [row_half Mn1]}]
-set p_y [expr {$n1_y - [row_half Mn1] - $row_gap - 0.35 - [row_half Mp1]}]
-set n2_half [expr {max([row_half Mgr], [row_half Mfs], [row_half Mf])}]
-set n2_y [expr {$p_y - [row_half Mp1] - 0.35 - $row_gap - $n2_half}]
-if {$n2_y - $n2_half < $tier + 4} {error "transistor rows do not fit under the capacitors"}
-
-set n1 [mos_row n $gap_x $n1_y [centroid Mn1 Mn1r top bottom] {vss x xr}]
+# Rows
+set n1_y [expr {0.8 + [row_half Mn1]}]
+set n1 [mos_row n $gap_x $n1_y [centroid Mn1 Mn1r bottom top] {x xr vss}]
+lassign [dict get $n1 ring] n1_x1 n1_y1 n1_x2 n1_y2
+set p_y [expr {$n1_y2 + $row_gap + 0.35 + [row_half Mp1]}]
 set p [mos_row p $gap_x $p_y [centroid Mp1 Mp1r top bottom] {vloc vrep xr x}]
-set n2 [mos_row n $gap_x $n2_y [list [list Mgr [sz Mgr ng] top] [list Mfs [sz Mfs ng] bottom] \
-    [list Mf [sz Mf ng] top]] {vloc fs vss gr sr}]
-
-# Place the capacitors, with a channel of vertical metal4 between the rows and Cg
-place $cell(Cp) [expr {$width(Cp) / 2}] [expr {$cap_y + $height(Cp) / 2}]
-place $cell(Cf) [expr {$cf_x + $width(Cf) / 2}] [expr {$cap_y + $height(Cf) / 2}]
 lassign [dict get $p ring] p_x1 p_y1 p_x2 p_y2
-lassign [dict get $n1 ring] - - r1_right -
-lassign [dict get $n2 ring] - - r2_right -
-set block_right [expr {max($p_x2 + 0.35, $r1_right, $r2_right)}]
-set vloc_x [expr {$block_right + 1.0}]
-set fs_x [expr {$block_right + 2.5}]
-set spine_x [expr {$block_right + 4.0}]
-set cg_x [expr {$spine_x + 1.6}]
-place $cell(Cg) [expr {$cg_x + $width(Cg) / 2}] [expr {$cg_y + $height(Cg) / 2}]
+set f_y [expr {$p_y2 + 0.35 + $row_gap + [sz Mfs w] / [sz Mfs ng] / 2.0 + 0.18 + 0.74}]
+set f [mos_row n $gap_x $f_y [list [list Mf [sz Mf ng] top] [list Mfs [sz Mfs ng] top]] \
+    {fs vss vloc}]
+lassign [dict get $f ring] f_x1 f_y1 f_x2 f_y2
+set well_x1 [expr {$p_x1 - 0.35}]
+set well_x2 [expr {$p_x2 + 0.35}]
+if {[lindex $cdec2_box 2] > $well_x1 - 4.8} {error "no room left of the rows"}
+if {$cdec1_x < $well_x2 + 4.8} {error "no room right of the rows"}
 
-# Pack Rgp, Rgr, Rsr and Rb against the rows on the left, Rgf right of Cg and Rf right of Cf
-set spine_xr [expr {$p_x1 - 0.35 - 1.5}]
-# An odd strip count puts a resistor's ends at top and bottom, an even one both at the top
-set left {Rgp 1 2.0 Rgr 1 1.5 Rsr 1 2.0 Rb 0 2.0}
-set x [expr {$spine_xr - 2.0}]
-foreach {dev parity space} $left {
-    set count($dev) [strips $dev $longest $parity]
-}
-foreach {space parity dev} [lreverse $left] {
-    set x [expr {$x - [sz $dev w] / 2 - ($count($dev) - 1) * $strip_pitch}]
-    set start($dev) $x
-    set x [expr {$x - [sz $dev w] / 2 - $space}]
-}
-if {$start(Rgp) < 0.5 + [sz Rgp w] / 2} {error "left resistor column does not fit under Cp"}
-lassign [bank Rgp $start(Rgp) $tier $count(Rgp)] rgp_gp rgp_vgp
-lassign [bank Rgr $start(Rgr) $tier $count(Rgr)] rgr_vrep rgr_gr
-lassign [bank Rsr $start(Rsr) $tier $count(Rsr)] rsr_sr rsr_vss
-lassign [bank Rb $start(Rb) $tier $count(Rb)] rb_rfin rb_x
-set rf_x [expr {$cf_x + $width(Cf) + 1.0 + [sz Rf w] / 2}]
-lassign [bank Rf $rf_x $tier 1] rf_fcf rf_fs
-set count(Rgf) [strips Rgf $longest 1]
-set x [expr {$cg_x + $width(Cg) + 1.5 + [sz Rgf w] / 2}]
-if {$x + $count(Rgf) * $strip_pitch > $rf_x - [sz Rf w] / 2 - 1.0} {
-    set x [expr {$rf_x + [sz Rf w] / 2 + 1.5 + [sz Rgf w] / 2}]
-}
-lassign [bank Rgf $x $tier $count(Rgf)] rgf_gf rgf_vloc
+# Wire rfin on metal2 and metal3 under the Mn1 gate strap, out to the bottom edge, and up a
+# topmetal1 riser over the rows to metal5 in the gap, which joins the Cp and Cf bottom plates
+lassign [strap $n1 rfin] rfin_x1 - rfin_x2 rfin_y2
+rect m2 $rfin_x1 0.2 $rfin_x2 $rfin_y2
+rect m3 $rfin_x1 0.0 $rfin_x2 $rfin_y2
+strap_vias [expr {$rfin_x1 + 0.1}] 0.3 [expr {$rfin_x2 - 0.1}] [expr {$rfin_y2 - 0.1}] 2 3
+set riser_x1 [expr {$gap_x - 1.5}]
+set riser_x2 [expr {$gap_x + 1.5}]
+set riser_top 34.0
+strap_vias [expr {$rfin_x1 + 1.2}] 0.15 [expr {$rfin_x2 - 1.2}] 1.95 3 6 4.0
+rect m6 $riser_x1 0.15 $riser_x2 $riser_top
+vias $riser_x1 [expr {$riser_top - 3.0}] $riser_x2 $riser_top 5 6
+set gap_m5_x1 [expr {$mim_edge + 1.2}]
+set gap_m5_x2 [expr {$cf_x + 0.6}]
+rect m5 $gap_m5_x1 [expr {$riser_top - 3.0}] $gap_m5_x2 [expr {$cp_y + 1.3}]
+rect m5 [expr {$mim_edge - 0.6}] $cp_y $gap_m5_x2 [expr {$cp_y + 1.3}]
 
-# Wire rfin to the Mn1 gates, the Cp and Cf bottom plates and Rb
-lassign [strap $n1 rfin] xa ya xb yb
-set run_y [expr {$cap_y - 0.9}]
-stack $gap_x [mid $ya $yb] 2 4
-stack $gap_x $run_y 3 5
-rect m4 [expr {$gap_x - 0.25}] [mid $ya $yb] [expr {$gap_x + 0.25}] $run_y
-rect m5 [expr {$width(Cp) - 1.0}] [expr {$cap_y - 1.4}] [expr {$cf_x + 1.0}] [expr {$cap_y + 3.0}]
+# Wire x on one metal3 plate from the Mn1 drain lane to the Mp1 drain lane, down to the bottom
+# edge right of the rows, and up a metal5 riser left of the rows to the Cg bottom plate
+lassign [lane $n1 x] nx_x1 nx_y1 nx_x2 nx_y2
+lassign [lane $p x] px_x1 px_y1 px_x2 px_y2
+set x_right [expr {$well_x2 + 0.75}]
+set x_drop [expr {$x_right - 4.0}]
+set x_low [expr {$n1_y2 + 0.4}]
+rect m3 $nx_x1 $nx_y1 $x_right $px_y2
+rect m3 $px_x1 $x_low $x_right $px_y2
+rect m3 $x_drop 0.0 $x_right $px_y2
+set xg_x1 $px_x1
+set xg_x2 [expr {$px_x1 + 2.0}]
+vias $xg_x1 [expr {$x_low + 0.1}] $xg_x2 [expr {$px_y2 - 0.1}] 3 5
+rect m5 $xg_x1 [expr {$x_low + 0.1}] $xg_x2 [expr {[lindex $cg_box 1] + 0.6}]
+
+# Wire vss from the Mn1 source lane down the left side to the bottom edge, with the Mfs source
+# lane on a second drop further out, both tied to the rings and to the Cdec2 bottom plate
+lassign [lane $n1 vss] ns_x1 ns_y1 ns_x2 ns_y2
+lassign [lane $f vss] fv_x1 fv_y1 fv_x2 fv_y2
+set vss_in [expr {$n1_x1 - 3.7}]
+set vss_out2 [expr {$well_x1 - 0.45}]
+set vss_out1 [expr {$vss_out2 - 2.4}]
+rect m3 $vss_in 0.0 $ns_x1 $ns_y2
+rect m3 $vss_out1 0.0 $vss_in 2.0
+rect m3 $vss_out1 $fv_y1 $fv_x2 $fv_y2
+strap_vias $vss_out1 0.1 $vss_out2 [expr {$fv_y2 - 0.1}] 3 4
+foreach y {2.2 3.0} {tie [expr {$n1_x1 + 0.17}] $y}
+tie [expr {$f_x1 + 0.17}] [mid $fv_y1 $fv_y2]
+tie [expr {$f_x2 - 0.17}] [mid $fv_y1 $fv_y2]
+lassign $cdec2_box - - c2_x2 -
+foreach y {1.0 10.0} {
+    vias $vss_out1 $y $vss_out2 [expr {$y + 3.0}] 3 5
+    rect m5 [expr {$c2_x2 - 0.6}] $y $vss_out2 [expr {$y + 3.0}]
+}
+set vss_dr [expr {$cdec1_x - 2.6}]
+rect m3 $fv_x2 $fv_y1 [expr {$cdec1_x - 0.8}] $fv_y2
+vias $vss_dr [expr {$fv_y1 - 0.6}] [expr {$cdec1_x - 0.8}] [expr {$fv_y2 + 0.6}] 3 5
+rect m5 $vss_dr [expr {$fv_y1 - 0.6}] [expr {$cdec1_x + 0.6}] [expr {$fv_y2 + 0.6}]
+
+# Wire vloc on a metal4 plate over the Mp1 and Mf drain lanes, lifted to topmetal1 either side
+# of the rfin riser, which runs on into the top plates of Cdec2 and Cdec1
+lassign [lane $p vloc] pv_x1 pv_y1 pv_x2 pv_y2
+lassign [lane $f vloc] fl_x1 fl_y1 fl_x2 fl_y2
+rect m3 [expr {$p_x1 - 0.08}] $pv_y1 [expr {$p_x2 + 0.08}] $pv_y2
+foreach x [list [expr {$p_x1 + 0.17}] [expr {$p_x2 - 0.17}]] {stack $x [mid $pv_y1 $pv_y2] 1 3}
+rect m4 [expr {$p_x1 - 0.08}] $pv_y1 [expr {$p_x2 + 0.08}] $fl_y2
+strap_vias $pv_x1 $pv_y1 $pv_x2 $pv_y2 3 4
+strap_vias $fl_x1 $fl_y1 $fl_x2 $fl_y2 3 4
+set vloc_x1 [expr {$xg_x2 + 0.6}]
+set vloc_y1 [expr {$pv_y1 + 0.1}]
+set vloc_y2 [expr {$fl_y2 - 0.1}]
+strap_vias $vloc_x1 $vloc_y1 [expr {$p_x2 + 0.08}] $vloc_y2 4 5
+set tm_left [expr {$riser_x1 - 1.64}]
+set tm_right [expr {$riser_x2 + 1.64}]
+vias $vloc_x1 $vloc_y1 $tm_left $vloc_y2 5 6
+vias $tm_right $vloc_y1 [expr {$p_x2 + 0.08}] $vloc_y2 5 6
+rect m6 [expr {$c2_x2 - 1.8}] $vloc_y1 $tm_left $vloc_y2
+rect m6 $tm_right $vloc_y1 [expr {$cdec1_x + 1.8}] $vloc_y2
+set vloc_pin_x [expr {$cdec1_x + 4.0}]
+rect m6 [expr {$cdec1_x + 1.0}] 0.0 [expr {$cdec1_x + 7.0}] 2.0
+
+# Wire gp on metal2 and metal3 along the Mp1 gate strap, out to a metal5 riser right of the rows,
+# and on topmetal1 up the gap to the Cp top plate
+lassign [strap $p gp] gp_x1 gp_y1 gp_x2 gp_y2
+set gp_y3 [expr {$gp_y1 + 1.75}]
+set gp_riser1 [expr {$well_x2 + 0.55}]
+set gp_riser2 [expr {$gp_riser1 + 2.0}]
+rect m2 $gp_x1 $gp_y1 $gp_riser2 $gp_y3
+rect m3 $gp_x1 $gp_y1 $gp_riser2 $gp_y3
+strap_vias [expr {$gp_x1 + 0.1}] $gp_y1 [expr {$gp_riser1 - 0.2}] $gp_y3 2 3
+set gp_low [expr {$px_y2 + 0.75}]
+set gp_high [expr {$fv_y1 - 0.7}]
+rect m3 $gp_riser1 $gp_low $gp_riser2 $gp_high
+vias $gp_riser1 $gp_low $gp_riser2 $gp_high 3 5
+set gp_turn 36.0
+rect m5 $gp_riser1 $gp_low $gp_riser2 [expr {$gp_turn + 2.5}]
+vias [expr {$gp_riser1 - 2.8}] $gp_turn $gp_riser2 [expr {$gp_turn + 2.5}] 5 6
+set gp_tm1 [expr {$mim_edge + 2.66}]
+set gp_tm2 [expr {$gp_tm1 + 1.64}]
+rect m6 $gp_tm1 $gp_turn $gp_riser2 [expr {$gp_turn + 2.5}]
+set gp_join [expr {$cp_y + 0.7}]
+rect m6 $gp_tm1 $gp_turn $gp_tm2 [expr {$gp_join + 1.64}]
+rect m6 [expr {$mim_edge - 2.0}] $gp_join $gp_tm2 [expr {$gp_join + 1.64}]
+
+# Wire gf from the Mf gate strap up a wide stack above the row, and on topmetal1 to the Cg top plate
+lassign [strap $f gf] gf_x1 gf_y1 gf_x2 gf_y2
+set gf_top [expr {$f_y2 + 2.0}]
+rect m2 $gf_x1 $gf_y1 $gf_x2 $gf_top
+set gf_pad2 [expr {$tm_left - 0.1}]
+vias [expr {$gf_x1 + 0.1}] [expr {$gf_y2 + 0.2}] $gf_pad2 $gf_top 2 6
+rect m6 [expr {$gf_x1 + 0.1}] [expr {$gf_y2 + 0.2}] [expr {$gf_x1 + 4.1}] [expr {[lindex $cg_box 1] + 1.8}]
+
+# Wire fs from the top lane of the Mf and Mfs row up to the lower end of Rf in the gap
+set rf_top_y [expr {$gp_join + 1.64 + 1.64 + 1.2}]
+set rf_y0 [expr {$rf_top_y - 0.2 - [sz Rf l] - 0.35}]
+lassign [bank Rf $gap_x $rf_y0 1] rf_fcf rf_fs
+lassign [lane $f fs] fs_x1 fs_y1 fs_x2 fs_y2
+lassign $rf_fs - - - fs_head
+rect m3 [expr {$gap_x - 2.0}] $fs_y1 [expr {$gap_x + 2.0}] [expr {$fs_head - 0.3}]
+rect m2 [expr {$gap_x - 2.0}] [expr {$riser_top + 0.2}] [expr {$gap_x + 2.0}] $fs_head
+vias [expr {$gap_x - 2.0}] [expr {$riser_top + 0.2}] [expr {$gap_x + 2.0}] [expr {$fs_head - 0.4}] 2 3
+
+# Wire fcf from the upper end of Rf on a stack in the gap to the Cf top plate
+vias [expr {$gap_x - 1.4}] [expr {$rf_top_y - 1.2}] [expr {$gap_x + 1.4}] [expr {$rf_top_y + 1.2}] 2 6
+rect m6 [expr {$gap_x - 1.4}] [expr {$rf_top_y - 1.2}] [expr {$cf_x + 1.6}] [expr {$rf_top_y + 1.2}]
+
+# Wire xr from the Mn1r drain lane and gate strap to the Mp1r drain lane on metal4, left of the rows
+lassign [lane $n1 xr] nr_x1 nr_y1 - nr_y2
+lassign [strap $n1 xr] sr_x1 sr_y1 - sr_y2
+lassign [lane $p xr] pr_x1 pr_y1 - pr_y2
+set xr_x1 [expr {$xg_x2 + 0.6}]
+set xr_x2 [expr {$xr_x1 + 1.0}]
+rect m3 $xr_x1 $nr_y1 $nr_x1 $nr_y2
+rect m2 $xr_x1 $sr_y1 $sr_x1 $sr_y2
+rect m3 $xr_x1 $pr_y1 $pr_x1 $pr_y2
+rect m4 $xr_x1 $nr_y1 $xr_x2 $pr_y2
+vias $xr_x1 $nr_y1 $xr_x2 $nr_y2 3 4
+vias $xr_x1 $pr_y1 $xr_x2 $pr_y2 3 4
+vias $xr_x1 [expr {[mid $sr_y1 $sr_y2] - 0.5}] $xr_x2 [expr {[mid $sr_y1 $sr_y2] + 0.5}] 2 4
+
+# Resistors right of the rows under Cdec1: Rb, Rgp, then Rgr with Mgr and Rsr for the replica
+set res_y [expr {$margin + 0.6}]
+set rb_x [expr {$cdec1_x + 1.9}]
+set rb_count [strips Rb 44.0 1]
+lassign [bank Rb $rb_x $res_y $rb_count] rb_x_end rb_rfin
+set rgp_x [expr {$rb_x + $rb_count + 2.0}]
+set rgp_count [strips Rgp 48.0 1]
+lassign [bank Rgp $rgp_x $res_y $rgp_count] rgp_gp rgp_vgp
+set rgr_x [expr {$rgp_x + $rgp_count + 2.0}]
+set rgr_count [strips Rgr 24.0 1]
+lassign [bank Rgr $rgr_x $res_y $rgr_count] rgr_gr rgr_vrep
+set mgr_x [expr {$rgr_x + $rgr_count + 3.5}]
+set mgr_y [expr {$res_y + 0.6 + [row_half Mgr]}]
+set mgr [mos_row n $mgr_x $mgr_y [list [list Mgr [sz Mgr ng] top]] {gr sr}]
+lassign [dict get $mgr ring] mg_x1 mg_y1 mg_x2 mg_y2
+set rsr_x [expr {$mg_x2 + 2.5}]
+lassign [bank Rsr $rsr_x $res_y 1] rsr_sr rsr_vss
+
+# Wire rfin along the bottom on metal2 to Rb
 lassign [head $rb_rfin] hx hy
-rect m3 $hx [expr {$run_y - 0.25}] $gap_x [expr {$run_y + 0.25}]
-riser $hx $hy $run_y
+rect m2 $rfin_x2 0.2 [expr {$hx + 0.3}] 0.8
+rect m2 [expr {$hx - 0.3}] 0.2 [expr {$hx + 0.3}] $hy
 
-# Wire x to the Mn1 and Mp1 drains, the Cg bottom plate and Rb
-reach $n1 x $spine_x
-reach $p x $spine_x
-lassign [lane $n1 x] - n1x_a - n1x_b
-lassign [lane $p x] - px_a - px_b
-set top_x [mid $n1x_a $n1x_b]
-riser $spine_x [mid $px_a $px_b] $top_x
-stack $spine_x $top_x 4 5
-rect m5 [expr {$spine_x - 0.5}] [expr {$top_x - 0.5}] [expr {$cg_x + 1.0}] [expr {$top_x + 0.5}]
-lassign [head $rb_x] hx hy
-reach $n1 x $hx
-link $hx $hy $top_x
+# Wire x from the upper end of Rb down to the x drop
+lassign [head $rb_x_end] hx hy
+set xb_x [expr {$rb_x - 0.9}]
+set xb_y [expr {$px_y1 - 1.6}]
+rect m3 [expr {$xb_x - 0.3}] $xb_y [expr {$hx + 0.3}] $hy
+rect m3 [expr {$xb_x - 0.3}] [expr {$hy - 0.3}] [expr {$hx + 0.3}] [expr {$hy + 0.3}]
+rect m3 $x_drop [expr {$xb_y - 0.3}] $xb_x [expr {$xb_y + 0.3}]
 
-# Wire gp to the Mp1 gates, the Cp top plate and Rgp
-# Place the vias to the top plate below the edge of Cp and reach in on topmetal1, because the
-# bottom plate fills metal5 under the whole device.
-lassign [strap $p gp] xa ya xb yb
-set gp_x [expr {$xa + 0.5}]
-set gp_y [expr {$cap_y - 1.1}]
-stack $gp_x [mid $ya $yb] 2 4
-rect m4 [expr {$gp_x - 0.25}] [mid $ya $yb] [expr {$gp_x + 0.25}] $gp_y
-stack $gp_x $gp_y 4 6
-rect m6 [expr {$gp_x - 0.85}] $gp_y [expr {$gp_x + 0.85}] [expr {$cap_y + 2.0}]
+# Wire gp from the first Rgp strip down to the gp strap on metal2
 lassign [head $rgp_gp] hx hy
-stack $hx $hy 3 6
-rect m6 [expr {$hx - 0.85}] $hy [expr {$hx + 0.85}] [expr {$cap_y + 2.0}]
+set gpr_x [expr {$rgp_x - 0.8}]
+rect m2 [expr {$gpr_x - 0.2}] [expr {$gp_y3 - 0.6}] [expr {$hx + 0.2}] [expr {$hy + 0.2}]
+rect m2 [expr {$gpr_x - 0.2}] [expr {$hy - 0.2}] [expr {$hx + 0.2}] [expr {$hy + 0.2}]
+rect m2 $gp_riser2 [expr {$gp_y3 - 0.6}] $gpr_x $gp_y3
+rect m2 [expr {$gpr_x - 0.2}] [expr {$gp_y3 - 0.6}] $gpr_x [expr {$hy + 0.2}]
 
-# Wire xr to the Mn1r gates and the Mn1r and Mp1r drains
-lassign [strap $n1 xr] xa ya xb yb
-rect m2 $spine_xr $ya $xb $yb
-stack $spine_xr [mid $ya $yb] 2 4
-reach $n1 xr $spine_xr
-reach $p xr $spine_xr
-lassign [lane $n1 xr] - ya - yb
-set xr_high [mid $ya $yb]
-lassign [lane $p xr] - ya - yb
-riser $spine_xr [mid $ya $yb] $xr_high
-
-# Bring vbg down from the Mgr gates, left of the xr spine
-lassign [strap $n2 vbg] xa ya xb yb
-set vbg_x [expr {$spine_xr - 0.9}]
-set vbg_top [mid $ya $yb]
-set vbg_low [expr {[lindex [dict get $n2 ring] 1] - 1.0}]
-rect m2 $vbg_x $ya $xb $yb
-stack $vbg_x $vbg_top 2 4
-rect m4 [expr {$vbg_x - 0.25}] $vbg_low [expr {$vbg_x + 0.25}] $vbg_top
-
-# Wire vgp to the Mp1r gates and Rgp along the bus
-lassign [dict get $n2 ring] r2x1
-set vgp_x [expr {min($p_x1 + 2.5, $r2x1 - 1.0)}]
-if {$vgp_x < $spine_xr + 1.0} {error "no room for the vgp riser"}
-lassign [strap $p vgp] xa ya xb yb
-rect m2 [expr {$vgp_x - 0.3}] $ya $xb $yb
-stack $vgp_x [mid $ya $yb] 2 3
-set bus_vgp [expr {0.5 * $bus_pitch}]
-riser $vgp_x $bus_vgp [mid $ya $yb]
+# Wire vgp from the Mp1r gate strap, under the rows' gap, to the last Rgp strip and the bottom edge
+lassign [strap $p vgp] vg_x1 vg_y1 vg_x2 vg_y2
 lassign [head $rgp_vgp] hx hy
-riser $hx $bus_vgp $hy
-rect m3 $hx [expr {$bus_vgp - 0.3}] $vgp_x [expr {$bus_vgp + 0.3}]
+set vg_y [expr {$n1_y2 + 0.7}]
+rect m2 [expr {$vg_x2 - 0.5}] [expr {$vg_y - 0.25}] $vg_x2 $vg_y2
+rect m2 [expr {$vg_x2 - 0.5}] [expr {$vg_y - 0.25}] [expr {$hx + 0.3}] [expr {$vg_y + 0.25}]
+rect m2 [expr {$hx - 0.3}] 0.0 [expr {$hx + 0.3}] [expr {$vg_y + 0.25}]
 
-# Wire vrep to the Mp1r sources and Rgr
+# Wire vrep from the Mp1r source lane, right under the gp stack, to Rgr and the bottom edge
+lassign [lane $p vrep] - vr_y1 vr_x2 vr_y2
 lassign [head $rgr_vrep] hx hy
-reach $p vrep $hx
-lassign [lane $p vrep] - ya - yb
-link $hx $hy [mid $ya $yb]
-set vrep_label [list [expr {$hx + 1.0}] [mid $ya $yb]]
+set vr_y [mid $vr_y1 $vr_y2]
+set vr_out [expr {$well_x2 - 0.1}]
+rect m3 $vr_x2 $vr_y1 [expr {$vr_out + 0.25}] $vr_y2
+stack $vr_out $vr_y 2 3
+rect m2 [expr {$vr_out - 0.25}] [expr {$vr_y - 0.25}] [expr {$hx + 0.3}] [expr {$vr_y + 0.25}]
+rect m2 [expr {$hx - 0.3}] 0.0 [expr {$hx + 0.3}] [expr {max($hy, $vr_y + 0.25)}]
 
-# Wire gr and sr to Mgr and to Rgr and Rsr
+# Wire gr and sr of the replica gain stage, and its ring, Rsr and vbg
 lassign [head $rgr_gr] hx hy
-reach $n2 gr $hx
-lassign [lane $n2 gr] - ya - yb
-link $hx $hy [mid $ya $yb]
+lassign [lane $mgr gr] ga_x1 ga_y1 ga_x2 ga_y2
+reach $mgr gr [expr {$hx}]
+link $hx $hy [mid $ga_y1 $ga_y2]
 lassign [head $rsr_sr] hx hy
-reach $n2 sr $hx
-lassign [lane $n2 sr] - ya - yb
-link $hx $hy [mid $ya $yb]
-
-# Wire vss to the Mn1, Mn1r and Mfs sources, both rings and Rsr
-lassign [dict get $n1 ring] r1x1 r1y1 r1x2 r1y2
-lassign [dict get $n2 ring] r2x1 r2y1 r2x2 r2y2
-set n1_vss [ends $n1 vss [expr {$r1x1 + 0.17}] [expr {$r1x2 - 0.17}]]
-lassign [lane $n2 vss] - ya - yb
-reach $n2 vss [expr {$r2x1 + 0.17}]
-tie [expr {$r2x1 + 0.17}] [mid $ya $yb]
-set low [expr {$r2y1 + 0.9}]
-stack [expr {$r2x2 - 0.17}] $low 1 4
-stack [expr {$r1x2 - 0.17}] $n1_vss 3 4
-set jog [expr {$r2y2 + 0.6}]
-rect m4 [expr {$r1x2 - 0.42}] $jog [expr {$r1x2 + 0.08}] $n1_vss
-rect m4 [expr {$r2x2 - 0.42}] [expr {$jog - 0.25}] [expr {$r1x2 + 0.08}] [expr {$jog + 0.25}]
-rect m4 [expr {$r2x2 - 0.42}] $low [expr {$r2x2 + 0.08}] $jog
-set bus_vss [expr {1.5 * $bus_pitch}]
-set vss_x [expr {$r2x1 + 1.2}]
-stack $vss_x [expr {$r2y1 + 0.17}] 1 3
-riser $vss_x $bus_vss [expr {$r2y1 + 0.17}]
+lassign [lane $mgr sr] sa_x1 sa_y1 sa_x2 sa_y2
+reach $mgr sr $hx
+link $hx $hy [mid $sa_y1 $sa_y2]
 lassign [head $rsr_vss] hx hy
-riser $hx $bus_vss $hy
-rect m3 $hx [expr {$bus_vss - 0.3}] $vss_x [expr {$bus_vss + 0.3}]
+rect m2 [expr {$hx - 0.3}] [expr {$margin + 0.1}] [expr {$hx + 0.3}] $hy
+stack $hx [expr {$margin + 0.3}] 2 5
+stack [expr {$mg_x2 - 0.17}] [expr {$mg_y1 + 0.17}] 1 2
+rect m2 [expr {$mg_x2 - 0.42}] [expr {$margin + 0.1}] [expr {$hx + 0.3}] [expr {$mg_y1 + 0.42}]
+lassign [strap $mgr vbg] vb_x1 vb_y1 vb_x2 vb_y2
+set vbg_x [expr {$mg_x1 - 0.8}]
+rect m2 $vbg_x $vb_y1 $vb_x1 $vb_y2
+rect m2 $vbg_x 0.0 [expr {$vbg_x + 0.6}] $vb_y2
 
-# Wire vloc to the Mp1 sources, the Mf drain, the n-well ring and Rgf
-set p_vloc [ends $p vloc [expr {$p_x1 + 0.17}] [expr {$p_x2 - 0.17}]]
-set bus_vloc [expr {3.5 * $bus_pitch}]
-reach $n2 vloc $vloc_x
-reach $p vloc $vloc_x
-lassign [lane $n2 vloc] - ya - yb
-stack $vloc_x [mid $ya $yb] 3 4
-riser $vloc_x $bus_vloc $p_vloc
-lassign [head $rgf_vloc] hx hy
-riser $hx $bus_vloc $hy
-rect m3 $vloc_x [expr {$bus_vloc - 0.3}] $hx [expr {$bus_vloc + 0.3}]
+# Bring fbn from the Mfs gate strap to the right edge on metal4
+lassign [strap $f fbn] fb_x1 fb_y1 fb_x2 fb_y2
+set fbn_y [mid $fb_y1 $fb_y2]
+set fbn_y [expr {$fb_y1 + 0.5}]
+vias [expr {$fb_x2 - 1.2}] $fb_y1 $fb_x2 [expr {$fb_y1 + 1.0}] 2 4
+rect m4 [expr {$fb_x2 - 1.2}] $fb_y1 $right [expr {$fb_y1 + 1.0}]
 
-# Wire fs to the Mf source, the Mfs drain and Rf
-set bus_fs [expr {2.5 * $bus_pitch}]
-reach $n2 fs $fs_x
-lassign [lane $n2 fs] - ya - yb
-riser $fs_x $bus_fs [mid $ya $yb]
-lassign [head $rf_fs] hx hy
-riser $hx $bus_fs $hy
-rect m3 $fs_x [expr {$bus_fs - 0.3}] $hx [expr {$bus_fs + 0.3}]
+# Resistors left of the rows under Cdec2: Rgf, and Rsense beside the vss drop
+set rgf_count [strips Rgf 40.0 1]
+set rgf_x [expr {[lindex $cdec2_box 2] - 2.2 - ($rgf_count - 1) * $strip_pitch}]
+lassign [bank Rgf $rgf_x [expr {$res_y + 6.0}] $rgf_count] rgf_gf rgf_vloc
+set rs_x [expr {[lindex $cdec2_box 2] + 0.9}]
+lassign [bank Rsense $rs_x [expr {$pv_y1 + 0.4 - [sz Rsense l] - 0.9}] 1] rs_vloc rs_vsense
 
-# Wire fcf from Rf to the Cf top plate
-lassign [head $rf_fcf] hx hy
-stack $hx $hy 3 6
-rect m6 [expr {$cf_x + $width(Cf) - 2.0}] [expr {$hy - 0.85}] [expr {$hx + 0.85}] [expr {$hy + 0.85}]
-
-# Wire gf to the Mf gates, the Cg top plate and Rgf, vias clear of the bottom plate
-lassign [strap $n2 gf] xa ya xb yb
-set gf_x [expr {$xb - 0.3}]
-set gf_y [mid $ya $yb]
-set drop_x [expr {$cg_x - 1.1}]
-stack $gf_x $gf_y 2 5
-rect m5 [expr {$gf_x - 0.25}] [expr {$ya - 0.05}] $drop_x [expr {$yb + 0.05}]
-stack $drop_x $gf_y 5 6
-rect m6 [expr {$drop_x - 0.85}] [expr {$gf_y - 0.85}] [expr {$cg_x + 2.0}] [expr {$gf_y + 0.85}]
+# Wire gf from the first Rgf strip to the gf stack on metal3
 lassign [head $rgf_gf] hx hy
-stack $hx $hy 3 6
-rect m6 [expr {$cg_x + $width(Cg) - 2.0}] [expr {$hy - 3.0}] [expr {$hx + 0.85}] [expr {$hy + 0.85}]
+set gfr_y [expr {$gf_top - 0.7}]
+rect m3 [expr {$hx - 0.3}] $gfr_y [expr {$gf_x1 + 0.5}] [expr {$gfr_y + 0.6}]
+rect m3 [expr {$hx - 0.3}] $gfr_y [expr {$hx + 0.3}] $hy
 
-# Bring fbn out from the Mfs gates
-lassign [strap $n2 fbn] xa ya xb yb
-set fbn_x [mid $xa $xb]
-stack $fbn_x [mid $ya $yb] 2 4
-set fbn_y [expr {$r2y1 - 1.5}]
-rect m4 [expr {$fbn_x - 0.25}] $fbn_y [expr {$fbn_x + 0.25}] [mid $ya $yb]
+# Wire vloc from the last Rgf strip and the upper end of Rsense to the Mp1 source lane
+lassign [head $rgf_vloc] hx hy
+lassign [head $rs_vloc] sx sy
+set vl_x [expr {$hx + 1.1}]
+rect m2 [expr {$hx - 0.3}] [expr {$hy - 0.3}] [expr {$vl_x + 0.3}] [expr {$hy + 0.3}]
+rect m2 [expr {$vl_x - 0.3}] [expr {$hy - 0.3}] [expr {$vl_x + 0.3}] [expr {$sy + 0.3}]
+rect m2 [expr {$vl_x - 0.3}] [expr {$sy - 0.3}] [expr {$p_x1 + 0.42}] [expr {$sy + 0.3}]
+
+# Bring vsense out to the bottom edge from the lower end of Rsense
+lassign [head $rs_vsense] sx sy
+rect m2 [expr {$sx - 0.3}] 0.0 [expr {$sx + 0.3}] $sy
+
+# Join the plates of Cdec3 to those of Cdec2 below it
+lassign $cdec3_box c3_x1 c3_y1 c3_x2 -
+rect m5 $c3_x1 [expr {$cdec2_top - 0.6}] $c3_x2 [expr {$c3_y1 + 0.6}]
+rect m6 [expr {$c3_x1 + 0.8}] [expr {$cdec2_top - 1.8}] [expr {$c3_x2 - 0.8}] [expr {$c3_y1 + 1.8}]
 
 # Label the ports in schematic order
-pin rfin m5 [expr {$width(Cp) + 1.8}] [expr {$cap_y + 1.8}] 1
-pin x m5 [mid $spine_x $cg_x] $top_x 2
-pin vloc m3 [expr {$vloc_x + 5.0}] $bus_vloc 3
-pin vrep m3 {*}$vrep_label 4
-pin vgp m3 [expr {$vgp_x - 3.0}] $bus_vgp 5
-pin fbn m4 $fbn_x [expr {$fbn_y + 0.3}] 6
-pin vbg m4 $vbg_x [expr {$vbg_low + 0.3}] 7
-pin vss m3 [expr {$vss_x - 3.0}] $bus_vss 8
+pin rfin m3 $gap_x 0.3 1
+pin x m3 [expr {$x_right - 1.0}] 0.3 2
+pin vloc m6 $vloc_pin_x 0.5 3
+pin vrep m2 [lindex [head $rgr_vrep] 0] 0.3 4
+pin vgp m2 [lindex [head $rgp_vgp] 0] 0.3 5
+pin fbn m4 [expr {$right - 0.3}] $fbn_y 6
+pin vbg m2 [expr {$vbg_x + 0.3}] 0.3 7
+pin vss m3 [expr {$vss_out1 + 1.2}] 0.3 8
+pin vsense m2 $sx 0.3 9
 
 gds write $out
 quit -noprompt
