@@ -170,8 +170,9 @@ if {$cdec1_x < $well_x2 + 4.8} {error "no room right of the rows"}
 
 # Wire rfin on metal2 and metal3 under the Mn1 gate strap, out to the bottom edge, and up a
 # topmetal1 riser over the rows to metal5 in the gap, which joins the Cp and Cf bottom plates
+# The port sits on metal2, so that the gate current reaches it through no via.
 lassign [strap $n1 rfin] rfin_x1 - rfin_x2 rfin_y2
-rect m2 $rfin_x1 0.2 $rfin_x2 $rfin_y2
+rect m2 $rfin_x1 0.0 $rfin_x2 $rfin_y2
 rect m3 $rfin_x1 0.0 $rfin_x2 $rfin_y2
 strap_vias [expr {$rfin_x1 + 0.1}] 0.3 [expr {$rfin_x2 - 0.1}] [expr {$rfin_y2 - 0.1}] 2 3
 set riser_x1 [expr {$gap_x - 1.5}]
@@ -180,23 +181,33 @@ set riser_top 34.0
 strap_vias [expr {$rfin_x1 + 1.2}] 0.15 [expr {$rfin_x2 - 1.2}] 1.95 3 6 4.0
 rect m6 $riser_x1 0.15 $riser_x2 $riser_top
 vias $riser_x1 [expr {$riser_top - 3.0}] $riser_x2 $riser_top 5 6
-set gap_m5_x1 [expr {$mim_edge + 1.2}]
+set gap_m5_x1 [expr {$mim_edge + 2.3}]
 set gap_m5_x2 [expr {$cf_x + 0.6}]
 rect m5 $gap_m5_x1 [expr {$riser_top - 3.0}] $gap_m5_x2 [expr {$cp_y + 1.3}]
 rect m5 [expr {$mim_edge - 0.6}] $cp_y $gap_m5_x2 [expr {$cp_y + 1.3}]
 
-# Wire x on one metal3 plate from the Mn1 drain lane to the Mp1 drain lane, down to the bottom
-# edge right of the rows, and up a metal5 riser left of the rows to the Cg bottom plate
+# Wire x from the Mn1 and Mp1 drain lanes, strapped on metal4 and joined at both ends, down to the
+# bottom edge right of the rows, and up a metal5 riser left of the rows to the Cg bottom plate
 lassign [lane $n1 x] nx_x1 nx_y1 nx_x2 nx_y2
 lassign [lane $p x] px_x1 px_y1 px_x2 px_y2
 set x_right [expr {$well_x2 + 0.75}]
 set x_drop [expr {$x_right - 4.0}]
 set x_low [expr {$n1_y2 + 0.4}]
-rect m3 $nx_x1 $nx_y1 $x_right $px_y2
-rect m3 $px_x1 $x_low $x_right $px_y2
-rect m3 $x_drop 0.0 $x_right $px_y2
 set xg_x1 $px_x1
 set xg_x2 [expr {$px_x1 + 2.0}]
+set xr_x1 [expr {$xg_x2 + 0.6}]
+set xr_x2 [expr {$xr_x1 + 1.0}]
+rect m3 $xg_x1 $x_low $xg_x2 $px_y2
+rect m3 $nx_x2 $nx_y1 $x_right $nx_y2
+rect m3 $px_x2 $px_y1 $x_right $px_y2
+strap_vias $nx_x1 $nx_y1 $nx_x2 $nx_y2 3 4
+strap_vias [expr {$xr_x2 + 0.6}] $px_y1 [expr {$x_drop - 0.4}] $px_y2 3 4
+rect m4 [expr {$xr_x2 + 0.6}] $px_y1 $x_drop $px_y2
+strap_vias $x_drop 0.0 $x_right $px_y2 3 5
+strap_vias [expr {$xr_x2 + 0.6}] $px_y1 $x_drop $px_y2 4 5
+strap_vias $nx_x1 $nx_y1 $x_drop $nx_y2 4 5
+rect m4 $nx_x1 $nx_y1 [expr {$nx_x1 + 1.0}] $px_y2
+
 vias $xg_x1 [expr {$x_low + 0.1}] $xg_x2 [expr {$px_y2 - 0.1}] 3 5
 rect m5 $xg_x1 [expr {$x_low + 0.1}] $xg_x2 [expr {[lindex $cg_box 1] + 0.6}]
 
@@ -206,11 +217,18 @@ lassign [lane $n1 vss] ns_x1 ns_y1 ns_x2 ns_y2
 lassign [lane $f vss] fv_x1 fv_y1 fv_x2 fv_y2
 set vss_in [expr {$n1_x1 - 3.7}]
 set vss_out2 [expr {$well_x1 - 0.45}]
-set vss_out1 [expr {$vss_out2 - 2.4}]
+set vss_out1 [expr {$vss_out2 - 3.0}]
 rect m3 $vss_in 0.0 $ns_x1 $ns_y2
 rect m3 $vss_out1 0.0 $vss_in 2.0
 rect m3 $vss_out1 $fv_y1 $fv_x2 $fv_y2
 strap_vias $vss_out1 0.1 $vss_out2 [expr {$fv_y2 - 0.1}] 3 4
+strap_vias $vss_out2 $fv_y1 [expr {$cdec1_x - 0.8}] $fv_y2 3 4
+set fv_y3 [expr {$fv_y2 + 2.3}]
+rect m4 $vss_out1 $fv_y1 $fv_x1 $fv_y3
+rect m3 $vss_out1 $fv_y1 [expr {$f_x1 - 0.3}] $fv_y3
+vias $vss_out1 $fv_y1 $vss_out2 $fv_y3 3 4
+strap_vias $vss_in 0.1 $ns_x1 $ns_y2 3 4
+strap_vias $ns_x1 $ns_y1 $ns_x2 $ns_y2 3 4
 foreach y {2.2 3.0} {tie [expr {$n1_x1 + 0.17}] $y}
 tie [expr {$f_x1 + 0.17}] [mid $fv_y1 $fv_y2]
 tie [expr {$f_x2 - 0.17}] [mid $fv_y1 $fv_y2]
@@ -219,24 +237,25 @@ foreach y {1.0 10.0} {
     vias $vss_out1 $y $vss_out2 [expr {$y + 3.0}] 3 5
     rect m5 [expr {$c2_x2 - 0.6}] $y $vss_out2 [expr {$y + 3.0}]
 }
-set vss_dr [expr {$cdec1_x - 2.6}]
+set vss_dr [expr {$cdec1_x - 2.4}]
 rect m3 $fv_x2 $fv_y1 [expr {$cdec1_x - 0.8}] $fv_y2
 vias $vss_dr [expr {$fv_y1 - 0.6}] [expr {$cdec1_x - 0.8}] [expr {$fv_y2 + 0.6}] 3 5
 rect m5 $vss_dr [expr {$fv_y1 - 0.6}] [expr {$cdec1_x + 0.6}] [expr {$fv_y2 + 0.6}]
 
-# Wire vloc on a metal4 plate over the Mp1 and Mf drain lanes, lifted to topmetal1 either side
-# of the rfin riser, which runs on into the top plates of Cdec2 and Cdec1
+# Wire vloc from the Mp1 source and Mf drain lanes, strapped up to a metal5 plate between them,
+# lifted to topmetal1 either side of the rfin riser, which runs on into the top plates of Cdec2
+# and Cdec1
 lassign [lane $p vloc] pv_x1 pv_y1 pv_x2 pv_y2
 lassign [lane $f vloc] fl_x1 fl_y1 fl_x2 fl_y2
 rect m3 [expr {$p_x1 - 0.08}] $pv_y1 [expr {$p_x2 + 0.08}] $pv_y2
 foreach x [list [expr {$p_x1 + 0.17}] [expr {$p_x2 - 0.17}]] {stack $x [mid $pv_y1 $pv_y2] 1 3}
-rect m4 [expr {$p_x1 - 0.08}] $pv_y1 [expr {$p_x2 + 0.08}] $fl_y2
-strap_vias $pv_x1 $pv_y1 $pv_x2 $pv_y2 3 4
-strap_vias $fl_x1 $fl_y1 $fl_x2 $fl_y2 3 4
 set vloc_x1 [expr {$xg_x2 + 0.6}]
+strap_vias [expr {$p_x1 - 0.08}] $pv_y1 [expr {$p_x2 + 0.08}] $pv_y2 3 4
+strap_vias $vloc_x1 $pv_y1 [expr {$p_x2 + 0.08}] $pv_y2 4 5
+strap_vias $fl_x1 $fl_y1 $fl_x2 $fl_y2 3 5
 set vloc_y1 [expr {$pv_y1 + 0.1}]
 set vloc_y2 [expr {$fl_y2 - 0.1}]
-strap_vias $vloc_x1 $vloc_y1 [expr {$p_x2 + 0.08}] $vloc_y2 4 5
+rect m5 $vloc_x1 $pv_y1 [expr {$p_x2 + 0.08}] $fl_y2
 set tm_left [expr {$riser_x1 - 1.64}]
 set tm_right [expr {$riser_x2 + 1.64}]
 vias $vloc_x1 $vloc_y1 $tm_left $vloc_y2 5 6
@@ -251,20 +270,22 @@ rect m6 [expr {$cdec1_x + 1.0}] 0.0 [expr {$cdec1_x + 7.0}] 2.0
 lassign [strap $p gp] gp_x1 gp_y1 gp_x2 gp_y2
 set gp_y3 [expr {$gp_y1 + 1.75}]
 set gp_riser1 [expr {$well_x2 + 0.55}]
-set gp_riser2 [expr {$gp_riser1 + 2.0}]
+set gp_riser2 [expr {$gp_riser1 + 2.5}]
 rect m2 $gp_x1 $gp_y1 $gp_riser2 $gp_y3
-rect m3 $gp_x1 $gp_y1 $gp_riser2 $gp_y3
-strap_vias [expr {$gp_x1 + 0.1}] $gp_y1 [expr {$gp_riser1 - 0.2}] $gp_y3 2 3
+rect m3 $gp_x1 [expr {$gp_y1 + 0.45}] $gp_riser2 $gp_y3
+strap_vias [expr {$gp_x1 + 0.1}] [expr {$gp_y1 + 0.45}] [expr {$gp_riser1 - 0.2}] $gp_y3 2 3
 set gp_low [expr {$px_y2 + 0.75}]
 set gp_high [expr {$fv_y1 - 0.7}]
 rect m3 $gp_riser1 $gp_low $gp_riser2 $gp_high
 vias $gp_riser1 $gp_low $gp_riser2 $gp_high 3 5
 set gp_turn 36.0
-rect m5 $gp_riser1 $gp_low $gp_riser2 [expr {$gp_turn + 2.5}]
-vias [expr {$gp_riser1 - 2.8}] $gp_turn $gp_riser2 [expr {$gp_turn + 2.5}] 5 6
+set gp_turn2 [expr {$gp_turn + 3.5}]
+rect m5 $gp_riser1 $gp_low $gp_riser2 $gp_turn2
+rect m5 $gp_riser1 [expr {$fv_y2 + 1.3}] [expr {$cdec1_x - 0.6}] $gp_turn2
+vias [expr {$gp_riser1 - 2.8}] $gp_turn [expr {$cdec1_x - 0.85}] $gp_turn2 5 6
 set gp_tm1 [expr {$mim_edge + 2.66}]
 set gp_tm2 [expr {$gp_tm1 + 1.64}]
-rect m6 $gp_tm1 $gp_turn $gp_riser2 [expr {$gp_turn + 2.5}]
+rect m6 $gp_tm1 $gp_turn [expr {$cdec1_x - 0.85}] $gp_turn2
 set gp_join [expr {$cp_y + 0.7}]
 rect m6 $gp_tm1 $gp_turn $gp_tm2 [expr {$gp_join + 1.64}]
 rect m6 [expr {$mim_edge - 2.0}] $gp_join $gp_tm2 [expr {$gp_join + 1.64}]
@@ -295,8 +316,6 @@ rect m6 [expr {$gap_x - 1.4}] [expr {$rf_top_y - 1.2}] [expr {$cf_x + 1.6}] [exp
 lassign [lane $n1 xr] nr_x1 nr_y1 - nr_y2
 lassign [strap $n1 xr] sr_x1 sr_y1 - sr_y2
 lassign [lane $p xr] pr_x1 pr_y1 - pr_y2
-set xr_x1 [expr {$xg_x2 + 0.6}]
-set xr_x2 [expr {$xr_x1 + 1.0}]
 rect m3 $xr_x1 $nr_y1 $nr_x1 $nr_y2
 rect m2 $xr_x1 $sr_y1 $sr_x1 $sr_y2
 rect m3 $xr_x1 $pr_y1 $pr_x1 $pr_y2
@@ -419,7 +438,7 @@ rect m5 $c3_x1 [expr {$cdec2_top - 0.6}] $c3_x2 [expr {$c3_y1 + 0.6}]
 rect m6 [expr {$c3_x1 + 0.8}] [expr {$cdec2_top - 1.8}] [expr {$c3_x2 - 0.8}] [expr {$c3_y1 + 1.8}]
 
 # Label the ports in schematic order
-pin rfin m3 $gap_x 0.3 1
+pin rfin m2 $gap_x 0.3 1
 pin x m3 [expr {$x_right - 1.0}] 0.3 2
 pin vloc m6 $vloc_pin_x 0.5 3
 pin vrep m2 [lindex [head $rgr_vrep] 0] 0.3 4
