@@ -12,9 +12,10 @@ set size {
     Cp     {w 58  l 58}
     Cf     {w 84  l 42 ny 2}
     Cg     {w 36  l 36}
-    Cdec1  {w 66  l 60}
-    Cdec2  {w 41  l 50}
+    Cdec1  {w 66  l 58}
+    Cdec2  {w 41  l 46}
     Cdec3  {w 19  l 36}
+    Cdec4  {w 14  l 18}
     Rgp    {w 0.5 l 700}
     Rgf    {w 0.5 l 700}
     Rb     {w 0.5 l 210}
@@ -79,6 +80,27 @@ proc strap_vias {x1 y1 x2 y2 lo hi {piece 3.0} {space 0.6}} {
     }
 }
 
+# Add rows of contacts and via1 cuts beyond a resistor head, on the side dir (1 up, -1 down)
+# A wide strip's single row of poly contacts is most of its end resistance. The extra row sits on
+# poly added past the head, so the resistor body keeps its length.
+proc end_row {box dir {rows 1}} {
+    lassign $box x1 y1 x2 y2
+    set edge [expr {$dir > 0 ? $y2 : $y1}]
+    for {set r 1} {$r < $rows} {incr r} {
+        end_row [list $x1 [expr {$y1 + $dir * 0.45 * $r}] $x2 [expr {$y2 + $dir * 0.45 * $r}]] $dir
+    }
+    set s [expr {$dir > 0 ? 1 : -1}]
+    rect poly [expr {$x1 - 0.07}] $edge [expr {$x2 + 0.07}] [expr {$edge + $s * 0.45}]
+    rect m1 [expr {$x1 - 0.05}] [expr {$edge - $s * 0.245}] [expr {$x2 + 0.05}] [expr {$edge + $s * 0.43}]
+    rect m2 $x1 [expr {$edge - $s * 0.29}] $x2 [expr {$edge + $s * 0.45}]
+    box [fmt $x1]um [fmt [expr {min($edge + $s * 0.12, $edge + $s * 0.38)}]]um \
+        [fmt $x2]um [fmt [expr {max($edge + $s * 0.12, $edge + $s * 0.38)}]]um
+    paint pc
+    box [fmt $x1]um [fmt [expr {min($edge + $s * 0.17, $edge + $s * 0.4)}]]um \
+        [fmt $x2]um [fmt [expr {max($edge + $s * 0.17, $edge + $s * 0.4)}]]um
+    paint via1
+}
+
 # Generate a MIM device of the size table and place its lower left corner at x y
 # Return the outline of its metal5 bottom plate.
 proc mim {dev x y} {
@@ -131,7 +153,7 @@ load lna_core
 # Cp and Cf sit at the top with rfin, gp and Rf in the gap between them, and Cg with Cdec3
 # under Cp. The rows stand under the gap from the bottom edge: Mn1 with Mn1r, Mp1 with Mp1r,
 # then Mf with Mfs. Cdec2 covers the resistors left of the rows and Cdec1 those right of them,
-# up to Cf.
+# up to Cf, and Cdec4 fills the corner between the gap, Cdec1 and Cf.
 set mim_edge [expr {$margin + [sz Cp w] + 0.6}]
 set gap_x [expr {$mim_edge + $gap_mim / 2}]
 set cf_x [expr {$mim_edge + $gap_mim - 0.6}]
@@ -177,7 +199,7 @@ rect m3 $rfin_x1 0.0 $rfin_x2 $rfin_y2
 strap_vias [expr {$rfin_x1 + 0.1}] 0.3 [expr {$rfin_x2 - 0.1}] [expr {$rfin_y2 - 0.1}] 2 3
 set riser_x1 [expr {$gap_x - 1.5}]
 set riser_x2 [expr {$gap_x + 1.5}]
-set riser_top 34.0
+set riser_top [expr {$f_y2 + 1.8}]
 strap_vias [expr {$rfin_x1 + 1.2}] 0.15 [expr {$rfin_x2 - 1.2}] 1.95 3 6 4.0
 rect m6 $riser_x1 0.15 $riser_x2 $riser_top
 vias $riser_x1 [expr {$riser_top - 3.0}] $riser_x2 $riser_top 5 6
@@ -265,8 +287,8 @@ rect m6 $tm_right $vloc_y1 [expr {$cdec1_x + 1.8}] $vloc_y2
 set vloc_pin_x [expr {$cdec1_x + 4.0}]
 rect m6 [expr {$cdec1_x + 1.0}] 0.0 [expr {$cdec1_x + 7.0}] 2.0
 
-# Wire gp on metal2 and metal3 along the Mp1 gate strap, out to a metal5 riser right of the rows,
-# and on topmetal1 up the gap to the Cp top plate
+# Wire gp on metal2 and metal3 along the Mp1 gate strap, out to a riser right of the rows, on metal5
+# under the vloc bridge and topmetal1 above it, and on topmetal1 up the gap to the Cp top plate
 lassign [strap $p gp] gp_x1 gp_y1 gp_x2 gp_y2
 set gp_y3 [expr {$gp_y1 + 1.75}]
 set gp_riser1 [expr {$well_x2 + 0.55}]
@@ -280,9 +302,10 @@ rect m3 $gp_riser1 $gp_low $gp_riser2 $gp_high
 vias $gp_riser1 $gp_low $gp_riser2 $gp_high 3 5
 set gp_turn 36.0
 set gp_turn2 [expr {$gp_turn + 3.5}]
-rect m5 $gp_riser1 $gp_low $gp_riser2 $gp_turn2
-rect m5 $gp_riser1 [expr {$fv_y2 + 1.3}] [expr {$cdec1_x - 0.6}] $gp_turn2
-vias [expr {$gp_riser1 - 2.8}] $gp_turn [expr {$cdec1_x - 0.85}] $gp_turn2 5 6
+set gp_lift [expr {$fv_y2 + 1.3}]
+rect m5 $gp_riser1 $gp_low $gp_riser2 [expr {$gp_lift + 3.0}]
+vias $gp_riser1 $gp_lift [expr {$cdec1_x - 0.85}] [expr {$gp_lift + 3.0}] 5 6
+rect m6 $gp_riser1 $gp_lift [expr {$cdec1_x - 0.85}] $gp_turn2
 set gp_tm1 [expr {$mim_edge + 2.66}]
 set gp_tm2 [expr {$gp_tm1 + 1.64}]
 rect m6 $gp_tm1 $gp_turn [expr {$cdec1_x - 0.85}] $gp_turn2
@@ -302,11 +325,14 @@ rect m6 [expr {$gf_x1 + 0.1}] [expr {$gf_y2 + 0.2}] [expr {$gf_x1 + 4.1}] [expr 
 set rf_top_y [expr {$gp_join + 1.64 + 1.64 + 1.2}]
 set rf_y0 [expr {$rf_top_y - 0.2 - [sz Rf l] - 0.35}]
 lassign [bank Rf $gap_x $rf_y0 1] rf_fcf rf_fs
+end_row $rf_fs -1 2
+end_row $rf_fcf 1 2
 lassign [lane $f fs] fs_x1 fs_y1 fs_x2 fs_y2
 lassign $rf_fs - - - fs_head
 rect m3 [expr {$gap_x - 2.0}] $fs_y1 [expr {$gap_x + 2.0}] [expr {$fs_head - 0.3}]
-rect m2 [expr {$gap_x - 2.0}] [expr {$riser_top + 0.2}] [expr {$gap_x + 2.0}] $fs_head
-vias [expr {$gap_x - 2.0}] [expr {$riser_top + 0.2}] [expr {$gap_x + 2.0}] [expr {$fs_head - 0.4}] 2 3
+set fs_low [expr {$gf_top + 0.4}]
+rect m2 [expr {$gap_x - 2.0}] $fs_low [expr {$gap_x + 2.0}] $fs_head
+vias [expr {$gap_x - 2.0}] $fs_low [expr {$gap_x + 2.0}] [expr {$fs_head - 0.4}] 2 3
 
 # Wire fcf from the upper end of Rf on a stack in the gap to the Cf top plate
 vias [expr {$gap_x - 1.4}] [expr {$rf_top_y - 1.2}] [expr {$gap_x + 1.4}] [expr {$rf_top_y + 1.2}] 2 6
@@ -436,6 +462,15 @@ rect m2 [expr {$sx - 0.3}] 0.0 [expr {$sx + 0.3}] $sy
 lassign $cdec3_box c3_x1 c3_y1 c3_x2 -
 rect m5 $c3_x1 [expr {$cdec2_top - 0.6}] $c3_x2 [expr {$c3_y1 + 0.6}]
 rect m6 [expr {$c3_x1 + 0.8}] [expr {$cdec2_top - 1.8}] [expr {$c3_x2 - 0.8}] [expr {$c3_y1 + 1.8}]
+
+# Place Cdec4 right of the gap under Cf, and join its plates to those of Cdec1
+set c4_x [expr {$gap_m5_x2 + 0.6}]
+set c4_y [expr {$cf_y - $cap_gap - [sz Cdec4 l] - 1.2}]
+if {$c4_y + 0.8 < $gp_turn2 + 1.64} {error "Cdec4 runs into the gp turn"}
+lassign [mim Cdec4 $c4_x $c4_y] - - c4_x2 c4_y2
+if {$c4_x2 + $cap_gap > $cdec1_x} {error "Cdec4 runs into Cdec1"}
+rect m5 [expr {$c4_x2 - 0.6}] [expr {$c4_y + 2.0}] [expr {$cdec1_x + 0.6}] [expr {$c4_y2 - 2.0}]
+rect m6 [expr {$c4_x2 - 1.2}] [expr {$c4_y + 3.0}] [expr {$cdec1_x + 1.2}] [expr {$c4_y2 - 3.0}]
 
 # Label the ports in schematic order
 pin rfin m2 $gap_x 0.3 1

@@ -99,15 +99,19 @@ C {sg13g2_pr/rsil.sym} 380 720 0 0 {name=Rsense w=0.5u l=10u model=rsil body=vss
 C {lab_pin.sym} 380 690 0 0 {name=l47 sig_type=std_logic lab=vloc}
 C {lab_pin.sym} 380 750 0 0 {name=l48 sig_type=std_logic lab=vsense}
 T {140 ohm, carries no current, takes vloc at the Mp1 sources to the error amplifier} 320 770 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 760 720 0 0 {name=Cdec1 model=cap_cmim w=66u l=60u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 760 720 0 0 {name=Cdec1 model=cap_cmim w=66u l=58u m=1 spiceprefix=X}
 C {lab_pin.sym} 760 690 0 0 {name=l55 sig_type=std_logic lab=vloc}
 C {lab_pin.sym} 760 750 0 0 {name=l56 sig_type=std_logic lab=vss}
-T {6.0 pF of the 10 pF on vloc, under Cf, bottom plate on vss} 700 770 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1140 720 0 0 {name=Cdec2 model=cap_cmim w=41u l=50u m=1 spiceprefix=X}
+T {5.8 pF of the 10 pF on vloc, under Cf, bottom plate on vss} 700 770 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1140 720 0 0 {name=Cdec2 model=cap_cmim w=41u l=46u m=1 spiceprefix=X}
 C {lab_pin.sym} 1140 690 0 0 {name=l57 sig_type=std_logic lab=vloc}
 C {lab_pin.sym} 1140 750 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {3.1 pF, left of the rows, bottom plate on vss} 1080 770 0 0 0.18 0.18 {}
+T {2.9 pF, left of the rows, bottom plate on vss} 1080 770 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 0 960 0 0 {name=Cdec3 model=cap_cmim w=19u l=36u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 930 0 0 {name=l59 sig_type=std_logic lab=vloc}
 C {lab_pin.sym} 0 990 0 0 {name=l60 sig_type=std_logic lab=vss}
 T {1.0 pF, beside Cg, bottom plate on vss} -60 1010 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 380 960 0 0 {name=Cdec4 model=cap_cmim w=14u l=18u m=1 spiceprefix=X}
+C {lab_pin.sym} 380 930 0 0 {name=l61 sig_type=std_logic lab=vloc}
+C {lab_pin.sym} 380 990 0 0 {name=l62 sig_type=std_logic lab=vss}
+T {0.4 pF, right of the gap under Cf, bottom plate on vss} 320 1010 0 0 0.18 0.18 {}
