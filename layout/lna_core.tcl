@@ -44,8 +44,10 @@ set lane_gap 0.4
 set strip_pitch 1.0
 set cap_gap 1.0
 
-# Gap between the MIM edges of Cp and Cf, which holds rfin, gp and Rf (um)
+# Gap between the MIM edges of Cp and Cf, which holds rfin, gp and Rf, and between Cg and Cp,
+# which holds the gp join to the Cp top plate (um)
 set gap_mim 5.8
+set join_gap 3.3
 
 # Largest MIM device (um2, rule MIM.g)
 set mim_area_max 5625.0
@@ -89,16 +91,15 @@ proc end_row {box dir {rows 1}} {
     for {set r 1} {$r < $rows} {incr r} {
         end_row [list $x1 [expr {$y1 + $dir * 0.45 * $r}] $x2 [expr {$y2 + $dir * 0.45 * $r}]] $dir
     }
-    set s [expr {$dir > 0 ? 1 : -1}]
-    rect poly [expr {$x1 - 0.07}] $edge [expr {$x2 + 0.07}] [expr {$edge + $s * 0.45}]
-    rect m1 [expr {$x1 - 0.05}] [expr {$edge - $s * 0.245}] [expr {$x2 + 0.05}] [expr {$edge + $s * 0.43}]
-    rect m2 $x1 [expr {$edge - $s * 0.29}] $x2 [expr {$edge + $s * 0.45}]
-    box [fmt $x1]um [fmt [expr {min($edge + $s * 0.12, $edge + $s * 0.38)}]]um \
-        [fmt $x2]um [fmt [expr {max($edge + $s * 0.12, $edge + $s * 0.38)}]]um
-    paint pc
-    box [fmt $x1]um [fmt [expr {min($edge + $s * 0.17, $edge + $s * 0.4)}]]um \
-        [fmt $x2]um [fmt [expr {max($edge + $s * 0.17, $edge + $s * 0.4)}]]um
-    paint via1
+    rect poly [expr {$x1 - 0.07}] $edge [expr {$x2 + 0.07}] [expr {$edge + $dir * 0.45}]
+    rect m1 [expr {$x1 - 0.05}] [expr {$edge - $dir * 0.245}] [expr {$x2 + 0.05}] [expr {$edge + $dir * 0.43}]
+    rect m2 $x1 [expr {$edge - $dir * 0.29}] $x2 [expr {$edge + $dir * 0.45}]
+    foreach {type a b} {pc 0.12 0.38 via1 0.17 0.4} {
+        set ya [expr {min($edge + $dir * $a, $edge + $dir * $b)}]
+        set yb [expr {max($edge + $dir * $a, $edge + $dir * $b)}]
+        box [fmt $x1]um [fmt $ya]um [fmt $x2]um [fmt $yb]um
+        paint $type
+    }
 }
 
 # Generate a MIM device of the size table and place its lower left corner at x y
@@ -160,7 +161,7 @@ set cf_x [expr {$mim_edge + $gap_mim - 0.6}]
 set right [expr {$cf_x + [sz Cf w] + 1.2 + $margin}]
 set cdec2_top [expr {$margin + [sz Cdec2 l] + 1.2}]
 set cg_y [expr {$cdec2_top + $cap_gap}]
-set cp_y [expr {$cg_y + [sz Cg l] + 1.2 + 3.3}]
+set cp_y [expr {$cg_y + [sz Cg l] + 1.2 + $join_gap}]
 set top [expr {$cp_y + [sz Cp l] + 1.2 + $margin}]
 set cf_y [expr {$top - $margin - 2 * ([sz Cf l] + 1.2) - 0.6}]
 set cdec1_x [expr {$right - $margin - [sz Cdec1 w] - 1.2}]
@@ -219,22 +220,27 @@ set xg_x1 $px_x1
 set xg_x2 [expr {$px_x1 + 2.0}]
 set xr_x1 [expr {$xg_x2 + 0.6}]
 set xr_x2 [expr {$xr_x1 + 1.0}]
-rect m3 $xg_x1 $x_low $xg_x2 $px_y2
+set xs_x1 [expr {$xr_x2 + 0.6}]
+
+# Strap the lanes and the drop, clear of the xr riser left of the rows
 rect m3 $nx_x2 $nx_y1 $x_right $nx_y2
 rect m3 $px_x2 $px_y1 $x_right $px_y2
 strap_vias $nx_x1 $nx_y1 $nx_x2 $nx_y2 3 4
-strap_vias [expr {$xr_x2 + 0.6}] $px_y1 [expr {$x_drop - 0.4}] $px_y2 3 4
-rect m4 [expr {$xr_x2 + 0.6}] $px_y1 $x_drop $px_y2
+strap_vias $xs_x1 $px_y1 [expr {$x_drop - 0.4}] $px_y2 3 4
+rect m4 $xs_x1 $px_y1 $x_drop $px_y2
 strap_vias $x_drop 0.0 $x_right $px_y2 3 5
-strap_vias [expr {$xr_x2 + 0.6}] $px_y1 $x_drop $px_y2 4 5
+strap_vias $xs_x1 $px_y1 $x_drop $px_y2 4 5
 strap_vias $nx_x1 $nx_y1 $x_drop $nx_y2 4 5
 rect m4 $nx_x1 $nx_y1 [expr {$nx_x1 + 1.0}] $px_y2
 
+# Rise to the Cg bottom plate from the left end of the Mp1 drain lane
+rect m3 $xg_x1 $x_low $xg_x2 $px_y2
 vias $xg_x1 [expr {$x_low + 0.1}] $xg_x2 [expr {$px_y2 - 0.1}] 3 5
 rect m5 $xg_x1 [expr {$x_low + 0.1}] $xg_x2 [expr {[lindex $cg_box 1] + 0.6}]
 
 # Wire vss from the Mn1 source lane down the left side to the bottom edge, with the Mfs source
-# lane on a second drop further out, both tied to the rings and to the Cdec2 bottom plate
+# lane on a second drop further out, and tie both to the rings and to the Cdec2 and Cdec1 bottom
+# plates
 lassign [lane $n1 vss] ns_x1 ns_y1 ns_x2 ns_y2
 lassign [lane $f vss] fv_x1 fv_y1 fv_x2 fv_y2
 set vss_in [expr {$n1_x1 - 3.7}]
@@ -264,9 +270,9 @@ rect m3 $fv_x2 $fv_y1 [expr {$cdec1_x - 0.8}] $fv_y2
 vias $vss_dr [expr {$fv_y1 - 0.6}] [expr {$cdec1_x - 0.8}] [expr {$fv_y2 + 0.6}] 3 5
 rect m5 $vss_dr [expr {$fv_y1 - 0.6}] [expr {$cdec1_x + 0.6}] [expr {$fv_y2 + 0.6}]
 
-# Wire vloc from the Mp1 source and Mf drain lanes, strapped up to a metal5 plate between them,
-# lifted to topmetal1 either side of the rfin riser, which runs on into the top plates of Cdec2
-# and Cdec1
+# Wire vloc from the Mp1 source and Mf drain lanes, strapped up to a metal5 plate between them and
+# lifted to topmetal1 either side of the rfin riser, into the top plates of Cdec2 and Cdec1
+# The port sits on topmetal1 at the foot of Cdec1, whose top plate carries vloc up to the rows.
 lassign [lane $p vloc] pv_x1 pv_y1 pv_x2 pv_y2
 lassign [lane $f vloc] fl_x1 fl_y1 fl_x2 fl_y2
 rect m3 [expr {$p_x1 - 0.08}] $pv_y1 [expr {$p_x2 + 0.08}] $pv_y2
@@ -300,7 +306,7 @@ set gp_low [expr {$px_y2 + 0.75}]
 set gp_high [expr {$fv_y1 - 0.7}]
 rect m3 $gp_riser1 $gp_low $gp_riser2 $gp_high
 vias $gp_riser1 $gp_low $gp_riser2 $gp_high 3 5
-set gp_turn 36.0
+set gp_turn [expr {$riser_top + 1.7}]
 set gp_turn2 [expr {$gp_turn + 3.5}]
 set gp_lift [expr {$fv_y2 + 1.3}]
 rect m5 $gp_riser1 $gp_low $gp_riser2 [expr {$gp_lift + 3.0}]
@@ -410,7 +416,7 @@ rect m2 [expr {$hx - 0.3}] 0.0 [expr {$hx + 0.3}] [expr {max($hy, $vr_y + 0.25)}
 # Wire gr and sr of the replica gain stage, and its ring, Rsr and vbg
 lassign [head $rgr_gr] hx hy
 lassign [lane $mgr gr] ga_x1 ga_y1 ga_x2 ga_y2
-reach $mgr gr [expr {$hx}]
+reach $mgr gr $hx
 link $hx $hy [mid $ga_y1 $ga_y2]
 lassign [head $rsr_sr] hx hy
 lassign [lane $mgr sr] sa_x1 sa_y1 sa_x2 sa_y2
@@ -428,7 +434,6 @@ rect m2 $vbg_x 0.0 [expr {$vbg_x + 0.6}] $vb_y2
 
 # Bring fbn from the Mfs gate strap to the right edge on metal4
 lassign [strap $f fbn] fb_x1 fb_y1 fb_x2 fb_y2
-set fbn_y [mid $fb_y1 $fb_y2]
 set fbn_y [expr {$fb_y1 + 0.5}]
 vias [expr {$fb_x2 - 1.2}] $fb_y1 $fb_x2 [expr {$fb_y1 + 1.0}] 2 4
 rect m4 [expr {$fb_x2 - 1.2}] $fb_y1 $right [expr {$fb_y1 + 1.0}]
