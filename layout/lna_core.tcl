@@ -247,7 +247,7 @@ set vss_in [expr {$n1_x1 - 3.7}]
 set vss_out2 [expr {$well_x1 - 0.45}]
 set vss_out1 [expr {$vss_out2 - 3.0}]
 rect m3 $vss_in 0.0 $ns_x1 $ns_y2
-rect m3 $vss_out1 0.0 $vss_in 2.0
+strap_vias $vss_out1 0.1 $vss_in $ns_y2 3 4
 rect m3 $vss_out1 $fv_y1 $fv_x2 $fv_y2
 strap_vias $vss_out1 0.1 $vss_out2 [expr {$fv_y2 - 0.1}] 3 4
 strap_vias $vss_out2 $fv_y1 [expr {$cdec1_x - 0.8}] $fv_y2 3 4
@@ -485,7 +485,7 @@ pin vrep m2 [lindex [head $rgr_vrep] 0] 0.3 4
 pin vgp m2 [lindex [head $rgp_vgp] 0] 0.3 5
 pin fbn m4 [expr {$right - 0.3}] $fbn_y 6
 pin vbg m2 [expr {$vbg_x + 0.3}] 0.3 7
-pin vss m3 [expr {$vss_out1 + 1.2}] 0.3 8
+pin vss m3 [mid $vss_in $ns_x1] 0.3 8
 pin vsense m2 $sx 0.3 9
 
 gds write $out
