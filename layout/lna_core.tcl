@@ -58,30 +58,6 @@ source [file join [file dirname [info script]] draw.tcl]
 
 # Drawing procedures to share
 
-# Cover a box with metal from lo up to hi, and join the levels by via arrays in separate pieces
-# Magic lumps each via area into one contact at one point, so a long strap is joined piece by
-# piece to carry its current along its whole length.
-proc strap_vias {x1 y1 x2 y2 lo hi {piece 3.0} {space 0.6}} {
-    set xa [expr {min($x1, $x2)}]
-    set xb [expr {max($x1, $x2)}]
-    set ya [expr {min($y1, $y2)}]
-    set yb [expr {max($y1, $y2)}]
-    for {set n $lo} {$n <= $hi} {incr n} {rect m$n $xa $ya $xb $yb}
-    set along [expr {$xb - $xa >= $yb - $ya}]
-    set length [expr {$along ? $xb - $xa : $yb - $ya}]
-    set count [expr {max(1, int(floor(($length + $space) / ($piece + $space))))}]
-    set step [expr {($length + $space) / $count}]
-    for {set i 0} {$i < $count} {incr i} {
-        set a [expr {$i * $step}]
-        set b [expr {$a + $step - $space}]
-        if {$along} {
-            vias [expr {$xa + $a}] $ya [expr {$xa + $b}] $yb $lo $hi
-        } else {
-            vias $xa [expr {$ya + $a}] $xb [expr {$ya + $b}] $lo $hi
-        }
-    }
-}
-
 # Add rows of contacts and via1 cuts beyond a resistor head, on the side dir (1 up, -1 down)
 # A wide strip's single row of poly contacts is most of its end resistance. The extra row sits on
 # poly added past the head, so the resistor body keeps its length.
@@ -197,11 +173,11 @@ if {$cdec1_x < $well_x2 + 4.8} {error "no room right of the rows"}
 lassign [strap $n1 rfin] rfin_x1 - rfin_x2 rfin_y2
 rect m2 $rfin_x1 0.0 $rfin_x2 $rfin_y2
 rect m3 $rfin_x1 0.0 $rfin_x2 $rfin_y2
-strap_vias [expr {$rfin_x1 + 0.1}] 0.3 [expr {$rfin_x2 - 0.1}] [expr {$rfin_y2 - 0.1}] 2 3
+rungs [expr {$rfin_x1 + 0.1}] 0.3 [expr {$rfin_x2 - 0.1}] [expr {$rfin_y2 - 0.1}] 2 3 3.0 0.6
 set riser_x1 [expr {$gap_x - 1.5}]
 set riser_x2 [expr {$gap_x + 1.5}]
 set riser_top [expr {$f_y2 + 1.8}]
-strap_vias [expr {$rfin_x1 + 1.2}] 0.15 [expr {$rfin_x2 - 1.2}] 1.95 3 6 4.0
+rungs [expr {$rfin_x1 + 1.2}] 0.15 [expr {$rfin_x2 - 1.2}] 1.95 3 6 4.0 0.6
 rect m6 $riser_x1 0.15 $riser_x2 $riser_top
 vias $riser_x1 [expr {$riser_top - 3.0}] $riser_x2 $riser_top 5 6
 set gap_m5_x1 [expr {$mim_edge + 2.3}]
@@ -225,12 +201,12 @@ set xs_x1 [expr {$xr_x2 + 0.6}]
 # Strap the lanes and the drop, clear of the xr riser left of the rows
 rect m3 $nx_x2 $nx_y1 $x_right $nx_y2
 rect m3 $px_x2 $px_y1 $x_right $px_y2
-strap_vias $nx_x1 $nx_y1 $nx_x2 $nx_y2 3 4
-strap_vias $xs_x1 $px_y1 [expr {$x_drop - 0.4}] $px_y2 3 4
+rungs $nx_x1 $nx_y1 $nx_x2 $nx_y2 3 4 3.0 0.6
+rungs $xs_x1 $px_y1 [expr {$x_drop - 0.4}] $px_y2 3 4 3.0 0.6
 rect m4 $xs_x1 $px_y1 $x_drop $px_y2
-strap_vias $x_drop 0.0 $x_right $px_y2 3 5
-strap_vias $xs_x1 $px_y1 $x_drop $px_y2 4 5
-strap_vias $nx_x1 $nx_y1 $x_drop $nx_y2 4 5
+rungs $x_drop 0.0 $x_right $px_y2 3 5 3.0 0.6
+rungs $xs_x1 $px_y1 $x_drop $px_y2 4 5 3.0 0.6
+rungs $nx_x1 $nx_y1 $x_drop $nx_y2 4 5 3.0 0.6
 rect m4 $nx_x1 $nx_y1 [expr {$nx_x1 + 1.0}] $px_y2
 
 # Rise to the Cg bottom plate from the left end of the Mp1 drain lane
@@ -247,16 +223,16 @@ set vss_in [expr {$n1_x1 - 3.7}]
 set vss_out2 [expr {$well_x1 - 0.45}]
 set vss_out1 [expr {$vss_out2 - 3.0}]
 rect m3 $vss_in 0.0 $ns_x1 $ns_y2
-strap_vias $vss_out1 0.1 $vss_in $ns_y2 3 4
+rungs $vss_out1 0.1 $vss_in $ns_y2 3 4 3.0 0.6
 rect m3 $vss_out1 $fv_y1 $fv_x2 $fv_y2
-strap_vias $vss_out1 0.1 $vss_out2 [expr {$fv_y2 - 0.1}] 3 4
-strap_vias $vss_out2 $fv_y1 [expr {$cdec1_x - 0.8}] $fv_y2 3 4
+rungs $vss_out1 0.1 $vss_out2 [expr {$fv_y2 - 0.1}] 3 4 3.0 0.6
+rungs $vss_out2 $fv_y1 [expr {$cdec1_x - 0.8}] $fv_y2 3 4 3.0 0.6
 set fv_y3 [expr {$fv_y2 + 2.3}]
 rect m4 $vss_out1 $fv_y1 $fv_x1 $fv_y3
 rect m3 $vss_out1 $fv_y1 [expr {$f_x1 - 0.3}] $fv_y3
 vias $vss_out1 $fv_y1 $vss_out2 $fv_y3 3 4
-strap_vias $vss_in 0.1 $ns_x1 $ns_y2 3 4
-strap_vias $ns_x1 $ns_y1 $ns_x2 $ns_y2 3 4
+rungs $vss_in 0.1 $ns_x1 $ns_y2 3 4 3.0 0.6
+rungs $ns_x1 $ns_y1 $ns_x2 $ns_y2 3 4 3.0 0.6
 foreach y {2.2 3.0} {tie [expr {$n1_x1 + 0.17}] $y}
 tie [expr {$f_x1 + 0.17}] [mid $fv_y1 $fv_y2]
 tie [expr {$f_x2 - 0.17}] [mid $fv_y1 $fv_y2]
@@ -278,9 +254,9 @@ lassign [lane $f vloc] fl_x1 fl_y1 fl_x2 fl_y2
 rect m3 [expr {$p_x1 - 0.08}] $pv_y1 [expr {$p_x2 + 0.08}] $pv_y2
 foreach x [list [expr {$p_x1 + 0.17}] [expr {$p_x2 - 0.17}]] {stack $x [mid $pv_y1 $pv_y2] 1 3}
 set vloc_x1 [expr {$xg_x2 + 0.6}]
-strap_vias [expr {$p_x1 - 0.08}] $pv_y1 [expr {$p_x2 + 0.08}] $pv_y2 3 4
-strap_vias $vloc_x1 $pv_y1 [expr {$p_x2 + 0.08}] $pv_y2 4 5
-strap_vias $fl_x1 $fl_y1 $fl_x2 $fl_y2 3 5
+rungs [expr {$p_x1 - 0.08}] $pv_y1 [expr {$p_x2 + 0.08}] $pv_y2 3 4 3.0 0.6
+rungs $vloc_x1 $pv_y1 [expr {$p_x2 + 0.08}] $pv_y2 4 5 3.0 0.6
+rungs $fl_x1 $fl_y1 $fl_x2 $fl_y2 3 5 3.0 0.6
 set vloc_y1 [expr {$pv_y1 + 0.1}]
 set vloc_y2 [expr {$fl_y2 - 0.1}]
 rect m5 $vloc_x1 $pv_y1 [expr {$p_x2 + 0.08}] $fl_y2
@@ -301,7 +277,7 @@ set gp_riser1 [expr {$well_x2 + 0.55}]
 set gp_riser2 [expr {$gp_riser1 + 2.5}]
 rect m2 $gp_x1 $gp_y1 $gp_riser2 $gp_y3
 rect m3 $gp_x1 [expr {$gp_y1 + 0.45}] $gp_riser2 $gp_y3
-strap_vias [expr {$gp_x1 + 0.1}] [expr {$gp_y1 + 0.45}] [expr {$gp_riser1 - 0.2}] $gp_y3 2 3
+rungs [expr {$gp_x1 + 0.1}] [expr {$gp_y1 + 0.45}] [expr {$gp_riser1 - 0.2}] $gp_y3 2 3 3.0 0.6
 set gp_low [expr {$px_y2 + 0.75}]
 set gp_high [expr {$fv_y1 - 0.7}]
 rect m3 $gp_riser1 $gp_low $gp_riser2 $gp_high
