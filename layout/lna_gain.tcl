@@ -134,11 +134,13 @@ set plate_x [expr {$cc_x + $width(Cc) - 0.8}]
 rect m6 [expr {$plate_x - 2.5}] $band_y1 $tower_x2 [expr {$cap_y + 3.0}]
 
 # Run vss from the foot of Rs on metal5 to the Cs bottom plate past the end of Rs
+# The last strip reaches back over the plate's edge, so that a wider Rs still meets it.
 set vss_pad [pad $rs_vss bottom $pad_reach 5]
 set vss_x1 [expr {$rs_x2 + 1.0}]
 set vss_x2 [expr {max($cs_x2, $vss_x1 + 5.0)}]
 rect m5 $rs_x1 0 $vss_x2 [lindex $vss_pad 3]
 rect m5 $vss_x1 0 $vss_x2 [expr {$cap_y + 2.0}]
+rect m5 [expr {$cs_x2 - 2.0}] [expr {$cap_y + 0.6}] $vss_x2 [expr {$cap_y + 2.0}]
 
 # Tie the bottom of the ring to the foot of Rs on a metal3 bus
 rect m3 [expr {$ring_x1 + 4.0}] $margin $rs_x [expr {$margin + 1.0}]
