@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/bonra_lna.spice build/x
 BENCHES := sparam noise ripple supply loop startup function twotone twotone_low model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout model layout_png plots model_library typical twotone compression crossings test pytest signoff pending clean
+.PHONY: all netlists layout model layout_png series_table plots model_library typical twotone compression crossings test pytest signoff pending clean
 
 all: netlists layout model
 
@@ -65,6 +65,10 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 # pictures of the drawn blocks, doc/CELL_layout.png, generated here and committed with the script
 layout_png: $(DRAWN:%=build/layout/%.gds)
 	$(PNG_PYTHON) scripts/layout_png.py --out doc $^
+
+# series resistance of the drawn cells' nets at tt, written to doc/
+series_table: netlists layout
+	$(PYTHON) scripts/series_table.py
 
 # every bench at the typical corner, then one table of every row
 # signoff sim exits 1 on a missed row too, so the table is printed whatever it holds, and
