@@ -24,6 +24,7 @@ HEADROOM = {
     "mn1_vds_v": ("xdut.x", "0"),
     "mg_vds_v": ("xdut.g", "xdut.xgain.s"),
     "mpg_vsd_v": ("vdd", "xdut.xdac.vbgd"),
+    "vloc_drop_v": ("xdut.vloc", "xdut.vsense"),
 }
 
 

@@ -44,7 +44,7 @@ def values_for(found, main, replica):
             for index, name in enumerate(names):
                 values[name] = (-1) ** index * total / len(names)
     levels = {"vdd": 1.2, "xdut.vloc": 0.88, "xdut.x": 0.59, "xdut.g": 0.61,
-              "xdut.xgain.s": 0.07, "xdut.xdac.vbgd": 0.8}
+              "xdut.xgain.s": 0.07, "xdut.xdac.vbgd": 0.8, "xdut.vsense": 0.877}
     values.update({f"v({net})": level for net, level in levels.items()})
     return values
 
@@ -59,6 +59,7 @@ def test_ratio_of_summed_fingers():
     assert results["mp1_vsd_v"] == pytest.approx(0.29)
     assert results["mn1_vds_v"] == pytest.approx(0.59)
     assert results["mg_vds_v"] == pytest.approx(0.54)
+    assert results["vloc_drop_v"] == pytest.approx(0.003)
 
 
 def test_dead_replica_fails():
