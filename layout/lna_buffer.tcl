@@ -5,7 +5,7 @@ set size {
     Mb  {w 240 l 0.13 ng 48}
     Mbs {w 100 l 0.26 ng 20}
     Cb  {w 42  l 42}
-    Rbb {w 0.5 l 140}
+    Rbb {w 0.5 l 84}
 }
 
 # Transistor terminals
