@@ -166,7 +166,8 @@ proc ring {kind x1 y1 x2 y2} {
     }
 }
 
-# Draw a row of finger groups {device fingers gate-side} centred on xc, diffusion centred on yc
+# Draw a row of finger groups {device fingers gate-side} centred on xc, diffusion centred on yc,
+# each group contacting its gates at the top, the bottom or both
 # The row reads the calling script's size and pins tables and its group_gap and lane_gap.
 proc mos_row {kind xc yc groups lanes} {
     set type [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
@@ -187,6 +188,8 @@ proc mos_row {kind xc yc groups lanes} {
 
     # Place the groups and record strips and gates
     set row [dict create]
+    set gates {}
+    set runs {}
     set x [expr {$xc - $total / 2.0}]
     set top $yc
     set bottom $yc
@@ -197,7 +200,8 @@ proc mos_row {kind xc yc groups lanes} {
         set pitch [expr {$l + 0.38}]
         set half [expr {$nf * $pitch / 2.0 + 0.15}]
         set cx [expr {$x + $half}]
-        set topc [expr {$side eq "top"}]
+        set topc [expr {$side in {top both}}]
+        set botc [expr {$side in {bottom both}}]
         set d [dict get $::pins $dev d]
         set s [dict get $::pins $dev s]
 
@@ -219,38 +223,64 @@ proc mos_row {kind xc yc groups lanes} {
             }
         }
         set cell [magic::gencell_makecell sg13g2::$type w $w l $l nf $nf \
-            topc $topc botc [expr {1 - $topc}] conn_gates [expr {$nf > 1}] \
+            topc $topc botc $botc conn_gates [expr {$nf > 1}] \
             viasrc [lindex $cover 0] viadrn [lindex $cover 1] guard 0 doports 0]
 
         # The generator centres a device on its poly, which reaches further on the contacted side
-        set shift [expr {$topc ? -0.095 : 0.095}]
+        set shift [expr {($botc - $topc) * 0.095}]
         place $cell $cx [expr {$yc - $shift}]
         for {set k 0} {$k <= $nf} {incr k} {
             set net [expr {$k % 2 ? $d : $s}]
             dict lappend row strips,$net [expr {$cx + ($k - $nf / 2.0) * $pitch}]
         }
         set gnet [dict get $::pins $dev g]
-        set gy [expr {$topc ? $yc + $w / 2 + 0.22 : $yc - $w / 2 - 0.22}]
         set ga [expr {$cx - ($nf - 1) * $pitch / 2.0 - 0.1}]
         set gb [expr {$cx + ($nf - 1) * $pitch / 2.0 + 0.1}]
         if {$topc} {
-            set box [list $ga [expr {$gy - 0.1}] $gb [expr {$gy + 0.4}]]
+            set gy [expr {$yc + $w / 2 + 0.22}]
+            lappend gates [list top $gnet $ga [expr {$gy - 0.1}] $gb [expr {$gy + 0.4}]]
+            set top [expr {max($top, $gy + 0.4)}]
         } else {
-            set box [list $ga [expr {$gy - 0.4}] $gb [expr {$gy + 0.1}]]
+            set top [expr {max($top, $yc + $w / 2 + 0.18)}]
         }
-        if {[dict exists $row strap,$gnet]} {
-            lassign [dict get $row strap,$gnet] a b c e
-            set box [list [expr {min($a, $ga)}] $b [expr {max($c, $gb)}] $e]
+        if {$botc} {
+            set gy [expr {$yc - $w / 2 - 0.22}]
+            lappend gates [list bottom $gnet $ga [expr {$gy - 0.4}] $gb [expr {$gy + 0.1}]]
+            set bottom [expr {min($bottom, $gy - 0.4)}]
+        } else {
+            set bottom [expr {min($bottom, $yc - $w / 2 - 0.18)}]
         }
-        dict set row strap,$gnet $box
-        set top [expr {max($top, $topc ? $gy + 0.4 : $yc + $w / 2 + 0.18)}]
-        set bottom [expr {min($bottom, $topc ? $yc - $w / 2 - 0.18 : $gy - 0.4)}]
         set x [expr {$x + 2 * $half + $::group_gap}]
     }
 
-    # Strap the gates on metal2
-    dict for {key box} $row {
-        if {[string match strap,* $key]} {rect m2 {*}$box}
+    # Strap the gates on metal2, one strap over each run of neighbouring groups that share a gate
+    # net on one side
+    # A net with one strap keeps it under strap,NET. Every strap of a net, with its side, is under
+    # runs,NET.
+    foreach side {top bottom} {
+        set last ""
+        foreach gate $gates {
+            lassign $gate gside net a b c e
+            if {$gside ne $side} continue
+            if {$net eq $last} {
+                lassign [lindex $runs end] - - pa pb pc pe
+                lset runs end [list $side $net $pa $pb [expr {max($pc, $c)}] $pe]
+            } else {
+                lappend runs [list $side $net $a $b $c $e]
+            }
+            set last $net
+        }
+    }
+    foreach run $runs {
+        lassign $run side net a b c e
+        rect m2 $a $b $c $e
+        dict lappend row runs,$net [list $side $a $b $c $e]
+    }
+    foreach run $runs {
+        lassign $run side net
+        if {[llength [dict get $row runs,$net]] == 1} {
+            dict set row strap,$net [lrange [lindex [dict get $row runs,$net] 0] 1 end]
+        }
     }
 
     # Collect sources and drains in metal3 lanes, with a via2 on each strip of the lane's net
