@@ -62,7 +62,7 @@ set gp_stacks 5
 
 # Rows of poly contacts at each end of Rgr and Rsr
 set rgr_rows 4
-set rsr_rows 3
+set rsr_rows 4
 
 # Largest MIM device (um2, rule MIM.g)
 set mim_area_max 5625.0
@@ -210,7 +210,7 @@ set strip_x2 [expr {$well_x1 - 0.3}]
 # off metal3, which would run beside the vss lane.
 set rfin_x0 [expr {$n1_x1 - 0.9}]
 set rfin_x1 [expr {$n1_x2 + 0.4}]
-set rfin_x2 [expr {$rfin_x1 + 1.4}]
+set rfin_x2 [expr {$cf_x - 0.4}]
 set bar_y1 [expr {$n1_y2 - 0.5}]
 set bar_y2 [expr {$p_y1 - 0.35 - 0.6}]
 foreach run [dict get $n1 runs,rfin] {
@@ -232,6 +232,9 @@ rect m3 $rfin_x1 $low_y0 $rfin_x2 $bar_y2
 rungs $rfin_x1 $low_y0 $rfin_x2 $low_y2 2 3
 rungs $rfin_x1 $low_y0 $rfin_x2 $bar_y2 3 5 3.0
 rect m5 $rfin_x1 $low_y0 [expr {$cf_x + 0.6}] $bar_y2
+
+# Widen the Cf ring up the gap to the join with Cp, so that the Cp current has a short path
+rect m5 [expr {$rfin_x1 + 0.8}] $bar_y2 [expr {$cf_x + 0.6}] [expr {$cp_y + 0.6}]
 
 # Join the Cp and Cf bottom plates across the top of the gap
 rect m5 [expr {$mim_edge - 0.6}] $cp_y [expr {$cf_x + 0.6}] [expr {$cp_y + 1.3}]
@@ -317,8 +320,9 @@ set vloc_x1 [expr {$vss_x2 + 0.4}]
 set vloc_x2 $strip_x2
 set pv_low [expr {$pr_y2 - 0.3}]
 rungs $pv_x1 $pv_y1 $pv_x2 $pv_y2 3 5 3.0
-rect m4 $vloc_x1 $pv_y1 $pv_x2 [expr {$gp_y3 - 1.0}]
-rect m5 $vloc_x1 $pv_y1 $pv_x2 [expr {$gp_y3 - 1.0}]
+set pv_top [expr {$gp_y3 - 1.0}]
+rect m4 $vloc_x1 $pv_y1 $pv_x2 $pv_top
+rect m5 $vloc_x1 $pv_y1 $pv_x2 $pv_top
 reach $p vloc $vloc_x1
 rungs $vloc_x1 [expr {$pv_y2 - 2.5}] $vloc_x2 $pv_y2 3 6
 foreach x [list [expr {$p_x1 + 0.17}] [expr {$p_x2 - 0.17}]] {stack $x [mid $pv_y1 $pv_y2] 1 3}
@@ -326,7 +330,7 @@ foreach x [list [expr {$p_x1 + 0.17}] [expr {$p_x2 - 0.17}]] {stack $x [mid $pv_
 # Tie the right side of the Mp1 ring up to a metal5 strip off the vloc strap, so that the n-well
 # sits on vloc
 set well_tie_x [expr {$p_x2 - 0.17}]
-rect m5 [expr {$pv_x2 - 0.2}] [expr {$p_y1 + 0.6}] [expr {$well_tie_x + 0.4}] [expr {$gp_y3 - 1.0}]
+rect m5 [expr {$pv_x2 - 0.2}] [expr {$p_y1 + 0.6}] [expr {$well_tie_x + 0.4}] $pv_top
 for {set y [expr {$p_y1 + 0.9}]} {$y < $pv_y1 - 0.4} {set y [expr {$y + $tie_pitch}]} {
     stack $well_tie_x $y 1 5
 }
@@ -477,8 +481,8 @@ rect m3 [expr {$a - 0.2}] $ga_y1 [expr {$c + 0.2}] $gr_low
 # Wire sr from the upper end of Rsr to the Mgr source lane
 end_row $rsr_sr 1 $rsr_rows
 lassign $rsr_sr a b c d
-vias [expr {$a - 0.2}] $sa_y1 [expr {$c + 0.2}] $sa_y2 2 3
-rect m3 $sa_x1 $sa_y1 [expr {$c + 0.2}] $sa_y2
+vias [expr {$a - 0.7}] $sa_y1 [expr {$c + 0.7}] $sa_y2 2 3
+rect m3 $sa_x1 $sa_y1 [expr {$c + 0.7}] $sa_y2
 
 # Tie the lower end of Rsr and the Mgr ring to the Cdec2 bottom plate through its ring
 end_row $rsr_vss -1 $rsr_rows
@@ -503,7 +507,7 @@ rect m5 [expr {$c4_x2 - 0.6}] [expr {$c4_y1 + 2.0}] [expr {$c1_x1 + 0.6}] [expr 
 rect m6 [expr {$c4_x2 - 1.2}] [expr {$c4_y1 + 3.0}] [expr {$c1_x1 + 1.2}] [expr {$c4_y2 - 3.0}]
 
 # Label the ports in schematic order
-pin rfin m2 [expr {$rfin_x1 + 0.7}] [mid $low_y0 $low_y2] 1
+pin rfin m5 [mid $rfin_x1 $rfin_x2] [mid $low_y0 $bar_y2] 1
 pin x m4 [expr {$x_col2 + 2.0}] [mid $px_y1 $px_y2] 2
 pin vloc m5 [mid $pv_x1 $pv_x2] [mid $pv_y1 $pv_y2] 3
 pin vrep m3 [mid $vr_x1 $vr_x2] $vrep_y 4
