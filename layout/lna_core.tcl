@@ -47,20 +47,22 @@ set cap_gap 1.0
 # Gap between the MIM edges of Cp and Cf, which holds Rf (um)
 set gap_mim 5.8
 
-# Room between Cg and the Mf and Mfs ring for the gf riser, and above the Mp1 row for the gp plate (um)
+# Room between Cg and the Mf and Mfs ring for the gf stack, and above the Mp1 row for the gp stacks (um)
 set gf_room 2.3
 set gp_room 1.4
 
-# Pitch of the ties from the facing ring sides of the Mn1 and Mf rows to vss (um)
+# Pitch of the ring ties that hold the row bodies on vss and vloc (um)
 set tie_pitch 1.5
 
 # Contacted poly added below the lower head of Rf (um)
-set rf_reach 2.0
+set rf_reach 3.0
 
 # Stacks from the Mp1 gate strap to the Cp top plate
 set gp_stacks 5
 
 # Rows of poly contacts at each end of Rgr and Rsr
+# The replica's source path should be ten times that of the gain stage, about 22 ohm. Each row at
+# Rsr takes about 2 ohm off it, and with three rows the replica drew too little (a ratio of 10.03).
 set rgr_rows 4
 set rsr_rows 4
 
@@ -129,15 +131,6 @@ proc centroid {main replica mside rside} {
     return $groups
 }
 
-# Check that main and replica fingers match
-foreach {main replica} {Mn1 Mn1r Mp1 Mp1r} {
-    set wm [expr {[sz $main w] / double([sz $main ng])}]
-    set wr [expr {[sz $replica w] / double([sz $replica ng])}]
-    if {abs($wm - $wr) > 1e-6 || [sz $main l] != [sz $replica l]} {
-        error "$main and $replica fingers differ"
-    }
-}
-
 # Measure a row of finger groups from the outside of its ring to the outside
 proc span {groups} {
     set total [expr {-$::group_gap}]
@@ -148,14 +141,23 @@ proc span {groups} {
     expr {$total + 1.48}
 }
 
+# Check that main and replica fingers match
+foreach {main replica} {Mn1 Mn1r Mp1 Mp1r} {
+    set wm [expr {[sz $main w] / double([sz $main ng])}]
+    set wr [expr {[sz $replica w] / double([sz $replica ng])}]
+    if {abs($wm - $wr) > 1e-6 || [sz $main l] != [sz $replica l]} {
+        error "$main and $replica fingers differ"
+    }
+}
+
 cellname rename (UNNAMED) lna_core
 load lna_core
 
 # Floorplan
 # Cp and Cf sit at the top with Rf in the gap between them. The rows stand under Cp against the
 # gap, Mp1 with Mp1r below Cp, then Mn1 with Mn1r level with the foot of Cf, then Mf with Mfs
-# above Cg. Cdec3 and Cdec2 fill the left side over the bias resistors, Cdec4 sits under Cg, and
-# Cdec1 covers the replica gain stage under Cf.
+# above Cg. Cdec3 and Cdec2 cover the bias resistors and the replica gain stage on the left,
+# Cdec4 sits under Cg, and Cdec1 fills the corner under Cf.
 set mim_edge [expr {$margin + [sz Cp w] + 0.6}]
 set gap_x [expr {$mim_edge + $gap_mim / 2}]
 set cf_x [expr {$mim_edge + $gap_mim - 0.6}]
@@ -204,10 +206,10 @@ if {$n1_y2 < $cf_y + 4.0} {error "the Mn1 row does not reach the foot of Cf"}
 set strip_x1 [expr {[lindex $cdec3_box 2] + $cap_gap}]
 set strip_x2 [expr {$well_x1 - 0.3}]
 
-# Wire rfin from both Mn1 gate straps, on metal2 bars over the ring that join at both ends of the
-# row, to a plate across the gap onto the Cf ring
-# The top straps lie between the Mn1r gates, so their bar clears those gates. The lower bar keeps
-# off metal3, which would run beside the vss lane.
+# Wire rfin from both Mn1 gate straps, joined at both ends of the row, to a plate across the gap
+# onto the Cf ring
+# The top straps lie between the Mn1r gates, so they join on a bar over the ring. The lower strap
+# stays clear of its side of the ring, whose ties hold the Mn1 body on vss.
 set rfin_x0 [expr {$n1_x1 - 0.9}]
 set rfin_x1 [expr {$n1_x2 + 0.4}]
 set rfin_x2 [expr {$cf_x - 0.4}]
@@ -258,7 +260,6 @@ for {set i 0} {$i < $gp_stacks} {incr i} {
     rect m6 [expr {$x - 1.1}] $gp_y3 [expr {$x + 1.1}] [expr {$cp_y + 2.0}]
 }
 
-
 # Wire x from the Mp1 drain lane down a metal5 column left of the Mn1 and Mf rows to the Cg bottom
 # plate, joining the Mn1 drain lane on the way
 # The two drain lanes meet only at the column, so that no x strap runs beside an rfin or gp strap.
@@ -269,14 +270,16 @@ set x_col2 [expr {$f_x1 - 0.8}]
 set x_col1 [expr {$x_col2 - 2.5}]
 set x_foot [expr {$cg_top - 3.5}]
 rect m3 $x_col1 $nx_y1 $nx_x2 $nx_y2
-set nx_y0 [expr {$nx_y2 - 0.8}]
-rect m4 $x_col1 $nx_y0 $nx_x2 $nx_y2
 rect m4 $x_col1 $px_y1 $px_x2 $px_y2
 rungs $x_col1 $nx_y1 $x_col2 $px_y2 3 5 3.0
 rungs [expr {$x_col2 + 0.05}] $px_y1 $px_x2 $px_y2 3 4 3.0
-rungs [expr {$x_col2 + 0.05}] $nx_y0 $nx_x2 $nx_y2 3 4 3.0
 rect m5 $x_col1 $x_foot $x_col2 $nx_y1
 rect m5 $x_col1 $x_foot [expr {$cg_x + 0.6}] [expr {$x_foot + 2.5}]
+
+# Strap the Mn1 drain lane on metal4 along its upper part only, away from the vss plate below
+set nx_y0 [expr {$nx_y2 - 0.8}]
+rect m4 $x_col1 $nx_y0 $nx_x2 $nx_y2
+rungs [expr {$x_col2 + 0.05}] $nx_y0 $nx_x2 $nx_y2 3 4 3.0
 
 # Wire xr from the Mn1r drain lane up to the Mp1r drain lane on metal5, over the x straps
 lassign [lane $n1 xr] - nr_y1 - nr_y2
@@ -343,7 +346,6 @@ rungs $vloc_x1 $fl_low $vloc_x2 $fl_y2 3 6
 set strip_low [expr {$cdec3_y + 0.4}]
 rect m6 [expr {[lindex $cdec3_box 2] - 1.6}] $strip_low $vloc_x2 $pv_y2
 
-
 # Wire fs from the Mf and Mfs lane to the lower end of Rf in the gap
 lassign [lane $f fs] fs_x1 fs_y1 fs_x2 fs_y2
 set rf_y0 [expr {[mid $fs_y1 $fs_y2] - 0.15}]
@@ -370,16 +372,11 @@ rungs $gf_x1 $gf_low $gf_x2 $gf_high 2 5 3.0
 vias $gf_x1 $gf_low $gf_x2 $gf_high 5 6
 rect m6 $gf_x0 [expr {$cg_top - 1.0}] $gf_x2 $gf_high
 
-# Bring vgp from the Mp1r gate strap out to the left on metal2
-lassign [strap $p vgp] vg_x1 vg_y1 vg_x2 vg_y2
-set vgp_y [mid $vg_y1 $vg_y2]
-
-# Bring vrep from the Mp1r source lane out to the left, and down the strip on metal4
+# Bring vrep from the Mp1r source lane out to the left
 lassign [lane $p vrep] vr_x1 vr_y1 vr_x2 vr_y2
 set vrep_y [mid $vr_y1 $vr_y2]
 reach $p vrep [expr {$vrep_x1 + 0.5}]
 vias $vrep_x1 $vr_y1 $vrep_x2 $vr_y2 3 4
-
 
 # Resistors on the left under Cdec3 and Cdec2: Rgp and Rb reach up between Cdec3 and Cp, Rgf and
 # the replica gain stage lie under Cdec2
@@ -406,7 +403,9 @@ rect m2 $a $d $c $gps_y1
 vias [expr {$a - 0.3}] $gps_y1 [expr {$a + 1.9}] $gps_y2 2 6
 rect m6 [expr {$a - 0.3}] $gps_y1 [expr {$a + 1.9}] [expr {$cp_y + 2.0}]
 
-# Wire vgp from the last Rgp strip down to the vgp line, which runs under Cdec3 to the Mp1r gates
+# Wire vgp from the last Rgp strip down to a line under Cdec3, out along the Mp1 ring to the Mp1r gates
+lassign [strap $p vgp] vg_x1 vg_y1 vg_x2 vg_y2
+set vgp_y [mid $vg_y1 $vg_y2]
 lassign [head $rgp_vgp] hx hy
 rect m2 [expr {$hx - 0.3}] [expr {$vgp_y - 0.25}] [expr {$hx + 0.3}] $hy
 rect m2 [expr {$hx - 0.3}] [expr {$vgp_y - 0.25}] $vg_x1 [expr {$vgp_y + 0.25}]
@@ -437,7 +436,6 @@ rect m3 [expr {$hx - 0.3}] $hy [expr {$hx + 0.3}] [expr {$rgfs_y + 0.3}]
 rect m3 [expr {$hx - 0.3}] [expr {$rgfs_y - 0.3}] $vloc_x2 [expr {$rgfs_y + 0.3}]
 vias $vloc_x1 [expr {$rgfs_y - 0.7}] $vloc_x2 [expr {$rgfs_y + 0.7}] 3 6
 
-
 # Rsense stands in the strip under the vloc stack, and vsense leaves from its lower end
 set rs_x [expr {$vss_x1 + 0.5}]
 lassign [bank Rsense $rs_x [expr {$pv_low - 0.7 - [sz Rsense l] - 0.35}] 1] rs_vloc rs_vsense
@@ -457,8 +455,6 @@ lassign [dict get $mgr ring] mg_x1 mg_y1 mg_x2 mg_y2
 set rsr_x [expr {$mg_x2 + 1.5}]
 lassign [lane $mgr sr] sa_x1 sa_y1 sa_x2 sa_y2
 lassign [bank Rsr $rsr_x [expr {[mid $sa_y1 $sa_y2] - 0.55 - [sz Rsr l]}] 1] rsr_sr rsr_vss
-
-
 
 # Wire vrep down the strip on metal4, and under Cdec2 to the upper end of Rgr
 end_row $rgr_vrep 1 $rgr_rows
@@ -494,7 +490,6 @@ stack [expr {$mg_x1 + 1.0}] [expr {$mg_y1 + 0.17}] 1 4
 rect m4 [expr {$mg_x1 + 0.75}] $margin [expr {$mg_x1 + 1.25}] [expr {$mg_y1 + 0.17}]
 vias [expr {$mg_x1 + 0.5}] $margin [expr {$c + 0.2}] [expr {$margin + 0.6}] 4 5
 
-
 # Join the plates of Cdec3 to those of Cdec2 below it, Cdec4 to Cdec2 beside it, and Cdec1 to Cdec4
 lassign $cdec3_box c3_x1 c3_y1 c3_x2 -
 rect m5 $c3_x1 [expr {$cdec2_top - 0.6}] $c3_x2 [expr {$c3_y1 + 0.6}]
@@ -509,7 +504,7 @@ rect m6 [expr {$c4_x2 - 1.2}] [expr {$c4_y1 + 3.0}] [expr {$c1_x1 + 1.2}] [expr 
 # Label the ports in schematic order
 pin rfin m5 [mid $rfin_x1 $rfin_x2] [mid $low_y0 $bar_y2] 1
 pin x m4 [expr {$x_col2 + 2.0}] [mid $px_y1 $px_y2] 2
-pin vloc m5 [mid $pv_x1 $pv_x2] [mid $pv_y1 $pv_y2] 3
+pin vloc m5 [expr {$pv_x1 + 7.0}] [mid $pv_y1 $pv_y2] 3
 pin vrep m3 [mid $vr_x1 $vr_x2] $vrep_y 4
 pin vgp m2 [expr {$strip_x1 + 1.0}] $vgp_y 5
 pin fbn m2 [mid [lindex [strap $f fbn] 0] [lindex [strap $f fbn] 2]] [lindex [strap $f fbn] 1] 6
@@ -517,7 +512,6 @@ pin vbg m2 [mid [lindex [strap $mgr vbg] 0] [lindex [strap $mgr vbg] 2]] [lindex
 pin vss m5 [mid $ns_x1 $ns_x2] [mid $ns_y1 $ns_y2] 8
 lassign [head $rs_vsense] sx sy
 pin vsense m2 $sx $sy 9
-
 
 gds write $out
 quit -noprompt
