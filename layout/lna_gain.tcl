@@ -5,7 +5,7 @@ set size {
     Mg  {w 275 l 0.13 ng 50}
     Rg  {w 5   l 75}
     Rs  {w 5   l 14.29}
-    Cs  {w 45  l 45}
+    Cs  {w 50  l 50}
     Cc  {w 52  l 52}
     Rbg {w 0.5 l 35.7}
 }

@@ -100,12 +100,12 @@ C {lab_pin.sym} 740 480 0 0 {name=l50 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 780 450 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 480 0 1 {name=l52 sig_type=std_logic lab=vdd}
 T {IDAC diode, low density for headroom} 700 530 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 480 0 0 {name=Mpi l=1u w=860u ng=86 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 480 0 0 {name=Mpi l=1u w=920u ng=92 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1160 510 0 1 {name=l53 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 1120 480 0 0 {name=l54 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1160 450 0 1 {name=l55 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1160 480 0 1 {name=l56 sig_type=std_logic lab=vdd}
-T {IDAC output 6.72x, 2.7 mA of inverter, wide to stay saturated at 0.2 V} 1080 530 0 0 0.18 0.18 {}
+T {IDAC output 7.19x, 3 mA of inverter for NF at ss_hot_bcs, wide to stay saturated at 0.2 V} 1080 530 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 1520 480 0 0 {name=Crep model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 C {lab_pin.sym} 1520 450 0 0 {name=l57 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 1520 510 0 0 {name=l58 sig_type=std_logic lab=vss}
@@ -158,12 +158,12 @@ C {lab_pin.sym} 740 960 0 0 {name=l88 sig_type=std_logic lab=pf}
 C {lab_pin.sym} 780 930 0 1 {name=l89 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 960 0 1 {name=l90 sig_type=std_logic lab=vdd}
 T {follower bias PMOS diode} 700 1010 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 960 0 0 {name=Mpf2 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 960 0 0 {name=Mpf2 l=1u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1160 990 0 1 {name=l91 sig_type=std_logic lab=fbn}
 C {lab_pin.sym} 1120 960 0 0 {name=l92 sig_type=std_logic lab=pf}
 C {lab_pin.sym} 1160 930 0 1 {name=l93 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1160 960 0 1 {name=l94 sig_type=std_logic lab=vdd}
-T {mirror 1:1 into the fbn diode} 1080 1010 0 0 0.18 0.18 {}
+T {mirror 3:4 into the fbn diode, 0.75 mA of follower leaves power for the inverter} 1080 1010 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1520 960 0 0 {name=Mfd l=0.26u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1540 930 0 1 {name=l95 sig_type=std_logic lab=fbn}
 C {lab_pin.sym} 1500 960 0 0 {name=l96 sig_type=std_logic lab=fbn}

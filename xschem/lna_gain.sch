@@ -23,10 +23,10 @@ C {sg13g2_pr/rsil.sym} 760 0 0 0 {name=Rs w=5u l=14.29u model=rsil body=vss spic
 C {lab_pin.sym} 760 -30 0 0 {name=l7 sig_type=std_logic lab=s}
 C {lab_pin.sym} 760 30 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {20 ohm, degenerates the low band} 700 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1140 0 0 0 {name=Cs model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1140 0 0 0 {name=Cs model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
 C {lab_pin.sym} 1140 -30 0 0 {name=l9 sig_type=std_logic lab=s}
 C {lab_pin.sym} 1140 30 0 0 {name=l10 sig_type=std_logic lab=vss}
-T {3 pF, zero with Rs near 2.6 GHz, so the gain rises} 1080 50 0 0 0.18 0.18 {}
+T {3.75 pF, zero with Rs near 2.1 GHz, so the gain rises to the band edge} 1080 50 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 0 240 0 0 {name=Cc model=cap_cmim w=52u l=52u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 210 0 0 {name=l11 sig_type=std_logic lab=gb}
 C {lab_pin.sym} 0 270 0 0 {name=l12 sig_type=std_logic lab=x}
