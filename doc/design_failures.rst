@@ -284,3 +284,78 @@ schematic had carried no estimate of these. The stage was rebalanced on the extr
 Rg 105 ohm, the inverter at 2.7 mA (IDAC output 860/1 um), Rbg 500 ohm, and a narrower vgp
 follower (10/2 um), so that the header keeps 0.18 V at ss_hot. With these the specification's
 rows are met at every corner (doc/datasheet.rst).
+
+Wiring drawn with single cuts
+-----------------------------
+
+The first drawn cells carried the stages' milliamps and the RF signal through single via cuts
+(9 ohm each in the kit's extraction rules, 20 ohm at the high corner) and 0.5 um risers, with
+each port labelled at the far end of a bus. Capacitance-only extraction hid it. On Magic's
+resistive extraction of those layouts at tt, S21 fell to 2.7 dB, S11 rose to -3.6 dB and NF to
+10.5 dB (bench sparam and noise). The core's vss sat 0.18 V above ground at the Mn1 sources and
+Mp1 left saturation. The series bench gave 20.6 ohm from the rfin port to the Mn1 gates,
+15.4 ohm on x, 19.3 ohm on vloc, 53.8 ohm on vss, and about 30 ohm on every gate net that a MIM
+top plate drives, mostly a chain of single cuts up to TopMetal1. Every net that carries a
+stage's current or the RF signal was redrawn with via arrays at every change of level, cuts on
+every finger, lanes tapped at both ends and lifted onto straps on the thick metals, and ports
+labelled on those straps at the cell's edge. The series figures are now 0.3 to 1 ohm on those
+nets (doc/series_resistance.rst), and each cell's configuration holds them.
+
+Via areas lumped at one point
+-----------------------------
+
+A long via area along a strap first gave more resistance than a few short ones. Magic's
+resistive extraction joins each via area to its two metals at a single node, so a strap's
+current crossed all its cuts at one point. Straps are now joined by ``rungs``, which cuts the
+via area into pieces a few micrometres long. On the buffer's rfout strap this took the series
+figure from 2.03 to 0.97 ohm.
+
+Replica wired thinner than its stages
+-------------------------------------
+
+With the stages redrawn, the replica's own paths still ran through single cuts: 54.7 ohm from
+Rsr to the Mgr sources and 54.6 ohm from Rgr to the Mgr drains, where the stage it copies has
+1.15 and 0.47 ohm. Mgr then drew 0.241 mA instead of 0.284 mA, the loop moved the difference
+into the inverter (3.22 mA instead of 2.69 mA), the supply power at tt rose to 12.21 mW, and
+ripple rejection at ss_hot fell to 25.4 dB (bench ratios, startup and ripple). The replica's
+nets were drawn with via arrays and contact rows at both ends of Rgr and Rsr, so that their
+wiring is about ten times the stage's (sr 7.1 ohm, gr 9.9 ohm, vrep 2.4 ohm). The main to
+replica ratio is now 9.8 for the inverter and 9.9 for the gain stage at tt.
+
+Noise and gain lost to the redrawn core
+---------------------------------------
+
+With the replica wired right, NF at ss_hot_bcs was 5.05 dB and S21 at ff_cold 10.89 dB (bench
+noise and sparam, every drawn cell extracted with resistance), both over their limits. The
+redrawn core carries 134 fF on rfin, 96 fF on x and 38 fF on gp against 119, 86 and 31 fF
+before, and the wiring's resistors give about 4 % of the output noise at ss_hot_bcs, most of
+it on rfin, gp and vloc. Three changes were tried on the resistive netlists:
+
+- Rg raised to 115 ohm: S21 at ff_cold rose by 0.37 dB, but the gain stage's rise fell to
+  0.40 dB at ff_hot, under its own row, and IIP3 at ff_hot fell by 0.5 dB. Not kept.
+- The inverter raised to 3.0 mA (IDAC output mirror Mpi 920/1 um) and the follower lowered to
+  0.75 mA (Mpf2 6/1 um), which keeps the power at tt under 12 mW: NF 4.85 dB, S21 11.24 dB.
+  The lower follower current costs about 0.2 dB of S11 at ss_hot.
+- Cs raised from 3 to 3.75 pF, which lowers the zero of Rs and Cs to about 2.1 GHz: with the
+  currents above, NF 4.79 dB and S21 11.52 dB, and IIP3 at ff_hot on transistors -9.38 dBm.
+
+The last two are kept. Rbb was shortened to 1.2 kohm at the same time, which moves the
+buffer's coupling corner near 50 MHz and raised ripple rejection at ss_hot by 3 dB for 0.1 dB
+of S21.
+
+Wide source resistor fault with a floating Cs
+---------------------------------------------
+
+After the gain stage was redrawn, the planted fault source_resistor_wide no longer failed the
+model's IIP3 row: the model bench stopped, because no capacitor lay between s and ground. The
+wider Rs pushed the vss riser past the right edge of Cs, so the Cs bottom plate floated in the
+patched layout. The riser now reaches back over the plate's edge whatever the width of Rs.
+
+Transient benches on resistive netlists
+---------------------------------------
+
+On the resistive netlists the function bench took 650 s at each corner and the two-tone bench
+360 s, three times their time on capacitance-only netlists, and the whole configuration 32
+minutes on 8 cores. Steps of 4 ps in the function and two-tone benches and 10 ps in the
+low-band two-tone bench give the same figures within 0.01 dB (0.0014 dB for the function gain
+at tt, 0.001 dB for IIP3 at tt, 0.006 dB at 0.9 GHz) in half the time.

@@ -350,3 +350,80 @@ the specification and the changed plan, with what-if figures on the schematic.
      - minor
      - Both are crossings of ``make crossings`` (doc/crossings.rst).
      - ``make crossings``
+
+Review of the drawn RF path
+---------------------------
+
+The drawn RF path was re-run with resistance extracted, and the plan for the rest of the IP was
+read by one reviewer. Figures come from ``signoff run signoff/bonra.toml`` on the resistive
+netlists of lna_core, lna_gain and lna_buffer, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - The drawn cells carry milliamps and RF through single via cuts and narrow risers.
+       On a resistive extraction the LNA loses S21, S11 and NF.
+     - serious
+     - Confirmed worse than reported: as Magic extracts them, the old layouts give S21 of
+       2.7 dB, S11 of -3.6 dB and NF of 10.5 dB at tt, because the core's vss sat 0.18 V
+       above ground. Every current-carrying and RF net is redrawn with via arrays, cuts on
+       every finger and straps on the thick metals (doc/design_failures.rst, "Wiring drawn
+       with single cuts"). Every row now runs on the resistive netlists and is met at every
+       corner (doc/datasheet.rst).
+     - every row of signoff/bonra.toml; series rows of each drawn cell's configuration
+   * - W2
+     - Magic's resistive extraction puts 1e9 to 8e13 ohm between vss and the NMOS source
+       and body nodes, and the netlist seemed unusable as written.
+     - serious
+     - Not a fault of the netlist. Those resistors lie in parallel with the metal paths:
+       every node of every port's net reaches its port through resistors under 10 kohm, and
+       deleting every resistor above 10 kohm moves NF at tt by 0.01 dB (10.48 to 10.50 dB on
+       the old layouts). Setting them to 1 mohm, as the review's what-if did, joins the vss
+       port straight to the finger sources and hides the wiring, which is why it read S21 of
+       10.8 dB. Magic's netlist reaches the benches as written, with ``parasitics = "rc"``,
+       and no netlist of the project's own or 'tool:' row is needed.
+     - series bench (a net that reached its port only through such resistors would print
+       its largest figure in kohms)
+   * - W3
+     - The README's main command stops with a make error before its table when a row is
+       missed at tt.
+     - minor
+     - ``make typical`` prints its table whatever rows are missed, marked in the table, and
+       fails only when a row could not be measured.
+     - ``make typical`` on a clean clone
+   * - H1
+     - About 20 ohm in the stages' rail drops about 70 mV at 3.7 mA, off Mp1's Vsg, while
+       the error amplifier senses vloc in lna_dac.
+     - serious
+     - As W1. The error amplifier now senses vloc at the Mp1 sources through Rsense and the
+       vsense port of lna_core, which carries no current. The ratios bench prints the drop
+       from the core's vloc port to the Mp1 sources: 0.6 mV at tt.
+     - ratios bench, vloc_drop_v; loop bench (57 degrees or more at every corner)
+   * - H2
+     - The low-power mode has no code that holds its rows.
+     - serious
+     - Open, for the work that adds the modes.
+     - mode table at the worst corners
+   * - H3
+     - At dac 15 and ss_hot the mirrors and the header run out of headroom.
+     - serious
+     - Open, for the work that adds the modes.
+     - headroom figures per mode
+   * - H4
+     - A mode-change bench with a tone would take days per corner.
+     - serious
+     - Open, for the work that adds the modes.
+     - mode-change bench
+   * - H5
+     - The loop cannot be opened on a flat extraction of the whole IP.
+     - serious
+     - Open, for the work that draws lna_dac and the whole IP. The loop of the present top
+       level opens between the core's vsense port and the error amplifier's input.
+     - loop bench on the flat netlist
