@@ -4,14 +4,14 @@ bonra datasheet
 bonra is an inductorless low-noise amplifier for 0.5 to 2.5 GHz on IHP SG13G2. It drives the
 input of a mixer (150 fF in parallel with 1 kohm) with at least 11 dB of gain from a 50 ohm
 port, from 1.14 to 1.32 V and from -20 to 85 C. It uses sg13_lv MOS, rsil and cap_cmim only,
-so it needs no inductor and no thick metal.
+so it needs no inductor.
 
 The input stage is a current-reuse CMOS inverter (Mn1, Mp1) with gyrator-like active shunt
 feedback. A source follower (Mf) returns the inverter's output x to the input through Rf and Cf,
 and because the inverter's gain falls with frequency, the input looks like a series R-L branch
 that tunes out the pad and gate capacitance. A resistor-loaded peaking gain stage (Mg) follows.
 Its gate is AC-coupled from x and biased from a diode copy, and its source resistor is bypassed
-by a capacitor with its zero near 2.6 GHz, so that it degenerates the low band more than the top
+by a capacitor with its zero near 2.1 GHz, so that it degenerates the low band more than the top
 and its gain rises across the band. A source follower drives the mixer. The input stage and the gain stage's load sit on a local rail, vloc, behind a PMOS
 header. A 1:10 replica of both stages is forced with the DAC current, and an error amplifier
 copies the replica's rail onto vloc, so the stages draw ten times the DAC current whatever VDD
@@ -131,15 +131,16 @@ Performance
 -----------
 
 Every row of the specification is met at every corner, with lna_core, lna_gain and lna_buffer
-extracted from their layouts and lna_dac from its schematic. The figures below are the worst over
-the six corners from ``signoff run signoff/bonra.toml``. Gain into the mixer is at least
-11.5 dB from 0.5 to 2.5 GHz (ff_cold), S11 at most -8.64 dB (ss_hot), NF at 2.4 GHz at most
-4.86 dB (ss_hot_bcs), ripple rejection at 10 MHz at least 27.5 dB (ss_hot) and the S21 change
-over supply at most 0.79 dB (ss_hot). IIP3 at 2.4 GHz is at least -9.38 dBm on the transistors
-and -9.24 dBm on the model (ff_hot). The supply power is 11.6 mW at tt. Two rows of the
-project's own are missed: S21 spans up to 5.8 dB across the band (ss_hot, limit 3 dB), and IIP3
-at 0.9 GHz is -13.9 dBm at ff_hot (limit -10 dBm). Both stand in signoff/pending. The stretch
-goal of -5 dBm for IIP3 is missed.
+extracted from their layouts with the resistance and capacitance of their wiring and lna_dac
+from its schematic. The figures below are the worst over the six corners from
+``signoff run signoff/bonra.toml``. Gain into the mixer is at least 11.5 dB from 0.5 to
+2.5 GHz (ff_cold), S11 at most -8.34 dB (ss_hot), NF at 2.4 GHz at most 4.79 dB (ss_hot_bcs),
+ripple rejection at 10 MHz at least 29.0 dB (ss_hot) and the S21 change over supply at most
+0.86 dB (ss_hot). IIP3 at 2.4 GHz is at least -9.37 dBm on the transistors and -9.22 dBm on
+the model (ff_hot). The supply power is 11.84 mW at tt. Two rows of the project's own are
+missed: S21 spans up to 5.6 dB across the band (ss_hot, limit 3 dB), and IIP3 at 0.9 GHz is
+-13.4 dBm at ff_hot (limit -10 dBm). Both stand in signoff/pending. The stretch goal of -5 dBm
+for IIP3 is missed.
 
 The table gives every row of the specification and the project's own rows at each corner. The
 specification's mismatch rows run 20 fixed-seed samples at tt, and the project's own at every
@@ -156,7 +157,7 @@ intercept is set by its output intercept less that gain. The window for the gain
 each corner runs from 11 dB plus three sigma of the mismatch run (rows gain_mismatch_corners)
 to the output intercept at 0.9 GHz plus 10 dB, which gives IIP3 of -10 dBm if the output
 intercept is held. The figures come from the twotone_low, twotone and sparam benches of
-``signoff run signoff/bonra.toml``, with the RF path extracted.
+``signoff run signoff/bonra.toml``, on the resistive netlists of the RF path.
 
 .. list-table::
    :header-rows: 1
@@ -168,41 +169,41 @@ intercept is held. The figures come from the twotone_low, twotone and sparam ben
      - IIP3 at 0.9 GHz (dBm)
      - IIP3 at 2.4 GHz (dBm)
    * - tt
-     - 16.4
-     - 5.7
-     - 11.4 to 15.7
-     - -10.6
-     - -8.0
+     - 16.3
+     - 5.3
+     - 11.4 to 15.3
+     - -11.0
+     - -8.5
    * - ss_cold
      - 14.5
-     - 4.7
-     - 11.4 to 14.7
-     - -9.8
-     - -8.3
+     - 4.2
+     - 11.4 to 14.2
+     - -10.3
+     - -9.0
    * - ss_hot
      - 18.5
-     - 7.4
-     - 11.4 to 17.4
-     - -11.1
-     - -7.7
+     - 7.1
+     - 11.4 to 17.1
+     - -11.3
+     - -8.0
    * - ff_cold
-     - 14.0
-     - 4.1
-     - 11.4 to 14.1
-     - -9.9
-     - -8.2
+     - 13.8
+     - 3.4
+     - 11.4 to 13.4
+     - -10.4
+     - -8.9
    * - ff_hot
      - 17.5
-     - 3.7
-     - 11.4 to 13.7
-     - -13.9
+     - 4.1
+     - 11.4 to 14.1
+     - -13.4
      - -9.4
    * - ss_hot_bcs
-     - 16.5
-     - 7.0
-     - 11.4 to 17.0
-     - -9.5
-     - -6.9
+     - 16.4
+     - 6.6
+     - 11.4 to 16.6
+     - -9.9
+     - -7.3
 
 The input 1 dB compression point, from one tone stepped from -30 to -4 dBm at each frequency:
 
@@ -241,8 +242,9 @@ Layout
 
 lna_core, lna_gain and lna_buffer are drawn, each by its own Magic script in layout/ on one
 shared file of drawing procedures (layout/draw.tcl). lna_dac is simulated from its schematic
-with estimated wire loads. Each drawn cell passes its own configuration of kind analog, with
-zero DRC errors, an LVS match and one row on the cell alone.
+with estimated wire loads. Each drawn cell passes its own configuration of kind analog on its
+resistive netlist, with zero DRC errors, an LVS match, one row on the cell alone and rows on the
+series resistance of the nets that carry a stage's current or the RF signal.
 
 .. list-table::
    :header-rows: 1
@@ -252,22 +254,37 @@ zero DRC errors, an LVS match and one row on the cell alone.
      - Wiring (fF)
      - Row on the cell alone
    * - lna_core
-     - 19902
-     - 564
-     - S11 at most -7 dB, -10.3 dB at ss_cold
+     - 22074
+     - 655
+     - S11 at most -7 dB, -10.5 dB at ff_hot
    * - lna_gain
-     - 9350
-     - 204
-     - gain rise from 0.5 to 2.4 GHz at least 0.5 dB, 0.56 dB at its worst corner
+     - 9109
+     - 209
+     - gain rise from 0.5 to 2.4 GHz at least 0.5 dB, 1.00 dB at ss_cold
    * - lna_buffer
-     - 2757
-     - 137
-     - gain at least -3.5 dB, -2.77 dB at ff_hot
+     - 2647
+     - 143
+     - gain at least -3.5 dB, -2.82 dB at ff_hot
 
-In lna_core, Mn1 and Mp1 share common-centroid rows with their replica units, and each MIM's
-bottom plate faces its lower-impedance node. In lna_gain, Cc's bottom plate is on x and Cs sits
-beside Rs and the source lane. In lna_buffer, Cb's bottom plate is on g and rfout leaves on a
-wide strip.
+Every change of metal level on those nets is an array of via cuts, every source and drain strip
+reaches its lane through its own cuts, and the lanes are lifted onto straps on metal4, metal5 and
+TopMetal1 that run to the cell's edge, where the ports are labelled. The series bench of each
+configuration gives the resistance from each port to the terminals on its net, with the net's
+current shared equally among them, the resistance to the farthest terminal, and the net's wiring
+capacitance. The farthest terminal of rfin, x and the gate nets is the end of a bias resistor,
+which carries no current. The replica's nets (vrep, sr, gr) are drawn at about ten times the
+resistance of the stage's nets that they copy, so that the stages draw ten times the replica's
+current (9.8 for the inverter and 9.9 for the gain stage at tt, bench ratios).
+
+.. include:: series_resistance.rst
+
+In lna_core, Mn1 and Mp1 share common-centroid rows with their replica units under Cp, with
+the Mn1 gates contacted at both ends, and each MIM's bottom plate faces its lower-impedance
+node. Rsense takes vloc from the Mp1 sources to the error amplifier through the vsense port, and
+10.1 pF of MIM from vloc to vss returns the stages' RF current next to the rows. In lna_gain,
+Cc's bottom plate is on x, the source lane rises to the Cs top plate along its length, and the
+heads of Rg and Rs are lengthened with rows of contacts. In lna_buffer, Cb's bottom plate is on
+g, the Mb gate strap rises to TopMetal1 along its length, and rfout leaves on a metal4 strap.
 
 .. image:: lna_core_layout.png
 

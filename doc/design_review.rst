@@ -405,7 +405,7 @@ netlists of lna_core, lna_gain and lna_buffer, unless a row names another run.
      - As W1. The error amplifier now senses vloc at the Mp1 sources through Rsense and the
        vsense port of lna_core, which carries no current. The ratios bench prints the drop
        from the core's vloc port to the Mp1 sources: 0.6 mV at tt.
-     - ratios bench, vloc_drop_v; loop bench (57 degrees or more at every corner)
+     - ratios bench, vloc_drop_v; loop bench (56 degrees or more at every corner)
    * - H2
      - The low-power mode has no code that holds its rows.
      - serious

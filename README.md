@@ -2,7 +2,7 @@
 
 bonra is an inductorless low-noise amplifier from 0.5 to 2.5 GHz for the receive path of a multi-standard radio on IHP SG13G2. It is built from sg13_lv MOS, rsil and cap_cmim only, and works from 1.14 to 1.32 V and from -20 to 85 C. It gives at least 11 dB into a mixer input of 150 fF in parallel with 1 kohm.
 
-The input stage is a current-reuse CMOS inverter with gyrator-like active shunt feedback. A source follower returns the inverter's output to the input through RF, and because the inverter's gain falls with frequency, the input looks like a series R-L branch that tunes out the pad and gate capacitance without a coil. A resistor-loaded peaking gain stage follows. Its gate is AC-coupled from the inverter's output and biased from a diode copy, and its source resistor is bypassed by a capacitor whose zero sits near 2.6 GHz, so the stage degenerates the low band more than the top and its gain rises across the band. A source follower drives the mixer. The input stage and the gain stage's load sit on a local rail (vloc) behind a PMOS header. A 1:10 replica of both stages is forced with the DAC current, and a five-transistor error amplifier copies the replica's rail onto vloc. The gain stage and its replica take their share from a second output of the same DAC, through the diode that biases the gain stage. The stages therefore draw ten times the DAC current whatever VDD and temperature do, and the header and its loop keep supply ripple off the rail. The technique follows M. de Souza, *Digitally Controlled Low-Noise Amplifier for Adaptive Radio Applications* (doctoral thesis, title translated from Portuguese), sections 2.3 and 3.3.
+The input stage is a current-reuse CMOS inverter with gyrator-like active shunt feedback. A source follower returns the inverter's output to the input through RF, and because the inverter's gain falls with frequency, the input looks like a series R-L branch that tunes out the pad and gate capacitance without a coil. A resistor-loaded peaking gain stage follows. Its gate is AC-coupled from the inverter's output and biased from a diode copy, and its source resistor is bypassed by a capacitor whose zero sits near 2.1 GHz, so the stage degenerates the low band more than the top and its gain rises across the band. A source follower drives the mixer. The input stage and the gain stage's load sit on a local rail (vloc) behind a PMOS header. A 1:10 replica of both stages is forced with the DAC current, and a five-transistor error amplifier copies the replica's rail onto vloc. The gain stage and its replica take their share from a second output of the same DAC, through the diode that biases the gain stage. The stages therefore draw ten times the DAC current whatever VDD and temperature do, and the header and its loop keep supply ripple off the rail. The technique follows M. de Souza, *Digitally Controlled Low-Noise Amplifier for Adaptive Radio Applications* (doctoral thesis, title translated from Portuguese), sections 2.3 and 3.3.
 
 ```
   vdd ───────────┬───────────────────────────────────────────┐ (buffer drain)
@@ -16,34 +16,34 @@ The input stage is a current-reuse CMOS inverter with gyrator-like active shunt 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/bonra.toml`, with lna_core, lna_gain and lna_buffer extracted from their Magic layouts (capacitance only) and lna_dac simulated from its xschem netlist with estimated wire loads. Each is the worst of the six corners listed under Sign-off. The model rows come from the Verilog-A model fitted to those transistors at the same corner, the others from the transistors. doc/datasheet.rst gives every row at each corner.
+Every figure below comes from `signoff run signoff/bonra.toml`, with lna_core, lna_gain and lna_buffer extracted from their Magic layouts with the resistance and capacitance of their wiring (resistive netlists), and lna_dac simulated from its xschem netlist with estimated wire loads. Each is the worst of the six corners listed under Sign-off. The model rows come from the Verilog-A model fitted to those transistors at the same corner, the others from the transistors. doc/datasheet.rst gives every row at each corner.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
 | S21 into the mixer, lowest from 0.5 to 2.5 GHz | at least 11 dB | 11.5 dB | ff_cold |
-| S11, highest from 0.5 to 2.5 GHz | at most -7 dB | -8.64 dB | ss_hot |
-| Rollett K, lowest from 10 MHz to 20 GHz | at least 1 | 79 | ss_hot |
-| NF at 2.4 GHz | at most 5 dB | 4.86 dB | ss_hot_bcs |
-| Ripple rejection, 10 MHz on VDD against S21 at 2.4 GHz | at least 26 dB | 27.5 dB | ss_hot |
-| S21 change at 2.4 GHz over 1.14 to 1.32 V, codes untrimmed | at most 1 dB | 0.79 dB | ss_hot |
-| Replica loop phase margin | at least 45 deg | 57 deg | ff_cold |
-| Start-up to 10 mV of final | at most 10 us | 1.15 us | ss_hot |
-| Supply power, reference excluded | at most 12 mW | 11.6 mW | tt |
-| Gain of a -30 dBm tone after power-up (transient) | at least 11 dB | 11.7 dB (13.0 dB at tt) | ff_cold |
-| S21 over 20 mismatch samples, mean less 3 sigma | at least 11 dB | 12.3 dB | tt |
-| S11 over 20 mismatch samples, mean plus 3 sigma | at most -7 dB | -11.4 dB | tt |
-| IIP3 at 2.4 GHz, model | at least -10 dBm | -9.24 dBm | ff_hot |
-| IIP3 at 2.4 GHz, model, stretch (printed, not gating) | at least -5 dBm | -9.24 dBm, missed | ff_hot |
-| Model against transistors, S21 at 2.4 GHz | at most 0.5 dB | 0.09 dB | ff_cold |
-| Settled start-up state against the operating point (own row) | at most 10 mV | 0.001 mV | ff_cold |
-| IIP3 at 2.4 GHz on transistors, CI bench (own row) | at least -10 dBm | -9.38 dBm | ff_hot |
-| S21 flatness, highest less lowest from 0.5 to 2.5 GHz (own row) | at most 3 dB | 5.78 dB, missed | ss_hot |
-| IIP3 at 0.9 GHz on transistors (own row) | at least -10 dBm | -13.9 dBm, missed | ff_hot |
-| S21 over 20 mismatch samples at every corner, mean less 3 sigma (own row) | at least 11 dB | 11.13 dB | ff_cold |
-| S11 over 20 mismatch samples at every corner, mean plus 3 sigma (own row) | at most -7 dB | -8.11 dB | ss_hot |
-| Largest relative error of the model's fits (own row) | at most 0.05 | 0.027 | ss_hot |
+| S11, highest from 0.5 to 2.5 GHz | at most -7 dB | -8.34 dB | ss_hot |
+| Rollett K, lowest from 10 MHz to 20 GHz | at least 1 | 87 | ss_hot |
+| NF at 2.4 GHz | at most 5 dB | 4.79 dB | ss_hot_bcs |
+| Ripple rejection, 10 MHz on VDD against S21 at 2.4 GHz | at least 26 dB | 29.0 dB | ss_hot |
+| S21 change at 2.4 GHz over 1.14 to 1.32 V, codes untrimmed | at most 1 dB | 0.86 dB | ss_hot |
+| Replica loop phase margin | at least 45 deg | 56 deg | ff_cold |
+| Start-up to 10 mV of final | at most 10 us | 1.16 us | ss_hot |
+| Supply power, reference excluded | at most 12 mW | 11.84 mW | tt |
+| Gain of a -30 dBm tone after power-up (transient) | at least 11 dB | 11.7 dB (13.1 dB at tt) | ff_cold |
+| S21 over 20 mismatch samples, mean less 3 sigma | at least 11 dB | 12.5 dB | tt |
+| S11 over 20 mismatch samples, mean plus 3 sigma | at most -7 dB | -10.9 dB | tt |
+| IIP3 at 2.4 GHz, model | at least -10 dBm | -9.22 dBm | ff_hot |
+| IIP3 at 2.4 GHz, model, stretch (printed, not gating) | at least -5 dBm | -9.22 dBm, missed | ff_hot |
+| Model against transistors, S21 at 2.4 GHz | at most 0.5 dB | 0.17 dB | ss_hot |
+| Settled start-up state against the operating point (own row) | at most 10 mV | 0.001 mV | ss_hot_bcs |
+| IIP3 at 2.4 GHz on transistors, CI bench (own row) | at least -10 dBm | -9.37 dBm | ff_hot |
+| S21 flatness, highest less lowest from 0.5 to 2.5 GHz (own row) | at most 3 dB | 5.60 dB, missed | ss_hot |
+| IIP3 at 0.9 GHz on transistors (own row) | at least -10 dBm | -13.4 dBm, missed | ff_hot |
+| S21 over 20 mismatch samples at every corner, mean less 3 sigma (own row) | at least 11 dB | 11.17 dB | ff_cold |
+| S11 over 20 mismatch samples at every corner, mean plus 3 sigma (own row) | at most -7 dB | -7.79 dB | ss_hot |
+| Largest relative error of the model's fits (own row) | at most 0.05 | 0.025 | ss_hot |
 
-The verdict is SIGNOFF OPEN: the flatness and low-band intercept rows are missed and stand in signoff/pending with their best figures, and doc/design_failures.rst records the attempts. The crossings of the specification's ranges, run once outside CI by `make crossings`, are in doc/crossings.rst, the settled two-tone record of `make twotone` in doc/twotone_record.rst, and the compression points of `make compression` in doc/compression.rst. The drawn core passes `signoff run signoff/lna_core.toml` with S11 of -11.0 dB at ff_hot with the core alone, the drawn gain stage passes `signoff run signoff/lna_gain.toml` with a gain rise of 0.56 dB at ff_hot, and the drawn buffer passes `signoff run signoff/lna_buffer.toml` with a gain of -2.77 dB at ff_hot, each with no DRC error and an LVS match. signoff/pending lists what is not met or not built yet, with the reason for each.
+The verdict is SIGNOFF OPEN: the flatness and low-band intercept rows are missed and stand in signoff/pending with their best figures, and doc/design_failures.rst records the attempts. The crossings of the specification's ranges, run once outside CI by `make crossings`, are in doc/crossings.rst, the settled two-tone record of `make twotone` in doc/twotone_record.rst, and the compression points of `make compression` in doc/compression.rst. The drawn core passes `signoff run signoff/lna_core.toml` with S11 of -10.5 dB at ff_hot with the core alone, the drawn gain stage passes `signoff run signoff/lna_gain.toml` with a gain rise of 1.00 dB at ss_cold, and the drawn buffer passes `signoff run signoff/lna_buffer.toml` with a gain of -2.82 dB at ff_hot, each on its resistive netlist, with no DRC error, an LVS match, and every net that carries a stage's current or the RF signal within its series resistance row (doc/series_resistance.rst). signoff/pending lists what is not met or not built yet, with the reason for each.
 
 ## Model
 
@@ -72,7 +72,7 @@ To pass the tests as CI does (it installs what it uses, then runs `make test`):
 
     bash .ci/run
 
-`make` netlists the schematics into build/xschem and draws lna_core, lna_gain and lna_buffer into build/layout/lna_core.gds, build/layout/lna_gain.gds and build/layout/lna_buffer.gds. `make typical` ends with one table of every row at tt. `make test` runs pytest on the measurement code, `signoff run` on each configuration in signoff/, and prints signoff/pending. `make` also compiles the Verilog-A model into build/model/bonra.osdi. `make twotone`, `make compression` and `make crossings` run the longer records outside CI and rewrite doc/twotone_record.rst, doc/compression.rst and doc/crossings.rst. `make plots` redraws the datasheet's curves, `make model_library` refits the model at every corner and rewrites model/bonra_corners.lib and doc/model_parameters.rst, and `python3 scripts/datasheet_table.py` rewrites the datasheet's table from the last `signoff run`. `make layout_png` redraws the layout pictures (doc/lna_core_layout.png, doc/lna_gain_layout.png and doc/lna_buffer_layout.png) from the GDS, every block at one scale.
+`make` netlists the schematics into build/xschem and draws lna_core, lna_gain and lna_buffer into build/layout/lna_core.gds, build/layout/lna_gain.gds and build/layout/lna_buffer.gds. `make typical` ends with one table of every row at tt. `make test` runs pytest on the measurement code, `signoff run` on each configuration in signoff/, and prints signoff/pending. `make` also compiles the Verilog-A model into build/model/bonra.osdi. `make twotone`, `make compression` and `make crossings` run the longer records outside CI and rewrite doc/twotone_record.rst, doc/compression.rst and doc/crossings.rst. `make plots` redraws the datasheet's curves, `make model_library` refits the model at every corner and rewrites model/bonra_corners.lib and doc/model_parameters.rst, and `python3 scripts/datasheet_table.py` rewrites the datasheet's table from the last `signoff run`. `make layout_png` redraws the layout pictures (doc/lna_core_layout.png, doc/lna_gain_layout.png and doc/lna_buffer_layout.png) from the GDS, every block at one scale, and `make series_table` rewrites doc/series_resistance.rst from each drawn cell's series bench. `make typical` prints its table even when rows are missed, and fails only when a row could not be measured.
 
 ## Sign-off
 
@@ -89,60 +89,63 @@ The project's sign-off is the `signoff` command, which the project needs install
 
 The first five corners are the locked ones. ss_hot_bcs is a crossing that the project keeps as a corner of its own, because NF is highest there.
 
-signoff/bonra.toml holds every row of the specification and rows of the project's own: the start-up state, IIP3 on transistors at 2.4 and 0.9 GHz, the flatness of S21 across the band, S21 and S11 over 20 mismatch samples at every corner, and the model's fit error. After start-up from zero, every watched node must lie within 10 mV of its operating point, so that a latched rail cannot pass as a settled one. IIP3 on transistors, from the short two-tone bench, must be at least -10 dBm at every corner, the specification's limit for the model. lna_core, lna_gain and lna_buffer have their layout keys there, so every row runs with the RF path extracted and lna_dac from its schematic. The planted fault ea_inputs_swapped (tests/faults/) swaps the error amplifier's inputs and must fail the typical function row. The planted fault source_resistor_wide draws the gain stage's source resistor 20 um wide instead of 5 um in the lna_gain layout, a quarter of its resistance, and must fail the model's IIP3 row (a run on a patched copy gave -15.9 dBm at ff_hot).
+signoff/bonra.toml holds every row of the specification and rows of the project's own: the start-up state, IIP3 on transistors at 2.4 and 0.9 GHz, the flatness of S21 across the band, S21 and S11 over 20 mismatch samples at every corner, and the model's fit error. After start-up from zero, every watched node must lie within 10 mV of its operating point, so that a latched rail cannot pass as a settled one. IIP3 on transistors, from the short two-tone bench, must be at least -10 dBm at every corner, the specification's limit for the model. lna_core, lna_gain and lna_buffer have their layout keys there with `parasitics = "rc"`, so every row runs on Magic's resistive extraction of the RF path and lna_dac from its schematic. Magic also writes resistors of 1e4 to 1e13 ohm through the substrate between nodes of vss and the NMOS bodies. They lie in parallel with the metal paths, and deleting them moves NF by 0.01 dB, so the netlists are simulated as Magic writes them. The planted fault ea_inputs_swapped (tests/faults/) swaps the error amplifier's inputs and must fail the typical function row. The planted fault source_resistor_wide draws the gain stage's source resistor 20 um wide instead of 5 um in the lna_gain layout, a quarter of its resistance, and must fail the model's IIP3 row (the fault run of `signoff run signoff/bonra.toml` gives -15.8 dBm at ff_hot).
 
-signoff/lna_core.toml is a configuration of kind analog for the drawn core alone, at tt, ss_cold and ff_hot. It requires zero DRC errors in the kit's KLayout deck and an LVS match in netgen, and holds one row of its own: S11 at most -7 dB from 0.5 to 2.5 GHz with the core extracted, driven from the port and loaded by lna_gain, with lna_dac for bias (benches/core.sp). The planted fault replica_source_on_vloc moves the first source strip of each replica PMOS group onto vloc and must fail LVS.
+signoff/lna_core.toml is a configuration of kind analog for the drawn core alone, at tt, ss_cold and ff_hot. It requires zero DRC errors in the kit's KLayout deck and an LVS match in netgen, and holds one row of its own: S11 at most -7 dB from 0.5 to 2.5 GHz with the core extracted, driven from the port and loaded by lna_gain, with lna_dac for bias (benches/core.sp). Every analog configuration extracts its cell with resistance, and its series bench (`python3 -m bonra.series`) prints the resistance from each port to the terminals on its net: the mean drop when the net's current is shared equally among its transistor gates, sources and drains, resistor ends and capacitor plates, the drop to the farthest terminal, and the net's wiring capacitance. Rows hold rfin and x to 2 ohm and vloc and vss to 1 ohm in lna_core, g to 2 ohm and vloc and vss to 1 ohm in lna_gain, and rfout and vdd to 2 ohm and vss to 1 ohm in lna_buffer. The planted fault replica_source_on_vloc moves the first source strip of each replica PMOS group onto vloc and must fail LVS.
 
 signoff/lna_buffer.toml judges the drawn buffer alone in the same way and at the same corners. Its one row asks for a gain from g to rfout of at least -3.5 dB from 0.5 to 2.5 GHz with the buffer extracted, driven through the gain stage's 100 ohm load resistor and loaded by the mixer, with lna_dac for bias (benches/buffer.sp). The run also prints the buffer's area and wiring capacitance. The planted fault sink_gate_on_vss drops a via where a vss tie crosses the Mbs gate strap, which shorts bbn to vss, and must fail LVS.
 
-signoff/lna_gain.toml judges the drawn gain stage alone in the same way and at the same corners. Its one row asks for the peaking that the stage is drawn for: the gain from x to g at 2.4 GHz must be at least 0.5 dB above that at 0.5 GHz, with the stage extracted, x driven through 100 ohm at 0.55 V as by the input stage, g loaded by lna_buffer into the mixer, and lna_dac for bias (benches/gain.sp). Rg returns to vdd in that bench. On the DAC's own vloc, which has no replica to regulate it there and only Cloc to decouple it, the schematic gives a rise of 0.49 dB at ss_cold against 0.75 dB on vdd. The bench also prints the gain at 2.4 GHz and the lowest gain in the band. The planted fault cc_plates_swapped takes x from the Cc top plate and puts the bottom plate on gb, and must fail LVS.
+signoff/lna_gain.toml judges the drawn gain stage alone in the same way and at the same corners. Its one row asks for the peaking that the stage is drawn for: the gain from x to g at 2.4 GHz must be at least 0.5 dB above that at 0.5 GHz, with the stage extracted, x driven through 100 ohm at 0.55 V as by the input stage, g loaded by lna_buffer into the mixer, and lna_dac for bias (benches/gain.sp). Rg returns to vdd in that bench. The bench also prints the gain at 2.4 GHz and the lowest gain in the band. The planted fault cc_plates_swapped takes x from the Cc top plate and puts the bottom plate on gb, and must fail LVS.
 
 ## Layout
 
-Each drawn block has its own Magic script in layout/, which draws it with the kit's device generators and wires of its own, from one table of sizes at its top. That table must match the block's schematic (LVS names any difference). The scripts share the drawing procedures in layout/draw.tcl: rectangles, via stacks, port and net labels, transistor rows with their metal3 lanes and tap ring, and resistor banks.
+Each drawn block has its own Magic script in layout/, which draws it with the kit's device generators and wires of its own, from one table of sizes at its top. That table must match the block's schematic (LVS names any difference). The scripts share the drawing procedures in layout/draw.tcl: rectangles, via stacks and via arrays sized by resistance, via rungs that join a strap to the metals below it piece by piece, port and net labels, transistor rows with their metal3 lanes and tap ring, resistor banks with lengthened, contacted heads, and pads.
 
-In lna_core, Mn1 and Mn1r share one common-centroid row of 5 um fingers (4, 1, 12, 1, 4), and Mp1 and Mp1r share the next (10, 2, 20, 2, 10) in one n-well on vloc. The rows sit under the gap between Cp and Cf, so rfin and x stay short. Each MIM's bottom plate, which carries more parasitic, faces its lower-impedance node: rfin for Cp and Cf, x for Cg. Cf is two 84 by 42 um devices, because one MIM may not exceed 5625 um2. The cell is 151.6 by 131.3 um.
+Every net that carries a stage's current or the RF signal is drawn for it. A single via1 to via4 cut is 9 ohm in the kit's extraction rules, so every change of level is an array of cuts, every source and drain strip reaches its lane through its own cuts, and the lanes are lifted onto straps on metal4, metal5 and TopMetal1 along their length. Each port is labelled on its strap at the cell's edge, where the level above joins it. Magic joins a via area to its metals at a single node, so long straps are joined by rungs of short via areas rather than by one long one. doc/series_resistance.rst gives each net's resistance from its port. The farthest terminal of rfin, x and the gate nets is the end of a bias resistor, which carries no current.
+
+In lna_core, Mn1 and Mn1r share one common-centroid row of 5 um fingers (4, 1, 12, 1, 4), with the Mn1 gates contacted at both ends, and Mp1 and Mp1r share the next (10, 2, 20, 2, 10) in one n-well on vloc. The rows stand under Cp against the gap that holds Rf. Mp1 sits directly below Cp and reaches its top plate through five stacks, Mn1 is level with the foot of Cf and joins its bottom plate across the gap, and Mf and Mfs sit above Cg. Rsense takes vloc from the Mp1 source lane to the vsense port, so that the error amplifier holds vloc where the inverter draws it. Cdec1 to Cdec4 (10.1 pF from vloc to vss) cover the bias resistors and return the stages' RF current next to the rows. The replica gain stage (Mgr, Rgr, Rsr) lies under Cdec2, with rows of contacts at both ends of Rgr and Rsr, so that its wiring is about ten times that of the stage it copies. Each MIM's bottom plate, which carries more parasitic, faces its lower-impedance node: rfin for Cp and Cf, x for Cg and vss for Cdec. Cf is two 84 by 42 um devices, because one MIM may not exceed 5625 um2. The cell is 149.0 by 148.2 um.
 
 ![lna_core layout](doc/lna_core_layout.png)
 
-The extraction puts 119 fF of wiring and plate parasitic on rfin and 86 fF on x. The top level's wire loads therefore cover only the wiring between cells, at 0.07 fF/um for a 0.5 um Metal3 line in Magic's extraction: 10 fF from the pad to rfin (150 um), 10 fF on x (150 um to the gain stage), 6 fF on g (80 um to the buffer), 7 fF on rfout (100 um to the IP's edge) and 50 fF on vloc (700 um from lna_dac to the core and the gain stage).
+The extraction puts 134 fF of wiring and plate parasitic on rfin, 96 fF on x and 38 fF on gp. The top level's wire loads cover only the wiring between cells, at 0.07 fF/um for a 0.5 um Metal3 line in Magic's extraction: 10 fF from the pad to rfin (150 um), 10 fF on x (150 um to the gain stage), 6 fF on g (80 um to the buffer), 7 fF on rfout (100 um to the IP's edge) and 50 fF on vloc (700 um from lna_dac to the core and the gain stage). They are estimates until the whole IP is drawn.
 
-In lna_buffer, Mb and Mbs share one row of 5 um fingers under Cb, with rfout on the middle lane between them. rfout leaves at the right edge on a 3.3 um wide Metal3 strip, and vdd at the left edge on a 3.0 um one. Rbb is five 28 um strips beside Cb, and its lower end joins the Mb gate strap on Metal2. Cb's bottom plate faces g, the lower-impedance side, and g leaves at the top edge on Metal5. bg reaches the top plate on TopMetal1 from a via stack below Cb. The cell is 50.2 by 54.9 um.
-
-![lna_buffer layout](doc/lna_buffer_layout.png)
-
-The extraction puts 137 fF of wiring in the buffer. rfout carries 66 fF of it, mostly 44 fF to vdd between the neighbouring Metal1 strips of Mb's own fingers and 16 fF to vss, which the top level no longer estimates. g has 22 fF, of which 18 fF is the bottom plate of Cb to the substrate, and bg has 28 fF. At ff_hot the extracted buffer gives 0.20 dB less than its schematic (-2.77 against -2.56 dB).
-
-In lna_gain, Cc and Cs sit side by side with a column of Rg between them, and the Mg row of 50 fingers of 5.5 um sits under the left edge of Cs. Rs stands beside the row with its upper end on the source lane, and the same end rises on three via stacks to the Cs top plate, so the source, Rs and Cs close a loop of a few micrometres. The top edge of the row's ring ties to the Cs bottom plate, and a vss bus runs along the bottom edge to the lower end of Rs. The gate strap reaches the Cc top plate on TopMetal1 from below and crosses the Rg column on Metal2 to Rbg, six 11.9 um strips under Cc. g runs on the drain lane to the foot of the Rg column and leaves at the bottom edge on a 4.9 um wide Metal3 strip. Rg is one 75 um strip (105 ohm), because each joint between strips would add the contact resistance of two heads (0.9 ohm each at 5 um) to the load. Cc's bottom plate faces x, which leaves at the left edge on Metal5. The cell is 9350 um2.
+In lna_gain, Cc sits on the left, Rg stands beside it as one 75 um strip (105 ohm), and the Mg row of 50 fingers of 5.5 um lies under Cs, with Rs beside the row. Both heads of Rg and Rs are lengthened with rows of poly contacts and via1 arrays, Rs's less than Rg's, because their resistance adds to the 20 ohm of degeneration. The source lane rises along its whole length to TopMetal1 and meets the Cs top plate past the end of the row, and vss runs on metal5 from the foot of Rs to the Cs bottom plate. The gate strap widens into a metal2 and metal3 band over the ring and rises above Rg to TopMetal1 into the Cc top plate. x leaves on metal5 at the left edge, g and vloc on metal4 at the bottom and top edges, and vss on metal5 and vbg on metal3 at the bottom edge. Cc's bottom plate faces x. Labels on the source lane and the gate strap keep the names s and gb in the extracted netlist, so that benches can probe v(xdut.xgain.s). The cell is 112.9 by 80.7 um.
 
 ![lna_gain layout](doc/lna_gain_layout.png)
 
-The extraction puts 204 fF of wiring in the gain stage. g carries 60 fF, mostly 50 fF to s between the interleaved source and drain strips of Mg. x carries 31 fF, 26 fF of it to vss, mostly the bottom plate of Cc, and gb carries 33 fF, 18 fF of it to vss. Labels on the source lane and the gate strap keep the names s and gb in the extracted netlist, so that benches can probe v(xdut.xgain.s). With the stage first drawn (Rg 100 ohm), the extraction gave a rise of 0.59 dB at ss_cold against 0.75 dB for its schematic. Roughly half of the difference comes from simulating Mg finger by finger, and about a quarter from the capacitance between g and s.
+The extraction puts 66 fF of wiring on g, mostly between the interleaved source and drain strips of Mg, 84 fF on s and 45 fF on gb.
+
+In lna_buffer, Mb and Mbs share one row of 5 um fingers under Cb, with rfout on the middle lane between them. The Mb gate strap rises along its whole 24 um to TopMetal1 and runs into the Cb top plate on a strap as wide. vdd is strapped on metal4 and metal5 along its lane and leaves at the left edge, rfout on metal4 to the right edge, and vss on a metal3 to metal5 fill to the bottom edge, with two columns of via2 cuts on every Mbs source strip. The lanes stand 0.65 um apart, and the vdd and vss straps keep back from rfout, to hold rfout's capacitance. Rbb is three 28 um strips beside Cb. Cb's bottom plate faces g, which leaves at the top edge on Metal5. The cell is 48.2 by 54.9 um.
+
+![lna_buffer layout](doc/lna_buffer_layout.png)
+
+The extraction puts 66 fF of wiring on rfout, mostly to vdd between the neighbouring Metal1 strips of Mb's own fingers and to vss, and 39 fF on bg.
 
 ## Benches
 
-Every bench is a plain ngspice deck in benches/ that includes the netlist of bonra_lna and the board fixture (benches/board.inc). The port has 50 ohm, a 100 pF DC block and 150 fF of pad. VDD comes through 1 ohm, and iref from a source with 1 Mohm and 1 pF across it. The run times are the "Total elapsed time" line of each bench's run.log at tt, on one ngspice thread with the RF path extracted, from the `signoff run` that made the results above.
+Every bench is a plain ngspice deck in benches/ that includes the netlist of bonra_lna and the board fixture (benches/board.inc). The port has 50 ohm, a 100 pF DC block and 150 fF of pad. VDD comes through 1 ohm, and iref from a source with 1 Mohm and 1 pF across it. The run times are the "Total elapsed time" line of each bench's run.log at tt, on one ngspice thread with the RF path's resistive netlists, from the `signoff run` that made the results above.
 
 | Bench | Analysis | Figures | Run time at tt |
 |---|---|---|---|
-| sparam | .sp from 10 MHz to 20 GHz in 10 MHz steps, Touchstone read by bonra.sparam | s21_min_db, s11_max_db, k_min, s21_flatness_db | 3.0 s |
-| noise | .noise at 2.4 GHz, source resistor at 290 K, shares by bonra.noise | nf_db | 1.6 s |
-| ripple | .ac at 10 MHz on VDD, then 2.4 GHz on the port | rejection_db | 1.2 s |
-| supply | .ac at 2.4 GHz with VDD at 1.14, 1.20, 1.26 and 1.32 V | s21_change_db | 1.2 s |
-| loop | .ac with the loop opened at vsense on build/xschem/bonra_lna_loop.spice | phase_margin_deg | 1.1 s |
-| startup | .tran 20 us from zero with uic, VDD ramped in 1 us | settle_us, supply_mw, state_error_mv | 6.0 s |
-| function | .tran from zero, -30 dBm tone at 2.4 GHz from 5 us | gain_db | 205 s |
-| twotone | .tran 60 ns from the operating point, tones of -30 dBm at 2.40 and 2.42 GHz, read by bonra.twotone from 10 to 60 ns | iip3_dbm | 139 s |
-| twotone_low | the same with tones at 0.90 and 0.92 GHz and 5 ps steps | iip3_dbm | 52 s |
-| twotone_long | the same for 130 ns, read from 30 to 130 ns, run by `make twotone` only | iip3_dbm | |
+| sparam | .sp from 10 MHz to 20 GHz in 10 MHz steps, Touchstone read by bonra.sparam | s21_min_db, s11_max_db, k_min, s21_flatness_db | 10.2 s |
+| noise | .noise at 2.4 GHz, source resistor at 290 K, shares by bonra.noise | nf_db | 1.9 s |
+| ripple | .ac at 10 MHz on VDD, then 2.4 GHz on the port | rejection_db | 3.0 s |
+| supply | .ac at 2.4 GHz with VDD at 1.14, 1.20, 1.26 and 1.32 V | s21_change_db | 4.1 s |
+| loop | .ac with the loop opened between the core's vsense port and the error amplifier on build/xschem/bonra_lna_loop.spice | phase_margin_deg | 3.4 s |
+| startup | .tran 20 us from zero with uic, VDD ramped in 1 us | settle_us, supply_mw, state_error_mv | 21.6 s |
+| function | .tran from zero, -30 dBm tone at 2.4 GHz from 5 us, 4 ps steps under the tone | gain_db | 349 s |
+| twotone | .tran 60 ns at 4 ps steps from the operating point, tones of -30 dBm at 2.40 and 2.42 GHz, read by bonra.twotone from 10 to 60 ns | iip3_dbm | 162 s |
+| twotone_low | the same with tones at 0.90 and 0.92 GHz and 10 ps steps | iip3_dbm | 55 s |
+| twotone_long | the same for 130 ns at 2 ps steps, read from 30 to 130 ns, run by `make twotone` only | iip3_dbm | |
 | model | command bench `python3 -m bonra.model`: DC and AC sweeps of the transistors, the fit, then the model on the sparam, twotone and noise benches | iip3_dbm, s21_error_db, fit_error | |
 | noise_sweep | .noise from 0.1 to 6 GHz, for the datasheet only | nf_2g4_db | |
 | nodes | .ac from 0.5 to 2.5 GHz, gain into rfin and of each stage, for the datasheet only | stage_x_2g4_db and the like | |
-| ratios | command bench `python3 -m bonra.ratios`: operating point, each stage's main and replica current summed over its fingers, and the headroom of the stages | inverter_ratio, gain_ratio, header_vsd_v | |
+| ratios | command bench `python3 -m bonra.ratios`: operating point, each stage's main and replica current summed over its fingers, and the headroom of the stages | inverter_ratio, gain_ratio, header_vsd_v, vloc_drop_v | |
 | compression | command bench `python3 -m bonra.compression`: one tone stepped from -30 to -4 dBm at 0.9 and 2.4 GHz, one transient each, run by `make compression` only | p1db_0g9_dbm, p1db_2g4_dbm | |
-| core | .ac of lna_core alone from 0.5 to 2.5 GHz, in signoff/lna_core.toml | s11_max_db | 0.8 s |
-| buffer | .ac of lna_buffer alone from 0.5 to 2.5 GHz, in signoff/lna_buffer.toml | buffer_gain_db | 0.9 s |
-| gain | .ac of lna_gain alone from 0.5 to 2.5 GHz, in signoff/lna_gain.toml | gain_rise_db, gain_2g4_db, gain_min_db | 0.4 s |
+| core | .ac of lna_core alone from 0.5 to 2.5 GHz, in signoff/lna_core.toml | s11_max_db | 1.6 s |
+| buffer | .ac of lna_buffer alone from 0.5 to 2.5 GHz, in signoff/lna_buffer.toml | buffer_gain_db | 2.3 s |
+| gain | .ac of lna_gain alone from 0.5 to 2.5 GHz, in signoff/lna_gain.toml | gain_rise_db, gain_2g4_db, gain_min_db | 1.5 s |
+| series | command bench `python3 -m bonra.series CELL NET ...` on the cell's resistive netlist, in each drawn cell's configuration | NET_ohm, NET_max_ohm, NET_terminals, NET_wiring_ff | |
 
 S21 into the mixer is 2 Z21 / (Z11 + 50) of the two-port that holds the mixer load, and K comes from the same two-port. The loop bench runs on a netlist that `scripts/open_loop.awk` derives from the shipped bonra_lna, so it always measures the top level that ships. bonra.twotone takes each tone and both third-order products on their exact bins over a whole number of beat periods, and refers IIP3 to the available power of one tone with the worse product.
 
@@ -153,9 +156,9 @@ S21 into the mixer is 2 Z21 / (Z11 + 50) of the two-port that holds the mixer lo
 | xschem/ | one schematic and symbol per cell: lna_core, lna_gain, lna_buffer, lna_dac and the top level bonra_lna |
 | layout/ | the Magic scripts that draw lna_core, lna_gain and lna_buffer, and their shared drawing procedures |
 | benches/ | ngspice decks and the board fixture |
-| bonra/ | Python measurement code (S-parameter figures, noise shares, two-tone intercept, compression, replica ratios) and the model fit |
+| bonra/ | Python measurement code (S-parameter figures, noise shares, two-tone intercept, compression, replica ratios, series resistance of drawn nets) and the model fit |
 | model/ | the Verilog-A model and its generated model cards, one per corner |
 | tests/ | pytest cases, with inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits copy and the pending list |
-| scripts/ | the loop-opening netlist filter, the two-tone and crossing records, the datasheet's plots, tables and model cards, and the layout pictures |
+| scripts/ | the loop-opening netlist filter, the two-tone and crossing records, the datasheet's plots, tables and model cards, the series resistance table, and the layout pictures |
 | doc/ | the datasheet with its plots and tables, design review table, design failure notes, the two-tone and crossing records |
