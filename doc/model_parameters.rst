@@ -13,121 +13,121 @@ Fitted by ``signoff sim signoff/bonra.toml model --corner tt,ss_cold,ss_hot,ff_c
      - ff_hot
      - ss_hot_bcs
    * - r_in (ohm)
-     - 69.56
-     - 53.66
-     - 81.64
-     - 53.35
-     - 93
-     - 67.33
+     - 73.96
+     - 55.46
+     - 83.53
+     - 57.03
+     - 100.4
+     - 68.62
    * - l_in (nH)
-     - 8.428
-     - 6.268
-     - 13.05
-     - 4.616
-     - 11.32
-     - 9.925
+     - 8.84
+     - 6.542
+     - 13.41
+     - 4.794
+     - 12.1
+     - 10.18
    * - c_in_series (pF)
-     - 6.277
-     - 8.395
-     - 6.424
-     - 7.487
-     - 4.585
-     - 7.499
+     - 6.842
+     - 9.294
+     - 7.39
+     - 8.144
+     - 4.855
+     - 8.588
    * - c_in (pF)
-     - 0.5332
-     - 0.5295
-     - 0.4891
-     - 0.6337
-     - 0.5432
-     - 0.491
+     - 0.5409
+     - 0.5381
+     - 0.5064
+     - 0.6414
+     - 0.5475
+     - 0.5069
    * - g_in (mS)
-     - 9.619
-     - 10.13
-     - 8.251
-     - 9.327
-     - 9.157
-     - 8.79
+     - 9.71
+     - 10.14
+     - 8.142
+     - 9.448
+     - 9.326
+     - 8.68
    * - a_x
-     - -2.576
-     - -2.611
-     - -2.765
-     - -2.482
-     - -2.571
-     - -2.808
+     - -2.963
+     - -3.039
+     - -3.243
+     - -2.767
+     - -2.888
+     - -3.345
    * - a_out
-     - -1.213
-     - -1.142
-     - -1.348
-     - -1.1
-     - -1.247
-     - -1.213
+     - -1.16
+     - -1.073
+     - -1.31
+     - -1.034
+     - -1.217
+     - -1.161
    * - c2_gain (1/V)
-     - 1.697
-     - 2.103
-     - 1.742
-     - 1.655
-     - 1.077
-     - 1.743
+     - 1.889
+     - 2.298
+     - 1.918
+     - 1.817
+     - 1.294
+     - 1.912
    * - c3_gain (1/V^2)
-     - -2.828
-     - -2.858
-     - -3.132
-     - -3.056
-     - -6.496
-     - -2.379
+     - -2.587
+     - -2.597
+     - -2.85
+     - -2.909
+     - -5.749
+     - -2.13
    * - k2_gain (mA/V^2)
-     - 38.41
-     - 53.06
-     - 37.08
-     - 41.66
-     - 23.32
-     - 38.5
+     - 44.81
+     - 59.81
+     - 42.76
+     - 47.17
+     - 29.49
+     - 44.22
    * - k3_gain (mA/V^3)
-     - -55.41
-     - -67.77
-     - -54.81
-     - -67.96
-     - -106
-     - -42.9
+     - -52.15
+     - -63.15
+     - -50.87
+     - -66.25
+     - -95.06
+     - -39.02
    * - r_out (ohm)
-     - 34.2
-     - 33.47
-     - 37.24
-     - 31.03
-     - 33.93
-     - 36.88
+     - 35.78
+     - 35.07
+     - 38.78
+     - 32.64
+     - 35.46
+     - 38.41
    * - c_out (pF)
-     - 0.1239
-     - 0.1354
-     - 0.1356
-     - 0.1211
-     - 0.1148
-     - 0.1446
+     - 0.1227
+     - 0.1339
+     - 0.1337
+     - 0.1194
+     - 0.1135
+     - 0.1428
    * - noise_v (nV/rtHz)
-     - 0.6477
-     - 0.612
-     - 0.7639
-     - 0.5571
-     - 0.686
-     - 0.7923
+     - 0.6403
+     - 0.6035
+     - 0.7604
+     - 0.5537
+     - 0.6797
+     - 0.786
    * - noise_i (pA/rtHz)
-     - 6.976
-     - 7.05
-     - 7.215
-     - 6.518
-     - 6.651
-     - 8.029
+     - 6.939
+     - 7.072
+     - 7.195
+     - 6.525
+     - 6.592
+     - 8.018
    * - vin_dc (V)
-     - 0.6045
-     - 0.6625
-     - 0.6215
-     - 0.5808
-     - 0.5391
-     - 0.6169
+     - 0.6216
+     - 0.6781
+     - 0.6348
+     - 0.5992
+     - 0.5571
+     - 0.6307
    * - vout_dc (V)
-     - 0.3638
-     - 0.392
-     - 0.3705
-     - 0.3511
-     - 0.3244
-     - 0.3705
+     - 0.3631
+     - 0.3913
+     - 0.3698
+     - 0.3504
+     - 0.3236
+     - 0.3698

@@ -3,601 +3,601 @@
 * with lna_core, lna_gain, lna_buffer extracted from its layout, lna_dac simulated from the schematic. Do not edit by hand.
 
 .model bonra_tt bonra
-+ a_gate = 0.613317917
-+ a_gate2 = 0.274904189
-+ a_out = -1.21318653
-+ a_x = -2.57587494
-+ b1_out = 3.70854515e-11
-+ b1_x = 4.86214083e-10
-+ b2_out = 6.61111807e-22
-+ b2_x = 5.91999064e-20
-+ c2_gain = 1.69695385
-+ c3_gain = -2.82750254
-+ c_in = 5.33218918e-13
-+ c_in_series = 6.27740438e-12
-+ c_out = 1.23877923e-13
-+ d_gain = -0.124033193
-+ d_inv = -0.651501015
-+ d_loc = -0.0411115123
++ a_gate = 0.635045638
++ a_gate2 = 0.25075811
++ a_out = -1.16035224
++ a_x = -2.96288292
++ b1_out = 4.29660764e-11
++ b1_x = 5.55151205e-10
++ b2_out = 1.02683893e-21
++ b2_x = 6.69089681e-20
++ c2_gain = 1.88910642
++ c3_gain = -2.58685399
++ c_in = 5.40935471e-13
++ c_in_series = 6.84167752e-12
++ c_out = 1.22713805e-13
++ d_gain = -0.199615993
++ d_inv = -0.292957861
++ d_loc = -0.0520776937
 + f_res = 8912509.38
-+ g_in = 0.00961948012
-+ k2_gain = 0.0384109767
-+ k3_gain = -0.055405403
-+ l_in = 8.42766196e-09
-+ m02 = -0.0045911109
-+ m03 = -0.0210705877
-+ m11 = 0.0176025638
-+ m12 = 0.0804181908
-+ m20 = -0.0305802059
-+ m21 = -0.114305205
-+ m30 = -0.0170590223
-+ n02 = -0.0129951004
-+ n11 = 0.0230162187
-+ n20 = 0.050719023
-+ noise_i = 6.97589927e-12
-+ noise_v = 6.47735893e-10
++ g_in = 0.00970978187
++ k2_gain = 0.0448120349
++ k3_gain = -0.0521525008
++ l_in = 8.84009471e-09
++ m02 = -0.00600843075
++ m03 = -0.0263502205
++ m11 = 0.0211538
++ m12 = 0.0951544512
++ m20 = -0.0315516305
++ m21 = -0.123128437
++ m30 = 0.0240335667
++ n02 = -0.0160989716
++ n11 = 0.025755315
++ n20 = 0.0455263675
++ noise_i = 6.93912445e-12
++ noise_v = 6.40301119e-10
 + q_res = 0.8
-+ r_gain_0 = 0.0160842615
-+ r_gain_1 = -0.0134279533
-+ r_gain_10 = -20.1188113
-+ r_gain_11 = -11.0702722
-+ r_gain_12 = 13.2978062
-+ r_gain_13 = 17.4176727
-+ r_gain_14 = -16.6252817
-+ r_gain_15 = -2.35967444
-+ r_gain_2 = -0.12473398
-+ r_gain_3 = -2.20011947
-+ r_gain_4 = 7.35115187
-+ r_gain_5 = -42.7984708
-+ r_gain_6 = -128.439719
-+ r_gain_7 = 78.5931274
-+ r_gain_8 = -25.3741511
-+ r_gain_9 = -3.5200859
-+ r_in = 69.5584173
-+ r_inv_0 = -1.30620963
-+ r_inv_1 = 3.53955587
-+ r_inv_10 = -17.4737769
-+ r_inv_11 = -27.9814549
-+ r_inv_12 = 28.3969514
-+ r_inv_13 = 76.1877717
-+ r_inv_14 = -19.0971897
-+ r_inv_15 = 17.8825144
-+ r_inv_2 = -5.95365256
-+ r_inv_3 = -28.8501014
-+ r_inv_4 = 25.6735608
-+ r_inv_5 = -74.427033
-+ r_inv_6 = -1.71277425
-+ r_inv_7 = -49.1157541
-+ r_inv_8 = 26.5406996
-+ r_inv_9 = -9.27469527
-+ r_loc_0 = -0.0353118671
-+ r_loc_1 = 0.132148995
-+ r_loc_10 = -29.8883939
-+ r_loc_11 = -4.10631024
-+ r_loc_12 = 1.28986085
-+ r_loc_13 = 4.47880969
-+ r_loc_14 = -0.776902795
-+ r_loc_15 = 0.216190251
-+ r_loc_2 = -0.465177325
-+ r_loc_3 = -1.73426075
-+ r_loc_4 = 6.20887271
-+ r_loc_5 = -39.6923772
-+ r_loc_6 = -159.901046
-+ r_loc_7 = 97.8646022
-+ r_loc_8 = -35.9716983
-+ r_loc_9 = 2.03475295
-+ r_out = 34.1993021
-+ ra_gain = 135.195523
-+ ra_inv = 91.1796458
-+ ra_loc = 159.363867
-+ rb_gain = -30.1915116
-+ rb_inv = 235.047342
-+ rb_loc = -25.2773772
-+ tau_gate = 6.43655705e-09
-+ tau_gate2 = 9.89764971e-10
-+ tau_out_hp = 2.93185213e-09
-+ tau_out_zero = 9.13434789e-12
++ r_gain_0 = 0.0227783795
++ r_gain_1 = -0.0294643062
++ r_gain_10 = -15.755855
++ r_gain_11 = -5.63243333
++ r_gain_12 = 10.449088
++ r_gain_13 = 14.516712
++ r_gain_14 = -13.6978759
++ r_gain_15 = -2.70125458
++ r_gain_2 = -0.109057679
++ r_gain_3 = -2.27037391
++ r_gain_4 = 7.71625252
++ r_gain_5 = -54.4630283
++ r_gain_6 = -81.7812599
++ r_gain_7 = 61.5009831
++ r_gain_8 = -19.7237289
++ r_gain_9 = -10.6598431
++ r_in = 73.9633629
++ r_inv_0 = -1.37428205
++ r_inv_1 = 3.75919341
++ r_inv_10 = -13.2877988
++ r_inv_11 = -16.9304514
++ r_inv_12 = 18.6585563
++ r_inv_13 = 78.5661438
++ r_inv_14 = -21.8680278
++ r_inv_15 = 18.4566642
++ r_inv_2 = -6.65107666
++ r_inv_3 = -27.496473
++ r_inv_4 = 24.8141092
++ r_inv_5 = -92.0449985
++ r_inv_6 = 23.944495
++ r_inv_7 = -54.0374157
++ r_inv_8 = 30.2955569
++ r_inv_9 = -18.7568676
++ r_loc_0 = -0.0271691478
++ r_loc_1 = 0.112341083
++ r_loc_10 = -25.909716
++ r_loc_11 = 1.90033668
++ r_loc_12 = -1.05184845
++ r_loc_13 = 4.34739623
++ r_loc_14 = -1.03013101
++ r_loc_15 = 0.329655101
++ r_loc_2 = -0.442748784
++ r_loc_3 = -1.80118141
++ r_loc_4 = 6.56941157
++ r_loc_5 = -52.3561745
++ r_loc_6 = -107.873233
++ r_loc_7 = 79.0459204
++ r_loc_8 = -27.9216041
++ r_loc_9 = -7.01616711
++ r_out = 35.7770446
++ ra_gain = 111.887566
++ ra_inv = 85.7376426
++ ra_loc = 132.124674
++ rb_gain = -46.1609562
++ rb_inv = 206.8124
++ rb_loc = -43.3513284
++ tau_gate = 6.72891066e-09
++ tau_gate2 = 1.13658892e-09
++ tau_out_hp = 2.20526124e-09
++ tau_out_zero = 1.85425897e-11
 + tau_x_hp = 0.000118627091
-+ tau_x_zero = 1.2151846e-09
-+ vin_dc = 0.604540743
-+ vout_dc = 0.363813048
++ tau_x_zero = 1.23222199e-09
++ vin_dc = 0.621553287
++ vout_dc = 0.363126124
 
 .model bonra_ss_cold bonra
-+ a_gate = 0.591614635
-+ a_gate2 = 0.308280255
-+ a_out = -1.14218008
-+ a_x = -2.61132225
-+ b1_out = 3.41830578e-11
-+ b1_x = 4.46900148e-10
-+ b2_out = 6.01687435e-22
-+ b2_x = 5.2540077e-20
-+ c2_gain = 2.10266468
-+ c3_gain = -2.85839906
-+ c_in = 5.29481969e-13
-+ c_in_series = 8.39451147e-12
-+ c_out = 1.35373492e-13
-+ d_gain = 0.184495532
-+ d_inv = -0.0204192587
-+ d_loc = -0.00704385722
++ a_gate = 0.625190171
++ a_gate2 = 0.272963167
++ a_out = -1.07289914
++ a_x = -3.03897158
++ b1_out = 3.94196256e-11
++ b1_x = 4.95763019e-10
++ b2_out = 8.87087427e-22
++ b2_x = 5.90533578e-20
++ c2_gain = 2.29834986
++ c3_gain = -2.59744566
++ c_in = 5.38143945e-13
++ c_in_series = 9.29393006e-12
++ c_out = 1.3391665e-13
++ d_gain = 0.0137976382
++ d_inv = 0.237740489
++ d_loc = -0.00815540766
 + f_res = 8912509.38
-+ g_in = 0.0101256128
-+ k2_gain = 0.053056374
-+ k3_gain = -0.0677695516
-+ l_in = 6.26817339e-09
-+ m02 = -0.00413941168
-+ m03 = -0.0193171837
-+ m11 = 0.0189636328
-+ m12 = 0.0804908696
-+ m20 = -0.0316401538
-+ m21 = -0.118793101
-+ m30 = -0.0105613858
-+ n02 = -0.0115152883
-+ n11 = 0.021203931
-+ n20 = 0.0546563838
-+ noise_i = 7.05016305e-12
-+ noise_v = 6.11964918e-10
++ g_in = 0.0101386436
++ k2_gain = 0.0598147612
++ k3_gain = -0.0631537225
++ l_in = 6.54219092e-09
++ m02 = -0.00547272675
++ m03 = -0.0246002636
++ m11 = 0.0223476869
++ m12 = 0.0959396468
++ m20 = -0.0327330602
++ m21 = -0.127947411
++ m30 = 0.0328767373
++ n02 = -0.0140390761
++ n11 = 0.0233304561
++ n20 = 0.0495494687
++ noise_i = 7.0721508e-12
++ noise_v = 6.03480684e-10
 + q_res = 1
-+ r_gain_0 = -0.178314902
-+ r_gain_1 = 0.487550862
-+ r_gain_10 = -18.2715133
-+ r_gain_11 = -1.93537933
-+ r_gain_12 = -0.639365288
-+ r_gain_13 = 22.0669024
-+ r_gain_14 = -12.0258067
-+ r_gain_15 = -5.14922376
-+ r_gain_2 = -1.01721944
-+ r_gain_3 = 0.469007383
-+ r_gain_4 = -1.51284896
-+ r_gain_5 = 1.88484924
-+ r_gain_6 = -107.914466
-+ r_gain_7 = 45.3567367
-+ r_gain_8 = -14.6515104
-+ r_gain_9 = -5.98339377
-+ r_in = 53.6601833
-+ r_inv_0 = -0.0196476386
-+ r_inv_1 = -0.196424313
-+ r_inv_10 = -23.1282432
-+ r_inv_11 = -6.20434425
-+ r_inv_12 = -7.42990864
-+ r_inv_13 = 85.2597597
-+ r_inv_14 = -11.7828223
-+ r_inv_15 = 13.3701765
-+ r_inv_2 = 2.56226214
-+ r_inv_3 = -31.2490156
-+ r_inv_4 = 27.3386055
-+ r_inv_5 = -61.2264684
-+ r_inv_6 = 43.1833237
-+ r_inv_7 = -44.9919119
-+ r_inv_8 = 17.9804721
-+ r_inv_9 = -2.82979929
-+ r_loc_0 = -0.207430582
-+ r_loc_1 = 0.566447095
-+ r_loc_10 = -20.4299246
-+ r_loc_11 = -1.97161245
-+ r_loc_12 = -0.300099709
-+ r_loc_13 = 3.23734103
-+ r_loc_14 = -0.0664846718
-+ r_loc_15 = -0.0234156467
-+ r_loc_2 = -1.18289675
-+ r_loc_3 = 0.666682158
-+ r_loc_4 = -1.94297237
-+ r_loc_5 = 3.26975267
-+ r_loc_6 = -116.177206
-+ r_loc_7 = 48.3907182
-+ r_loc_8 = -15.5055558
-+ r_loc_9 = -7.22680096
-+ r_out = 33.4719541
-+ ra_gain = 97.6521913
-+ ra_inv = 34.8412384
-+ ra_loc = 107.632859
-+ rb_gain = -28.4895092
-+ rb_inv = 182.874145
-+ rb_loc = -27.2238221
-+ tau_gate = 5.87145757e-09
-+ tau_gate2 = 8.66601005e-10
-+ tau_out_hp = 2.60000555e-09
-+ tau_out_zero = 9.97982313e-12
-+ tau_x_hp = 0.00011862709
-+ tau_x_zero = 1.02334233e-09
-+ vin_dc = 0.662503193
-+ vout_dc = 0.391958607
++ r_gain_0 = 0.0572763795
++ r_gain_1 = -0.157257893
++ r_gain_10 = -12.3981225
++ r_gain_11 = -1.00692227
++ r_gain_12 = 0.296529158
++ r_gain_13 = 18.2637411
++ r_gain_14 = -10.122194
++ r_gain_15 = -4.77957217
++ r_gain_2 = 0.375125243
++ r_gain_3 = -2.96869858
++ r_gain_4 = 10.0943567
++ r_gain_5 = -52.2352872
++ r_gain_6 = 6.18771215
++ r_gain_7 = -1.49880224
++ r_gain_8 = -0.642306961
++ r_gain_9 = -14.5400494
++ r_in = 55.4550986
++ r_inv_0 = 0.809499874
++ r_inv_1 = -2.37644446
++ r_inv_10 = -29.1757952
++ r_inv_11 = 6.33574431
++ r_inv_12 = -15.5672368
++ r_inv_13 = 90.8263078
++ r_inv_14 = -17.1595073
++ r_inv_15 = 14.6662861
++ r_inv_2 = 6.81740309
++ r_inv_3 = -40.2877697
++ r_inv_4 = 45.4232393
++ r_inv_5 = -88.731157
++ r_inv_6 = -7.68228592
++ r_inv_7 = 9.99546221
++ r_inv_8 = -5.57691501
++ r_inv_9 = 3.34899146
++ r_loc_0 = 0.055823375
++ r_loc_1 = -0.153044567
++ r_loc_10 = -15.8915178
++ r_loc_11 = 0.377351097
++ r_loc_12 = -0.81590228
++ r_loc_13 = 2.80084081
++ r_loc_14 = -0.180687326
++ r_loc_15 = 0.0274487259
++ r_loc_2 = 0.367033297
++ r_loc_3 = -3.1299666
++ r_loc_4 = 10.7574179
++ r_loc_5 = -55.1323734
++ r_loc_6 = 5.65395927
++ r_loc_7 = -0.940277459
++ r_loc_8 = 0.149140545
++ r_loc_9 = -16.087522
++ r_out = 35.074742
++ ra_gain = 63.7485036
++ ra_inv = 61.4643866
++ ra_loc = 70.7365942
++ rb_gain = -52.8356986
++ rb_inv = 165.790663
++ rb_loc = -53.7200392
++ tau_gate = 6.20214964e-09
++ tau_gate2 = 1.03331996e-09
++ tau_out_hp = 2.08144164e-09
++ tau_out_zero = 1.83080521e-11
++ tau_x_hp = 0.000118627091
++ tau_x_zero = 1.0287622e-09
++ vin_dc = 0.678109852
++ vout_dc = 0.39130717
 
 .model bonra_ss_hot bonra
-+ a_gate = 0.644920576
-+ a_gate2 = 0.252108465
-+ a_out = -1.34845073
-+ a_x = -2.76494817
-+ b1_out = 4.52514597e-11
-+ b1_x = 6.07199505e-10
-+ b2_out = 1.04310572e-21
-+ b2_x = 9.39785119e-20
-+ c2_gain = 1.74237113
-+ c3_gain = -3.13204393
-+ c_in = 4.8905127e-13
-+ c_in_series = 6.42433602e-12
-+ c_out = 1.35552411e-13
-+ d_gain = 0.103955974
-+ d_inv = -1.13707859
-+ d_loc = -0.0604418023
++ a_gate = 0.659185818
++ a_gate2 = 0.235280448
++ a_out = -1.30978261
++ a_x = -3.24317355
++ b1_out = 5.49378853e-11
++ b1_x = 6.7949068e-10
++ b2_out = 1.67671069e-21
++ b2_x = 1.06122191e-19
++ c2_gain = 1.91848661
++ c3_gain = -2.84984862
++ c_in = 5.06392644e-13
++ c_in_series = 7.38999445e-12
++ c_out = 1.33731767e-13
++ d_gain = 0.0759855448
++ d_inv = -0.674646607
++ d_loc = -0.0746267235
 + f_res = 5623413.25
-+ g_in = 0.00825127374
-+ k2_gain = 0.0370793486
-+ k3_gain = -0.054805308
-+ l_in = 1.30466703e-08
-+ m02 = -0.00215028928
-+ m03 = -0.00949097908
-+ m11 = 0.00986223582
-+ m12 = 0.0418987556
-+ m20 = -0.0216393537
-+ m21 = -0.0652893114
-+ m30 = -0.00309460031
-+ n02 = -0.0133349943
-+ n11 = 0.0151871543
-+ n20 = 0.0445135724
-+ noise_i = 7.2154836e-12
-+ noise_v = 7.63868356e-10
++ g_in = 0.00814214265
++ k2_gain = 0.0427626959
++ k3_gain = -0.0508651371
++ l_in = 1.34066455e-08
++ m02 = -0.00268738275
++ m03 = -0.0114726738
++ m11 = 0.0114627259
++ m12 = 0.0482046823
++ m20 = -0.0212387552
++ m21 = -0.0688807244
++ m30 = 0.0237995813
++ n02 = -0.0159384798
++ n11 = 0.0161743266
++ n20 = 0.0412606339
++ noise_i = 7.19490722e-12
++ noise_v = 7.6043971e-10
 + q_res = 0.8
-+ r_gain_0 = -0.594077231
-+ r_gain_1 = 1.7343729
-+ r_gain_10 = -23.0345426
-+ r_gain_11 = -16.2488588
-+ r_gain_12 = 39.417954
-+ r_gain_13 = -7.02744492
-+ r_gain_14 = -10.6517667
-+ r_gain_15 = -2.6320248
-+ r_gain_2 = -4.49125661
-+ r_gain_3 = 12.5662491
-+ r_gain_4 = -43.5745763
-+ r_gain_5 = 47.4239485
-+ r_gain_6 = -107.028297
-+ r_gain_7 = 24.1756761
-+ r_gain_8 = -9.34160005
-+ r_gain_9 = -9.71829215
-+ r_in = 81.6411289
-+ r_inv_0 = -3.29230597
-+ r_inv_1 = 10.3216921
-+ r_inv_10 = -13.8835388
-+ r_inv_11 = -62.9553724
-+ r_inv_12 = 124.199933
-+ r_inv_13 = 32.448968
-+ r_inv_14 = -12.6551966
-+ r_inv_15 = 17.7752643
-+ r_inv_2 = -30.5521566
-+ r_inv_3 = 0.944210729
-+ r_inv_4 = 32.2716451
-+ r_inv_5 = -317.426627
-+ r_inv_6 = 277.461702
-+ r_inv_7 = -110.661172
-+ r_inv_8 = 58.1456687
-+ r_inv_9 = -32.7686659
-+ r_loc_0 = -0.736100612
-+ r_loc_1 = 2.1429235
-+ r_loc_10 = -33.716222
-+ r_loc_11 = -6.17373207
-+ r_loc_12 = 6.90956343
-+ r_loc_13 = 2.94777515
-+ r_loc_14 = -0.971508459
-+ r_loc_15 = 0.324943383
-+ r_loc_2 = -5.51628544
-+ r_loc_3 = 15.3625389
-+ r_loc_4 = -52.6824421
-+ r_loc_5 = 63.6829063
-+ r_loc_6 = -128.914194
-+ r_loc_7 = 32.8990775
-+ r_loc_8 = -16.9446193
-+ r_loc_9 = -4.90585094
-+ r_out = 37.2389918
-+ ra_gain = 106.491668
-+ ra_inv = 70.6127237
-+ ra_loc = 123.535872
-+ rb_gain = 14.5635668
-+ rb_inv = 175.439984
-+ rb_loc = 22.1890855
-+ tau_gate = 8.52541604e-09
-+ tau_gate2 = 1.36860613e-09
-+ tau_out_hp = 3.36983936e-09
-+ tau_out_zero = 1.40671176e-11
++ r_gain_0 = -0.755323171
++ r_gain_1 = 2.19073479
++ r_gain_10 = -16.2791548
++ r_gain_11 = -9.57229865
++ r_gain_12 = 31.8497655
++ r_gain_13 = -6.25803157
++ r_gain_14 = -8.61329099
++ r_gain_15 = -3.13281192
++ r_gain_2 = -5.45577108
++ r_gain_3 = 16.4765003
++ r_gain_4 = -60.3108823
++ r_gain_5 = 71.8438953
++ r_gain_6 = -72.3786849
++ r_gain_7 = 6.26302001
++ r_gain_8 = -0.651485127
++ r_gain_9 = -18.8932121
++ r_in = 83.5267378
++ r_inv_0 = -3.0499289
++ r_inv_1 = 9.56675472
++ r_inv_10 = 3.48769443
++ r_inv_11 = -61.0146742
++ r_inv_12 = 120.768109
++ r_inv_13 = 29.8629386
++ r_inv_14 = -12.3207461
++ r_inv_15 = 17.3139543
++ r_inv_2 = -28.7515902
++ r_inv_3 = -2.22964133
++ r_inv_4 = 47.2513007
++ r_inv_5 = -402.557567
++ r_inv_6 = 322.165541
++ r_inv_7 = -123.383922
++ r_inv_8 = 68.2013618
++ r_inv_9 = -51.1755467
++ r_loc_0 = -0.904939385
++ r_loc_1 = 2.6199481
++ r_loc_10 = -25.4567385
++ r_loc_11 = -0.953168841
++ r_loc_12 = 3.60834811
++ r_loc_13 = 3.12367555
++ r_loc_14 = -1.22330884
++ r_loc_15 = 0.445574443
++ r_loc_2 = -6.50846894
++ r_loc_3 = 19.5153373
++ r_loc_4 = -70.5830677
++ r_loc_5 = 87.6516854
++ r_loc_6 = -86.7245205
++ r_loc_7 = 12.5231014
++ r_loc_8 = -4.62477735
++ r_loc_9 = -18.0148448
++ r_out = 38.7754934
++ ra_gain = 70.6553988
++ ra_inv = 103.951088
++ ra_loc = 82.1941601
++ rb_gain = -17.384573
++ rb_inv = 163.523402
++ rb_loc = -15.4051701
++ tau_gate = 8.80922272e-09
++ tau_gate2 = 1.51117627e-09
++ tau_out_hp = 2.47839975e-09
++ tau_out_zero = 2.81035257e-11
 + tau_x_hp = 0.000118627091
-+ tau_x_zero = 1.57576327e-09
-+ vin_dc = 0.621532236
-+ vout_dc = 0.370521327
++ tau_x_zero = 1.53125646e-09
++ vin_dc = 0.634844434
++ vout_dc = 0.369795964
 
 .model bonra_ff_cold bonra
-+ a_gate = 0.585825394
-+ a_gate2 = 0.291280476
-+ a_out = -1.0999118
-+ a_x = -2.48175742
-+ b1_out = 3.01533978e-11
-+ b1_x = 3.78542914e-10
-+ b2_out = 4.03160856e-22
-+ b2_x = 3.68682669e-20
-+ c2_gain = 1.65516044
-+ c3_gain = -3.05568667
-+ c_in = 6.33684118e-13
-+ c_in_series = 7.48739194e-12
-+ c_out = 1.2105169e-13
-+ d_gain = 0.253252352
-+ d_inv = 0.659505573
-+ d_loc = 0.00681502393
++ a_gate = 0.61819892
++ a_gate2 = 0.256902366
++ a_out = -1.03352677
++ a_x = -2.76711404
++ b1_out = 3.40190121e-11
++ b1_x = 4.40180649e-10
++ b2_out = 6.26448243e-22
++ b2_x = 4.22769631e-20
++ c2_gain = 1.81749659
++ c3_gain = -2.90919322
++ c_in = 6.41379302e-13
++ c_in_series = 8.14439512e-12
++ c_out = 1.19375889e-13
++ d_gain = 0.0377323785
++ d_inv = 1.1339192
++ d_loc = 0.00505221011
 + f_res = 12589254.1
-+ g_in = 0.00932708954
-+ k2_gain = 0.0416590333
-+ k3_gain = -0.0679571789
-+ l_in = 4.61568304e-09
-+ m02 = -0.00791641898
-+ m03 = -0.03850557
-+ m11 = 0.0273693612
-+ m12 = 0.132108252
-+ m20 = -0.0340989622
-+ m21 = -0.171698202
-+ m30 = -0.0262149577
-+ n02 = -0.0142623128
-+ n11 = 0.0320972983
-+ n20 = 0.0596218226
-+ noise_i = 6.51818484e-12
-+ noise_v = 5.57113438e-10
++ g_in = 0.00944767744
++ k2_gain = 0.0471650477
++ k3_gain = -0.0662544824
++ l_in = 4.79354744e-09
++ m02 = -0.0104858793
++ m03 = -0.0481479436
++ m11 = 0.0331005467
++ m12 = 0.1562972
++ m20 = -0.036197272
++ m21 = -0.184971373
++ m30 = 0.0266729933
++ n02 = -0.0177493792
++ n11 = 0.0367368299
++ n20 = 0.052513992
++ noise_i = 6.52505911e-12
++ noise_v = 5.53658385e-10
 + q_res = 1
-+ r_gain_0 = 0.309269145
-+ r_gain_1 = -0.839588282
-+ r_gain_10 = -21.4323784
-+ r_gain_11 = -2.82682818
-+ r_gain_12 = -3.97331634
-+ r_gain_13 = 22.4710547
-+ r_gain_14 = -8.04882735
-+ r_gain_15 = -7.11521085
-+ r_gain_2 = 1.84147564
-+ r_gain_3 = -5.75861768
-+ r_gain_4 = 12.1836727
-+ r_gain_5 = -39.4278343
-+ r_gain_6 = -6.61689791
-+ r_gain_7 = 31.7406261
-+ r_gain_8 = -18.2711347
-+ r_gain_9 = 1.68698498
-+ r_in = 53.3479142
-+ r_inv_0 = 0.920489376
-+ r_inv_1 = -2.76285025
-+ r_inv_10 = -24.9032653
-+ r_inv_11 = -2.56616007
-+ r_inv_12 = -15.146792
-+ r_inv_13 = 67.4613972
-+ r_inv_14 = 0.456431467
-+ r_inv_15 = 10.1835555
-+ r_inv_2 = 7.60199575
-+ r_inv_3 = -29.6722175
-+ r_inv_4 = 2.99197253
-+ r_inv_5 = 3.13893302
-+ r_inv_6 = -145.638356
-+ r_inv_7 = 80.6160432
-+ r_inv_8 = -27.9507193
-+ r_inv_9 = 19.9204984
-+ r_loc_0 = 0.336758439
-+ r_loc_1 = -0.914457308
-+ r_loc_10 = -22.5786817
-+ r_loc_11 = -5.53706437
-+ r_loc_12 = -0.513383243
-+ r_loc_13 = 3.39157025
-+ r_loc_14 = 0.406895537
-+ r_loc_15 = -0.140530402
-+ r_loc_2 = 2.0065081
-+ r_loc_3 = -6.3206237
-+ r_loc_4 = 13.3799577
-+ r_loc_5 = -42.7521144
-+ r_loc_6 = -8.12592986
-+ r_loc_7 = 34.6255988
-+ r_loc_8 = -18.8492022
-+ r_loc_9 = -0.199439518
-+ r_out = 31.0342797
-+ ra_gain = 43.2389812
-+ ra_inv = 84.7064726
-+ ra_loc = 51.1293536
-+ rb_gain = -71.5585028
-+ rb_inv = 147.475638
-+ rb_loc = -75.3528069
-+ tau_gate = 4.76831675e-09
-+ tau_gate2 = 6.96217709e-10
-+ tau_out_hp = 2.25675145e-09
-+ tau_out_zero = 5.20011413e-12
++ r_gain_0 = 0.356536694
++ r_gain_1 = -0.967298515
++ r_gain_10 = -19.6872697
++ r_gain_11 = 1.11528595
++ r_gain_12 = -3.75327386
++ r_gain_13 = 19.1119915
++ r_gain_14 = -6.87927269
++ r_gain_15 = -6.32789831
++ r_gain_2 = 2.10992797
++ r_gain_3 = -6.51549561
++ r_gain_4 = 14.32709
++ r_gain_5 = -49.7164171
++ r_gain_6 = 24.4760854
++ r_gain_7 = 20.1804585
++ r_gain_8 = -15.5077604
++ r_gain_9 = -2.67285874
++ r_in = 57.0260465
++ r_inv_0 = 0.836613305
++ r_inv_1 = -2.53736395
++ r_inv_10 = -30.3839147
++ r_inv_11 = 10.1352624
++ r_inv_12 = -22.4780827
++ r_inv_13 = 69.3375013
++ r_inv_14 = -1.95347732
++ r_inv_15 = 10.2305818
++ r_inv_2 = 7.16482202
++ r_inv_3 = -30.0595447
++ r_inv_4 = 4.6535581
++ r_inv_5 = -5.39422375
++ r_inv_6 = -141.115825
++ r_inv_7 = 88.5768249
++ r_inv_8 = -31.8913319
++ r_inv_9 = 19.8412245
++ r_loc_0 = 0.385134601
++ r_loc_1 = -1.0447154
++ r_loc_10 = -22.7498453
++ r_loc_11 = -0.00110932176
++ r_loc_12 = -1.41712421
++ r_loc_13 = 2.93006544
++ r_loc_14 = 0.194240684
++ r_loc_15 = -0.0713636959
++ r_loc_2 = 2.27900151
++ r_loc_3 = -7.08544399
++ r_loc_4 = 15.5749022
++ r_loc_5 = -53.4584419
++ r_loc_6 = 24.8574768
++ r_loc_7 = 22.512729
++ r_loc_8 = -15.3124788
++ r_loc_9 = -4.09623457
++ r_out = 32.6407946
++ ra_gain = 29.728996
++ ra_inv = 81.83216
++ ra_loc = 35.8573772
++ rb_gain = -73.6942772
++ rb_inv = 127.356761
++ rb_loc = -77.5462279
++ tau_gate = 5.05434256e-09
++ tau_gate2 = 8.34435788e-10
++ tau_out_hp = 1.80833538e-09
++ tau_out_zero = 1.1824751e-11
 + tau_x_hp = 0.000118627091
-+ tau_x_zero = 8.71130687e-10
-+ vin_dc = 0.580782428
-+ vout_dc = 0.35110013
++ tau_x_zero = 9.34464345e-10
++ vin_dc = 0.599181303
++ vout_dc = 0.350436511
 
 .model bonra_ff_hot bonra
-+ a_gate = 0.633188002
-+ a_gate2 = 0.241722089
-+ a_out = -1.24674349
-+ a_x = -2.57144919
-+ b1_out = 3.81021202e-11
-+ b1_x = 5.37790974e-10
-+ b2_out = 6.04932832e-22
-+ b2_x = 6.66337663e-20
-+ c2_gain = 1.07687349
-+ c3_gain = -6.49577912
-+ c_in = 5.43177082e-13
-+ c_in_series = 4.58488142e-12
-+ c_out = 1.14825974e-13
-+ d_gain = -0.127279624
-+ d_inv = -0.74810129
-+ d_loc = -0.0223473799
-+ f_res = 10000000
-+ g_in = 0.00915714175
-+ k2_gain = 0.0233240051
-+ k3_gain = -0.106045768
-+ l_in = 1.1318408e-08
-+ m02 = -0.00398792634
-+ m03 = -0.0187547469
-+ m11 = 0.0139262985
-+ m12 = 0.0701894472
-+ m20 = -0.0211021961
-+ m21 = -0.101658283
-+ m30 = -0.0154495263
-+ n02 = -0.0114980179
-+ n11 = 0.0217479772
-+ n20 = 0.0519117387
-+ noise_i = 6.65139463e-12
-+ noise_v = 6.85961154e-10
++ a_gate = 0.644819134
++ a_gate2 = 0.226803137
++ a_out = -1.21736798
++ a_x = -2.88844405
++ b1_out = 4.40849414e-11
++ b1_x = 6.24866632e-10
++ b2_out = 1.02365522e-21
++ b2_x = 7.64124584e-20
++ c2_gain = 1.29360384
++ c3_gain = -5.74868997
++ c_in = 5.47549754e-13
++ c_in_series = 4.85487958e-12
++ c_out = 1.13503471e-13
++ d_gain = -0.17209557
++ d_inv = -0.373220371
++ d_loc = -0.0532220131
++ f_res = 8912509.38
++ g_in = 0.00932554281
++ k2_gain = 0.0294855919
++ k3_gain = -0.095057413
++ l_in = 1.20973134e-08
++ m02 = -0.00521734762
++ m03 = -0.0233135685
++ m11 = 0.0170633061
++ m12 = 0.0831411871
++ m20 = -0.0213263281
++ m21 = -0.1100825
++ m30 = 0.0212193523
++ n02 = -0.0148079625
++ n11 = 0.0243536257
++ n20 = 0.047070699
++ noise_i = 6.59231481e-12
++ noise_v = 6.79717875e-10
 + q_res = 0.8
-+ r_gain_0 = -0.313385754
-+ r_gain_1 = 0.918814815
-+ r_gain_10 = -14.3801537
-+ r_gain_11 = -26.0451971
-+ r_gain_12 = 36.1630489
-+ r_gain_13 = 1.53221821
-+ r_gain_14 = -13.1738042
-+ r_gain_15 = -2.37555018
-+ r_gain_2 = -2.44269003
-+ r_gain_3 = 2.63699976
-+ r_gain_4 = -2.13067745
-+ r_gain_5 = -108.594219
-+ r_gain_6 = 225.475121
-+ r_gain_7 = -84.4286372
-+ r_gain_8 = 23.6462457
-+ r_gain_9 = -21.7262583
-+ r_in = 93.0022168
-+ r_inv_0 = -1.65505454
-+ r_inv_1 = 5.17711992
-+ r_inv_10 = -19.9942973
-+ r_inv_11 = -42.3905741
-+ r_inv_12 = 66.1312602
-+ r_inv_13 = 56.6621481
-+ r_inv_14 = -17.2212559
-+ r_inv_15 = 18.5291035
-+ r_inv_2 = -13.0298501
-+ r_inv_3 = -34.4872472
-+ r_inv_4 = 62.6800939
-+ r_inv_5 = -300.706292
-+ r_inv_6 = 169.583699
-+ r_inv_7 = -27.0722511
-+ r_inv_8 = 13.2559959
-+ r_inv_9 = -2.01022568
-+ r_loc_0 = -0.390029345
-+ r_loc_1 = 1.14266124
-+ r_loc_10 = -29.029721
-+ r_loc_11 = -14.73505
-+ r_loc_12 = 8.21917808
-+ r_loc_13 = 3.42743554
-+ r_loc_14 = -0.449294312
-+ r_loc_15 = 0.0921267638
-+ r_loc_2 = -3.03371431
-+ r_loc_3 = 3.40236917
-+ r_loc_4 = -2.99620497
-+ r_loc_5 = -125.80192
-+ r_loc_6 = 251.925206
-+ r_loc_7 = -84.3801111
-+ r_loc_8 = 15.3250005
-+ r_loc_9 = -14.9578744
-+ r_out = 33.9349699
-+ ra_gain = -15.4801684
-+ ra_inv = 99.700165
-+ ra_loc = -8.75422403
-+ rb_gain = -124.907529
-+ rb_inv = 121.646668
-+ rb_loc = -142.162291
-+ tau_gate = 7.07064265e-09
-+ tau_gate2 = 1.09773976e-09
-+ tau_out_hp = 3.28962409e-09
-+ tau_out_zero = 5.84360278e-12
-+ tau_x_hp = 0.000118627084
-+ tau_x_zero = 1.43630342e-09
-+ vin_dc = 0.539084644
-+ vout_dc = 0.324352562
++ r_gain_0 = -0.515429352
++ r_gain_1 = 1.49703132
++ r_gain_10 = -13.666389
++ r_gain_11 = -14.3503699
++ r_gain_12 = 27.4726711
++ r_gain_13 = 1.79362949
++ r_gain_14 = -10.8882312
++ r_gain_15 = -2.81028145
++ r_gain_2 = -3.83320754
++ r_gain_3 = 6.5767918
++ r_gain_4 = -18.3632533
++ r_gain_5 = -21.6060066
++ r_gain_6 = 6.11124701
++ r_gain_7 = -12.0081759
++ r_gain_8 = 8.86293858
++ r_gain_9 = -23.5692808
++ r_in = 100.432766
++ r_inv_0 = -2.39218358
++ r_inv_1 = 7.24707386
++ r_inv_10 = -5.60402153
++ r_inv_11 = -34.5736496
++ r_inv_12 = 54.8918562
++ r_inv_13 = 58.6837153
++ r_inv_14 = -19.2881797
++ r_inv_15 = 18.9491694
++ r_inv_2 = -17.8943925
++ r_inv_3 = -22.5511828
++ r_inv_4 = 34.516458
++ r_inv_5 = -259.640178
++ r_inv_6 = 278.631954
++ r_inv_7 = -114.560336
++ r_inv_8 = 49.214846
++ r_inv_9 = -27.6712877
++ r_loc_0 = -0.649823803
++ r_loc_1 = 1.88245397
++ r_loc_10 = -28.2824674
++ r_loc_11 = -2.80872821
++ r_loc_12 = 2.73138969
++ r_loc_13 = 4.16302451
++ r_loc_14 = -1.07255868
++ r_loc_15 = 0.341882444
++ r_loc_2 = -4.79134208
++ r_loc_3 = 8.36598666
++ r_loc_4 = -23.0985877
++ r_loc_5 = -19.4719356
++ r_loc_6 = -6.4615173
++ r_loc_7 = -2.16818093
++ r_loc_8 = 1.56084908
++ r_loc_9 = -19.6774373
++ r_out = 35.4643408
++ ra_gain = 68.57872
++ ra_inv = 32.9739138
++ ra_loc = 88.4288443
++ rb_gain = -56.5246081
++ rb_inv = 104.5044
++ rb_loc = -58.2564258
++ tau_gate = 7.32078383e-09
++ tau_gate2 = 1.23275996e-09
++ tau_out_hp = 2.32053749e-09
++ tau_out_zero = 1.54326986e-11
++ tau_x_hp = 0.000118627091
++ tau_x_zero = 1.49616357e-09
++ vin_dc = 0.557149458
++ vout_dc = 0.323567262
 
 .model bonra_ss_hot_bcs bonra
-+ a_gate = 0.617942371
-+ a_gate2 = 0.282320574
-+ a_out = -1.21287584
-+ a_x = -2.80796124
-+ b1_out = 3.99868719e-11
-+ b1_x = 5.30034283e-10
-+ b2_out = 8.19775548e-22
-+ b2_x = 7.61302489e-20
-+ c2_gain = 1.74343436
-+ c3_gain = -2.37938903
-+ c_in = 4.91004939e-13
-+ c_in_series = 7.49942299e-12
-+ c_out = 1.44603255e-13
-+ d_gain = -0.061481148
-+ d_inv = -1.25184326
-+ d_loc = -0.0550024597
-+ f_res = 6309573.44
-+ g_in = 0.00879005549
-+ k2_gain = 0.0384979105
-+ k3_gain = -0.0429031958
-+ l_in = 9.92484175e-09
-+ m02 = -0.00198072598
-+ m03 = -0.00886217163
-+ m11 = 0.00934003308
-+ m12 = 0.0397871475
-+ m20 = -0.0210326634
-+ m21 = -0.0633893945
-+ m30 = -0.00894975615
-+ n02 = -0.0103686825
-+ n11 = 0.0136420169
-+ n20 = 0.0452575532
-+ noise_i = 8.02890277e-12
-+ noise_v = 7.92302295e-10
++ a_gate = 0.63695826
++ a_gate2 = 0.261116535
++ a_out = -1.16124714
++ a_x = -3.34481497
++ b1_out = 4.60903211e-11
++ b1_x = 5.78166536e-10
++ b2_out = 1.20645112e-21
++ b2_x = 8.38478997e-20
++ c2_gain = 1.91213806
++ c3_gain = -2.12998784
++ c_in = 5.06922746e-13
++ c_in_series = 8.58780478e-12
++ c_out = 1.42790434e-13
++ d_gain = -0.1190088
++ d_inv = -0.847379511
++ d_loc = -0.0724351461
++ f_res = 5623413.25
++ g_in = 0.00868020988
++ k2_gain = 0.0442176426
++ k3_gain = -0.0390248147
++ l_in = 1.01777035e-08
++ m02 = -0.00251037632
++ m03 = -0.0108287487
++ m11 = 0.0109607646
++ m12 = 0.0461524181
++ m20 = -0.0207993087
++ m21 = -0.0670930636
++ m30 = 0.0191029629
++ n02 = -0.0123854263
++ n11 = 0.0144522626
++ n20 = 0.0422318728
++ noise_i = 8.01833363e-12
++ noise_v = 7.85982027e-10
 + q_res = 0.8
-+ r_gain_0 = 0.550062866
-+ r_gain_1 = -1.50802304
-+ r_gain_10 = -17.6105909
-+ r_gain_11 = -12.4236819
-+ r_gain_12 = 21.0913533
-+ r_gain_13 = 10.621714
-+ r_gain_14 = -16.1382807
-+ r_gain_15 = -1.9113227
-+ r_gain_2 = 3.1327976
-+ r_gain_3 = -9.88656065
-+ r_gain_4 = 39.7383301
-+ r_gain_5 = -170.439251
-+ r_gain_6 = -5.63176883
-+ r_gain_7 = 17.9736942
-+ r_gain_8 = -9.88639878
-+ r_gain_9 = -10.1068835
-+ r_in = 67.3268775
-+ r_inv_0 = -1.67038531
-+ r_inv_1 = 5.1199066
-+ r_inv_10 = -26.428451
-+ r_inv_11 = -37.8695256
-+ r_inv_12 = 64.6051245
-+ r_inv_13 = 71.6158801
-+ r_inv_14 = -23.7402276
-+ r_inv_15 = 19.6745401
-+ r_inv_2 = -12.8578731
-+ r_inv_3 = -20.5402182
-+ r_inv_4 = 14.1371891
-+ r_inv_5 = 72.4475642
-+ r_inv_6 = -128.660284
-+ r_inv_7 = 19.4616245
-+ r_inv_8 = 4.37286707
-+ r_inv_9 = -3.54013451
-+ r_loc_0 = 0.568066589
-+ r_loc_1 = -1.55311403
-+ r_loc_10 = -27.819438
-+ r_loc_11 = -3.43310974
-+ r_loc_12 = 2.74777636
-+ r_loc_13 = 3.83299913
-+ r_loc_14 = -0.995810474
-+ r_loc_15 = 0.304586668
-+ r_loc_2 = 3.18995758
-+ r_loc_3 = -10.2534302
-+ r_loc_4 = 41.8227223
-+ r_loc_5 = -178.664089
-+ r_loc_6 = -21.6126094
-+ r_loc_7 = 30.1875493
-+ r_loc_8 = -19.182539
-+ r_loc_9 = -4.47957411
-+ r_out = 36.8799123
-+ ra_gain = 160.294018
-+ ra_inv = 25.3681524
-+ ra_loc = 182.904435
-+ rb_gain = -3.40147006
-+ rb_inv = 283.695378
-+ rb_loc = 3.85862377
-+ tau_gate = 7.35636659e-09
-+ tau_gate2 = 1.13507209e-09
-+ tau_out_hp = 3.12316209e-09
-+ tau_out_zero = 1.16855758e-11
-+ tau_x_hp = 0.00011862709
-+ tau_x_zero = 1.23527593e-09
-+ vin_dc = 0.616887353
-+ vout_dc = 0.370514911
++ r_gain_0 = 0.502036548
++ r_gain_1 = -1.37561949
++ r_gain_10 = -14.4401533
++ r_gain_11 = -7.16388311
++ r_gain_12 = 17.2861801
++ r_gain_13 = 8.55823262
++ r_gain_14 = -13.2373973
++ r_gain_15 = -2.4021065
++ r_gain_2 = 2.8477185
++ r_gain_3 = -8.18376891
++ r_gain_4 = 29.7690059
++ r_gain_5 = -97.0694547
++ r_gain_6 = -79.39417
++ r_gain_7 = 33.7685031
++ r_gain_8 = -13.9740232
++ r_gain_9 = -12.2176108
++ r_in = 68.624323
++ r_inv_0 = -2.53533586
++ r_inv_1 = 7.49470365
++ r_inv_10 = -11.170288
++ r_inv_11 = -36.2455965
++ r_inv_12 = 62.9560012
++ r_inv_13 = 70.502254
++ r_inv_14 = -25.1991993
++ r_inv_15 = 19.777399
++ r_inv_2 = -18.14461
++ r_inv_3 = -6.48178252
++ r_inv_4 = -27.0080452
++ r_inv_5 = 118.96685
++ r_inv_6 = -25.7278404
++ r_inv_7 = -27.7843165
++ r_inv_8 = 26.9049675
++ r_inv_9 = -25.1534299
++ r_loc_0 = 0.494722441
++ r_loc_1 = -1.35005352
++ r_loc_10 = -24.5185721
++ r_loc_11 = 1.69659335
++ r_loc_12 = 0.189166119
++ r_loc_13 = 3.98236196
++ r_loc_14 = -1.31474523
++ r_loc_15 = 0.449079098
++ r_loc_2 = 2.7478515
++ r_loc_3 = -8.00613908
++ r_loc_4 = 29.4294666
++ r_loc_5 = -93.7112818
++ r_loc_6 = -102.020459
++ r_loc_7 = 46.8444589
++ r_loc_8 = -21.3501817
++ r_loc_9 = -8.4636111
++ r_out = 38.4137326
++ ra_gain = 154.152332
++ ra_inv = -61.9311441
++ ra_loc = 171.949808
++ rb_gain = 40.2132664
++ rb_inv = 187.567452
++ rb_loc = 50.0737101
++ tau_gate = 7.62117499e-09
++ tau_gate2 = 1.2671207e-09
++ tau_out_hp = 2.30829748e-09
++ tau_out_zero = 2.12881991e-11
++ tau_x_hp = 0.000118627091
++ tau_x_zero = 1.1654153e-09
++ vin_dc = 0.630715306
++ vout_dc = 0.369787224
