@@ -17,11 +17,16 @@ def describe(stdout, config="signoff/bonra.toml"):
     if not text.startswith("Schematic of "):
         raise SystemExit(f"signoff sim closing line not understood: {closing[-1]}")
     schematic = [cell.strip() for cell in text.removeprefix("Schematic of ").split(",")]
-    cells = tomllib.loads((ROOT / config).read_text())["library"]["cells"]
+    settings = tomllib.loads((ROOT / config).read_text())
+    cells = settings["library"]["cells"]
     extracted = [cell for cell in cells if cell not in schematic]
     if not extracted:
         return f"every cell ({', '.join(schematic)}) simulated from its schematic"
-    return (f"{', '.join(extracted)} extracted from its layout, "
+    resistive = {entry["name"] for entry in settings.get("cell", [])
+                 if entry.get("parasitics") == "rc"}
+    how = "with the resistance of the wiring" if set(extracted) <= resistive else "capacitance only"
+    layouts = "their layouts" if len(extracted) > 1 else "its layout"
+    return (f"{', '.join(extracted)} extracted from {layouts} ({how}), "
             f"{', '.join(schematic)} simulated from the schematic")
 
 
