@@ -1,6 +1,6 @@
 .. This table is written by scripts/model_library.py (make model_library). Do not edit it by hand.
 
-Fitted by ``signoff sim signoff/bonra.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_hot_bcs -j 6 --out build/model_library`` with lna_core, lna_gain, lna_buffer extracted from its layout, lna_dac simulated from the schematic.
+Fitted by ``signoff sim signoff/bonra.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_hot_bcs -j 6 --out build/model_library`` with lna_core, lna_gain, lna_buffer extracted from their layouts (with the resistance of the wiring), lna_dac simulated from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -79,8 +79,8 @@ Fitted by ``signoff sim signoff/bonra.toml model --corner tt,ss_cold,ss_hot,ff_c
      - 44.81
      - 59.81
      - 42.76
-     - 47.17
-     - 29.49
+     - 47.16
+     - 29.48
      - 44.22
    * - k3_gain (mA/V^3)
      - -52.15
@@ -97,12 +97,12 @@ Fitted by ``signoff sim signoff/bonra.toml model --corner tt,ss_cold,ss_hot,ff_c
      - 35.46
      - 38.41
    * - c_out (pF)
-     - 0.1227
-     - 0.1339
-     - 0.1337
-     - 0.1194
-     - 0.1135
-     - 0.1428
+     - 0.1226
+     - 0.1338
+     - 0.1336
+     - 0.1192
+     - 0.1134
+     - 0.1427
    * - noise_v (nV/rtHz)
      - 0.6403
      - 0.6035
