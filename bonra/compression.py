@@ -14,6 +14,7 @@ FREQUENCIES_HZ = (0.9e9, 2.4e9)
 LEVELS_DBM = tuple(range(-30, -3, 2))
 SETTLE_S = 5e-9
 PERIODS = 12
+STEP_S = 4e-12
 COMPRESSION_DB = 1.0
 
 
@@ -64,7 +65,7 @@ def sweep(runner, frequency):
         amplitude = twotone.source_amplitude(level)
         body = (f"vsource source 0 dc 0 sin(0 {amplitude:.9g} {frequency:g})\n"
                 "rsource source port1 50\ncblock1 port1 rfin 100p\ncpad rfin 0 150f")
-        control = f"tran 1p {stop:.6g} 0 2p\nwrdata {name}.txt v(rfout)"
+        control = f"tran 1p {stop:.6g} 0 {STEP_S:g}\nwrdata {name}.txt v(rfout)"
         runner.bench(name, body, control, [f"{name}.txt"])
         time, (values,) = read_columns(runner.path(f"{name}.txt"), 1)
         gains.append(tone_gain(time, values, frequency, level, SETTLE_S, stop))
