@@ -311,9 +311,9 @@ filtered by a second second-order section, behind an output resistance and capac
 
 The model bench (``python3 -m bonra.model``, bench model of signoff/bonra.toml) fits every
 parameter at each corner with the RF path extracted, prints its largest fit error (at most
-2.7 % in the run above, row model_fit), and then simulates the model on the sparam,
-twotone and noise benches. At tt the model's IIP3 is 0.57 dB above the settled two-tone record of the transistors (doc/twotone_record.rst, -7.52 against -8.09 dBm). It stays within 0.1 dB at the fast corners, and reads 0.9 dB high at ss_cold and 1.1 dB high at ss_hot, where the intercept is highest. In ``signoff run signoff/bonra.toml`` its
-S21 at 2.4 GHz is within 0.09 dB of the transistors' at every corner. The fit holds from 0.3 to 6 GHz. Below 0.3 GHz the model keeps its in-band gain,
+2.5 % in the run above, row model_fit), and then simulates the model on the sparam,
+twotone and noise benches. At tt the model's IIP3 is 0.59 dB above the settled two-tone record of the transistors (doc/twotone_record.rst, -8.01 against -8.60 dBm). It stays within 0.11 dB at the fast corners, and reads 0.9 dB high at ss_cold and 1.2 dB high at ss_hot, where the intercept is highest. In ``signoff run signoff/bonra.toml`` its
+S21 at 2.4 GHz is within 0.17 dB of the transistors' at every corner. The fit holds from 0.3 to 6 GHz. Below 0.3 GHz the model keeps its in-band gain,
 where the transistors roll off, and it has no reverse transmission.
 
 The parameters at each corner, from ``make model_library`` (scripts/model_library.py), which
