@@ -23,7 +23,7 @@
      - 13.6
      - 12.3
      - 
-     - transistors, lna_core, lna_gain, lna_buffer extracted, lna_dac from the schematic
+     - transistors, lna_core, lna_gain, lna_buffer extracted with wiring resistance, lna_dac from the schematic
    * - S11 at the 50 ohm port with 150 fF pad capacitance, highest from 0.5 to 2.5 GHz, transistors
      - at most -7 dB
      - -12
@@ -33,7 +33,7 @@
      - -9.91
      - -9.94
      - 
-     - transistors, lna_core, lna_gain, lna_buffer extracted, lna_dac from the schematic
+     - transistors, lna_core, lna_gain, lna_buffer extracted with wiring resistance, lna_dac from the schematic
    * - Rollett K of the two-port, lowest from 10 MHz to 20 GHz, transistors
      - at least 1
      - 97.2
@@ -43,7 +43,7 @@
      - 90.8
      - 102
      - 
-     - transistors, lna_core, lna_gain, lna_buffer extracted, lna_dac from the schematic
+     - transistors, lna_core, lna_gain, lna_buffer extracted with wiring resistance, lna_dac from the schematic
    * - NF at 2.4 GHz from .noise, source at 290 K, transistors
      - at most 5 dB
      - 4
@@ -53,7 +53,7 @@
      - 4.11
      - 4.79
      - 
-     - transistors, lna_core, lna_gain, lna_buffer extracted, lna_dac from the schematic
+     - transistors, lna_core, lna_gain, lna_buffer extracted with wiring resistance, lna_dac from the schematic
    * - S21 at 2.4 GHz less the gain from a 10 MHz VDD tone to rfout, transistors
      - at least 26 dB
      - 35.9
@@ -63,7 +63,7 @@
      - 35.9
      - 30.2
      - 
-     - transistors, lna_core, lna_gain, lna_buffer extracted, lna_dac from the schematic
+     - transistors, lna_core, lna_gain, lna_buffer extracted with wiring resistance, lna_dac from the schematic
    * - spread of S21 at 2.4 GHz over VDD from 1.14 to 1.32 V at each corner, codes untrimmed, transistors
      - at most 1 dB
      - 0.605
@@ -73,7 +73,7 @@
      - 0.538
      - 0.833
      - 
-     - transistors, lna_core, lna_gain, lna_buffer extracted, lna_dac from the schematic
+     - transistors, lna_core, lna_gain, lna_buffer extracted with wiring resistance, lna_dac from the schematic
    * - phase margin of the replica bias loop, transistors
      - at least 45 deg
      - 59.1
@@ -83,7 +83,7 @@
      - 61.9
      - 71.5
      - 
-     - transistors, lna_core, lna_gain, lna_buffer extracted, lna_dac from the schematic
+     - transistors, lna_core, lna_gain, lna_buffer extracted with wiring resistance, lna_dac from the schematic
    * - time from VDD reaching 90 % on a 1 us ramp until every bias node stays within 10 mV of its final value, transistors
      - at most 10 us
      - 0.723
@@ -93,7 +93,7 @@
      - 0.804
      - 0.893
      - 
-     - transistors, lna_core, lna_gain, lna_buffer extracted, lna_dac from the schematic
+     - transistors, lna_core, lna_gain, lna_buffer extracted with wiring resistance, lna_dac from the schematic
    * - VDD power after start-up, reference current excluded, from a transient, schematic
      - at most 12 mW
      - 11.8
@@ -103,7 +103,7 @@
      - 
      - 
      - 
-     - transistors, lna_core, lna_gain, lna_buffer extracted, lna_dac from the schematic
+     - transistors, lna_core, lna_gain, lna_buffer extracted with wiring resistance, lna_dac from the schematic
    * - gain of a -30 dBm 2.4 GHz tone in a transient of the whole LNA, transistors
      - at least 11 dB
      - 13.1
@@ -113,7 +113,7 @@
      - 
      - 
      - 
-     - transistors, lna_core, lna_gain, lna_buffer extracted, lna_dac from the schematic
+     - transistors, lna_core, lna_gain, lna_buffer extracted with wiring resistance, lna_dac from the schematic
    * - gain of a -30 dBm 2.4 GHz tone in a transient of the whole LNA, transistors
      - at least 11 dB
      - 13.1
@@ -123,7 +123,7 @@
      - 13.8
      - 12.6
      - 
-     - transistors, lna_core, lna_gain, lna_buffer extracted, lna_dac from the schematic
+     - transistors, lna_core, lna_gain, lna_buffer extracted with wiring resistance, lna_dac from the schematic
    * - S21 lowest in band, mean less three sigma over fixed-seed mismatch samples at typical
      - at least 11 dB
      - 
@@ -133,7 +133,7 @@
      - 
      - 
      - tt, 3sigma of 20 samples 12.5
-     - transistors, lna_core, lna_gain, lna_buffer extracted, lna_dac from the schematic
+     - transistors, lna_core, lna_gain, lna_buffer extracted with wiring resistance, lna_dac from the schematic
    * - S11 highest in band, mean plus three sigma over fixed-seed mismatch samples at typical
      - at most -7 dB
      - 
@@ -143,7 +143,7 @@
      - 
      - 
      - tt, 3sigma of 20 samples -10.9
-     - transistors, lna_core, lna_gain, lna_buffer extracted, lna_dac from the schematic
+     - transistors, lna_core, lna_gain, lna_buffer extracted with wiring resistance, lna_dac from the schematic
    * - IIP3 at 2.4 GHz, tones 2.40 and 2.42 GHz, Verilog-A model fitted at the same corner
      - at least -10 dBm
      - -8.01
@@ -153,7 +153,7 @@
      - -9.22
      - -6.27
      - 
-     - model fitted to the transistors, lna_core, lna_gain, lna_buffer extracted, lna_dac from the schematic
+     - model fitted to the transistors, lna_core, lna_gain, lna_buffer extracted with wiring resistance, lna_dac from the schematic
    * - IIP3 at 2.4 GHz, Verilog-A model, stretch goal
      - at least -5 dBm (stretch)
      - -8.01
@@ -163,7 +163,7 @@
      - -9.22
      - -6.27
      - 
-     - model fitted to the transistors, lna_core, lna_gain, lna_buffer extracted, lna_dac from the schematic
+     - model fitted to the transistors, lna_core, lna_gain, lna_buffer extracted with wiring resistance, lna_dac from the schematic
    * - difference between the model's S21 at 2.4 GHz and the transistors' at the same corner, core extracted
      - at most 0.5 dB
      - 0.0359
@@ -173,7 +173,7 @@
      - 0.0846
      - 0.0301
      - 
-     - model fitted to the transistors, lna_core, lna_gain, lna_buffer extracted, lna_dac from the schematic
+     - model fitted to the transistors, lna_core, lna_gain, lna_buffer extracted with wiring resistance, lna_dac from the schematic
    * - largest difference between a watched node after start-up from zero and its operating point, so that start-up into a latched rail fails, transistors
      - at most 10 mV
      - 0.00044
@@ -183,7 +183,7 @@
      - 0.000457
      - 0.000555
      - 
-     - transistors, lna_core, lna_gain, lna_buffer extracted, lna_dac from the schematic
+     - transistors, lna_core, lna_gain, lna_buffer extracted with wiring resistance, lna_dac from the schematic
    * - IIP3 at 2.4 GHz on transistors, two tones of -30 dBm at 2.40 and 2.42 GHz from the operating point, worse product, one beat period after 10 ns, the specification's limit
      - at least -10 dBm
      - -8.54
@@ -193,7 +193,7 @@
      - -9.37
      - -7.33
      - 
-     - transistors, lna_core, lna_gain, lna_buffer extracted, lna_dac from the schematic
+     - transistors, lna_core, lna_gain, lna_buffer extracted with wiring resistance, lna_dac from the schematic
    * - S21 into the mixer load, highest less lowest from 0.5 to 2.5 GHz, transistors
      - at most 3 dB
      - 3.81
@@ -203,7 +203,7 @@
      - 4.7
      - 4.65
      - 
-     - transistors, lna_core, lna_gain, lna_buffer extracted, lna_dac from the schematic
+     - transistors, lna_core, lna_gain, lna_buffer extracted with wiring resistance, lna_dac from the schematic
    * - IIP3 at 0.9 GHz on transistors, two tones of -30 dBm at 0.90 and 0.92 GHz from the operating point, worse product, one beat period after 10 ns, the specification's limit applied in band
      - at least -10 dBm
      - -11
@@ -213,7 +213,7 @@
      - -13.4
      - -9.86
      - 
-     - transistors, lna_core, lna_gain, lna_buffer extracted, lna_dac from the schematic
+     - transistors, lna_core, lna_gain, lna_buffer extracted with wiring resistance, lna_dac from the schematic
    * - S21 lowest in band, mean less three sigma over fixed-seed mismatch samples at every corner
      - at least 11 dB
      - 
@@ -223,7 +223,7 @@
      - 
      - 
      - tt, 3sigma of 20 samples 12.5, ss_cold, 3sigma of 20 samples 11.3, ss_hot, 3sigma of 20 samples 13.2, ff_cold, 3sigma of 20 samples 11.2, ff_hot, 3sigma of 20 samples 13.2, ss_hot_bcs, 3sigma of 20 samples 11.9
-     - transistors, lna_core, lna_gain, lna_buffer extracted, lna_dac from the schematic
+     - transistors, lna_core, lna_gain, lna_buffer extracted with wiring resistance, lna_dac from the schematic
    * - S11 highest in band, mean plus three sigma over fixed-seed mismatch samples at every corner
      - at most -7 dB
      - 
@@ -233,7 +233,7 @@
      - 
      - 
      - tt, 3sigma of 20 samples -10.9, ss_cold, 3sigma of 20 samples -12.1, ss_hot, 3sigma of 20 samples -7.79, ff_cold, 3sigma of 20 samples -11.4, ff_hot, 3sigma of 20 samples -9.31, ss_hot_bcs, 3sigma of 20 samples -9.14
-     - transistors, lna_core, lna_gain, lna_buffer extracted, lna_dac from the schematic
+     - transistors, lna_core, lna_gain, lna_buffer extracted with wiring resistance, lna_dac from the schematic
    * - largest relative error of the model's fits (input, output, gate coupling, gain sections, return paths) at each corner
      - at most 0.05
      - 0.0192
@@ -243,4 +243,4 @@
      - 0.0233
      - 0.0193
      - 
-     - model fitted to the transistors, lna_core, lna_gain, lna_buffer extracted, lna_dac from the schematic
+     - model fitted to the transistors, lna_core, lna_gain, lna_buffer extracted with wiring resistance, lna_dac from the schematic

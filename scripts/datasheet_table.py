@@ -35,8 +35,11 @@ def provenance():
     config = tomllib.loads((ROOT / CONFIG).read_text())
     cells = config["library"]["cells"]
     drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    resistive = all(cell.get("parasitics") == "rc" for cell in config.get("cell", [])
+                    if cell.get("layout"))
     schematic = [cell for cell in cells if cell not in drawn]
-    text = f"{', '.join(drawn)} extracted" if drawn else "every cell from the schematic"
+    how = " with wiring resistance" if resistive else ""
+    text = f"{', '.join(drawn)} extracted{how}" if drawn else "every cell from the schematic"
     if drawn and schematic:
         text += f", {', '.join(schematic)} from the schematic"
     return text
