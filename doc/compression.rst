@@ -1,6 +1,6 @@
 .. This table is written by scripts/compression_record.py (make compression). Do not edit it by hand.
 
-From ``signoff sim signoff/bonra.toml compression --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_hot_bcs -j 6 --out build/compression`` with lna_core, lna_gain, lna_buffer extracted from its layout, lna_dac simulated from the schematic.
+From ``signoff sim signoff/bonra.toml compression --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_hot_bcs -j 6 --out build/compression`` with lna_core, lna_gain, lna_buffer extracted from their layouts (with the resistance of the wiring), lna_dac simulated from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -11,32 +11,32 @@ From ``signoff sim signoff/bonra.toml compression --corner tt,ss_cold,ss_hot,ff_
      - Gain at 2.4 GHz (dB)
      - Input P1dB at 2.4 GHz (dBm)
    * - tt
-     - 16.5
-     - -19.2
-     - 12.9
-     - -17.0
+     - 16.4
+     - -19.3
+     - 13.1
+     - -17.3
    * - ss_cold
-     - 14.7
-     - -17.6
-     - 11.8
-     - -16.7
+     - 14.6
+     - -17.5
+     - 12.0
+     - -17.3
    * - ss_hot
      - 18.7
-     - -20.5
-     - 13.7
-     - -17.3
+     - -20.6
+     - 13.9
+     - -17.5
    * - ff_cold
-     - 14.1
-     - -17.6
+     - 14.0
+     - -17.4
      - 11.7
-     - -16.3
+     - -16.7
    * - ff_hot
      - 17.9
-     - -22.4
-     - 13.6
-     - -19.1
+     - -22.0
+     - 13.8
+     - -19.0
    * - ss_hot_bcs
      - 16.6
-     - -18.8
-     - 12.4
-     - -16.3
+     - -18.9
+     - 12.5
+     - -16.7
