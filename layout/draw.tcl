@@ -377,22 +377,6 @@ proc reach {row net x} {
     rect m3 [expr {min($xa, $x - 0.3)}] $ya [expr {max($xb, $x + 0.3)}] $yb
 }
 
-# Run metal4 up between two metal3 points
-proc riser {x ya yb} {
-    stack $x $ya 3 4
-    stack $x $yb 3 4
-    rect m4 [expr {$x - 0.25}] $ya [expr {$x + 0.25}] $yb
-}
-
-# Join two metal3 points on one vertical, through metal4 unless they are close
-proc link {x ya yb} {
-    if {abs($yb - $ya) < 1.5} {
-        rect m3 [expr {$x - 0.25}] [expr {min($ya, $yb) - 0.25}] [expr {$x + 0.25}] [expr {max($ya, $yb) + 0.25}]
-    } else {
-        riser $x $ya $yb
-    }
-}
-
 # Drop a via2 on a resistor head and return its centre
 proc head {box} {
     lassign [centre $box] x y

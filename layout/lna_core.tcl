@@ -284,8 +284,8 @@ rungs [expr {$x_col2 + 0.05}] $nx_y0 $nx_x2 $nx_y2 3 4 3.0
 # Wire xr from the Mn1r drain lane up to the Mp1r drain lane on metal5, over the x straps
 lassign [lane $n1 xr] - nr_y1 - nr_y2
 lassign [lane $p xr] - pr_y1 - pr_y2
-stack $xr_x [mid $nr_y1 $nr_y2] 3 5
-stack $xr_x [mid $pr_y1 $pr_y2] 3 5
+array $xr_x [mid $nr_y1 $nr_y2] 3 5 4.5
+array $xr_x [mid $pr_y1 $pr_y2] 3 5 4.5
 rect m5 [expr {$xr_x - 0.25}] [mid $nr_y1 $nr_y2] [expr {$xr_x + 0.25}] [mid $pr_y1 $pr_y2]
 
 # Wire vss from the Mn1 source lane to the Mfs source lane on a plate, tie both rings, and take the
