@@ -4,11 +4,11 @@ import argparse
 import pathlib
 import re
 import shlex
-import subprocess
 import sys
 import tomllib
 
 from rst import list_table
+from simulated import run
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CELLS = ["lna_core", "lna_gain", "lna_buffer"]
@@ -29,15 +29,8 @@ def bench(cell):
 
 def measure(cell, out):
     """Run the series bench at tt and read what it printed."""
-    command = ["signoff", "sim", f"signoff/{cell}.toml", "series", "--corner", "tt",
-               "--out", f"{out}/{cell}"]
-    print("series_table: " + " ".join(command), flush=True)
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    print(result.stdout, end="", flush=True)
-
-    # A missed row still prints its figures; a failed bench does not
-    if "exited with" in result.stdout or "can't" in result.stdout:
-        raise SystemExit(f"series_table: the series bench of {cell} failed")
+    run(["signoff", "sim", f"signoff/{cell}.toml", "series", "--corner", "tt",
+         "--out", f"{out}/{cell}"], "series_table", missed_ok=True)
     log = ROOT / out / cell / "spec" / "series" / "tt" / "command.log"
     if not log.is_file():
         raise SystemExit(f"series_table: no {log}")

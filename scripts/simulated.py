@@ -30,12 +30,17 @@ def describe(stdout, config="signoff/bonra.toml"):
             f"{', '.join(schematic)} simulated from the schematic")
 
 
-def run(command, who):
-    """Run a signoff sim command from the project's root, and stop on a failed bench."""
+def run(command, who, missed_ok=False):
+    """Run a signoff sim command from the project's root, and stop on a failed bench.
+
+    signoff sim exits 1 on a missed row too; with missed_ok that alone does not stop the record.
+    """
     print(f"{who}: " + " ".join(command), flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     print(result.stdout, end="", flush=True)
-    if result.returncode != 0 or "exited with" in result.stdout:
+    allowed = (0, 1) if missed_ok else (0,)
+    if (result.returncode not in allowed or "exited with" in result.stdout
+            or "not measured" in result.stdout):
         print(result.stderr, end="", file=sys.stderr)
         raise SystemExit(f"{who}: signoff sim failed")
     return result.stdout
