@@ -263,8 +263,10 @@ from their layouts and lna_dac from its schematic.
    * - G7
      - lna_dac's Cloc, Clp, Cvbb and Cc exceed the 5625 um2 of rule MIM.g.
      - minor
-     - Open. lna_dac is not drawn yet, and its capacitors are split when it is.
-     - the next work, when lna_dac is drawn
+     - Split in the schematic into devices of the same total area, each within the rule:
+       Cloc into five of 80 by 64 um, Clp and Cvbb into four of 70 by 70 um each, and Cc
+       into two of 82 by 41 um. lna_dac's layout draws them the same way when it is drawn.
+     - every row of signoff/bonra.toml (lna_dac from its schematic)
    * - G8
      - The model's return paths on fixed poles hide the header's output impedance and
        Mp1's transconductance.

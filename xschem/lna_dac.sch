@@ -208,10 +208,6 @@ C {lab_pin.sym} 360 1440 0 0 {name=l120 sig_type=std_logic lab=lev}
 C {lab_pin.sym} 400 1470 0 1 {name=l121 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 400 1440 0 1 {name=l122 sig_type=std_logic lab=vss}
 T {level diode, sets rfout near 0.36 V} 320 1490 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 760 1440 0 0 {name=Cvbb model=cap_cmim w=140u l=140u m=1 spiceprefix=X}
-C {lab_pin.sym} 760 1410 0 0 {name=l123 sig_type=std_logic lab=vbb}
-C {lab_pin.sym} 760 1470 0 0 {name=l124 sig_type=std_logic lab=vss}
-T {29 pF, vbb moves rfout one for one} 700 1490 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1140 1440 0 0 {name=Mpga l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1160 1470 0 1 {name=l125 sig_type=std_logic lab=ga}
 C {lab_pin.sym} 1120 1440 0 0 {name=l126 sig_type=std_logic lab=pb}
@@ -274,24 +270,12 @@ C {sg13g2_pr/rsil.sym} 1140 1920 0 0 {name=Rlp w=0.5u l=350u model=rsil body=vss
 C {lab_pin.sym} 1140 1890 0 0 {name=l163 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 1140 1950 0 0 {name=l164 sig_type=std_logic lab=vf}
 T {4.8 kohm, low-pass on vrep} 1080 1970 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1520 1920 0 0 {name=Clp model=cap_cmim w=140u l=140u m=1 spiceprefix=X}
-C {lab_pin.sym} 1520 1890 0 0 {name=l165 sig_type=std_logic lab=vf}
-C {lab_pin.sym} 1520 1950 0 0 {name=l166 sig_type=std_logic lab=vss}
-T {29 pF, low-pass near 1.1 MHz} 1460 1970 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2160 0 0 {name=Mh l=0.4u w=3000u ng=300 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2190 0 1 {name=l167 sig_type=std_logic lab=vloc}
 C {lab_pin.sym} -20 2160 0 0 {name=l168 sig_type=std_logic lab=hg}
 C {lab_pin.sym} 20 2130 0 1 {name=l169 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 2160 0 1 {name=l170 sig_type=std_logic lab=vdd}
 T {header, 5.5 mA at 0.15 V or more of Vsd} -60 2210 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 380 2160 0 0 {name=Cc model=cap_cmim w=82u l=82u m=1 spiceprefix=X}
-C {lab_pin.sym} 380 2130 0 0 {name=l171 sig_type=std_logic lab=hg}
-C {lab_pin.sym} 380 2190 0 0 {name=l172 sig_type=std_logic lab=vdd}
-T {10 pF to vdd, gate follows vdd} 320 2210 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 760 2160 0 0 {name=Cloc model=cap_cmim w=160u l=160u m=1 spiceprefix=X}
-C {lab_pin.sym} 760 2130 0 0 {name=l173 sig_type=std_logic lab=vloc}
-C {lab_pin.sym} 760 2190 0 0 {name=l174 sig_type=std_logic lab=vss}
-T {38 pF on vloc for the second pole} 700 2210 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=Mpg l=1u w=430u ng=43 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2430 0 1 {name=l175 sig_type=std_logic lab=vbgd}
 C {lab_pin.sym} -20 2400 0 0 {name=l176 sig_type=std_logic lab=pd}
@@ -316,3 +300,63 @@ C {sg13g2_pr/cap_cmim.sym} 1520 2400 0 0 {name=Cvbg model=cap_cmim w=58u l=58u m
 C {lab_pin.sym} 1520 2370 0 0 {name=l187 sig_type=std_logic lab=vbg}
 C {lab_pin.sym} 1520 2430 0 0 {name=l188 sig_type=std_logic lab=vss}
 T {5 pF on vbg} 1460 2450 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2640 0 0 {name=Cvbb1 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 2610 0 0 {name=l189 sig_type=std_logic lab=vbb}
+C {lab_pin.sym} 0 2670 0 0 {name=l190 sig_type=std_logic lab=vss}
+T {29 pF in four, vbb moves rfout one for one} -60 2690 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 380 2640 0 0 {name=Cvbb2 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {lab_pin.sym} 380 2610 0 0 {name=l191 sig_type=std_logic lab=vbb}
+C {lab_pin.sym} 380 2670 0 0 {name=l192 sig_type=std_logic lab=vss}
+T {part 2 of 4, one MIM may not exceed 5625 um2} 320 2690 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 760 2640 0 0 {name=Cvbb3 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {lab_pin.sym} 760 2610 0 0 {name=l193 sig_type=std_logic lab=vbb}
+C {lab_pin.sym} 760 2670 0 0 {name=l194 sig_type=std_logic lab=vss}
+T {part 3 of 4, one MIM may not exceed 5625 um2} 700 2690 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1140 2640 0 0 {name=Cvbb4 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {lab_pin.sym} 1140 2610 0 0 {name=l195 sig_type=std_logic lab=vbb}
+C {lab_pin.sym} 1140 2670 0 0 {name=l196 sig_type=std_logic lab=vss}
+T {part 4 of 4, one MIM may not exceed 5625 um2} 1080 2690 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2880 0 0 {name=Clp1 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 2850 0 0 {name=l197 sig_type=std_logic lab=vf}
+C {lab_pin.sym} 0 2910 0 0 {name=l198 sig_type=std_logic lab=vss}
+T {29 pF in four, low-pass near 1.1 MHz} -60 2930 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 380 2880 0 0 {name=Clp2 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {lab_pin.sym} 380 2850 0 0 {name=l199 sig_type=std_logic lab=vf}
+C {lab_pin.sym} 380 2910 0 0 {name=l200 sig_type=std_logic lab=vss}
+T {part 2 of 4, one MIM may not exceed 5625 um2} 320 2930 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 760 2880 0 0 {name=Clp3 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {lab_pin.sym} 760 2850 0 0 {name=l201 sig_type=std_logic lab=vf}
+C {lab_pin.sym} 760 2910 0 0 {name=l202 sig_type=std_logic lab=vss}
+T {part 3 of 4, one MIM may not exceed 5625 um2} 700 2930 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1140 2880 0 0 {name=Clp4 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {lab_pin.sym} 1140 2850 0 0 {name=l203 sig_type=std_logic lab=vf}
+C {lab_pin.sym} 1140 2910 0 0 {name=l204 sig_type=std_logic lab=vss}
+T {part 4 of 4, one MIM may not exceed 5625 um2} 1080 2930 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 0 3120 0 0 {name=Cc1 model=cap_cmim w=82u l=41u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 3090 0 0 {name=l205 sig_type=std_logic lab=hg}
+C {lab_pin.sym} 0 3150 0 0 {name=l206 sig_type=std_logic lab=vdd}
+T {10 pF to vdd in two, gate follows vdd} -60 3170 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 380 3120 0 0 {name=Cc2 model=cap_cmim w=82u l=41u m=1 spiceprefix=X}
+C {lab_pin.sym} 380 3090 0 0 {name=l207 sig_type=std_logic lab=hg}
+C {lab_pin.sym} 380 3150 0 0 {name=l208 sig_type=std_logic lab=vdd}
+T {part 2 of 2, one MIM may not exceed 5625 um2} 320 3170 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 0 3360 0 0 {name=Cloc1 model=cap_cmim w=80u l=64u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 3330 0 0 {name=l209 sig_type=std_logic lab=vloc}
+C {lab_pin.sym} 0 3390 0 0 {name=l210 sig_type=std_logic lab=vss}
+T {38 pF on vloc in five, for the second pole} -60 3410 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 380 3360 0 0 {name=Cloc2 model=cap_cmim w=80u l=64u m=1 spiceprefix=X}
+C {lab_pin.sym} 380 3330 0 0 {name=l211 sig_type=std_logic lab=vloc}
+C {lab_pin.sym} 380 3390 0 0 {name=l212 sig_type=std_logic lab=vss}
+T {part 2 of 5, one MIM may not exceed 5625 um2} 320 3410 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 760 3360 0 0 {name=Cloc3 model=cap_cmim w=80u l=64u m=1 spiceprefix=X}
+C {lab_pin.sym} 760 3330 0 0 {name=l213 sig_type=std_logic lab=vloc}
+C {lab_pin.sym} 760 3390 0 0 {name=l214 sig_type=std_logic lab=vss}
+T {part 3 of 5, one MIM may not exceed 5625 um2} 700 3410 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1140 3360 0 0 {name=Cloc4 model=cap_cmim w=80u l=64u m=1 spiceprefix=X}
+C {lab_pin.sym} 1140 3330 0 0 {name=l215 sig_type=std_logic lab=vloc}
+C {lab_pin.sym} 1140 3390 0 0 {name=l216 sig_type=std_logic lab=vss}
+T {part 4 of 5, one MIM may not exceed 5625 um2} 1080 3410 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1520 3360 0 0 {name=Cloc5 model=cap_cmim w=80u l=64u m=1 spiceprefix=X}
+C {lab_pin.sym} 1520 3330 0 0 {name=l217 sig_type=std_logic lab=vloc}
+C {lab_pin.sym} 1520 3390 0 0 {name=l218 sig_type=std_logic lab=vss}
+T {part 5 of 5, one MIM may not exceed 5625 um2} 1460 3410 0 0 0.18 0.18 {}
