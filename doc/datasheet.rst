@@ -40,7 +40,7 @@ header).
 Ports and pin levels
 --------------------
 
-The levels are those of the operating point at tt (1.20 V, 27 C) with the codes at nominal.
+The levels are those of the operating point at tt (1.20 V, 27 C) with the codes at nominal, as the startup bench of ``signoff run signoff/bonra.toml`` settles them.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ The levels are those of the operating point at tt (1.20 V, 27 C) with the codes 
      - Use
    * - rfin
      - in
-     - 0.58 V DC, self-biased
+     - 0.62 V DC, self-biased
      - RF input. Connect it through a DC block. The pad (150 fF) is on this net.
    * - rfout
      - out
@@ -134,10 +134,10 @@ Every row of the specification is met at every corner, with lna_core, lna_gain a
 extracted from their layouts with the resistance and capacitance of their wiring and lna_dac
 from its schematic. The figures below are the worst over the six corners from
 ``signoff run signoff/bonra.toml``. Gain into the mixer is at least 11.5 dB from 0.5 to
-2.5 GHz (ff_cold), S11 at most -8.34 dB (ss_hot), NF at 2.4 GHz at most 4.79 dB (ss_hot_bcs),
+2.5 GHz (ff_cold), S11 at most -8.33 dB (ss_hot), NF at 2.4 GHz at most 4.80 dB (ss_hot_bcs),
 ripple rejection at 10 MHz at least 29.0 dB (ss_hot) and the S21 change over supply at most
-0.86 dB (ss_hot). IIP3 at 2.4 GHz is at least -9.37 dBm on the transistors and -9.22 dBm on
-the model (ff_hot). The supply power is 11.84 mW at tt. Two rows of the project's own are
+0.85 dB (ss_hot). IIP3 at 2.4 GHz is at least -9.36 dBm on the transistors and -9.21 dBm on
+the model (ff_hot). The supply power is 11.82 mW at tt. Two rows of the project's own are
 missed: S21 spans up to 5.6 dB across the band (ss_hot, limit 3 dB), and IIP3 at 0.9 GHz is
 -13.4 dBm at ff_hot (limit -10 dBm). Both stand in signoff/pending. The stretch goal of -5 dBm
 for IIP3 is missed.
@@ -244,7 +244,9 @@ lna_core, lna_gain and lna_buffer are drawn, each by its own Magic script in lay
 shared file of drawing procedures (layout/draw.tcl). lna_dac is simulated from its schematic
 with estimated wire loads. Each drawn cell passes its own configuration of kind analog on its
 resistive netlist, with zero DRC errors, an LVS match, one row on the cell alone and rows on the
-series resistance of the nets that carry a stage's current or the RF signal.
+series resistance of the nets that carry a stage's current or the RF signal. The area, the wiring
+capacitance and the row below come from ``signoff run signoff/CELL.toml`` of each cell, and the
+series table from ``make series_table`` (the series bench of each configuration at tt).
 
 .. list-table::
    :header-rows: 1
@@ -274,7 +276,8 @@ current shared equally among them, the resistance to the farthest terminal, and 
 capacitance. The farthest terminal of rfin, x and the gate nets is the end of a bias resistor,
 which carries no current. The replica's nets (vrep, sr, gr) are drawn at about ten times the
 resistance of the stage's nets that they copy, so that the stages draw ten times the replica's
-current (9.8 for the inverter and 9.9 for the gain stage at tt, bench ratios).
+current (9.8 for the inverter and 9.9 for the gain stage at tt, from
+``signoff sim signoff/bonra.toml ratios --corner tt``).
 
 .. include:: series_resistance.rst
 

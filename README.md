@@ -21,26 +21,26 @@ Every figure below comes from `signoff run signoff/bonra.toml`, with lna_core, l
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
 | S21 into the mixer, lowest from 0.5 to 2.5 GHz | at least 11 dB | 11.5 dB | ff_cold |
-| S11, highest from 0.5 to 2.5 GHz | at most -7 dB | -8.34 dB | ss_hot |
+| S11, highest from 0.5 to 2.5 GHz | at most -7 dB | -8.33 dB | ss_hot |
 | Rollett K, lowest from 10 MHz to 20 GHz | at least 1 | 87 | ss_hot |
-| NF at 2.4 GHz | at most 5 dB | 4.79 dB | ss_hot_bcs |
+| NF at 2.4 GHz | at most 5 dB | 4.80 dB | ss_hot_bcs |
 | Ripple rejection, 10 MHz on VDD against S21 at 2.4 GHz | at least 26 dB | 29.0 dB | ss_hot |
-| S21 change at 2.4 GHz over 1.14 to 1.32 V, codes untrimmed | at most 1 dB | 0.86 dB | ss_hot |
+| S21 change at 2.4 GHz over 1.14 to 1.32 V, codes untrimmed | at most 1 dB | 0.85 dB | ss_hot |
 | Replica loop phase margin | at least 45 deg | 56 deg | ff_cold |
 | Start-up to 10 mV of final | at most 10 us | 1.16 us | ss_hot |
-| Supply power, reference excluded | at most 12 mW | 11.84 mW | tt |
+| Supply power, reference excluded | at most 12 mW | 11.82 mW | tt |
 | Gain of a -30 dBm tone after power-up (transient) | at least 11 dB | 11.7 dB (13.1 dB at tt) | ff_cold |
 | S21 over 20 mismatch samples, mean less 3 sigma | at least 11 dB | 12.5 dB | tt |
-| S11 over 20 mismatch samples, mean plus 3 sigma | at most -7 dB | -10.9 dB | tt |
-| IIP3 at 2.4 GHz, model | at least -10 dBm | -9.22 dBm | ff_hot |
-| IIP3 at 2.4 GHz, model, stretch (printed, not gating) | at least -5 dBm | -9.22 dBm, missed | ff_hot |
+| S11 over 20 mismatch samples, mean plus 3 sigma | at most -7 dB | -10.8 dB | tt |
+| IIP3 at 2.4 GHz, model | at least -10 dBm | -9.21 dBm | ff_hot |
+| IIP3 at 2.4 GHz, model, stretch (printed, not gating) | at least -5 dBm | -9.21 dBm, missed | ff_hot |
 | Model against transistors, S21 at 2.4 GHz | at most 0.5 dB | 0.17 dB | ss_hot |
-| Settled start-up state against the operating point (own row) | at most 10 mV | 0.001 mV | ss_hot_bcs |
-| IIP3 at 2.4 GHz on transistors, CI bench (own row) | at least -10 dBm | -9.37 dBm | ff_hot |
-| S21 flatness, highest less lowest from 0.5 to 2.5 GHz (own row) | at most 3 dB | 5.60 dB, missed | ss_hot |
+| Settled start-up state against the operating point (own row) | at most 10 mV | 0.001 mV | ss_cold |
+| IIP3 at 2.4 GHz on transistors, CI bench (own row) | at least -10 dBm | -9.36 dBm | ff_hot |
+| S21 flatness, highest less lowest from 0.5 to 2.5 GHz (own row) | at most 3 dB | 5.62 dB, missed | ss_hot |
 | IIP3 at 0.9 GHz on transistors (own row) | at least -10 dBm | -13.4 dBm, missed | ff_hot |
-| S21 over 20 mismatch samples at every corner, mean less 3 sigma (own row) | at least 11 dB | 11.17 dB | ff_cold |
-| S11 over 20 mismatch samples at every corner, mean plus 3 sigma (own row) | at most -7 dB | -7.79 dB | ss_hot |
+| S21 over 20 mismatch samples at every corner, mean less 3 sigma (own row) | at least 11 dB | 11.18 dB | ff_cold |
+| S11 over 20 mismatch samples at every corner, mean plus 3 sigma (own row) | at most -7 dB | -7.80 dB | ss_hot |
 | Largest relative error of the model's fits (own row) | at most 0.05 | 0.025 | ss_hot |
 
 The verdict is SIGNOFF OPEN: the flatness and low-band intercept rows are missed and stand in signoff/pending with their best figures, and doc/design_failures.rst records the attempts. The crossings of the specification's ranges, run once outside CI by `make crossings`, are in doc/crossings.rst, the settled two-tone record of `make twotone` in doc/twotone_record.rst, and the compression points of `make compression` in doc/compression.rst. The drawn core passes `signoff run signoff/lna_core.toml` with S11 of -10.5 dB at ff_hot with the core alone, the drawn gain stage passes `signoff run signoff/lna_gain.toml` with a gain rise of 1.00 dB at ss_cold, and the drawn buffer passes `signoff run signoff/lna_buffer.toml` with a gain of -2.82 dB at ff_hot, each on its resistive netlist, with no DRC error, an LVS match, and every net that carries a stage's current or the RF signal within its series resistance row (doc/series_resistance.rst). signoff/pending lists what is not met or not built yet, with the reason for each.
