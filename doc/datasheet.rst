@@ -276,7 +276,7 @@ current shared equally among them, the resistance to the farthest terminal, and 
 capacitance. The farthest terminal of rfin, x and the gate nets is the end of a bias resistor,
 which carries no current. The replica's nets (vrep, sr, gr) are drawn at about ten times the
 resistance of the stage's nets that they copy, so that the stages draw ten times the replica's
-current (9.8 for the inverter and 9.9 for the gain stage at tt, from
+current (9.7 for the inverter and 9.9 for the gain stage at tt, from
 ``signoff sim signoff/bonra.toml ratios --corner tt``).
 
 .. include:: series_resistance.rst

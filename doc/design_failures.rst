@@ -320,7 +320,7 @@ into the inverter (3.22 mA instead of 2.69 mA), the supply power at tt rose to 1
 ripple rejection at ss_hot fell to 25.4 dB (bench ratios, startup and ripple). The replica's
 nets were drawn with via arrays and contact rows at both ends of Rgr and Rsr, so that their
 wiring is about ten times the stage's (sr 7.1 ohm, gr 9.9 ohm, vrep 2.4 ohm). The main to
-replica ratio is now 9.8 for the inverter and 9.9 for the gain stage at tt.
+replica ratio is now 9.7 for the inverter and 9.9 for the gain stage at tt.
 
 Noise and gain lost to the redrawn core
 ---------------------------------------
