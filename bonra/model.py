@@ -271,9 +271,11 @@ def drain_load(runner, op, state):
     step = 20e-6
     runner.bench("load_dc", f"{state}\nvin rfin 0 dc {op['rfin']:.9g}\n"
                  f"vx {X_NET} 0 dc {op[X_NET]:.9g}\niload {G_NET} 0 dc 0",
-                 f"dc iload {-step:g} {step:g} {step:g}\nwrdata load_dc.txt v({G_NET})",
+                 f"dc {sweep_words('iload', 0.0, step, 3)}\nwrdata load_dc.txt v({G_NET})",
                  ["load_dc.txt"])
     current, (drain,) = read_columns(runner.path("load_dc.txt"), 1)
+    if len(current) != 3:
+        raise ModelError(f"load_dc: {len(current)} points, expected 3")
     z_dc = abs((drain[-1] - drain[0]) / (current[-1] - current[0]))
     if not 0 < z_rf < z_dc:
         raise ModelError(f"drain load of {z_rf:.4g} ohm at 2.4 GHz against {z_dc:.4g} ohm "
@@ -281,15 +283,26 @@ def drain_load(runner, op, state):
     return 1 / (1 / z_rf - 1 / z_dc)
 
 
+def sweep_words(source, centre, span, points):
+    """ngspice DC sweep words for points evenly spaced from centre - span to centre + span.
+
+    ngspice steps while the value stays at most the stop, so a stop written at the last
+    point can round a few nV short and drop it. The stop is put half a step past it.
+    """
+    if points < 2 or not span > 0:
+        raise ModelError(f"sweep of {source}: {points} points over {span:g} V")
+    step = 2 * span / (points - 1)
+    start = centre - span
+    return f"{source} {start:.9g} {start + (points - 0.5) * step:.9g} {step:.9g}"
+
+
 def static_sweep(runner, op, state, holds_vloc, r_source):
     """DC sweep of the input and x together in the RF state, and the currents that it moves."""
     rfin, x = op["rfin"], op[X_NET]
-    steps = SWEEP_STEPS - 1
     runner.bench("sweep", f"{state}\n.option reltol=1e-6 vntol=1e-9\n"
                  f"vin rfin 0 dc {rfin:.9g}\nvx {X_NET} 0 dc {x:.9g}",
-                 f"dc vin {rfin - INPUT_SPAN_V:.9g} {rfin + INPUT_SPAN_V:.9g} "
-                 f"{2 * INPUT_SPAN_V / steps:.9g} vx {x - X_SPAN_V:.9g} {x + X_SPAN_V:.9g} "
-                 f"{2 * X_SPAN_V / steps:.9g}\n"
+                 f"dc {sweep_words('vin', rfin, INPUT_SPAN_V, SWEEP_STEPS)} "
+                 f"{sweep_words('vx', x, X_SPAN_V, SWEEP_STEPS)}\n"
                  f"wrdata sweep.txt i(vx) v(rfout) v({SOURCE_NET}) "
                  + " ".join(f"i({name})" for name in holds_vloc), ["sweep.txt"])
     vin, (into_x, out, source, *holds) = read_columns(runner.path("sweep.txt"),
