@@ -6,7 +6,7 @@
 * codes tied to the rails, dac 8 and fb 4, the DAC sensing its own vloc as no core is here
 * With no replica on vrep the loop takes vloc to vdd, which leaves vbb and bbn where they are.
 xbuf g rfout vbb bbn vdd 0 lna_buffer
-xdac vdd 0 iref 0 0 0 vdd 0 0 vdd vrep vloc vloc vgp fbn vbb bbn vbg lna_dac
+xdac vdd 0 iref 0 0 0 vdd 0 0 vdd vrep vloc vloc vgp fbn vbb bbn vbg vrep lna_dac
 
 vsup vsup 0 dc {vdd}
 

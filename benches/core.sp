@@ -4,9 +4,9 @@
 .include build/xschem/lna_dac.spice
 
 * codes tied to the rails, dac 8 and fb 4, vloc sensed at the core as at the top level
-xcore rfin x vloc vrep vgp fbn vbg 0 vsense lna_core
+xcore rfin x vloc vrep vgp fbn vbg 0 vsense vrsense lna_core
 xgain x g vloc vbg 0 lna_gain
-xdac vdd 0 iref 0 0 0 vdd 0 0 vdd vrep vloc vsense vgp fbn vbb bbn vbg lna_dac
+xdac vdd 0 iref 0 0 0 vdd 0 0 vdd vrep vloc vsense vgp fbn vbb bbn vbg vrsense lna_dac
 
 * supply through 1 ohm, reference current with its source impedance
 vsup vsup 0 dc {vdd}

@@ -11,7 +11,7 @@
 * decoupling to this row. g sits about 0.3 V above the top level's, and vbg still sets the current.
 xgain x g vdd vbg 0 lna_gain
 xbuf g rfout vbb bbn vdd 0 lna_buffer
-xdac vdd 0 iref 0 0 0 vdd 0 0 vdd vrep vloc vloc vgp fbn vbb bbn vbg lna_dac
+xdac vdd 0 iref 0 0 0 vdd 0 0 vdd vrep vloc vloc vgp fbn vbb bbn vbg vrep lna_dac
 
 vsup vsup 0 dc {vdd}
 

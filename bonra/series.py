@@ -42,8 +42,8 @@ def value(text):
 
 
 def elements(cell):
-    """Wire resistors, device terminals and wiring capacitors of one subcircuit."""
-    resistors, terminals, capacitors = [], [], []
+    """Wire resistors, device terminals, MOS gate nodes and wiring capacitors of one subcircuit."""
+    resistors, terminals, capacitors, gates = [], [], [], {}
     for fields in cell["lines"]:
         kind = fields[0][0].lower()
         nodes = [field for field in fields[1:] if "=" not in field]
@@ -59,13 +59,20 @@ def elements(cell):
             if model not in TERMINALS:
                 raise SeriesError(f"{fields[0]}: unknown device {model}")
             terminals += [(nodes[index], fields[0], model) for index in TERMINALS[model]]
+            if model.startswith("sg13_lv_"):
+                gates[fields[0]] = nodes[1]
         elif kind == "c":
             if len(nodes) < 3:
                 raise SeriesError(f"capacitor {fields[0]} has no value")
             capacitors.append((nodes[0], nodes[1], value(nodes[2])))
         else:
             raise SeriesError(f"unexpected element {fields[0]}")
-    return resistors, terminals, capacitors
+    return resistors, terminals, capacitors, gates
+
+
+def on_net(node, net):
+    """Whether a node of a resistive extraction is a piece of net."""
+    return node == net or node.startswith(net + "__")
 
 
 def net_nodes(port, resistors):
@@ -138,12 +145,26 @@ def measure(text, cell_name, nets):
     if cell_name not in cells:
         raise SeriesError(f"no subcircuit {cell_name} in the netlist")
     cell = cells[cell_name]
-    resistors, terminals, capacitors = elements(cell)
+    resistors, terminals, capacitors, gates = elements(cell)
     results = {}
     for net in nets:
         name, _, driver = net.partition(":")
+        port, _, gate = name.partition("@")
+        name = f"{port}_{gate}" if gate else port
         if name in results:
             raise SeriesError(f"net {name} is asked for twice")
+
+        # A port's path to the channels of the MOS gated by one net, as a header's
+        if gate:
+            if driver or port not in cell["ports"]:
+                raise SeriesError(f"{cell_name} has no port {port}")
+            channels = [(node, device, model) for node, device, model in terminals
+                        if device in gates and on_net(gates[device], gate)]
+            if not channels:
+                raise SeriesError(f"{cell_name}: no MOS gated by {gate}")
+            results[name] = resistance(port, resistors, channels) + (
+                capacitance(port, resistors, capacitors),)
+            continue
         if not driver:
             if name not in cell["ports"]:
                 raise SeriesError(f"{cell_name} has no port {name}")
@@ -153,7 +174,7 @@ def measure(text, cell_name, nets):
 
         # An inner net is measured from the terminal of its driving device
         found = [(node, device) for node, device, model in terminals
-                 if model == driver and (node == name or node.startswith(name + "__"))]
+                 if model == driver and on_net(node, name)]
         if len(found) != 1:
             raise SeriesError(f"{cell_name}: {len(found)} {driver} terminals on net {name}, "
                               "not one")
@@ -169,7 +190,8 @@ def main(argv=None):
         description="Print the series resistance from each port to the devices on its net.")
     parser.add_argument("cell", help="subcircuit of the drawn cell")
     parser.add_argument("nets", nargs="+",
-                        help="ports to measure, or NET:MODEL for an inner net driven by MODEL")
+                        help="ports to measure, NET:MODEL for an inner net driven by MODEL, or "
+                             "PORT@GATE for the channels of the MOS gated by GATE")
     parser.add_argument("--netlist", help="resistive netlist (default $SIGNOFF_NETLIST)")
     args = parser.parse_args(argv)
     try:

@@ -112,3 +112,32 @@ def test_command_fails_on_missing_or_garbled_input():
     assert result.returncode != 0 and figure_lines(result.stdout) == []
     result = run_module("bonra.series", "garbled", "a", "--netlist", str(LADDER))
     assert result.returncode != 0 and figure_lines(result.stdout) == []
+
+
+def test_header_path_counts_its_own_channels_only():
+    text = """.subckt dac vdd vloc vss
+R1 vdd vdd__n1 1
+R2 vdd__n1 vdd__s1 2
+R3 vdd__n1 vdd__s2 4
+R4 vdd vdd__m 10
+X1 vloc hg__a vdd__s1 vdd__s1 sg13_lv_pmos w=10u l=0.4u
+X2 vloc hg__b vdd__s2 vdd__s2 sg13_lv_pmos w=10u l=0.4u
+X3 pd pd vdd__m vdd__m sg13_lv_pmos w=8u l=1u
+X4 hg__a vdd__m cap_cmim w=10u l=10u
+R5 hg hg__a 1
+R6 hg hg__b 1
+.ends
+"""
+    results = series.measure(text, "dac", ["vdd@hg", "vdd"])
+    shared, largest, count, _ = results["vdd_hg"]
+    # two sources 2 and 4 ohm past a common 1 ohm: 1 + (2 + 4) / 4
+    assert shared == pytest.approx(2.5)
+    assert largest == pytest.approx(5.0)
+    assert count == 2
+    assert results["vdd"][2] == 4
+    assert results["vdd"][0] > shared
+
+
+def test_header_path_without_its_gate_fails():
+    with pytest.raises(series.SeriesError, match="no MOS gated by hg"):
+        series.measure(star((1, 2)), "star", ["hub@hg"])

@@ -26,6 +26,7 @@ C {lab_pin.sym} 140 -10 0 1 {name=l6 sig_type=std_logic lab=fbn}
 C {lab_pin.sym} 140 10 0 1 {name=l45 sig_type=std_logic lab=vbg}
 C {lab_pin.sym} 140 30 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 140 50 0 1 {name=l48 sig_type=std_logic lab=vsense}
+C {lab_pin.sym} 140 70 0 1 {name=l49 sig_type=std_logic lab=vrsense}
 T {input stage, feedback and replica} -60 90 0 0 0.18 0.18 {}
 C {lna_gain.sym} 380 0 0 0 {name=xgain}
 C {lab_pin.sym} 240 -20 0 0 {name=l8 sig_type=std_logic lab=x}
@@ -61,6 +62,7 @@ C {lab_pin.sym} 1280 20 0 1 {name=l32 sig_type=std_logic lab=fbn}
 C {lab_pin.sym} 1280 40 0 1 {name=l33 sig_type=std_logic lab=vbb}
 C {lab_pin.sym} 1280 60 0 1 {name=l34 sig_type=std_logic lab=bbn}
 C {lab_pin.sym} 1280 80 0 1 {name=l47 sig_type=std_logic lab=vbg}
+C {lab_pin.sym} 1280 100 0 1 {name=l50 sig_type=std_logic lab=vrsense}
 T {bias, IDAC, EA and header, vloc sensed at the core} 1080 50 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cpara.sym} 1520 0 0 0 {name=Wrfin model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l35 sig_type=std_logic lab=rfin}

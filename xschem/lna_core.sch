@@ -13,6 +13,7 @@ C {ipin.sym} -400 150 0 0 {name=p6 lab=fbn}
 C {ipin.sym} -400 180 0 0 {name=p8 lab=vbg}
 C {iopin.sym} -400 210 0 0 {name=p7 lab=vss}
 C {opin.sym} -400 240 0 0 {name=p9 lab=vsense}
+C {opin.sym} -400 270 0 0 {name=p10 lab=vrsense}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mn1 l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=x}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=rfin}
@@ -115,3 +116,7 @@ C {sg13g2_pr/cap_cmim.sym} 380 960 0 0 {name=Cdec4 model=cap_cmim w=14u l=18u m=
 C {lab_pin.sym} 380 930 0 0 {name=l61 sig_type=std_logic lab=vloc}
 C {lab_pin.sym} 380 990 0 0 {name=l62 sig_type=std_logic lab=vss}
 T {0.4 pF, right of the gap under Cf, bottom plate on vss} 320 1010 0 0 0.18 0.18 {}
+C {sg13g2_pr/rsil.sym} 760 960 0 0 {name=Rrsense w=0.5u l=10u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 760 930 0 0 {name=l63 sig_type=std_logic lab=vrep}
+C {lab_pin.sym} 760 990 0 0 {name=l64 sig_type=std_logic lab=vrsense}
+T {140 ohm, carries no current, takes vrep at the Mp1r sources to the error amplifier} 700 1010 0 0 0.18 0.18 {}

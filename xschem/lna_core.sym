@@ -35,5 +35,8 @@ T {vss} 115 24 0 1 0.2 0.2 {}
 L 4 140 50 120 50 {}
 B 5 137.5 47.5 142.5 52.5 {name=vsense dir=out}
 T {vsense} 115 44 0 1 0.2 0.2 {}
+L 4 140 70 120 70 {}
+B 5 137.5 67.5 142.5 72.5 {name=vrsense dir=out}
+T {vrsense} 115 64 0 1 0.2 0.2 {}
 T {@symname} 0 -90 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 75 0 0 0.2 0.2 {hcenter=true}

@@ -22,6 +22,7 @@ C {opin.sym} -400 420 0 0 {name=p15 lab=fbn}
 C {opin.sym} -400 450 0 0 {name=p16 lab=vbb}
 C {opin.sym} -400 480 0 0 {name=p17 lab=bbn}
 C {opin.sym} -400 510 0 0 {name=p18 lab=vbg}
+C {ipin.sym} -400 540 0 0 {name=p19 lab=vrsense}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mref l=1u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=iref}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=iref}
@@ -100,7 +101,7 @@ C {lab_pin.sym} 740 480 0 0 {name=l50 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 780 450 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 480 0 1 {name=l52 sig_type=std_logic lab=vdd}
 T {IDAC diode, low density for headroom} 700 530 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 480 0 0 {name=Mpi l=1u w=920u ng=92 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 480 0 0 {name=Mpi l=1u w=920u ng=115 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1160 510 0 1 {name=l53 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 1120 480 0 0 {name=l54 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1160 450 0 1 {name=l55 sig_type=std_logic lab=vdd}
@@ -267,21 +268,21 @@ C {lab_pin.sym} 780 1890 0 1 {name=l161 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 1920 0 1 {name=l162 sig_type=std_logic lab=vdd}
 T {EA mirror output} 700 1970 0 0 0.18 0.18 {}
 C {sg13g2_pr/rsil.sym} 1140 1920 0 0 {name=Rlp w=0.5u l=350u model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1140 1890 0 0 {name=l163 sig_type=std_logic lab=vrep}
+C {lab_pin.sym} 1140 1890 0 0 {name=l163 sig_type=std_logic lab=vrsense}
 C {lab_pin.sym} 1140 1950 0 0 {name=l164 sig_type=std_logic lab=vf}
-T {4.8 kohm, low-pass on vrep} 1080 1970 0 0 0.18 0.18 {}
+T {4.8 kohm, low-pass on vrep sensed at the replica} 1080 1970 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2160 0 0 {name=Mh l=0.4u w=3000u ng=300 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2190 0 1 {name=l167 sig_type=std_logic lab=vloc}
 C {lab_pin.sym} -20 2160 0 0 {name=l168 sig_type=std_logic lab=hg}
 C {lab_pin.sym} 20 2130 0 1 {name=l169 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 2160 0 1 {name=l170 sig_type=std_logic lab=vdd}
 T {header, 5.5 mA at 0.15 V or more of Vsd} -60 2210 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=Mpg l=1u w=430u ng=43 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=Mpg l=1u w=432u ng=54 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2430 0 1 {name=l175 sig_type=std_logic lab=vbgd}
 C {lab_pin.sym} -20 2400 0 0 {name=l176 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 20 2370 0 1 {name=l177 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 2400 0 1 {name=l178 sig_type=std_logic lab=vdd}
-T {gain-stage bias, 3.36x the IDAC diode} -60 2450 0 0 0.18 0.18 {}
+T {gain-stage bias, 3.375x the IDAC diode, 8 um fingers like Mpd and Mpi} -60 2450 0 0 0.18 0.18 {}
 C {sg13g2_pr/rsil.sym} 380 2400 0 0 {name=Rdrop w=0.5u l=57.1u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 380 2370 0 0 {name=l179 sig_type=std_logic lab=vbgd}
 C {lab_pin.sym} 380 2430 0 0 {name=l180 sig_type=std_logic lab=vbg}

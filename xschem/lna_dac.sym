@@ -62,5 +62,8 @@ T {bbn} 115 54 0 1 0.2 0.2 {}
 L 4 140 80 120 80 {}
 B 5 137.5 77.5 142.5 82.5 {name=vbg dir=out}
 T {vbg} 115 74 0 1 0.2 0.2 {}
+L 4 140 100 120 100 {}
+B 5 137.5 97.5 142.5 102.5 {name=vrsense dir=in}
+T {vrsense} 115 94 0 1 0.2 0.2 {}
 T {@symname} 0 -120 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 105 0 0 0.2 0.2 {hcenter=true}
