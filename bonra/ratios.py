@@ -17,9 +17,12 @@ STAGES = {
 }
 INSTANCES = {"lna_core": "xdut.xcore", "lna_gain": "xdut.xgain"}
 
+# The header: cell, MOS type, gate net, and its source and drain nets
+HEADER = ("lna_dac", "xdac", "pmos", "hg", "vdd", "vloc")
+
 # Headroom figures as differences of two nets
 HEADROOM = {
-    "header_vsd_v": ("vdd", "xdut.vloc"),
+    "header_port_vsd_v": ("vdd", "xdut.vloc"),
     "mp1_vsd_v": ("xdut.vloc", "xdut.x"),
     "mn1_vds_v": ("xdut.x", "0"),
     "mg_vds_v": ("xdut.g", "xdut.xgain.s"),
@@ -53,6 +56,35 @@ def devices(cells, cell, kind, gate, channel):
     return found
 
 
+def top_net(top, instance, cell_ports, node):
+    """Net of the test bench that a node of a child cell of bonra_lna lies on."""
+    if node not in cell_ports:
+        return f"xdut.{instance}.{node}"
+    line = next((fields for fields in top["lines"] if fields[0].lower() == instance), None)
+    if line is None:
+        raise RatioError(f"bonra_lna has no instance {instance}")
+    net = line[1 + cell_ports.index(node)]
+    if net in top["ports"]:
+        net = DUT_LINE.split()[1 + top["ports"].index(net)]
+        return net
+    return f"xdut.{net}"
+
+
+def header_fingers(cells, top):
+    """Source and drain nets of every finger of the header, as the bench names them."""
+    cell, instance, kind, gate, source, drain = HEADER
+    names = devices(cells, cell, kind, gate, {source, drain})
+    fingers = []
+    for fields in cells[cell]["lines"]:
+        if fields[0].lower() not in names:
+            continue
+        nodes = [field for field in fields[1:] if "=" not in field][:3]
+        ends = {node.split("__")[0]: node for node in (nodes[0], nodes[2])}
+        fingers.append(tuple(top_net(top, instance, cells[cell]["ports"], ends[net])
+                             for net in (source, drain)))
+    return fingers
+
+
 def probes(cells):
     """Current probe of every finger of each stage's main device and replica."""
     found = {}
@@ -75,8 +107,8 @@ def read_values(log, names):
     return values
 
 
-def figures(found, values):
-    """Ratios of the summed finger currents, and the headroom differences."""
+def figures(found, values, fingers=()):
+    """Ratios of the summed finger currents, the headroom differences and the header's Vsd."""
     results = {}
     for stage in STAGES:
         main = sum(abs(values[name]) for name in found[stage, "main"])
@@ -88,12 +120,24 @@ def figures(found, values):
         results[f"{stage}_ratio"] = main / replica
     for name, (high, low) in HEADROOM.items():
         results[name] = values[f"v({high})"] - (0.0 if low == "0" else values[f"v({low})"])
+    if fingers:
+        results["header_vsd_v"] = min(voltage(values, source) - voltage(values, drain)
+                                      for source, drain in fingers)
     return results
 
 
-def deck(header, netlist, top, board, found):
+def voltage(values, net):
+    return 0.0 if net == "0" else values[f"v({net})"]
+
+
+def nets_of(fingers):
+    return sorted({net for pair in list(HEADROOM.values()) + list(fingers)
+                   for net in pair if net != "0"})
+
+
+def deck(header, netlist, top, board, found, fingers):
     currents = [name for names in found.values() for name in names]
-    nets = sorted({net for pair in HEADROOM.values() for net in pair if net != "0"})
+    nets = nets_of(fingers)
     prints = "\n".join(f"print {name}" for name in currents + [f"v({net})" for net in nets])
     return (f"* bonra replica ratios\n.include {header}\n.include {netlist}\n{top}\n{board}\n"
             f"{DUT_LINE}\nvsup vsup 0 dc {{vdd}}\nrsource port1 0 50\ncblock1 port1 rfin 100p\n"
@@ -115,8 +159,10 @@ def main(argv=None):
         with open(BOARD) as handle:
             board = handle.read()
         found = probes(cells)
+        top_text = top_cell(TOP_NETLIST)
+        fingers = header_fingers(cells, subcircuits(top_text)["bonra_lna"])
         with open(os.path.join(folder, "ratios.sp"), "w") as handle:
-            handle.write(deck(header, netlist, top_cell(TOP_NETLIST), board, found))
+            handle.write(deck(header, netlist, top_text, board, found, fingers))
         print("ratios: simulating the operating point", flush=True)
         result = subprocess.run(["ngspice", "-b", "ratios.sp"], cwd=folder,
                                 capture_output=True, text=True)
@@ -126,8 +172,8 @@ def main(argv=None):
         if result.returncode != 0 or re.search(r"\berror\b", log, re.I):
             raise RatioError("ngspice failed, see ratios.log")
         wanted = [name for names in found.values() for name in names]
-        wanted += [f"v({net})" for pair in HEADROOM.values() for net in pair if net != "0"]
-        results = figures(found, read_values(log, wanted))
+        wanted += [f"v({net})" for net in nets_of(fingers)]
+        results = figures(found, read_values(log, wanted), fingers)
     except (RatioError, ModelError, OSError) as error:
         print(f"ratios: error: {error}", file=sys.stderr)
         return 1

@@ -55,11 +55,39 @@ def test_ratio_of_summed_fingers():
     assert results["inverter_ratio"] == pytest.approx(10.0)
     assert results["gain_ratio"] == pytest.approx(10.0)
     assert results["inverter_main_ma"] == pytest.approx(2.5)
-    assert results["header_vsd_v"] == pytest.approx(0.32)
+    assert results["header_port_vsd_v"] == pytest.approx(0.32)
+    assert "header_vsd_v" not in results
     assert results["mp1_vsd_v"] == pytest.approx(0.29)
     assert results["mn1_vds_v"] == pytest.approx(0.59)
     assert results["mg_vds_v"] == pytest.approx(0.54)
     assert results["vloc_drop_v"] == pytest.approx(0.003)
+
+
+DAC = """.subckt lna_dac vdd vss vloc hg_port
+X0 vloc__n1 hg__a vdd__s1 vdd sg13_lv_pmos w=10u l=0.4u
+X1 vdd__s2 hg__b vloc vdd sg13_lv_pmos w=10u l=0.4u
+X2 pd pd vdd vdd sg13_lv_pmos w=8u l=1u
+.ends
+"""
+TOP = """.subckt bonra_lna rfin rfout vdd vss
+xdac vdd vss vloc hg_port lna_dac
+.ends
+"""
+
+
+def test_header_fingers_named_as_the_bench_sees_them():
+    fingers = ratios.header_fingers(subcircuits(DAC), subcircuits(TOP)["bonra_lna"])
+    assert sorted(fingers) == [("xdut.xdac.vdd__s1", "xdut.xdac.vloc__n1"),
+                               ("xdut.xdac.vdd__s2", "xdut.vloc")]
+
+
+def test_header_vsd_is_the_worst_finger_in_either_order():
+    found = ratios.probes(subcircuits(NETLIST))
+    values = values_for(found, 2.5e-3, 0.25e-3)
+    values.update({"v(xdut.xdac.a)": 1.19, "v(xdut.xdac.b)": 1.18, "v(xdut.xdac.c)": 0.89})
+    for fingers in ([("xdut.xdac.a", "xdut.vloc"), ("xdut.xdac.b", "xdut.xdac.c")],
+                    [("xdut.xdac.b", "xdut.xdac.c"), ("xdut.xdac.a", "xdut.vloc")]):
+        assert ratios.figures(found, values, fingers)["header_vsd_v"] == pytest.approx(0.29)
 
 
 def test_dead_replica_fails():
