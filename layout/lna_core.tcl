@@ -23,6 +23,7 @@ set size {
     Rgr    {w 0.5 l 75}
     Rsr    {w 0.5 l 14.29}
     Rsense {w 0.5 l 10}
+    Rrsense {w 0.5 l 10}
 }
 
 # Transistor terminals
@@ -442,6 +443,23 @@ lassign [bank Rsense $rs_x [expr {$pv_low - 0.7 - [sz Rsense l] - 0.35}] 1] rs_v
 lassign [head $rs_vloc] sx sy
 rect m3 [expr {$sx - 0.3}] [expr {$sy - 0.3}] $vloc_x2 $pv_y2
 
+# Stand Rrsense left of Rsense, with vrsense at its lower end
+set rr_x [expr {$rs_x - $strip_pitch}]
+lassign [bank Rrsense $rr_x [expr {$pv_low - 0.7 - [sz Rrsense l] - 0.35}] 1] rr_vrep rr_vrsense
+
+# Wire vrep from the upper end of Rrsense on metal2 past the lanes, then on a metal3 line above
+# the Mp1r source lane down onto its first source strip
+# The lane carries the replica current to the left, so the line joins it only over the
+# replica's sources and runs clear of it elsewhere. That keeps the lane's drop out of vrsense.
+set line_y1 [expr {$vr_y2 + 0.25}]
+set line_y2 [expr {$gp_y3 - 0.25}]
+if {$line_y2 - $line_y1 < 0.2} {error "no room for the vrsense line above the vrep lane"}
+lassign $rr_vrep a - c d
+rect m2 $a $d $c [expr {$line_y1 + 0.4}]
+stack $rr_x [expr {$line_y1 + 0.2}] 2 3 0.2
+rect m3 $rr_x $line_y1 [expr {$vr_x1 + 0.3}] $line_y2
+rect m3 $vr_x1 [expr {$vr_y2 - 0.3}] [expr {$vr_x1 + 0.3}] $line_y2
+
 # Replica gain stage under Cdec2: Rgr hangs from vrep above the Mgr row, and Rsr stands beside the
 # row with its lower end on the Cdec2 bottom plate
 set rgr_count [strips Rgr 16.0 1]
@@ -512,6 +530,8 @@ pin vbg m2 [mid [lindex [strap $mgr vbg] 0] [lindex [strap $mgr vbg] 2]] [lindex
 pin vss m5 [mid $ns_x1 $ns_x2] [mid $ns_y1 $ns_y2] 8
 lassign [head $rs_vsense] sx sy
 pin vsense m2 $sx $sy 9
+lassign [head $rr_vrsense] sx sy
+pin vrsense m2 $sx $sy 10
 
 gds write $out
 quit -noprompt
