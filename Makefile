@@ -9,7 +9,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; se
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 CELLS := lna_core lna_gain lna_buffer lna_dac
-DRAWN := lna_core lna_gain lna_buffer
+DRAWN := lna_core lna_gain lna_buffer lna_dac
 NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/bonra_lna.spice build/xschem/bonra_lna_loop.spice
 BENCHES := sparam noise ripple supply loop startup function twotone twotone_low model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -403,3 +403,173 @@ proc tag {net layer x y} {
     box [fmt $x]um [fmt $y]um [fmt $x]um [fmt $y]um
     label $net c $layer
 }
+
+# Draw a row of finger groups {device fingers} centred on xc, with the tops of their diffusions
+# level at ytop and every gate contacted at the top, and carry each source and drain strip down
+# on metal2 to the metal3 bus of its net under the ring
+# The buses are bus_width high and bus_gap apart, in the order given, and a net may have a bus
+# with no strip on it, as a track. floor, when given, sets the lowest outer edge of the ring, so
+# that rows of different fingers side by side share their bus heights. A group whose gate,
+# source and drain are one net is a dummy, and its gate is tied to the ring on metal1.
+proc bus_row {kind xc ytop groups buses {floor {}}} {
+    set type [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+
+    # Measure the groups
+    set total [expr {-$::group_gap}]
+    set bottom $ytop
+    foreach g $groups {
+        lassign $g dev nf
+        set total [expr {$total + $nf * ([sz $dev l] + 0.38) + 0.3 + $::group_gap}]
+        set w [expr {[sz $dev w] / double([sz $dev ng])}]
+        set bottom [expr {min($bottom, $ytop - $w - 0.18)}]
+    }
+    set gy [expr {$ytop + 0.22}]
+    set x1 [expr {$xc - $total / 2.0 - 0.74}]
+    set x2 [expr {$xc + $total / 2.0 + 0.74}]
+    set y1 [expr {$bottom - 0.74}]
+    if {$floor ne "" && $floor < $y1} {set y1 $floor}
+    set y2 [expr {$gy + 0.4 + 0.74}]
+
+    # Place the buses
+    set row [dict create ring [list $x1 $y1 $x2 $y2] gate_y $gy]
+    set top [expr {$y1 - $::bus_gap}]
+    foreach net $buses {
+        set height [expr {[dict exists $::bus_widths $net] ? [dict get $::bus_widths $net] : $::bus_width}]
+        rect m3 $x1 [expr {$top - $height}] $x2 $top
+        dict set row bus,$net [list $x1 [expr {$top - $height}] $x2 $top]
+        set top [expr {$top - $height - $::bus_gap}]
+    }
+    dict set row floor [expr {$top + $::bus_gap}]
+
+    # Place the groups, and run each strip down to its bus
+    set gates {}
+    set x [expr {$xc - $total / 2.0}]
+    foreach g $groups {
+        lassign $g dev nf
+        set l [sz $dev l]
+        set w [expr {[sz $dev w] / double([sz $dev ng])}]
+        set pitch [expr {$l + 0.38}]
+        set half [expr {$nf * $pitch / 2.0 + 0.15}]
+        set cx [expr {$x + $half}]
+        set cell [magic::gencell_makecell sg13g2::$type w $w l $l nf $nf topc 1 botc 0 \
+            conn_gates [expr {$nf > 1}] viasrc +50 viadrn +50 guard 0 doports 0]
+        place $cell $cx [expr {$ytop - $w / 2.0 + 0.095}]
+        set d [dict get $::pins $dev d]
+        set s [dict get $::pins $dev s]
+        set gnet [dict get $::pins $dev g]
+        for {set k 0} {$k <= $nf} {incr k} {
+            set net [expr {$k % 2 ? $d : $s}]
+            set xs [expr {$cx + ($k - $nf / 2.0) * $pitch}]
+            dict lappend row strips,$net $xs
+            lassign [dict get $row bus,$net] - by1 - by2
+            rect m2 [expr {$xs - 0.1}] $by1 [expr {$xs + 0.1}] [expr {$ytop - $w / 2.0}]
+            rect via2 [expr {$xs - 0.1}] [expr {$by1 + 0.05}] [expr {$xs + 0.1}] [expr {$by2 - 0.05}]
+        }
+        set ga [expr {$cx - ($nf - 1) * $pitch / 2.0 - 0.1}]
+        set gb [expr {$cx + ($nf - 1) * $pitch / 2.0 + 0.1}]
+        lappend gates [list $gnet $ga $gb]
+        if {$gnet eq $d && $gnet eq $s} {
+            rect m1 [expr {$cx - 0.2}] $gy [expr {$cx + 0.2}] [expr {$y2 - 0.1}]
+        }
+        dict lappend row groups [list $dev $cx $nf]
+        set x [expr {$x + 2 * $half + $::group_gap}]
+    }
+
+    # Strap the gates on metal2, one strap over each run of neighbouring groups on one gate net
+    set runs {}
+    set last ""
+    foreach gate $gates {
+        lassign $gate net a b
+        if {$net eq $last} {
+            lset runs end 2 $b
+        } else {
+            lappend runs [list $net $a $b]
+        }
+        set last $net
+    }
+    foreach run $runs {
+        lassign $run net a b
+        set box [list $a [expr {$gy - 0.1}] $b [expr {$gy + 0.4}]]
+        rect m2 {*}$box
+        dict lappend row runs,$net $box
+    }
+
+    ring $kind $x1 $y1 $x2 $y2
+    return $row
+}
+
+# Draw metal3 rails above a bus row, in the order given from the ring up, and lift each gate strap
+# of a rail's net on metal2 to it
+proc rails {row nets} {
+    lassign [dict get $row ring] x1 - x2 y2
+    set bottom [expr {$y2 + $::bus_gap}]
+    foreach net $nets {
+        set height [expr {[dict exists $::bus_widths $net] ? [dict get $::bus_widths $net] : $::bus_width}]
+        rect m3 $x1 $bottom $x2 [expr {$bottom + $height}]
+        dict set row rail,$net [list $x1 $bottom $x2 [expr {$bottom + $height}]]
+        set bottom [expr {$bottom + $height + $::bus_gap}]
+    }
+    foreach net $nets {
+        if {![dict exists $row runs,$net]} continue
+        lassign [dict get $row rail,$net] - ry1 - ry2
+        foreach box [dict get $row runs,$net] {
+            lassign $box a b c e
+            set x [mid $a $c]
+            rect m2 [expr {$x - 0.1}] $b [expr {$x + 0.1}] $ry2
+            rect via2 [expr {$x - 0.1}] [expr {$ry1 + 0.05}] [expr {$x + 0.1}] [expr {$ry2 - 0.05}]
+        }
+    }
+    dict set row ceiling [expr {$bottom - $::bus_gap}]
+    return $row
+}
+
+# Tie the gate straps of a net to its bus on metal4, at the left end of each strap, and return
+# the places of the metal4 ties
+proc diode {row net} {
+    lassign [dict get $row bus,$net] - by1 - by2
+    set places {}
+    foreach box [dict get $row runs,$net] {
+        lassign $box a b c e
+        set x [expr {max($a + 0.25, ($a + $c) / 2.0 - 0.6)}]
+        set y [mid $b $e]
+        stack $x $y 2 4
+        rect m4 [expr {$x - 0.25}] [mid $by1 $by2] [expr {$x + 0.25}] $y
+        stack $x [mid $by1 $by2] 3 4
+        lappend places $x
+    }
+    return $places
+}
+
+# Tie the ring of a bus row at both lower corners to its first bus
+proc tap {row net} {
+    lassign [dict get $row ring] x1 y1 x2 -
+    lassign [dict get $row bus,$net] - by1 - by2
+    foreach x [list [expr {$x1 + 0.17}] [expr {$x2 - 0.17}]] {
+        stack $x [expr {$y1 + 0.17}] 1 3
+        rect m3 [expr {$x - 0.25}] $by1 [expr {$x + 0.25}] [expr {$y1 + 0.17}]
+    }
+}
+
+# Generate a MIM device of the size table with its lower left corner at x y, and return the
+# outline of its metal5 bottom plate
+proc mim_at {dev x y} {
+    if {[sz $dev w] * [sz $dev l] > $::mim_area_max} {error "$dev exceeds the largest MIM device"}
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w [sz $dev w] l [sz $dev l] doports 0]
+    set width [expr {[sz $dev w] + 1.2}]
+    set height [expr {[sz $dev l] + 1.2}]
+    place $cell [expr {$x + $width / 2}] [expr {$y + $height / 2}]
+    list $x $y [expr {$x + $width}] [expr {$y + $height}]
+}
+
+# Take a MIM top plate down at x, below the outline box, to metal4 on a pad in the gap under it,
+# and return the pad's box
+# The topmetal1 tongue leaves the plate 0.8 um inside the outline. The pad keeps 0.6 um of
+# metal5 from the bottom plate above it and 1.64 um of topmetal1 from a plate a gap below.
+proc drop {box x} {
+    lassign $box - y1 - -
+    set py2 [expr {$y1 - 0.6}]
+    set py1 [expr {$py2 - 1.64}]
+    vias $x $py1 [expr {$x + 1.64}] $py2 4 6
+    rect m6 $x $py1 [expr {$x + 1.64}] [expr {$y1 + 2.0}]
+    list $x $py1 [expr {$x + 1.64}] $py2
+}

@@ -243,13 +243,13 @@ C {lab_pin.sym} 1120 1680 0 0 {name=l144 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1160 1710 0 1 {name=l145 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1160 1680 0 1 {name=l146 sig_type=std_logic lab=vss}
 T {EA tail, 100 uA} 1080 1730 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1520 1680 0 0 {name=Me1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 1680 0 0 {name=Me1 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1540 1650 0 1 {name=l147 sig_type=std_logic lab=e1}
 C {lab_pin.sym} 1500 1680 0 0 {name=l148 sig_type=std_logic lab=vsense}
 C {lab_pin.sym} 1540 1710 0 1 {name=l149 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1540 1680 0 1 {name=l150 sig_type=std_logic lab=vss}
 T {EA pair, dense so that it stays saturated} 1460 1730 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1920 0 0 {name=Me2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1920 0 0 {name=Me2 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1890 0 1 {name=l151 sig_type=std_logic lab=hg}
 C {lab_pin.sym} -20 1920 0 0 {name=l152 sig_type=std_logic lab=vf}
 C {lab_pin.sym} 20 1950 0 1 {name=l153 sig_type=std_logic lab=tail}
