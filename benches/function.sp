@@ -12,10 +12,15 @@ vsup vsup 0 pwl(0 0 1u {vdd})
 vsource source 0 dc 0 sin(0 20m 2.4g 5u)
 rsource source port1 50
 
-* breakpoints every 4 ps once the tone is on, so that the steps resolve it
-* 104 steps a period give the gain of 2 ps steps within 0.002 dB in half the time.
-vpace pace 0 pwl(0 0 4p 1 8p 0) r=0 td=5u
-rpace pace 0 1k
+* Two breakpoints 4 ps apart when the tone starts cut the first step to 0.4 ps, and a 1 V sine
+* at 35 GHz on a capacitor of its own then holds the steps near 4 ps by its truncation error. A
+* pulse of breakpoints every 4 ps gave the same gain within 0.001 dB at tt, but after every
+* breakpoint ngspice restarts at first order with a tenth of the step, which took 33,000 time
+* points for the 30 ns of tone against 8,000 here.
+vkick kick 0 pwl(0 0 5u 0 5.000004u 1)
+rkick kick 0 1k
+vlte lte 0 sin(0 1 35g 5u)
+clte lte 0 1p
 cblock1 port1 rfin 100p
 cpad rfin 0 150f
 

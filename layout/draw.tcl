@@ -89,7 +89,9 @@ proc pads {row net x1 y1 x2 y2} {
 # The generator gives a head one row of poly contacts and one of via1, about 2 ohm at 5 um wide.
 # The added cuts keep their spacing from the generator's own, which lie in another cell, and
 # the via1 array keeps 0.29 um from its row (V1.b1). Returns the metal2 box of the whole head.
-proc terminal {box side reach} {
+# wide widens the metals and the via1 array on each side beyond the contacts, for a strip too
+# narrow to hold a via array.
+proc terminal {box side reach {wide 0}} {
     lassign $box x1 y1 x2 y2
     if {$side eq "top"} {
         set edge [expr {$y1 - 0.055}]
@@ -104,6 +106,8 @@ proc terminal {box side reach} {
     }
     rect poly [expr {$x1 - 0.07}] $y(poly) [expr {$x2 + 0.07}] $y(end)
     rect pc $x1 $y(cut) $x2 $y(cut_end)
+    set x1 [expr {$x1 - $wide}]
+    set x2 [expr {$x2 + $wide}]
     rect m1 $x1 $y(metal) $x2 $y(metal_end)
     vias $x1 $y(via) $x2 $y(metal_end) 1 2
     rect m2 $x1 $y(pad) $x2 $y(metal_end)
@@ -320,7 +324,11 @@ proc row_half {dev} {
 }
 
 # Split a resistor into straight strips, joined at alternate ends by metal2, strip_pitch apart
-proc bank {dev x0 y0 count} {
+# With reach, every head is lengthened by terminal, so that a join of two heads of a 0.5 um strip
+# costs a few ohms instead of the generator's 48 ohm, and the head boxes returned are the whole
+# terminals, their metals at least 0.6 um wide. y0 is then the bottom of the body less 0.35 um,
+# as without.
+proc bank {dev x0 y0 count {reach 0}} {
     set w [sz $dev w]
     set l [sz $dev l]
     set piece [expr {floor($l / double($count) * 100) / 100.0}]
@@ -338,6 +346,11 @@ proc bank {dev x0 y0 count} {
                          [expr {$cx + $half}] [expr {$cy - $len / 2 - 0.055}]]
         set top [list [expr {$cx - $half}] [expr {$cy + $len / 2 + 0.055}] \
                       [expr {$cx + $half}] [expr {$cy + $len / 2 + 0.345}]]
+        if {$reach > 0} {
+            set wide [expr {max(0.0, 0.3 - $half)}]
+            set bottom [terminal $bottom bottom $reach $wide]
+            set top [terminal $top top $reach $wide]
+        }
         lappend heads [list $bottom $top]
     }
 

@@ -131,7 +131,7 @@ set pad_gap 3.5
 set column_gap 0.6
 
 # Wider buses and tracks (um)
-set bus_widths {vss 1.0 vdd 1.6}
+set bus_widths {vss 1.0 vdd 1.6 vbg 1.0 sgd 1.0 vbgd 1.5}
 
 # Width of the strip on the west edge that holds the vrep and vdd straps of the mirrors (um)
 set west 16.0
@@ -139,8 +139,10 @@ set west 16.0
 # Pitch of the header's gate drops onto the hg rail (um)
 set drop_pitch 20.0
 
-# Longest resistor strip (um)
+# Longest resistor strip (um), unless the tracks of the bias row leave less, and the length added
+# to each of its heads for rows of contacts
 set strip_max 36.0
+set res_reach 1.5
 
 # Widest metal5 without slits (um, rule Slt.c is 30), the widest bridge between bottom plates,
 # and the slits in the vss plate
@@ -252,7 +254,7 @@ set fb_half {Mf2 Mff Mf1 Mref Mf2 Mff}
 set fb_groups [concat [list {Mdn 1}] [centroid $fb_half Mf0] [list {Mdn 1}] \
     [list {Sf0 1} {Sf1 2} {Sf2 4}]]
 set pbias_groups {{Mpb 4} {Mpvb 4} {Mpbb 8} {Mpga 1} {Mpf 2} {Mpf2 2}}
-set nbias_groups {{Mnpb 10} {Mgs 2} {Mga 1} {Mgb 4} {Mlev 4} {Mbr 1} {Mfd 1} {Mbd 1} {Mgd 5}}
+set nbias_groups {{Mgd 5} {Mnpb 10} {Mgs 2} {Mga 1} {Mgb 4} {Mlev 4} {Mbr 1} {Mfd 1} {Mbd 1}}
 set ea_p_groups {{Me3 2} {Me4 4} {Me3 4} {Me4 4} {Me3 2}}
 set ea_n_groups {{Me1 1} {Me2 2} {Me1 1} {Met 20}}
 set mirror_a {Mdp 2 Mpi 10 Mpd 2 Mpg 7 Mpi 9 Mpd 2 Mpg 7 Mpi 19 Mpg 7 Mpd 2 Mpi 9 Mpg 7 Mpd 2 Mpi 10 Mdp 2}
@@ -289,6 +291,7 @@ set cc_x [expr {$hg_x + 2.5}]
 set cc_x2 [expr {$cc_x + 2 * ([sz Cc1 w] + 1.2) + $mim_gap}]
 set channel_x [expr {max($grid_x2, $cc_x2) + 1.5}]
 set columns [dict create]
+column vbgd 3.0
 foreach net {iref dac0 dac1 dac2 dac3 fb0 fb1 fb2 pd pf pb ga vgp vbb fbn bbn vbg vbgd vf vrep} {
     column $net
 }
@@ -297,7 +300,7 @@ column vloc 2.0
 set right [expr {$channel_x + $margin}]
 
 # Place the follower DAC row on the south edge, then the main DAC row and the bias rows above it
-set rows_x [expr {$margin + 20.0}]
+set rows_x [expr {$margin + 27.0}]
 set fb_buses {vss iref pf f0 f1 f2}
 lassign [lift 1.0 $fb_groups $fb_buses] ytop floor
 set fb [bus_row n [expr {$rows_x + [width $fb_groups] / 2.0}] $ytop $fb_groups $fb_buses $floor]
@@ -341,28 +344,40 @@ join_box iref [dict get $nbias rail,iref]
 foreach net {pb vgp ga vdd vbb fbn bbn vbg vbgd vf} {join_box $net [dict get $nbias bus,$net]}
 foreach net {vdd pb vbb bbn ga pf fbn} {join_box $net [dict get $pbias bus,$net]}
 
-# Draw the resistors west of the rows, Rlp first, then Rdrop and Rsd
+# Draw the resistors west of the rows, Rlp first, then Rdrop and Rsd, each head lengthened by
+# res_reach
+# Rdrop has an even count of strips, so that both its ends, which carry Mpg's current, are at the
+# top beside the tracks. Rsd stands with its top just under the lowest track, so that Mgd's
+# current climbs a few um from it to sgd, and its foot drops into the vss plate.
 set res_x [expr {$margin + 1.0}]
+set res_y [expr {1.0 + $res_reach}]
+set lowest [lindex [dict get $nbias bus,[lindex $nbias_buses end]] 1]
+set strip_max [expr {min($strip_max, $lowest - 1.0 - $res_y - 0.7 - $res_reach)}]
 set rlp_count [strips Rlp $strip_max 0]
-lassign [bank Rlp $res_x 1.0 $rlp_count] rlp_vrsense rlp_vf
+lassign [bank Rlp $res_x $res_y $rlp_count $res_reach] rlp_vrsense rlp_vf
 set rdrop_x [expr {$res_x + $rlp_count + 1.0}]
-set rdrop_count [strips Rdrop $strip_max 1]
-lassign [bank Rdrop $rdrop_x 1.0 $rdrop_count] rdrop_vbgd rdrop_vbg
-set rsd_x [expr {$rdrop_x + $rdrop_count + 1.0}]
-lassign [bank Rsd $rsd_x 1.0 1] rsd_sgd rsd_vss
+set rdrop_count [strips Rdrop $strip_max 0]
+lassign [bank Rdrop $rdrop_x $res_y $rdrop_count $res_reach] rdrop_vbgd rdrop_vbg
+set rsd_x [expr {$rdrop_x + $rdrop_count + 1.5}]
+set rsd_y [expr {$lowest - 1.0 - $res_reach - 0.35 - [sz Rsd l] - 0.35}]
+lassign [bank Rsd $rsd_x $rsd_y 1 $res_reach] rsd_sgd rsd_vss
+if {$rsd_x + 2.0 > $rows_x - 0.74} {error "the resistors run into the rows"}
 
-# Take each resistor end up to its track in the bias row on metal4
-foreach {box net} [list $rlp_vrsense vrsense $rlp_vf vf $rdrop_vbgd vbgd $rdrop_vbg vbg $rsd_sgd sgd] {
+# Take each resistor end up to its track in the bias row on metal4, through via arrays that fill
+# its head
+foreach {box net wide} [list $rlp_vrsense vrsense 0.5 $rlp_vf vf 0.5 $rdrop_vbgd vbgd 0.5 \
+                            $rdrop_vbg vbg 0.5 $rsd_sgd sgd 1.0] {
+    lassign $box hx1 hy1 hx2 hy2
     lassign [centre $box] x y
     lassign [dict get $nbias bus,$net] bx1 by1 - by2
-    if {abs($y - [mid $by1 $by2]) < 1.5} {error "the $net track runs over a resistor head"}
-    stack $x $y 2 4
-    rect m4 [expr {$x - 0.25}] $y [expr {$x + 0.25}] [mid $by1 $by2]
-    stack $x [mid $by1 $by2] 3 4
-    rect m3 [expr {$x - 0.25}] $by1 $bx1 $by2
+    if {$hy2 > [lindex [dict get $nbias bus,vrsense] 1] - 0.5} {error "the $net head runs into the tracks"}
+    vias $hx1 $hy1 $hx2 $hy2 2 4
+    rect m4 [expr {$x - $wide / 2.0}] $hy1 [expr {$x + $wide / 2.0}] $by2
+    vias [expr {$x - $wide / 2.0}] $by1 [expr {$x + $wide / 2.0}] $by2 3 4
+    rect m3 [expr {$x - $wide / 2.0}] $by1 $bx1 $by2
 }
-lassign [centre $rsd_vss] x y
-stack $x $y 2 5
+lassign $rsd_vss hx1 hy1 hx2 hy2
+vias $hx1 $hy1 $hx2 $hy2 2 5
 
 # Bring vrsense out to the east edge on its track
 lassign [dict get $nbias bus,vrsense] - vrs_y1 - vrs_y2
