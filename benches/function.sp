@@ -24,6 +24,11 @@ clte lte 0 1p
 cblock1 port1 rfin 100p
 cpad rfin 0 150f
 
+* KLU factors the extracted netlists several times faster than ngspice's default solver; at tt
+* the sparam, function, twotone and startup benches gave the same figures with either. The noise
+* benches keep the default, because KLU breaks .noise.
+.options klu
+
 .control
 set num_threads=1
 tran 1n 5.03u 0 20n uic

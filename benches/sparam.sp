@@ -16,6 +16,11 @@ cpad rfin 0 150f
 cblock2 rfout port2 1u
 vport2 port2 0 dc 0 ac 0 portnum 2 z0 50
 
+* KLU factors the extracted netlists several times faster than ngspice's default solver; at tt
+* the sparam, function, twotone and startup benches gave the same figures with either. The noise
+* benches keep the default, because KLU breaks .noise.
+.options klu
+
 .control
 set num_threads=1
 sp lin 2000 10meg 20g

@@ -13,6 +13,11 @@ rsource source port1 50
 cblock1 port1 rfin 100p
 cpad rfin 0 150f
 
+* KLU factors the extracted netlists several times faster than ngspice's default solver; at tt
+* the sparam, function, twotone and startup benches gave the same figures with either. The noise
+* benches keep the default, because KLU breaks .noise.
+.options klu
+
 .control
 set num_threads=1
 set watched = ( rfin xdut.x xdut.g rfout xdut.vloc xdut.vrep xdut.vgp xdut.vbb )

@@ -18,6 +18,11 @@ cpad rfin 0 150f
 * nodes of the extracted resistor strips singular and the first transient step fails
 .options rshunt=1e12
 
+* KLU factors the extracted netlists several times faster than ngspice's default solver; at tt
+* the sparam, function, twotone and startup benches gave the same figures with either. The noise
+* benches keep the default, because KLU breaks .noise.
+.options klu
+
 .control
 set num_threads=1
 * 4 ps steps give the IIP3 of 2 ps steps within 0.002 dB in half the time

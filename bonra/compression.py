@@ -64,7 +64,9 @@ def sweep(runner, frequency):
         name = f"tone_{frequency / 1e9:g}g_{-level}"
         amplitude = twotone.source_amplitude(level)
         body = (f"vsource source 0 dc 0 sin(0 {amplitude:.9g} {frequency:g})\n"
-                "rsource source port1 50\ncblock1 port1 rfin 100p\ncpad rfin 0 150f")
+                "rsource source port1 50\ncblock1 port1 rfin 100p\ncpad rfin 0 150f\n"
+                # KLU runs these transients several times faster, with the same figures
+                ".options klu")
         control = f"tran 1p {stop:.6g} 0 {STEP_S:g}\nwrdata {name}.txt v(rfout)"
         runner.bench(name, body, control, [f"{name}.txt"])
         time, (values,) = read_columns(runner.path(f"{name}.txt"), 1)
