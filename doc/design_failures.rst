@@ -359,3 +359,63 @@ On the resistive netlists the function bench took 650 s at each corner and the t
 minutes on 8 cores. Steps of 4 ps in the function and two-tone benches and 10 ps in the
 low-band two-tone bench give the same figures within 0.01 dB (0.0014 dB for the function gain
 at tt, 0.001 dB for IIP3 at tt, 0.006 dB at 0.9 GHz) in half the time.
+
+Sweep count lost to rounding
+----------------------------
+
+At ff_hot the model bench once stopped with "sweep: 600 points, expected 625", and CI went red
+on a planted fault that was then not caught. The deck swept
+``dc vin 0.524936874 0.584936874 0.0025 vx 0.495414095 0.615414094 0.005``: each bound was the
+operating point plus or minus the span, rounded to nine digits, so the stop could land 1 nV
+under start plus 24 steps, and ngspice then drops the last point of every pass. Whether it did
+hung on the operating point's ninth digit, which differs from run to run. Every counted sweep
+is now written by ``bonra.model.sweep_words``, with its stop half a step past the last point,
+so that rounding cannot move a point in or out. tests/test_sweep.py runs ngspice on the centre
+values of that run (x 0.555414095, rfin 0.554936874), on one that rounds the other way, and on
+the old form, which gives 600 points.
+
+Bias resistors behind their heads
+---------------------------------
+
+With lna_dac first extracted with resistance, the inverter drew 2.63 mA and the gain stage
+3.30 mA at tt, against 3.08 and 2.82 mA with lna_dac from its schematic (bench ratios). The
+replica's total was unchanged; the share moved because vbg had risen by 18 mV. Rsd, the 200 ohm
+copy of the gain stage's Rs under Mgd, is a 0.5 um strip, and the generator gives such a head
+one poly contact and one via1 cut, about 24 ohm. With single via stacks and a 0.5 um track to
+Mgd at the far end of its row, the path from Mgd's sources through Rsd to the vss plate held
+about 110 ohm of wiring besides Rsd's own 200, and the path from the Mpg drains to Rdrop another
+176 ohm. Every head of Rlp, Rdrop and Rsd is now lengthened by 1.5 um with rows of contacts and
+a via1 array (``bank`` with a reach), filled with via arrays up to metal4; Rdrop is split in an
+even count so that both its current-carrying ends lie beside the tracks; Rsd stands just under
+the tracks; Mgd is the first group of its row; and the tracks of vbg, sgd and vbgd and the vbgd
+column are widened. vbg now sits 2 mV above its schematic value, the inverter draws 3.02 mA and
+the gain stage 2.88 mA at tt (bench ratios, every leaf extracted with resistance).
+
+Function bench paced by breakpoints
+-----------------------------------
+
+Per corner the function bench took about 310 s on the resistive netlists of the RF path, twice
+the two-tone bench's 148 s for half its simulated tone (tt, main at 0ba7205). The 5 us power-up
+took 3.5 s. The cost was the tone: a pulse of breakpoints every 4 ps paced the steps, and after
+each breakpoint ngspice restarts at first order with a tenth of the step, so each 4 ps took four
+to five steps, 33,000 time points for 30 ns against 15,000 for the two-tone bench's 60 ns at a
+4 ps step limit. Without pacing, the step after the tone's start was accepted at nanoseconds and
+the tone was missed (gain -INF). The bench now has two breakpoints 4 ps apart at the tone's
+start, which cut the first step, and a 1 V, 35 GHz sine on a capacitor of its own, whose
+truncation error holds the steps near 4 ps: 8,000 time points, and the same gain at tt within
+0.001 dB (13.1167 against 13.1168 dB, lna_dac from its schematic; sines of 17.5, 25 and 50 GHz
+gave 13.1107, 13.1146 and 13.1180 dB).
+
+Run time with lna_dac extracted
+-------------------------------
+
+Extracted with resistance, lna_dac holds 11,839 resistors and 692 devices (the header alone is
+300 fingers), against 1,521 resistors and 151 devices in lna_core. With ngspice's default
+solver the benches on every extracted leaf took four to six times longer: at tt, beside other
+runs, the function bench 726 s, the two-tone bench 868 s and the low-band two-tone bench 383 s.
+In a profile of 3 ns of the two-tone bench, matrix factoring and solving took 37 of the 56 s.
+KLU factors the same matrix in a tenth of the time, and the many-point benches (sparam,
+function, the two-tone benches, startup, nodes and the compression runs) now use it: 219 s for
+the function bench and 264 s for the two-tone bench, with the same figures to the printed digit
+at tt. The benches dominated by one operating point (ripple, supply, loop) run as fast or faster
+with the default solver and keep it, and the noise benches keep it because KLU breaks .noise.

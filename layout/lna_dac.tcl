@@ -47,7 +47,7 @@ set size {
     Mdp   {w 16   l 1    ng 2}
     Rlp   {w 0.5  l 350}
     Rdrop {w 0.5  l 57.1}
-    Rsd   {w 0.5  l 14.29}
+    Rsd   {w 0.5  l 12.85}
     Crep  {w 40   l 40}
     Cfbn  {w 30   l 30}
     Cbbn  {w 30   l 30}
@@ -151,6 +151,9 @@ set bridge_max 20.0
 set slit 1.0
 set dash 20.0
 set slit_bridge 4.0
+
+# Widest pitch of the metal3 lines that join the MIMs of a grid row to their columns (um)
+set line_pitch_max 8.0
 
 # Largest MIM device (um2, rule MIM.g)
 set mim_area_max 5625.0
@@ -292,7 +295,8 @@ set cc_x2 [expr {$cc_x + 2 * ([sz Cc1 w] + 1.2) + $mim_gap}]
 set channel_x [expr {max($grid_x2, $cc_x2) + 1.5}]
 set columns [dict create]
 column vbgd 3.0
-foreach net {iref dac0 dac1 dac2 dac3 fb0 fb1 fb2 pd pf pb ga vgp vbb fbn bbn vbg vbgd vf vrep} {
+foreach net {out_vbb out_fbn out_bbn vgp vbg} {column $net 2.0}
+foreach net {iref dac0 dac1 dac2 dac3 fb0 fb1 fb2 pd pf pb ga vgp vbb fbn bbn out_vbb out_fbn out_bbn vbg vbgd vf vrep} {
     column $net
 }
 column vdd 2.0
@@ -309,7 +313,10 @@ set dac_buses {vss iref pd d0 d1 d2 d3}
 lassign [lift [expr {[dict get $fb ceiling] + $row_gap}] $dac_groups $dac_buses] ytop floor
 set dac [bus_row n [expr {$rows_x + [width $dac_groups] / 2.0}] $ytop $dac_groups $dac_buses $floor]
 set dac [rails $dac {iref dac0 dac1 dac2 dac3}]
-set nbias_buses {vss pb vgp ga vdd lev vbb fbn bbn vbg sgd vbgd vf vrsense}
+# vbb, fbn and bbn come down from the p-channel row through the channel and along their buses
+# to their diodes, so each leaves on a track of its own (out_NET) that joins its bus at the diode
+# and carries no current, to a column of its own that holds its MIMs and its port.
+set nbias_buses {vss pb vgp ga vdd lev vbb fbn bbn out_vbb out_fbn out_bbn vbg sgd vbgd vf vrsense}
 lassign [lift [expr {[dict get $dac ceiling] + $row_gap}] $nbias_groups $nbias_buses] ytop floor
 set nbias [bus_row n [expr {$rows_x + [width $nbias_groups] / 2.0}] $ytop $nbias_groups $nbias_buses $floor]
 set nbias [rails $nbias {iref}]
@@ -324,7 +331,19 @@ tap $dac vss
 tap $nbias vss
 tap $pbias vdd
 set ties {}
-foreach net {ga lev vbb fbn bbn vbg} {lappend ties {*}[diode $nbias $net]}
+foreach net {ga lev vbb fbn bbn vbg} {
+    set tie($net) [diode $nbias $net]
+    lappend ties {*}$tie($net)
+}
+
+# Carry the ties of vbb, fbn and bbn on down to their output tracks
+foreach net {vbb fbn bbn} {
+    set x [lindex $tie($net) 0]
+    lassign [dict get $nbias bus,$net] - by1 - by2
+    lassign [dict get $nbias bus,out_$net] - oy1 - oy2
+    rect m4 [expr {$x - 0.25}] $oy1 [expr {$x + 0.25}] [mid $by1 $by2]
+    vias [expr {$x - 0.25}] $oy1 [expr {$x + 0.25}] $oy2 3 4
+}
 foreach net {pb pf} {diode $pbias $net}
 
 # Join the DAC rows' gates, drains and codes to their columns, with iref and the codes down to
@@ -341,7 +360,9 @@ foreach net {iref dac0 dac1 dac2 dac3 fb0 fb1 fb2} {stretch $net 0}
 
 # Join the bias rows to their columns
 join_box iref [dict get $nbias rail,iref]
-foreach net {pb vgp ga vdd vbb fbn bbn vbg vbgd vf} {join_box $net [dict get $nbias bus,$net]}
+foreach net {pb vgp ga vdd vbb fbn bbn out_vbb out_fbn out_bbn vbg vbgd vf} {
+    join_box $net [dict get $nbias bus,$net]
+}
 foreach net {vdd pb vbb bbn ga pf fbn} {join_box $net [dict get $pbias bus,$net]}
 
 # Draw the resistors west of the rows, Rlp first, then Rdrop and Rsd, each head lengthened by
@@ -420,22 +441,31 @@ foreach row $grid {
 }
 set grid_top [expr {$y - $pad_gap}]
 
-# Drop each top plate and run its net east under the row
+# Drop each top plate and run its net east under the row, on a metal3 line as wide as the row
+# leaves, so that the MIM decouples its bias net at RF through a few ohms and not through the
+# 50 to 80 ohm of a 0.6 um line
 foreach grid_row $grid_rows {
     lassign $grid_row row_y1 row_y2 placed
-    set lines [dict create]
+    set nets {}
     foreach dev $placed {
         set net [string map $top_nets [string trimright $dev 0123456789]]
-        set first [expr {![dict exists $lines $net]}]
-        if {$first} {
-            dict set lines $net [expr {$row_y1 + 3.0 + 1.5 * [dict size $lines]}]
-        }
-        set line_y [dict get $lines $net]
+        if {$net ni $nets} {lappend nets $net}
+    }
+    set pitch [expr {min($line_pitch_max, ($row_y2 - $row_y1 - 6.0) / [llength $nets])}]
+    set height [expr {$pitch - 0.6}]
+    set attached {}
+    foreach dev $placed {
+        set net [string map $top_nets [string trimright $dev 0123456789]]
+        set line_y [expr {$row_y1 + 3.0 + $pitch * [lsearch $nets $net]}]
         lassign [dict get $boxes $dev] x1
         lassign [drop [dict get $boxes $dev] [expr {$x1 + 2.0}]] px1 py1 px2 py2
-        rect m4 [expr {$px1 + 0.5}] $py2 [expr {$px1 + 1.1}] [expr {$line_y + 0.6}]
-        vias [expr {$px1 + 0.5}] $line_y [expr {$px1 + 1.1}] [expr {$line_y + 0.6}] 3 4
-        if {$first} {attach $net [expr {$px1 + 0.5}] $line_y [expr {$line_y + 0.6}]}
+        rect m4 [expr {$px1 + 0.2}] $py2 [expr {$px1 + 1.44}] [expr {$line_y + $height}]
+        vias [expr {$px1 + 0.2}] $line_y [expr {$px1 + 1.44}] [expr {$line_y + $height}] 3 4
+        if {$net ni $attached} {
+            lappend attached $net
+            set column_net [expr {$net in {vbb fbn bbn} ? "out_$net" : $net}]
+            attach $column_net [expr {$px1 + 0.2}] $line_y [expr {$line_y + $height}]
+        }
     }
 }
 
@@ -462,22 +492,35 @@ foreach lower [lrange $grid_rows 0 end-1] upper [lrange $grid_rows 1 end] {
 }
 
 # Cover the south band with the vss plate, joined to the lowest grid row clear of its drops
-# The plate is slit in dashes along the middle of each row's ring, where it holds no vias, so
-# that no part is wider than rule Slt.c allows.
+# The plate is slit in dashes along the middle of each row's ring, where it holds no vias, and
+# across the middle of any strip still wider than rule Slt.c allows, clear of the vss buses and
+# Rsd's foot, which the plate takes through vias.
 set plate_top [expr {$south_top - 0.1}]
 rect m5 0 0 $right $plate_top
-set edges [list 0]
+set slits {}
 foreach row [list $fb $dac $nbias $pbias] {
     lassign [dict get $row ring] - y1 - y2
-    set y [mid $y1 $y2]
-    lappend edges $y
+    lappend slits [mid $y1 $y2]
+}
+set edges [lsort -real [concat 0 $slits $plate_top]]
+foreach y1 [lrange $edges 0 end-1] y2 [lrange $edges 1 end] {
+    if {$y2 - $y1 > $plate_max} {
+        set y [mid $y1 $y2]
+        foreach box [list [dict get $fb bus,vss] [dict get $dac bus,vss] [dict get $nbias bus,vss] $rsd_vss] {
+            lassign $box - b1 - b2
+            if {$y > $b1 - $slit && $y < $b2 + $slit} {error "a slit of the vss plate crosses its vias"}
+        }
+        lappend slits $y
+    }
+}
+foreach y $slits {
     for {set x 2.0} {$x < $right - 4.0} {set x [expr {$x + $dash + $slit_bridge}]} {
         box [fmt $x]um [fmt [expr {$y - $slit / 2.0}]]um [fmt [expr {min($x + $dash, $right - 2.0)}]]um \
             [fmt [expr {$y + $slit / 2.0}]]um
         erase m5
     }
 }
-lappend edges $plate_top
+set edges [lsort -real [concat 0 $slits $plate_top]]
 foreach y1 [lrange $edges 0 end-1] y2 [lrange $edges 1 end] {
     if {$y2 - $y1 > $plate_max} {error "a strip of the vss plate is [fmt [expr {$y2 - $y1}]] um wide"}
 }
@@ -643,10 +686,11 @@ dict for {net box} $columns {
     if {$hi > $lo} {rect m4 $x1 $lo $x2 $hi}
 }
 
-# Bring the bias outputs out at the east edge on their buses
-foreach net {vgp fbn vbb bbn vbg} {
-    lassign [dict get $nbias bus,$net] - by1 - by2
-    rect m3 [lindex [column $net] 0] $by1 $right $by2
+# Bring the bias outputs out at the east edge on their buses or output tracks
+set outs {vgp vgp fbn out_fbn vbb out_vbb bbn out_bbn vbg vbg}
+foreach {net bus} $outs {
+    lassign [dict get $nbias bus,$bus] - by1 - by2
+    rect m3 [lindex [column $bus] 0] $by1 $right $by2
 }
 
 # Label the ports in schematic order
@@ -662,8 +706,8 @@ pin vrep m4 [mid $vrep_x1 $vrep_x2] [expr {$top - 0.5}] 11
 pin vloc m5 [mid $lx1 $lx2] [expr {$top - 0.5}] 12
 pin vsense m3 [expr {$right - 0.3}] [mid $vs_y1 $vs_y2] 13
 set index 14
-foreach net {vgp fbn vbb bbn vbg} {
-    lassign [dict get $nbias bus,$net] - by1 - by2
+foreach {net bus} $outs {
+    lassign [dict get $nbias bus,$bus] - by1 - by2
     pin $net m3 [expr {$right - 0.3}] [mid $by1 $by2] $index
     incr index
 }

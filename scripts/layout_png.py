@@ -18,10 +18,12 @@ def draw(gds, out, scale, width_max, layers):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
 
-    # Frame the top cell with a small margin, every cell at one scale unless it is too wide
+    # Frame the top cell with a small margin, every cell at one scale, which must fit the widest
     cell = view.active_cellview().cell
     box = cell.dbbox()
-    width = min(width_max, int(round(box.width() * scale)))
+    width = int(round(box.width() * scale))
+    if width > width_max:
+        raise SystemExit(f"{cell.name} is {width} pixels wide at {scale} per um, over {width_max}")
     height = int(width * box.height() / box.width())
     view.zoom_box(box.enlarged(box.width() * 0.01, box.height() * 0.01))
     # Name the picture after the top cell
@@ -34,7 +36,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds", nargs="+")
     parser.add_argument("--out", default="doc", help="folder for the pictures")
-    parser.add_argument("--scale", type=float, default=6.0, help="pixels per um")
+    parser.add_argument("--scale", type=float, default=2.4, help="pixels per um, one for every cell")
     parser.add_argument("--width", type=int, default=900, help="widest picture in pixels")
     args = parser.parse_args()
 

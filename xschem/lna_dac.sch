@@ -293,10 +293,10 @@ C {lab_pin.sym} 740 2400 0 0 {name=l182 sig_type=std_logic lab=vbg}
 C {lab_pin.sym} 780 2430 0 1 {name=l183 sig_type=std_logic lab=sgd}
 C {lab_pin.sym} 780 2400 0 1 {name=l184 sig_type=std_logic lab=vss}
 T {1:10 diode copy of Mg} 700 2450 0 0 0.18 0.18 {}
-C {sg13g2_pr/rsil.sym} 1140 2400 0 0 {name=Rsd w=0.5u l=14.29u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1140 2400 0 0 {name=Rsd w=0.5u l=12.85u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1140 2370 0 0 {name=l185 sig_type=std_logic lab=sgd}
 C {lab_pin.sym} 1140 2430 0 0 {name=l186 sig_type=std_logic lab=vss}
-T {10x Rs} 1080 2450 0 0 0.18 0.18 {}
+T {10x Rs, less the 20 ohm that its drawn heads and tracks add} 1080 2450 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 1520 2400 0 0 {name=Cvbg model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
 C {lab_pin.sym} 1520 2370 0 0 {name=l187 sig_type=std_logic lab=vbg}
 C {lab_pin.sym} 1520 2430 0 0 {name=l188 sig_type=std_logic lab=vss}
