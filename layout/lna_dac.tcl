@@ -2,24 +2,24 @@
 
 # Device sizes of the schematic (um)
 set size {
-    Mref  {w 10   l 1    ng 10}
-    Mnpb  {w 10   l 1    ng 10}
+    Mref  {w 20   l 2    ng 10}
+    Mnpb  {w 20   l 2    ng 10}
     Mpb   {w 20   l 1    ng 4}
-    Mdf   {w 1    l 1    ng 1}
-    Md0   {w 1    l 1    ng 1}
-    Md1   {w 1    l 1    ng 1}
-    Md2   {w 1    l 1    ng 1}
-    Md3   {w 1    l 1    ng 1}
+    Mdf   {w 2    l 2    ng 1}
+    Md0   {w 2    l 2    ng 1}
+    Md1   {w 2    l 2    ng 1}
+    Md2   {w 2    l 2    ng 1}
+    Md3   {w 2    l 2    ng 1}
     Sd0   {w 2    l 0.13 ng 1}
     Sd1   {w 2    l 0.13 ng 1}
     Sd2   {w 2    l 0.13 ng 1}
     Sd3   {w 2    l 0.13 ng 1}
     Mpd   {w 128  l 1    ng 16}
     Mpi   {w 920  l 1    ng 115}
-    Mff   {w 1    l 1    ng 1}
-    Mf0   {w 1    l 1    ng 1}
-    Mf1   {w 1    l 1    ng 1}
-    Mf2   {w 1    l 1    ng 1}
+    Mff   {w 2    l 2    ng 1}
+    Mf0   {w 2    l 2    ng 1}
+    Mf1   {w 2    l 2    ng 1}
+    Mf2   {w 2    l 2    ng 1}
     Sf0   {w 2    l 0.13 ng 1}
     Sf1   {w 2    l 0.13 ng 1}
     Sf2   {w 2    l 0.13 ng 1}
@@ -34,8 +34,8 @@ set size {
     Mpga  {w 4    l 1    ng 1}
     Mga   {w 1    l 2    ng 1}
     Mgb   {w 10   l 2    ng 4}
-    Mgs   {w 2    l 1    ng 2}
-    Met   {w 20   l 1    ng 20}
+    Mgs   {w 4    l 2    ng 2}
+    Met   {w 40   l 2    ng 20}
     Me1   {w 4    l 0.5  ng 2}
     Me2   {w 4    l 0.5  ng 2}
     Me3   {w 40   l 0.5  ng 8}
@@ -43,7 +43,7 @@ set size {
     Mh    {w 3000 l 0.4  ng 300}
     Mpg   {w 432  l 1    ng 54}
     Mgd   {w 27.5 l 0.13 ng 5}
-    Mdn   {w 1    l 1    ng 1}
+    Mdn   {w 2    l 2    ng 1}
     Mdp   {w 16   l 1    ng 2}
     Rlp   {w 0.5  l 350}
     Rdrop {w 0.5  l 57.1}
@@ -244,7 +244,7 @@ load lna_dac
 
 # Check the unit sizes of the current DACs
 foreach dev {Mref Mdf Md0 Md1 Md2 Md3 Mff Mf0 Mf1 Mf2 Mdn} {
-    if {[sz $dev w] / double([sz $dev ng]) != 1.0 || [sz $dev l] != 1} {error "$dev is not a 1 um unit"}
+    if {[sz $dev w] / double([sz $dev ng]) != 2.0 || [sz $dev l] != 2} {error "$dev is not a 2 um unit"}
 }
 
 # Arrange the groups

@@ -23,13 +23,13 @@ C {opin.sym} -400 450 0 0 {name=p16 lab=vbb}
 C {opin.sym} -400 480 0 0 {name=p17 lab=bbn}
 C {opin.sym} -400 510 0 0 {name=p18 lab=vbg}
 C {ipin.sym} -400 540 0 0 {name=p19 lab=vrsense}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mref l=1u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mref l=2u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=iref}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {iref diode, 50 uA, 1 um fingers like every mirror unit} -60 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 0 0 0 {name=Mnpb l=1u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {iref diode, 50 uA, 2 by 2 um fingers like every mirror unit: with 1 um units the largest DAC step erred by 0.5 LSB at three sigma} -60 50 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 0 0 0 {name=Mnpb l=2u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 1 {name=l5 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 360 0 0 0 {name=l6 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 400 30 0 1 {name=l7 sig_type=std_logic lab=vss}
@@ -41,31 +41,31 @@ C {lab_pin.sym} 740 0 0 0 {name=l10 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 780 -30 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
 T {PMOS bias diode, gate referred to vdd} 700 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 0 0 0 {name=Mdf l=1u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 0 0 0 {name=Mdf l=2u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 -30 0 1 {name=l13 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1120 0 0 0 {name=l14 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1160 30 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1160 0 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {IDAC fixed half, 8 units of 5 uA} 1080 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1520 0 0 0 {name=Md0 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 0 0 0 {name=Md0 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1540 -30 0 1 {name=l17 sig_type=std_logic lab=d0}
 C {lab_pin.sym} 1500 0 0 0 {name=l18 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1540 30 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1540 0 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {IDAC bit 0, 1 unit} 1460 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=Md1 l=1u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=Md1 l=2u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 1 {name=l21 sig_type=std_logic lab=d1}
 C {lab_pin.sym} -20 240 0 0 {name=l22 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 270 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 240 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {IDAC bit 1, 2 units} -60 290 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 240 0 0 {name=Md2 l=1u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 240 0 0 {name=Md2 l=2u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 210 0 1 {name=l25 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 360 240 0 0 {name=l26 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 400 270 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 400 240 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {IDAC bit 2, 4 units} 320 290 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 240 0 0 {name=Md3 l=1u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 240 0 0 {name=Md3 l=2u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 210 0 1 {name=l29 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 740 240 0 0 {name=l30 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 780 270 0 1 {name=l31 sig_type=std_logic lab=vss}
@@ -111,25 +111,25 @@ C {sg13g2_pr/cap_cmim.sym} 1520 480 0 0 {name=Crep model=cap_cmim w=40u l=40u m=
 C {lab_pin.sym} 1520 450 0 0 {name=l57 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 1520 510 0 0 {name=l58 sig_type=std_logic lab=vss}
 T {2.4 pF on vrep} 1460 530 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=Mff l=1u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=Mff l=2u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 690 0 1 {name=l59 sig_type=std_logic lab=pf}
 C {lab_pin.sym} -20 720 0 0 {name=l60 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 750 0 1 {name=l61 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 720 0 1 {name=l62 sig_type=std_logic lab=vss}
 T {follower bias fixed half, 4 units} -60 770 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 720 0 0 {name=Mf0 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 720 0 0 {name=Mf0 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 690 0 1 {name=l63 sig_type=std_logic lab=f0}
 C {lab_pin.sym} 360 720 0 0 {name=l64 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 400 750 0 1 {name=l65 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 400 720 0 1 {name=l66 sig_type=std_logic lab=vss}
 T {fb bit 0, 1 unit} 320 770 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 720 0 0 {name=Mf1 l=1u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 720 0 0 {name=Mf1 l=2u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 690 0 1 {name=l67 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 740 720 0 0 {name=l68 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 780 750 0 1 {name=l69 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 780 720 0 1 {name=l70 sig_type=std_logic lab=vss}
 T {fb bit 1, 2 units} 700 770 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 720 0 0 {name=Mf2 l=1u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 720 0 0 {name=Mf2 l=2u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 690 0 1 {name=l71 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 1120 720 0 0 {name=l72 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1160 750 0 1 {name=l73 sig_type=std_logic lab=vss}
@@ -227,7 +227,7 @@ C {lab_pin.sym} -20 1680 0 0 {name=l134 sig_type=std_logic lab=ga}
 C {lab_pin.sym} 20 1710 0 1 {name=l135 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 20 1680 0 1 {name=l136 sig_type=std_logic lab=vss}
 T {weak-inversion follower, narrow so the header keeps 0.18 V at ss_hot} -60 1730 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 1680 0 0 {name=Mgs l=1u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 1680 0 0 {name=Mgs l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 1650 0 1 {name=l137 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 360 1680 0 0 {name=l138 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 400 1710 0 1 {name=l139 sig_type=std_logic lab=vss}
@@ -237,7 +237,7 @@ C {sg13g2_pr/cap_cmim.sym} 760 1680 0 0 {name=Cvgp model=cap_cmim w=40u l=40u m=
 C {lab_pin.sym} 760 1650 0 0 {name=l141 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 760 1710 0 0 {name=l142 sig_type=std_logic lab=vss}
 T {2.4 pF on vgp} 700 1730 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 1680 0 0 {name=Met l=1u w=20u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 1680 0 0 {name=Met l=2u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 1650 0 1 {name=l143 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1120 1680 0 0 {name=l144 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1160 1710 0 1 {name=l145 sig_type=std_logic lab=vss}
