@@ -36,7 +36,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds", nargs="+")
     parser.add_argument("--out", default="doc", help="folder for the pictures")
-    parser.add_argument("--scale", type=float, default=2.4, help="pixels per um, one for every cell")
+    parser.add_argument("--scale", type=float, default=2.3, help="pixels per um, one for every cell")
     parser.add_argument("--width", type=int, default=900, help="widest picture in pixels")
     args = parser.parse_args()
 
