@@ -37,7 +37,7 @@
      - 0.376
      - 9.49
      - 43
-     - 460
+     - 462
      - at most 1 ohm
    * - lna_core
      - gp
@@ -62,10 +62,10 @@
      - printed
    * - lna_core
      - vrep
-     - 2.36
-     - 14.6
-     - 5
-     - 26
+     - 2.85
+     - 39.7
+     - 6
+     - 27
      - printed
    * - lna_core
      - sr
@@ -143,4 +143,32 @@
      - 25.3
      - 49
      - 39
+     - printed
+   * - lna_dac
+     - vdd@hg
+     - 0.141
+     - 3.13
+     - 300
+     - 1636
+     - at most 0.6 ohm
+   * - lna_dac
+     - vloc@hg
+     - 0.141
+     - 3.37
+     - 300
+     - 875
+     - at most 0.6 ohm
+   * - lna_dac
+     - vss
+     - 0.255
+     - 22.8
+     - 114
+     - 2345
+     - at most 1 ohm
+   * - lna_dac
+     - vloc
+     - 0.145
+     - 17.7
+     - 305
+     - 875
      - printed

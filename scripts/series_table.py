@@ -11,7 +11,7 @@ from rst import list_table
 from simulated import run
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-CELLS = ["lna_core", "lna_gain", "lna_buffer"]
+CELLS = ["lna_core", "lna_gain", "lna_buffer", "lna_dac"]
 
 
 def bench(cell):
@@ -56,12 +56,14 @@ def main(argv=None):
         nets, limits = bench(cell)
         figures = measure(cell, args.out)
         for net in nets:
-            keys = [f"{net}_{name}" for name in ("ohm", "max_ohm", "terminals", "wiring_ff")]
+            # PORT@GATE prints its figures as PORT_GATE
+            name = net.replace("@", "_")
+            keys = [f"{name}_{kind}" for kind in ("ohm", "max_ohm", "terminals", "wiring_ff")]
             missing = [key for key in keys if key not in figures]
             if missing:
                 raise SystemExit(f"series_table: {cell} printed no {', '.join(missing)}")
             shared, largest, count, wiring = (figures[key] for key in keys)
-            row = f"at most {limits[net]:g} ohm" if net in limits else "printed"
+            row = f"at most {limits[name]:g} ohm" if name in limits else "printed"
             lines.append([cell, net, f"{shared:.3g}", f"{largest:.3g}", f"{count:.0f}",
                           f"{wiring:.0f}", row])
     text = (".. This table is written by scripts/series_table.py from the series bench of each\n"

@@ -72,7 +72,7 @@ To pass the tests as CI does (it installs what it uses, then runs `make test`):
 
     bash .ci/run
 
-`make` netlists the schematics into build/xschem and draws lna_core, lna_gain and lna_buffer into build/layout/lna_core.gds, build/layout/lna_gain.gds and build/layout/lna_buffer.gds. `make typical` ends with one table of every row at tt. `make test` runs pytest on the measurement code, `signoff run` on each configuration in signoff/, and prints signoff/pending. `make` also compiles the Verilog-A model into build/model/bonra.osdi. `make twotone`, `make compression` and `make crossings` run the longer records outside CI and rewrite doc/twotone_record.rst, doc/compression.rst and doc/crossings.rst. `make plots` redraws the datasheet's curves, `make model_library` refits the model at every corner and rewrites model/bonra_corners.lib and doc/model_parameters.rst, and `python3 scripts/datasheet_table.py` rewrites the datasheet's table from the last `signoff run`. `make layout_png` redraws the layout pictures (doc/lna_core_layout.png, doc/lna_gain_layout.png and doc/lna_buffer_layout.png) from the GDS, every block at one scale, and `make series_table` rewrites doc/series_resistance.rst from each drawn cell's series bench. `make typical` prints its table even when rows are missed, and fails only when a row could not be measured.
+`make` netlists the schematics into build/xschem and draws lna_core, lna_gain, lna_buffer and lna_dac into build/layout/CELL.gds. `make typical` ends with one table of every row at tt. `make test` runs pytest on the measurement code, `signoff run` on each configuration in signoff/, and prints signoff/pending. `make` also compiles the Verilog-A model into build/model/bonra.osdi. `make twotone`, `make compression` and `make crossings` run the longer records outside CI and rewrite doc/twotone_record.rst, doc/compression.rst and doc/crossings.rst. `make plots` redraws the datasheet's curves, `make model_library` refits the model at every corner and rewrites model/bonra_corners.lib and doc/model_parameters.rst, and `python3 scripts/datasheet_table.py` rewrites the datasheet's table from the last `signoff run`. `make layout_png` redraws the layout pictures (doc/lna_core_layout.png, doc/lna_gain_layout.png, doc/lna_buffer_layout.png and doc/lna_dac_layout.png) from the GDS, every block at one scale of 2.3 pixels per um, and `make series_table` rewrites doc/series_resistance.rst from each drawn cell's series bench. `make typical` prints its table even when rows are missed, and fails only when a row could not be measured.
 
 ## Sign-off
 
@@ -89,9 +89,11 @@ The project's sign-off is the `signoff` command, which the project needs install
 
 The first five corners are the locked ones. ss_hot_bcs is a crossing that the project keeps as a corner of its own, because NF is highest there.
 
-signoff/bonra.toml holds every row of the specification and rows of the project's own: the start-up state, IIP3 on transistors at 2.4 and 0.9 GHz, the flatness of S21 across the band, S21 and S11 over 20 mismatch samples at every corner, and the model's fit error. After start-up from zero, every watched node must lie within 10 mV of its operating point, so that a latched rail cannot pass as a settled one. IIP3 on transistors, from the short two-tone bench, must be at least -10 dBm at every corner, the specification's limit for the model. lna_core, lna_gain and lna_buffer have their layout keys there with `parasitics = "rc"`, so every row runs on Magic's resistive extraction of the RF path and lna_dac from its schematic. Magic also writes resistors of 1e4 to 1e13 ohm through the substrate between nodes of vss and the NMOS bodies. They lie in parallel with the metal paths, and deleting them moves NF by 0.01 dB, so the netlists are simulated as Magic writes them. The planted fault ea_inputs_swapped (tests/faults/) swaps the error amplifier's inputs and must fail the typical function row. The planted fault source_resistor_wide draws the gain stage's source resistor 20 um wide instead of 5 um in the lna_gain layout, a quarter of its resistance, and must fail the model's IIP3 row (the fault run of `signoff run signoff/bonra.toml` gives -15.8 dBm at ff_hot).
+signoff/bonra.toml holds every row of the specification and rows of the project's own: the start-up state, IIP3 on transistors at 2.4 and 0.9 GHz, the flatness of S21 across the band, S21 and S11 over 20 mismatch samples at every corner, the header's Vsd at its worst finger (at least 0.15 V, so that it stays in saturation), each stage's main-to-replica current ratio (9 to 11, the 1:10 scaling within 10 %), and the model's fit error. After start-up from zero, every watched node must lie within 10 mV of its operating point, so that a latched rail cannot pass as a settled one. IIP3 on transistors, from the short two-tone bench, must be at least -10 dBm at every corner, the specification's limit for the model. lna_core, lna_gain, lna_buffer and lna_dac have their layout keys there with `parasitics = "rc"`, so every row runs on Magic's resistive extraction of all four leaves; only the top level's wires between them are still estimated capacitances. Magic also writes resistors of 1e4 to 1e13 ohm through the substrate between nodes of vss and the NMOS bodies. They lie in parallel with the metal paths, and deleting them moves NF by 0.01 dB, so the netlists are simulated as Magic writes them. The planted fault ea_inputs_swapped (tests/faults/) swaps the error amplifier's inputs in lna_dac's schematic and layout alike and must fail the typical function row. The planted fault source_resistor_wide draws the gain stage's source resistor 20 um wide instead of 5 um in the lna_gain layout, a quarter of its resistance, and must fail the model's IIP3 row (the fault run of `signoff run signoff/bonra.toml` gives -15.8 dBm at ff_hot).
 
 signoff/lna_core.toml is a configuration of kind analog for the drawn core alone, at tt, ss_cold and ff_hot. It requires zero DRC errors in the kit's KLayout deck and an LVS match in netgen, and holds one row of its own: S11 at most -7 dB from 0.5 to 2.5 GHz with the core extracted, driven from the port and loaded by lna_gain, with lna_dac for bias (benches/core.sp). Every analog configuration extracts its cell with resistance, and its series bench (`python3 -m bonra.series`) prints the resistance from each port to the terminals on its net: the mean drop when the net's current is shared equally among its transistor gates, sources and drains, resistor ends and capacitor plates, the drop to the farthest terminal, and the net's wiring capacitance. Rows hold rfin and x to 2 ohm and vloc and vss to 1 ohm in lna_core, g to 2 ohm and vloc and vss to 1 ohm in lna_gain, and rfout and vdd to 2 ohm and vss to 1 ohm in lna_buffer. The planted fault replica_source_on_vloc moves the first source strip of each replica PMOS group onto vloc and must fail LVS.
+
+signoff/lna_dac.toml judges the drawn bias and loop block alone at tt, ss_cold and ff_hot, with DRC, LVS and its resistive netlist. Its series rows hold the header's paths: at most 0.6 ohm from the vdd port to the header's sources and from the vloc port to its drains, with the header's current shared among its fingers, and 1 ohm on vss. Its own row is one that the DAC's matching decides: the replica current over dac codes 0 to 15, with vrep held 0.3 V below vdd and 6.5 mA drawn from vloc (benches/dac.sp, read by bonra.steps), must step by its mean step within 0.5 of a step at every code, as the mean plus three sigma over 20 fixed-seed mismatch samples of the drawn units at tt. A second row holds the replica current at code 8 between 0.5 and 0.7 mA. The planted fault dac_unit_on_bit2 draws one unit of bit 3 on bit 2's drain bus and must fail LVS.
 
 signoff/lna_buffer.toml judges the drawn buffer alone in the same way and at the same corners. Its one row asks for a gain from g to rfout of at least -3.5 dB from 0.5 to 2.5 GHz with the buffer extracted, driven through the gain stage's 100 ohm load resistor and loaded by the mixer, with lna_dac for bias (benches/buffer.sp). The run also prints the buffer's area and wiring capacitance. The planted fault sink_gate_on_vss drops a via where a vss tie crosses the Mbs gate strap, which shorts bbn to vss, and must fail LVS.
 
@@ -120,6 +122,10 @@ In lna_buffer, Mb and Mbs share one row of 5 um fingers under Cb, with rfout on 
 ![lna_buffer layout](doc/lna_buffer_layout.png)
 
 The extraction puts 66 fF of wiring on rfout, mostly to vdd between the neighbouring Metal1 strips of Mb's own fingers and to vss, and 39 fF on bg.
+
+lna_dac holds the bias and the replica loop. The header Mh, 300 fingers of 10 um at 0.4 um, runs along the north edge, the edge that will face the stages; vloc leaves its drain lane on a metal4 and metal5 strap to the port on that edge, vdd reaches its source lane from a TopMetal1 plate over the row, and its gate strap drops onto an hg rail on TopMetal1 every 20 um. Under it, the mirrors that set the stages' current, Mpd, Mpi and Mpg, share two rows of one interleaved pattern of equal 8 um fingers (Mpd 16, Mpi 115, Mpg 54, as in the schematic) with dummies at both ends, and take vdd from a TopMetal1 strap on the west edge that carries none of the header's current. The error amplifier's pair (Me1, Me2) and its mirror (Me3, Me4) are interleaved in two rows beside them. The 19 MIMs stand in a grid of four rows (Cloc in five, Clp and Cvbb in four, Cc in two, each within rule MIM.g), their bottom plates joined into the vss plate and their top plates dropped onto metal3 lines as wide as the row allows, which reach a channel of metal4 columns along the east edge. Along the south edge lie the two current DACs, each one row of 2 by 2 um units with every bit's units spread about the row's centre unit, the fixed part and the reference among them and a dummy at each end, then the n-channel and p-channel bias rows, with Rlp, Rdrop and Rsd west of them on heads lengthened with rows of contacts. vbb, fbn and bbn leave their diodes on tracks of their own that carry no current, to the columns that hold their MIMs and ports, and vrep and vrsense reach the loop on separate lines, vrsense carrying no current. The cell is 381.3 by 439.3 um, 0.168 mm2, most of it MIM.
+
+![lna_dac layout](doc/lna_dac_layout.png)
 
 ## Benches
 
@@ -154,7 +160,7 @@ S21 into the mixer is 2 Z21 / (Z11 + 50) of the two-port that holds the mixer lo
 | Folder | Contents |
 |---|---|
 | xschem/ | one schematic and symbol per cell: lna_core, lna_gain, lna_buffer, lna_dac and the top level bonra_lna |
-| layout/ | the Magic scripts that draw lna_core, lna_gain and lna_buffer, and their shared drawing procedures |
+| layout/ | the Magic scripts that draw lna_core, lna_gain, lna_buffer and lna_dac, and their shared drawing procedures |
 | benches/ | ngspice decks and the board fixture |
 | bonra/ | Python measurement code (S-parameter figures, noise shares, two-tone intercept, compression, replica ratios, series resistance of drawn nets) and the model fit |
 | model/ | the Verilog-A model and its generated model cards, one per corner |
