@@ -14,6 +14,11 @@ vsup vsup 0 dc {vdd}
 vsource source 0 dc 0 ac 1
 rload source g 100
 
+* Direct Newton converges on the extracted netlists in about 120 iterations; at ngspice's
+* default limit of 100 it falls back to gmin stepping, which takes ten times as long for the same
+* operating point.
+.options itl1=400
+
 .control
 set num_threads=1
 

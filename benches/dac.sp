@@ -25,6 +25,11 @@ edac1 dac1 0 vdd 0 0
 edac2 dac2 0 vdd 0 0
 edac3 dac3 0 vdd 0 0
 
+* Direct Newton converges on the extracted netlists in about 120 iterations; at ngspice's
+* default limit of 100 it falls back to gmin stepping, which takes ten times as long for the same
+* operating point.
+.options itl1=400
+
 .control
 set num_threads=1
 

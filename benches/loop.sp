@@ -17,6 +17,11 @@ lbreak vsense vsense_open 1e6
 cinject vsense_open inject 1
 vinject inject 0 dc 0 ac 1
 
+* Direct Newton converges on the extracted netlists in about 120 iterations; at ngspice's
+* default limit of 100 it falls back to gmin stepping, which takes ten times as long for the same
+* operating point.
+.options itl1=400
+
 .control
 set num_threads=1
 ac dec 40 1k 10g

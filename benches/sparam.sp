@@ -16,6 +16,11 @@ cpad rfin 0 150f
 cblock2 rfout port2 1u
 vport2 port2 0 dc 0 ac 0 portnum 2 z0 50
 
+* Direct Newton converges on the extracted netlists in about 120 iterations; at ngspice's
+* default limit of 100 it falls back to gmin stepping, which takes ten times as long for the same
+* operating point.
+.options itl1=400
+
 * KLU factors the extracted netlists several times faster than ngspice's default solver; at tt
 * the sparam, function, twotone and startup benches gave the same figures with either. The noise
 * benches keep the default, because KLU breaks .noise.

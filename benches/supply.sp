@@ -12,6 +12,11 @@ rsource source port1 50
 cblock1 port1 rfin 100p
 cpad rfin 0 150f
 
+* Direct Newton converges on the extracted netlists in about 120 iterations; at ngspice's
+* default limit of 100 it falls back to gmin stepping, which takes ten times as long for the same
+* operating point.
+.options itl1=400
+
 .control
 set num_threads=1
 

@@ -18,6 +18,11 @@ cpad rfin 0 150f
 * nodes of the extracted resistor strips singular and the first transient step fails
 .options rshunt=1e12
 
+* Direct Newton converges on the extracted netlists in about 120 iterations; at ngspice's
+* default limit of 100 it falls back to gmin stepping, which takes ten times as long for the same
+* operating point.
+.options itl1=400
+
 * KLU factors the extracted netlists several times faster than ngspice's default solver; at tt
 * the sparam, function, twotone and startup benches gave the same figures with either. The noise
 * benches keep the default, because KLU breaks .noise.

@@ -43,6 +43,10 @@ STAGE_BAND = (0.3e9, 6e9)
 GATE_BAND = (1e6, 6e9)
 
 
+# Newton iterations allowed before the operating point falls back to gmin stepping
+NEWTON = ".options itl1=400"
+
+
 class ModelError(Exception):
     pass
 
@@ -126,6 +130,9 @@ class Runner:
         return f".include {self.header}\n.include {self.netlist}\n{self.top}\n"
 
     def run(self, name, text, outputs):
+        # Direct Newton converges on the extracted netlists in about 120 iterations; at ngspice's
+        # default limit of 100 it falls back to gmin stepping, ten times as long for the same point.
+        text = text.replace("\n.control\n", f"\n{NEWTON}\n.control\n", 1)
         deck = os.path.join(self.folder, f"{name}.sp")
         with open(deck, "w") as handle:
             handle.write(text)

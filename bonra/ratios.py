@@ -6,7 +6,7 @@ import re
 import subprocess
 import sys
 
-from bonra.model import BOARD, DUT_LINE, TOP_NETLIST, ModelError, subcircuits, top_cell
+from bonra.model import BOARD, DUT_LINE, NEWTON, TOP_NETLIST, ModelError, subcircuits, top_cell
 
 # Each stage's main device and its replica: cell, MOS type, gate net and channel nets
 STAGES = {
@@ -141,7 +141,7 @@ def deck(header, netlist, top, board, found, fingers):
     prints = "\n".join(f"print {name}" for name in currents + [f"v({net})" for net in nets])
     return (f"* bonra replica ratios\n.include {header}\n.include {netlist}\n{top}\n{board}\n"
             f"{DUT_LINE}\nvsup vsup 0 dc {{vdd}}\nrsource port1 0 50\ncblock1 port1 rfin 100p\n"
-            f"cpad rfin 0 150f\n.control\nset num_threads=1\nop\n{prints}\n.endc\n.end\n")
+            f"cpad rfin 0 150f\n{NEWTON}\n.control\nset num_threads=1\nop\n{prints}\n.endc\n.end\n")
 
 
 def main(argv=None):
