@@ -419,3 +419,63 @@ function, the two-tone benches, startup, nodes and the compression runs) now use
 the function bench and 264 s for the two-tone bench, with the same figures to the printed digit
 at tt. The benches dominated by one operating point (ripple, supply, loop) run as fast or faster
 with the default solver and keep it, and the noise benches keep it because KLU breaks .noise.
+
+Each operating point on those netlists also fell back to gmin stepping: ngspice's direct Newton
+needs about 120 iterations there, more than its default limit of 100 allows, and the
+fallback took 1,544 iterations and 12.6 s of the sparam bench's 28.8 s at tt. Every bench and
+command bench now allows 400 (``.options itl1=400``), which gives the same figures (the
+Touchstone file of the sparam bench at tt to the printed digit, S11, ripple and supply figures
+at ss_hot to the printed digit) in half the time.
+
+Bias outputs behind their current
+---------------------------------
+
+With lna_dac first drawn, the supply power at tt was 11.99 mW against 11.82 mW with lna_dac from
+its schematic (bench startup), 7 uW under its limit. The stages drew what they should; the
+buffer drew about 6 % more, because bbn reached lna_buffer 6 mV above the diode that makes it.
+The current of Mpbb came down from the p-channel bias row through the channel's column and ran
+200 um back along the n-channel row's bbn bus to the diode Mbd, and the port sat on that bus at
+the column, upstream of about 50 ohm of it. fbn and vbb were built the same way (1.8 and 2.3 mV
+high). Each now leaves on a track of its own (out_bbn, out_fbn, out_vbb) that joins its bus at
+the diode's tie and carries no current, to a column that holds its MIMs and its port. bbn is
+now within 0.6 mV of the schematic's, and the supply current at tt within 0.01 %.
+
+Decoupling behind thin lines
+----------------------------
+
+With the bias outputs taken at their diodes, NF at ss_hot_bcs rose to 5.05 dB (bench noise),
+and lna_dac's wiring gave 5.4 % of the output noise. The MIMs that decouple bbn, fbn, vbg and
+vgp reached their columns over 0.6 um metal3 lines up to 300 um long, 30 to 80 ohm of series
+resistance against 13 to 50 ohm of reactance at 2.4 GHz, so the bias devices' noise reached
+the stages unfiltered. The lines now take the whole height that their grid row leaves (7.4 um
+at a pitch of 8 um), the output columns are 2 um wide, and lna_dac's share of the noise is
+1.1 % (NF 4.85 dB at ss_hot_bcs).
+
+DAC units too small for their steps
+-----------------------------------
+
+With lna_dac drawn, its own row on the replica current's steps (signoff/lna_dac.toml) gave
+0.52 LSB at three sigma over 20 fixed-seed samples at tt (mean 0.18, sigma 0.11), against its
+limit of 0.5; an earlier extraction with other samples gave 0.42. Each unit was a 1 by 1 um
+NMOS, and the step into code 8 weighs 15 of them. The units and every mirror of iref (Mref,
+Mnpb, Mgs, Met) are now 2 by 2 um at the same ratio, which halves their mismatch: 0.22 LSB at
+three sigma (mean 0.08, sigma 0.04), and the replica current at code 8 is 0.601 mA at tt.
+
+Margins with lna_dac drawn
+--------------------------
+
+With all four leaves extracted with resistance (``signoff run signoff/bonra.toml``), against
+the same design with lna_dac from its schematic (``signoff sim`` of ripple, loop and noise on a
+copy of the configuration without lna_dac's layout key): ripple rejection at ss_hot 28.1 against
+28.5 dB, NF at ss_hot_bcs 4.85 against 4.76 dB, and the loop's phase margin at ff_cold 55.6
+against 56.3 degrees. Against the margins recorded before this work (main at 0ba7205, lna_dac
+from its schematic): S21 at ff_cold 11.47 against 11.51 dB, S11 at ss_hot -8.28 against
+-8.33 dB, NF 4.85 against 4.80 dB, ripple 28.1 against 29.0 dB, phase margin 55.6 against
+56 degrees, and power at tt 11.85 against 11.82 mW. The mismatch rows at every corner are
+11.18 dB and -7.86 dB (against 11.18 and -7.80 dB). The drawing itself costs 0.09 dB of NF,
+0.4 dB of ripple rejection and 0.6 degrees of phase margin; of the NF, 1.1 % of the output noise
+is lna_dac's wiring, most of it the 12 ohm left between the bbn and fbn ports and their MIMs.
+The schematic changes that the drawing needed (vrep sensed at the replica through Rrsense, the
+mirrors on equal fingers, Rsd trimmed for its wiring and the larger DAC units) cost another
+0.45 dB of ripple rejection, and moved the inverter's current at tt from 3.08 to 3.10 mA and
+the gain stage's from 2.82 to 2.77 mA. Every row of the specification still holds at every corner.

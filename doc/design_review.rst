@@ -429,3 +429,130 @@ netlists of lna_core, lna_gain and lna_buffer, unless a row names another run.
      - Open, for the work that draws lna_dac and the whole IP. The loop of the present top
        level opens between the core's vsense port and the error amplifier's input.
      - loop bench on the flat netlist
+
+Review of the wiring redraw
+---------------------------
+
+The design with lna_core, lna_gain and lna_buffer redrawn for their current was re-run on a
+clean clone and probed with held-out runs on the resistive netlists (rows D1 to D5). Figures
+come from ``signoff run signoff/bonra.toml`` with all four leaves extracted with resistance,
+unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - CI was red by chance: at ff_hot the model bench's DC sweep returned 600 points
+       instead of 625 when the operating point's ninth digit put the rounded stop 1 nV under
+       start plus 24 steps.
+     - serious
+     - Every counted sweep is written by ``bonra.model.sweep_words`` with its stop half a step
+       past the last point (doc/design_failures.rst, "Sweep count lost to rounding").
+     - tests/test_sweep.py: ngspice returns 625 points at the centre values of that run, at
+       values that round the other way, and 600 with the old stop; ``.ci/run`` on a clean
+       clone
+   * - D2
+     - The probe behind W1 and W2 shorted Magic's parallel resistors and was optimistic.
+     - correction
+     - Closed by the layout: every NMOS row lies in its tap ring, and every leaf, lna_dac
+       included, is simulated on its resistive netlist as Magic writes it.
+     - every row of signoff/bonra.toml, with the four layout keys at ``parasitics = "rc"``
+   * - D3
+     - The top level's vloc and vss wiring has no resistance, while the header keeps
+       0.15 to 0.18 V at ss_hot.
+     - serious
+     - lna_dac's header is drawn for its 6.5 mA: 0.14 ohm from the vdd port to its sources
+       and 0.14 ohm from its drains to the vloc port, 1.8 mV in all. The top's wiring rows
+       come with the whole IP's drawing, which stands in signoff/pending (bonra_lna_layout).
+     - series rows of signoff/lna_dac.toml; header_vsd row (0.160 V at ss_hot with the
+       header's worst finger behind its wiring)
+   * - D4
+     - Copies made with m have the right mismatch as a group, but units cannot mismatch each
+       other, and gradients across an array are not in the models.
+     - correction
+     - The DACs are drawn as rows of units, each its own device in the extraction, every
+       bit's units spread about the row's centre unit with a dummy at each end. With 1 um
+       units the largest step erred by 0.52 LSB at three sigma; the units are now 2 by 2 um,
+       and it errs by 0.22 LSB (mean 0.08, sigma 0.04).
+     - dac_steps row of signoff/lna_dac.toml (20 fixed-seed samples at tt on the resistive
+       netlist)
+   * - D5
+     - Supply power is 11.82 mW at tt against 12 mW.
+     - minor
+     - With lna_dac drawn the power is 11.85 mW at tt. The first draw gave 11.99 mW, because
+       bbn, fbn and vbb left lna_dac behind the wire that carries their diodes' current
+       (bbn 6 mV high); they now leave at their diodes (doc/design_failures.rst, "Bias
+       outputs behind their current").
+     - power row; ratios bench, inverter_ratio and gain_ratio rows (9.34 to 9.71 and 9.90
+       to 9.96 over the six corners)
+
+Review of the plan for lna_dac and the whole IP
+-----------------------------------------------
+
+The plan's steps for lna_dac and the whole IP were read by one reviewer (rows E1 to E5).
+Figures come from ``signoff run signoff/bonra.toml`` with all four leaves extracted with
+resistance, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - Separate wiring budgets add to 25 to 30 mV and leave the header near 0.12 V of Vsd at
+       ss_hot, in triode.
+     - serious
+     - The header is drawn for its current (1.8 mV from the vdd port to the vloc port at
+       6.5 mA), and a row holds its worst finger's Vsd at 0.15 V or more at every corner:
+       0.160 V at ss_hot. The one budget from the vdd port to Mp1's sources, the vss rise
+       included, comes with the whole IP.
+     - header_vsd row; series rows of signoff/lna_dac.toml; bonra_lna_layout in
+       signoff/pending
+   * - E2
+     - Mpd, Mpi and Mpg had fingers of 8 and 10 um and could not share one row; each mV
+       between their sources moves the stages' current by about 1 %.
+     - serious
+     - All three have 8 um fingers (Mpi 920 um in 115, Mpg 432 um in 54, Mpd 128 um in 16),
+       interleaved in one pattern drawn twice, as two rows mirrored about their centres with
+       dummies at both ends, which keeps the block no wider than the header. They take vdd
+       from a TopMetal1 strap that carries none of the header's current.
+     - inverter_ratio and gain_ratio rows; dac_steps and replica_current rows of
+       signoff/lna_dac.toml (replica current 0.570 to 0.636 mA at code 8)
+   * - E3
+     - The error amplifier took vrep at Rlp's end, upstream of the wire that carries the
+       replica's 575 uA.
+     - serious
+     - lna_core has a vrsense port: Rrsense takes vrep at the first replica source strip on a
+       line of its own, and Rlp in lna_dac runs from vrsense to the amplifier's input. The
+       loop bench opens the loop at the same point as before.
+     - ratios bench on the drawn IP (inverter ratio 9.66 at tt); loop row (55.6 degrees at
+       ff_cold)
+   * - E4
+     - The function bench took 300 to 430 s a corner, three times the two-tone bench, and
+       drawing lna_dac multiplies the devices.
+     - serious
+     - The function bench's tone was paced by breakpoints every 4 ps, after each of which
+       ngspice restarts at a tenth of the step; it is now paced by the truncation error of a
+       35 GHz sine on a capacitor of its own, 8,000 time points against 33,000, with the same
+       gain within 0.001 dB. With lna_dac extracted the netlists hold four times the
+       elements; the many-point benches factor with KLU, and every operating point is
+       allowed 400 Newton iterations, where ngspice's 100 fell back to gmin stepping
+       (doc/design_failures.rst, "Function bench paced by breakpoints" and "Run time with
+       lna_dac extracted").
+     - ``.ci/run`` on a clean clone; bench times in the README
+   * - E5
+     - lna_gain has no capacitor on vloc, so its signal current returns through the top's
+       vloc wiring, which the simulations take as ideal.
+     - serious
+     - Open, for the whole IP's drawing (bonra_lna_layout in signoff/pending).
+     - the whole drawn IP's S21 at ff_cold

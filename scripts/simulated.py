@@ -14,9 +14,13 @@ def describe(stdout, config="signoff/bonra.toml"):
     if not closing:
         raise SystemExit("signoff sim printed no closing line")
     text = closing[-1].removeprefix("Not a sign-off.").split("; runs in")[0].strip()
-    if not text.startswith("Schematic of "):
+    if text in ("Configured netlists", "Extracted netlists"):
+        # every cell of the configuration ran on the netlist its layout key gives
+        schematic = []
+    elif text.startswith("Schematic of "):
+        schematic = [cell.strip() for cell in text.removeprefix("Schematic of ").split(",")]
+    else:
         raise SystemExit(f"signoff sim closing line not understood: {closing[-1]}")
-    schematic = [cell.strip() for cell in text.removeprefix("Schematic of ").split(",")]
     settings = tomllib.loads((ROOT / config).read_text())
     cells = settings["library"]["cells"]
     extracted = [cell for cell in cells if cell not in schematic]
@@ -26,8 +30,10 @@ def describe(stdout, config="signoff/bonra.toml"):
                  if entry.get("parasitics") == "rc"}
     how = "with the resistance of the wiring" if set(extracted) <= resistive else "capacitance only"
     layouts = "their layouts" if len(extracted) > 1 else "its layout"
-    return (f"{', '.join(extracted)} extracted from {layouts} ({how}), "
-            f"{', '.join(schematic)} simulated from the schematic")
+    text = f"{', '.join(extracted)} extracted from {layouts} ({how})"
+    if schematic:
+        text += f", {', '.join(schematic)} simulated from the schematic"
+    return text
 
 
 def run(command, who, missed_ok=False):

@@ -16,34 +16,37 @@ The input stage is a current-reuse CMOS inverter with gyrator-like active shunt 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/bonra.toml`, with lna_core, lna_gain and lna_buffer extracted from their Magic layouts with the resistance and capacitance of their wiring (resistive netlists), and lna_dac simulated from its xschem netlist with estimated wire loads. Each is the worst of the six corners listed under Sign-off. The model rows come from the Verilog-A model fitted to those transistors at the same corner, the others from the transistors. doc/datasheet.rst gives every row at each corner.
+Every figure below comes from `signoff run signoff/bonra.toml`, with lna_core, lna_gain, lna_buffer and lna_dac all extracted from their Magic layouts with the resistance and capacitance of their wiring (resistive netlists); only the top level's wires between the cells are estimated capacitances. Each is the worst of the six corners listed under Sign-off. The model rows come from the Verilog-A model fitted to those transistors at the same corner, the others from the transistors. doc/datasheet.rst gives every row at each corner.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| S21 into the mixer, lowest from 0.5 to 2.5 GHz | at least 11 dB | 11.5 dB | ff_cold |
-| S11, highest from 0.5 to 2.5 GHz | at most -7 dB | -8.33 dB | ss_hot |
-| Rollett K, lowest from 10 MHz to 20 GHz | at least 1 | 87 | ss_hot |
-| NF at 2.4 GHz | at most 5 dB | 4.80 dB | ss_hot_bcs |
-| Ripple rejection, 10 MHz on VDD against S21 at 2.4 GHz | at least 26 dB | 29.0 dB | ss_hot |
-| S21 change at 2.4 GHz over 1.14 to 1.32 V, codes untrimmed | at most 1 dB | 0.85 dB | ss_hot |
-| Replica loop phase margin | at least 45 deg | 56 deg | ff_cold |
-| Start-up to 10 mV of final | at most 10 us | 1.16 us | ss_hot |
-| Supply power, reference excluded | at most 12 mW | 11.82 mW | tt |
-| Gain of a -30 dBm tone after power-up (transient) | at least 11 dB | 11.7 dB (13.1 dB at tt) | ff_cold |
-| S21 over 20 mismatch samples, mean less 3 sigma | at least 11 dB | 12.5 dB | tt |
-| S11 over 20 mismatch samples, mean plus 3 sigma | at most -7 dB | -10.8 dB | tt |
-| IIP3 at 2.4 GHz, model | at least -10 dBm | -9.21 dBm | ff_hot |
-| IIP3 at 2.4 GHz, model, stretch (printed, not gating) | at least -5 dBm | -9.21 dBm, missed | ff_hot |
-| Model against transistors, S21 at 2.4 GHz | at most 0.5 dB | 0.17 dB | ss_hot |
-| Settled start-up state against the operating point (own row) | at most 10 mV | 0.001 mV | ss_cold |
-| IIP3 at 2.4 GHz on transistors, CI bench (own row) | at least -10 dBm | -9.36 dBm | ff_hot |
-| S21 flatness, highest less lowest from 0.5 to 2.5 GHz (own row) | at most 3 dB | 5.62 dB, missed | ss_hot |
-| IIP3 at 0.9 GHz on transistors (own row) | at least -10 dBm | -13.4 dBm, missed | ff_hot |
+| S21 into the mixer, lowest from 0.5 to 2.5 GHz | at least 11 dB | 11.47 dB | ff_cold |
+| S11, highest from 0.5 to 2.5 GHz | at most -7 dB | -8.28 dB | ss_hot |
+| Rollett K, lowest from 10 MHz to 20 GHz | at least 1 | 71 | ss_hot |
+| NF at 2.4 GHz | at most 5 dB | 4.85 dB | ss_hot_bcs |
+| Ripple rejection, 10 MHz on VDD against S21 at 2.4 GHz | at least 26 dB | 28.1 dB | ss_hot |
+| S21 change at 2.4 GHz over 1.14 to 1.32 V, codes untrimmed | at most 1 dB | 0.80 dB | ss_hot |
+| Replica loop phase margin | at least 45 deg | 55.6 deg | ff_cold |
+| Start-up to 10 mV of final | at most 10 us | 1.21 us | ss_hot |
+| Supply power, reference excluded | at most 12 mW | 11.85 mW | tt |
+| Gain of a -30 dBm tone after power-up (transient) | at least 11 dB | 11.6 dB (13.1 dB at tt) | ff_cold |
+| S21 over 20 mismatch samples, mean less 3 sigma | at least 11 dB | 12.6 dB | tt |
+| S11 over 20 mismatch samples, mean plus 3 sigma | at most -7 dB | -10.7 dB | tt |
+| IIP3 at 2.4 GHz, model | at least -10 dBm | -8.88 dBm | ff_hot |
+| IIP3 at 2.4 GHz, model, stretch (printed, not gating) | at least -5 dBm | -8.88 dBm, missed | ff_hot |
+| Model against transistors, S21 at 2.4 GHz | at most 0.5 dB | 0.15 dB | ss_cold |
+| Settled start-up state against the operating point (own row) | at most 10 mV | 0.001 mV | ff_cold |
+| IIP3 at 2.4 GHz on transistors, CI bench (own row) | at least -10 dBm | -9.25 dBm | ff_hot |
+| S21 flatness, highest less lowest from 0.5 to 2.5 GHz (own row) | at most 3 dB | 4.56 dB, missed | ss_hot |
+| IIP3 at 0.9 GHz on transistors (own row) | at least -10 dBm | -11.9 dBm, missed | ff_hot |
 | S21 over 20 mismatch samples at every corner, mean less 3 sigma (own row) | at least 11 dB | 11.18 dB | ff_cold |
-| S11 over 20 mismatch samples at every corner, mean plus 3 sigma (own row) | at most -7 dB | -7.80 dB | ss_hot |
+| S11 over 20 mismatch samples at every corner, mean plus 3 sigma (own row) | at most -7 dB | -7.86 dB | ss_hot |
+| Header Vsd at its worst finger (own row) | at least 0.15 V | 0.160 V | ss_hot |
+| Inverter current over its replica's (own row) | 9 to 11 | 9.34 | ss_hot |
+| Gain stage current over its replica's (own row) | 9 to 11 | 9.90 | ss_hot |
 | Largest relative error of the model's fits (own row) | at most 0.05 | 0.025 | ss_hot |
 
-The verdict is SIGNOFF OPEN: the flatness and low-band intercept rows are missed and stand in signoff/pending with their best figures, and doc/design_failures.rst records the attempts. The crossings of the specification's ranges, run once outside CI by `make crossings`, are in doc/crossings.rst, the settled two-tone record of `make twotone` in doc/twotone_record.rst, and the compression points of `make compression` in doc/compression.rst. The drawn core passes `signoff run signoff/lna_core.toml` with S11 of -10.5 dB at ff_hot with the core alone, the drawn gain stage passes `signoff run signoff/lna_gain.toml` with a gain rise of 1.00 dB at ss_cold, and the drawn buffer passes `signoff run signoff/lna_buffer.toml` with a gain of -2.82 dB at ff_hot, each on its resistive netlist, with no DRC error, an LVS match, and every net that carries a stage's current or the RF signal within its series resistance row (doc/series_resistance.rst). signoff/pending lists what is not met or not built yet, with the reason for each.
+The verdict is SIGNOFF OPEN: the flatness and low-band intercept rows are missed and stand in signoff/pending with their best figures, with the whole IP's drawing, which is not built yet; doc/design_failures.rst records the attempts and, under "Margins with lna_dac drawn", what drawing lna_dac cost. The crossings of the specification's ranges, run once outside CI by `make crossings`, are in doc/crossings.rst, the settled two-tone record of `make twotone` in doc/twotone_record.rst, and the compression points of `make compression` in doc/compression.rst. The drawn core passes `signoff run signoff/lna_core.toml` with S11 of -10.5 dB at ff_hot with the core alone, the drawn gain stage passes `signoff run signoff/lna_gain.toml` with a gain rise of 1.00 dB at ss_cold, the drawn buffer passes `signoff run signoff/lna_buffer.toml` with a gain of -2.82 dB at ff_hot, and the drawn bias and loop block passes `signoff run signoff/lna_dac.toml` with its largest DAC step 0.22 LSB off at three sigma, each on its resistive netlist, with no DRC error, an LVS match, and every net that carries a stage's current or the RF signal within its series resistance row (doc/series_resistance.rst). signoff/pending lists what is not met or not built yet, with the reason for each.
 
 ## Model
 
