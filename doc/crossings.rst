@@ -9,7 +9,7 @@ A crossing where a row was once missed is kept as a corner of signoff/bonra.toml
 runs every row there too. Every short bench of the
 whole LNA (sparam, noise, ripple, supply, loop, startup and twotone, which together cover each
 block) was run once at each crossing, with no mismatch samples, by
-``signoff sim build/crossings/crossings.toml sparam noise ripple supply loop startup twotone twotone_low --corner ss_cold_wcs,ss_hot_bcs,ff_hot_bcs,ff_hot_low,ss_cold_high --samples 0 -j 5 --out build/crossings/run``, with lna_core, lna_gain, lna_buffer extracted from their layouts (with the resistance of the wiring), lna_dac simulated from the schematic.
+``signoff sim build/crossings/crossings.toml sparam noise ripple supply loop startup twotone twotone_low --corner ss_cold_wcs,ss_hot_bcs,ff_hot_bcs,ff_hot_low,ss_cold_high --samples 0 -j 5 --out build/crossings/run``, with lna_core, lna_gain, lna_buffer, lna_dac extracted from their layouts (with the resistance of the wiring).
 
 .. list-table::
    :header-rows: 1
@@ -73,98 +73,98 @@ block) was run once at each crossing, with no mismatch samples, by
      - ff_hot_low
      - ss_cold_high
    * - gain
-     - 13.49
-     - 12.26
-     - 12.36
-     - 13.01
-     - 12.43
+     - 13.59
+     - 12.37
+     - 12.3
+     - 12.99
+     - 12.48
    * - input_match
-     - -11.98
-     - -9.942
-     - -12.11
-     - -9.497
-     - -12.06
+     - -11.67
+     - -9.866
+     - -11.42
+     - -9.13
+     - -15.7
    * - stability
-     - 88.18
-     - 102
-     - 104.3
-     - 94.14
-     - 101.5
+     - 70.55
+     - 82.35
+     - 84.03
+     - 77.28
+     - 78.97
    * - noise_figure
-     - 3.524
-     - 4.792
-     - 4.503
-     - 4.251
-     - 3.762
+     - 3.59
+     - 4.851
+     - 4.622
+     - 4.35
+     - 3.854
    * - supply_ripple
-     - 32.64
-     - 30.18
-     - 36.14
-     - 34.31
-     - 38.11
+     - 31.32
+     - 29.25
+     - 35.16
+     - 33.44
+     - 36.73
    * - supply_gain_change
-     - 0.678
-     - 0.8326
-     - 0.5435
-     - 0.5376
-     - 0.6588
+     - 0.6125
+     - 0.7679
+     - 0.4928
+     - 0.4944
+     - 0.587
    * - loop_phase_margin
-     - 60.93
-     - 71.49
-     - 59.94
-     - 63.83
-     - 54.4
+     - 60.89
+     - 71.62
+     - 59.62
+     - 63.55
+     - 54.09
    * - startup
-     - 0.882
-     - 0.8929
-     - 0.5601
-     - 0.8566
-     - 0.609
+     - 0.9333
+     - 0.9419
+     - 0.595
+     - 0.8956
+     - 0.6606
    * - power
-     - 10.23
-     - 10.37
-     - 14.25
-     - 11.57
-     - 13
+     - 10.34
+     - 10.44
+     - 14.09
+     - 11.52
+     - 13.06
    * - startup_state
-     - 0.0004641
-     - 0.0005547
-     - 0.000468
-     - 0.0004664
-     - 0.001669
+     - 0.0004927
+     - 0.0004703
+     - 0.0004321
+     - 0.0003539
+     - 0.002936
    * - iip3_transistors
-     - -9.486
-     - -7.327
-     - -8.041
-     - -9.2
-     - -9.027
+     - -9.475
+     - -7.434
+     - -8.047
+     - -9.167
+     - -8.846
    * - flatness
-     - 3.74
-     - 4.646
-     - 3.886
-     - 4.912
-     - 2.693
+     - 2.756
+     - 3.645
+     - 2.993
+     - 4
+     - 1.845
    * - iip3_low
-     - -11.53
-     - -9.859
-     - -10.87
-     - -13.27
-     - -10.15
+     - -10.19
+     - -8.679
+     - -9.578
+     - -11.86
+     - -8.581
 
 The limits of every row are those of signoff/bonra.toml. signoff sim judged them as follows. The
 rows function_typical, power hold at the typical corner only, so their figures at a crossing are
 given for information and are not counted as misses.
 
-- row gain, met on the schematic: 12.2631 dB (at least 11) at ss_hot_bcs; 5 values from 12.263 to 13.492
-- row input_match, met on the schematic: -9.49651 dB (at most -7) at ff_hot_low; 5 values from -12.108 to -9.4965
-- row stability, met on the schematic: 88.1799 (at least 1) at ss_cold_wcs; 5 values from 88.18 to 104.26
-- row noise_figure, met on the schematic: 4.79234 dB (at most 5) at ss_hot_bcs; 5 values from 3.524 to 4.7923
-- row supply_ripple, met on the schematic: 30.1755 dB (at least 26) at ss_hot_bcs; 5 values from 30.175 to 38.106
-- row supply_gain_change, met on the schematic: 0.8326 dB (at most 1) at ss_hot_bcs; 5 values from 0.5376 to 0.8326
-- row loop_phase_margin, met on the schematic: 54.4031 deg (at least 45) at ss_cold_high; 5 values from 54.403 to 71.489
-- row startup, met on the schematic: 0.892885 us (at most 10) at ss_hot_bcs; 5 values from 0.56007 to 0.89289
-- row power, missed on the schematic: 14.2458 mW (at most 12) at ff_hot_bcs; 5 values from 10.229 to 14.246, 2 outside
-- row startup_state, met on the schematic: 0.00166927 mV (at most 10) at ss_cold_high; 5 values from 0.00046409 to 0.0016693
-- row iip3_transistors, met on the schematic: -9.48551 dBm (at least -10) at ss_cold_wcs; 5 values from -9.4855 to -7.3271
-- row flatness, missed on the schematic: 4.91231 dB (at most 3) at ff_hot_low; 5 values from 2.6928 to 4.9123, 4 outside
-- row iip3_low, missed on the schematic: -13.2712 dBm (at least -10) at ff_hot_low; 5 values from -13.271 to -9.8589, 4 outside
+- row gain, met: 12.2978 dB (at least 11) at ff_hot_bcs; 5 values from 12.298 to 13.585
+- row input_match, met: -9.12973 dB (at most -7) at ff_hot_low; 5 values from -15.701 to -9.1297
+- row stability, met: 70.5455 (at least 1) at ss_cold_wcs; 5 values from 70.546 to 84.035
+- row noise_figure, met: 4.8511 dB (at most 5) at ss_hot_bcs; 5 values from 3.59 to 4.8511
+- row supply_ripple, met: 29.2498 dB (at least 26) at ss_hot_bcs; 5 values from 29.25 to 36.735
+- row supply_gain_change, met: 0.7679 dB (at most 1) at ss_hot_bcs; 5 values from 0.4928 to 0.7679
+- row loop_phase_margin, met: 54.091 deg (at least 45) at ss_cold_high; 5 values from 54.091 to 71.618
+- row startup, met: 0.941852 us (at most 10) at ss_hot_bcs; 5 values from 0.59505 to 0.94185
+- row power, missed: 14.0944 mW (at most 12) at ff_hot_bcs; 5 values from 10.338 to 14.094, 2 outside
+- row startup_state, met: 0.00293636 mV (at most 10) at ss_cold_high; 5 values from 0.00035389 to 0.0029364
+- row iip3_transistors, met: -9.47544 dBm (at least -10) at ss_cold_wcs; 5 values from -9.4754 to -7.4341
+- row flatness, missed: 4.00042 dB (at most 3) at ff_hot_low; 5 values from 1.8449 to 4.0004, 2 outside
+- row iip3_low, missed: -11.859 dBm (at least -10) at ff_hot_low; 5 values from -11.859 to -8.5806, 2 outside

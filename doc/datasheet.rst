@@ -130,17 +130,18 @@ high cap), where NF is highest.
 Performance
 -----------
 
-Every row of the specification is met at every corner, with lna_core, lna_gain and lna_buffer
-extracted from their layouts with the resistance and capacitance of their wiring and lna_dac
-from its schematic. The figures below are the worst over the six corners from
-``signoff run signoff/bonra.toml``. Gain into the mixer is at least 11.5 dB from 0.5 to
-2.5 GHz (ff_cold), S11 at most -8.33 dB (ss_hot), NF at 2.4 GHz at most 4.80 dB (ss_hot_bcs),
-ripple rejection at 10 MHz at least 29.0 dB (ss_hot) and the S21 change over supply at most
-0.85 dB (ss_hot). IIP3 at 2.4 GHz is at least -9.36 dBm on the transistors and -9.21 dBm on
-the model (ff_hot). The supply power is 11.82 mW at tt. Two rows of the project's own are
-missed: S21 spans up to 5.6 dB across the band (ss_hot, limit 3 dB), and IIP3 at 0.9 GHz is
--13.4 dBm at ff_hot (limit -10 dBm). Both stand in signoff/pending. The stretch goal of -5 dBm
-for IIP3 is missed.
+Every row of the specification is met at every corner, with lna_core, lna_gain, lna_buffer and
+lna_dac all extracted from their layouts with the resistance and capacitance of their wiring;
+only the top level's wires between the cells are estimated capacitances. The figures below are
+the worst over the six corners from ``signoff run signoff/bonra.toml``. Gain into the mixer is
+at least 11.47 dB from 0.5 to 2.5 GHz (ff_cold), S11 at most -8.28 dB (ss_hot), NF at 2.4 GHz
+at most 4.85 dB (ss_hot_bcs), ripple rejection at 10 MHz at least 28.1 dB (ss_hot) and the S21
+change over supply at most 0.80 dB (ss_hot). IIP3 at 2.4 GHz is at least -9.25 dBm on the
+transistors and -8.88 dBm on the model (ff_hot). The supply power is 11.85 mW at tt. The
+header keeps at least 0.160 V at its worst finger (ss_hot), and the stages draw 9.34 to 9.96
+times their replicas' current. Two rows of the project's own are missed: S21 spans up to
+4.56 dB across the band (ss_hot, limit 3 dB), and IIP3 at 0.9 GHz is -11.9 dBm at ff_hot
+(limit -10 dBm). Both stand in signoff/pending. The stretch goal of -5 dBm for IIP3 is missed.
 
 The table gives every row of the specification and the project's own rows at each corner. The
 specification's mismatch rows run 20 fixed-seed samples at tt, and the project's own at every
@@ -233,16 +234,15 @@ Gain and phase of the replica loop, opened at the error amplifier's sense input:
 .. image:: loop.png
 
 The plots are made by ``make plots`` (scripts/plots.py) from one ``signoff sim`` run of the
-sparam, nodes, noise, noise_sweep, loop and twotone benches at the five corners, with lna_core,
-lna_gain and lna_buffer extracted and lna_dac from the schematic. Each plot names its bench and
-corners.
+sparam, nodes, noise, noise_sweep, loop and twotone benches at the five corners, with every
+leaf extracted with the resistance of its wiring. Each plot names its bench and corners.
 
 Layout
 ------
 
-lna_core, lna_gain and lna_buffer are drawn, each by its own Magic script in layout/ on one
-shared file of drawing procedures (layout/draw.tcl). lna_dac is simulated from its schematic
-with estimated wire loads. Each drawn cell passes its own configuration of kind analog on its
+lna_core, lna_gain, lna_buffer and lna_dac are drawn, each by its own Magic script in layout/ on
+one shared file of drawing procedures (layout/draw.tcl). The whole IP is not drawn yet, so the
+top level's wires between the cells are estimated capacitances. Each drawn cell passes its own configuration of kind analog on its
 resistive netlist, with zero DRC errors, an LVS match, one row on the cell alone and rows on the
 series resistance of the nets that carry a stage's current or the RF signal. The area, the wiring
 capacitance and the row below come from ``signoff run signoff/CELL.toml`` of each cell, and the
@@ -267,6 +267,11 @@ series table from ``make series_table`` (the series bench of each configuration 
      - 2647
      - 143
      - gain at least -3.5 dB, -2.82 dB at ff_hot
+   * - lna_dac
+     - 167507
+     - 5777
+     - largest step of the replica current over dac codes 0 to 15 within 0.5 LSB at three
+       sigma, 0.22 LSB at tt
 
 Every change of metal level on those nets is an array of via cuts, every source and drain strip
 reaches its lane through its own cuts, and the lanes are lifted onto straps on metal4, metal5 and
@@ -294,6 +299,22 @@ g, the Mb gate strap rises to TopMetal1 along its length, and rfout leaves on a 
 .. image:: lna_gain_layout.png
 
 .. image:: lna_buffer_layout.png
+
+lna_dac (381.3 by 439.3 um, most of it MIM) holds the bias and the replica loop. The header Mh
+runs along the north edge, the edge that will face the stages, with vloc leaving its drain lane
+on a metal4 and metal5 strap and vdd reaching its sources from a TopMetal1 plate: 0.14 ohm on
+each side, 1.8 mV at 6.5 mA. The mirrors that set the stages' current (Mpd, Mpi, Mpg) share one
+interleaved pattern of equal 8 um fingers, drawn as two rows mirrored about their centres with
+dummies at both ends, and take vdd from a strap that carries none of the header's current. The
+error amplifier's pair and mirror are interleaved. The two current DACs are rows of 2 by 2 um
+units, every bit's units spread about the row's centre unit with the fixed part and the
+reference among them and a dummy at each end. The 19 MIMs stand in a grid, each within rule
+MIM.g, joined to their columns on wide metal3 lines so that they decouple their bias nets at
+RF. vbb, fbn and bbn leave their diodes on tracks that carry no current, and the error
+amplifier takes vrep through vrsense, which carries none either. Every picture is at 2.3 pixels
+per um.
+
+.. image:: lna_dac_layout.png
 
 Verilog-A model
 ---------------

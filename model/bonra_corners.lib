@@ -1,603 +1,603 @@
 * bonra Verilog-A model cards, one per corner
 * Written by scripts/model_library.py from `signoff sim signoff/bonra.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_hot_bcs -j 6 --out build/model_library`,
-* with lna_core, lna_gain, lna_buffer extracted from their layouts (with the resistance of the wiring), lna_dac simulated from the schematic. Do not edit by hand.
+* with lna_core, lna_gain, lna_buffer, lna_dac extracted from their layouts (with the resistance of the wiring). Do not edit by hand.
 
 .model bonra_tt bonra
-+ a_gate = 0.635045625
-+ a_gate2 = 0.250758101
-+ a_out = -1.16034947
-+ a_x = -2.96288282
-+ b1_out = 4.29692626e-11
-+ b1_x = 5.55151095e-10
-+ b2_out = 1.02693781e-21
-+ b2_x = 6.69089601e-20
-+ c2_gain = 1.88910566
-+ c3_gain = -2.58685621
-+ c_in = 5.40935562e-13
-+ c_in_series = 6.84167962e-12
-+ c_out = 1.22589714e-13
-+ d_gain = -0.199502598
-+ d_inv = -0.292961984
-+ d_loc = -0.0520772422
++ a_gate = 0.601832764
++ a_gate2 = 0.282544193
++ a_out = -1.21605407
++ a_x = -4.84854944
++ b1_out = 4.04397459e-11
++ b1_x = 2.41840583e-10
++ b2_out = 8.34463143e-22
++ b2_x = 1.74656621e-20
++ c2_gain = 1.8930968
++ c3_gain = -2.59838343
++ c_in = 5.46060967e-13
++ c_in_series = 7.52762644e-12
++ c_out = 1.32609932e-13
++ d_gain = -0.0600724298
++ d_inv = -0.122576938
++ d_loc = 0.0428858069
 + f_res = 8912509.38
-+ g_in = 0.00970977952
-+ k2_gain = 0.0448120111
-+ k3_gain = -0.0521525334
-+ l_in = 8.84009225e-09
-+ m02 = -0.00600843069
-+ m03 = -0.0263502203
-+ m11 = 0.0211537999
-+ m12 = 0.0951544505
-+ m20 = -0.0315516304
-+ m21 = -0.123128437
-+ m30 = 0.0240335653
-+ n02 = -0.0160989224
-+ n11 = 0.0257553148
-+ n20 = 0.0455263676
-+ noise_i = 6.93909555e-12
-+ noise_v = 6.40301728e-10
++ g_in = 0.00821341368
++ k2_gain = 0.0447584148
++ k3_gain = -0.0513873466
++ l_in = 7.03932223e-09
++ m02 = -0.00712267503
++ m03 = -0.0220159044
++ m11 = 0.022864183
++ m12 = 0.0971024232
++ m20 = -0.0395165242
++ m21 = -0.108520259
++ m30 = 0.0291017195
++ n02 = -0.0175215975
++ n11 = 0.0271593358
++ n20 = 0.0372585774
++ noise_i = 6.86507578e-12
++ noise_v = 6.52426679e-10
 + q_res = 0.8
-+ r_gain_0 = 0.0227784512
-+ r_gain_1 = -0.0294644256
-+ r_gain_10 = -15.755848
-+ r_gain_11 = -5.63244061
-+ r_gain_12 = 10.4491043
-+ r_gain_13 = 14.516628
-+ r_gain_14 = -13.6976003
-+ r_gain_15 = -2.70157224
-+ r_gain_2 = -0.10905752
-+ r_gain_3 = -2.27037417
-+ r_gain_4 = 7.71625312
-+ r_gain_5 = -54.4630303
-+ r_gain_6 = -81.781254
-+ r_gain_7 = 61.500978
-+ r_gain_8 = -19.723725
-+ r_gain_9 = -10.6598479
-+ r_in = 73.963351
-+ r_inv_0 = -1.37428326
-+ r_inv_1 = 3.75919682
-+ r_inv_10 = -13.2880154
-+ r_inv_11 = -16.9301466
-+ r_inv_12 = 18.6581194
-+ r_inv_13 = 78.5667144
-+ r_inv_14 = -21.8685679
-+ r_inv_15 = 18.4568945
-+ r_inv_2 = -6.65108393
-+ r_inv_3 = -27.4964571
-+ r_inv_4 = 24.8140691
-+ r_inv_5 = -92.0448786
-+ r_inv_6 = 23.9442436
-+ r_inv_7 = -54.0372129
-+ r_inv_8 = 30.2953939
-+ r_inv_9 = -18.7566964
-+ r_loc_0 = -0.0271691711
-+ r_loc_1 = 0.112341138
-+ r_loc_10 = -25.9097199
-+ r_loc_11 = 1.90034226
-+ r_loc_12 = -1.05185463
-+ r_loc_13 = 4.34740139
-+ r_loc_14 = -1.03013294
-+ r_loc_15 = 0.32965454
-+ r_loc_2 = -0.442748888
-+ r_loc_3 = -1.80118117
-+ r_loc_4 = 6.5694109
-+ r_loc_5 = -52.3561721
-+ r_loc_6 = -107.873239
-+ r_loc_7 = 79.0459246
-+ r_loc_8 = -27.9216071
-+ r_loc_9 = -7.01616445
-+ r_out = 35.7770047
-+ ra_gain = 111.887564
-+ ra_inv = 85.7376841
-+ ra_loc = 132.124675
-+ rb_gain = -46.1609569
-+ rb_inv = 206.812428
-+ rb_loc = -43.3513278
-+ tau_gate = 6.72891074e-09
-+ tau_gate2 = 1.13658909e-09
-+ tau_out_hp = 2.20531013e-09
-+ tau_out_zero = 1.85485122e-11
-+ tau_x_hp = 0.000118627091
-+ tau_x_zero = 1.23222177e-09
-+ vin_dc = 0.621553287
-+ vout_dc = 0.363126124
++ r_gain_0 = 0.0631790519
++ r_gain_1 = -0.139208147
++ r_gain_10 = -10.6796031
++ r_gain_11 = 8.60993906
++ r_gain_12 = -19.0354231
++ r_gain_13 = 23.8922699
++ r_gain_14 = -12.7176342
++ r_gain_15 = -3.47749053
++ r_gain_2 = 0.106505382
++ r_gain_3 = -2.53757028
++ r_gain_4 = 8.61912602
++ r_gain_5 = -59.5189537
++ r_gain_6 = -77.6229362
++ r_gain_7 = 70.9021657
++ r_gain_8 = -33.5022796
++ r_gain_9 = -3.15350786
++ r_in = 94.909891
++ r_inv_0 = -1.59107135
++ r_inv_1 = 4.45926663
++ r_inv_10 = -7.67777513
++ r_inv_11 = 8.64463482
++ r_inv_12 = -33.3202219
++ r_inv_13 = 105.365995
++ r_inv_14 = -25.0457071
++ r_inv_15 = 17.8830942
++ r_inv_2 = -8.70882008
++ r_inv_3 = -23.1430676
++ r_inv_4 = 18.6204277
++ r_inv_5 = -74.7941357
++ r_inv_6 = -17.5587186
++ r_inv_7 = -31.6657434
++ r_inv_8 = 20.9080844
++ r_inv_9 = -16.9084356
++ r_loc_0 = 0.0266820306
++ r_loc_1 = -0.033296343
++ r_loc_10 = -17.356911
++ r_loc_11 = 14.6865205
++ r_loc_12 = -21.4419014
++ r_loc_13 = 0.812633434
++ r_loc_14 = 4.82647071
++ r_loc_15 = -1.78467081
++ r_loc_2 = -0.156924542
++ r_loc_3 = -2.18216186
++ r_loc_4 = 7.85570383
++ r_loc_5 = -58.7649732
++ r_loc_6 = -101.585774
++ r_loc_7 = 87.878997
++ r_loc_8 = -42.1667067
++ r_loc_9 = -0.916894329
++ r_out = 35.6926502
++ ra_gain = 109.331992
++ ra_inv = 96.0272438
++ ra_loc = 129.222092
++ rb_gain = -49.5034397
++ rb_inv = 212.078661
++ rb_loc = -46.8648459
++ tau_gate = 7.12283773e-09
++ tau_gate2 = 1.27596358e-09
++ tau_out_hp = 2.08000381e-09
++ tau_out_zero = 1.23348584e-11
++ tau_x_hp = 3.59701448e-09
++ tau_x_zero = 1.99490382e-10
++ vin_dc = 0.621895716
++ vout_dc = 0.362607036
 
 .model bonra_ss_cold bonra
-+ a_gate = 0.625190159
-+ a_gate2 = 0.272963159
-+ a_out = -1.07289718
-+ a_x = -3.03897164
-+ b1_out = 3.94223525e-11
-+ b1_x = 4.95762924e-10
-+ b2_out = 8.87153602e-22
-+ b2_x = 5.905335e-20
-+ c2_gain = 2.29834947
-+ c3_gain = -2.59744674
-+ c_in = 5.38144028e-13
-+ c_in_series = 9.29393221e-12
-+ c_out = 1.33788045e-13
-+ d_gain = 0.0139060501
-+ d_inv = 0.237751994
-+ d_loc = -0.00815485745
++ a_gate = 0.58921478
++ a_gate2 = 0.307049769
++ a_out = -1.15163849
++ a_x = -4.49871735
++ b1_out = 3.59624643e-11
++ b1_x = 2.00614598e-10
++ b2_out = 6.65640417e-22
++ b2_x = 1.36732166e-20
++ c2_gain = 2.2588984
++ c3_gain = -2.7012516
++ c_in = 5.4479107e-13
++ c_in_series = 1.05773929e-11
++ c_out = 1.44083267e-13
++ d_gain = 0.261566827
++ d_inv = 0.714653729
++ d_loc = 0.0650313259
 + f_res = 8912509.38
-+ g_in = 0.0101386413
-+ k2_gain = 0.0598147477
-+ k3_gain = -0.063153738
-+ l_in = 6.54218955e-09
-+ m02 = -0.00547272679
-+ m03 = -0.0246002637
-+ m11 = 0.022347687
-+ m12 = 0.0959396479
-+ m20 = -0.0327330604
-+ m21 = -0.127947412
-+ m30 = 0.0328767357
-+ n02 = -0.0140390291
-+ n11 = 0.0233304562
-+ n20 = 0.0495494687
-+ noise_i = 7.07212068e-12
-+ noise_v = 6.03480501e-10
++ g_in = 0.00797496071
++ k2_gain = 0.0592361064
++ k3_gain = -0.0651090828
++ l_in = 4.88788676e-09
++ m02 = -0.00704539262
++ m03 = -0.017988951
++ m11 = 0.0250215036
++ m12 = 0.0996059559
++ m20 = -0.0408856291
++ m21 = -0.110453735
++ m30 = 0.0377977027
++ n02 = -0.0162076158
++ n11 = 0.0255626536
++ n20 = 0.0408696852
++ noise_i = 7.05306723e-12
++ noise_v = 6.09639137e-10
 + q_res = 1
-+ r_gain_0 = 0.0572766788
-+ r_gain_1 = -0.157258638
-+ r_gain_10 = -12.3980649
-+ r_gain_11 = -1.00698821
-+ r_gain_12 = 0.296622672
-+ r_gain_13 = 18.2635538
-+ r_gain_14 = -10.1218226
-+ r_gain_15 = -4.77992226
-+ r_gain_2 = 0.37512671
-+ r_gain_3 = -2.96870177
-+ r_gain_4 = 10.0943652
-+ r_gain_5 = -52.2353138
-+ r_gain_6 = 6.18777305
-+ r_gain_7 = -1.49886529
-+ r_gain_8 = -0.642252029
-+ r_gain_9 = -14.5401032
-+ r_in = 55.4550923
-+ r_inv_0 = 0.809498481
-+ r_inv_1 = -2.37644056
-+ r_inv_10 = -29.1760259
-+ r_inv_11 = 6.33606622
-+ r_inv_12 = -15.5676835
-+ r_inv_13 = 90.8268547
-+ r_inv_14 = -17.1599764
-+ r_inv_15 = 14.6664549
-+ r_inv_2 = 6.81739501
-+ r_inv_3 = -40.2877529
-+ r_inv_4 = 45.4231999
-+ r_inv_5 = -88.731054
-+ r_inv_6 = -7.68248165
-+ r_inv_7 = 9.99564482
-+ r_inv_8 = -5.5770777
-+ r_inv_9 = 3.34917024
-+ r_loc_0 = 0.0558233642
-+ r_loc_1 = -0.153044534
-+ r_loc_10 = -15.8915208
-+ r_loc_11 = 0.377354878
-+ r_loc_12 = -0.815906082
-+ r_loc_13 = 2.80084348
-+ r_loc_14 = -0.180687472
-+ r_loc_15 = 0.0274474699
-+ r_loc_2 = 0.367033223
-+ r_loc_3 = -3.12996642
-+ r_loc_4 = 10.7574174
-+ r_loc_5 = -55.1323717
-+ r_loc_6 = 5.65395537
-+ r_loc_7 = -0.940274139
-+ r_loc_8 = 0.149138153
-+ r_loc_9 = -16.0875198
-+ r_out = 35.0747063
-+ ra_gain = 63.7484973
-+ ra_inv = 61.4644059
-+ ra_loc = 70.7365948
-+ rb_gain = -52.8357003
-+ rb_inv = 165.790673
-+ rb_loc = -53.720039
-+ tau_gate = 6.20214972e-09
-+ tau_gate2 = 1.03332009e-09
-+ tau_out_hp = 2.08147338e-09
-+ tau_out_zero = 1.83133896e-11
-+ tau_x_hp = 0.000118627091
-+ tau_x_zero = 1.02876196e-09
-+ vin_dc = 0.678109852
-+ vout_dc = 0.39130717
++ r_gain_0 = 0.161820788
++ r_gain_1 = -0.436221501
++ r_gain_10 = -8.20962289
++ r_gain_11 = 10.1333581
++ r_gain_12 = -21.1254097
++ r_gain_13 = 20.7591984
++ r_gain_14 = -6.26944104
++ r_gain_15 = -6.33653126
++ r_gain_2 = 0.936220186
++ r_gain_3 = -4.12071834
++ r_gain_4 = 13.6249314
++ r_gain_5 = -65.0423634
++ r_gain_6 = 21.1372001
++ r_gain_7 = 4.09001103
++ r_gain_8 = -13.3653779
++ r_gain_9 = -6.71689867
++ r_in = 70.2593969
++ r_inv_0 = 0.468695372
++ r_inv_1 = -1.37101194
++ r_inv_10 = -26.2119915
++ r_inv_11 = 31.0810696
++ r_inv_12 = -60.9054048
++ r_inv_13 = 107.023565
++ r_inv_14 = -13.2924616
++ r_inv_15 = 11.7213716
++ r_inv_2 = 4.37335148
++ r_inv_3 = -35.9828755
++ r_inv_4 = 39.4434404
++ r_inv_5 = -66.447759
++ r_inv_6 = -61.6324233
++ r_inv_7 = 41.5715909
++ r_inv_8 = -20.4769459
++ r_inv_9 = 10.1666084
++ r_loc_0 = 0.180320647
++ r_loc_1 = -0.485091598
++ r_loc_10 = -7.46461611
++ r_loc_11 = 8.26553701
++ r_loc_12 = -14.325319
++ r_loc_13 = -2.94656689
++ r_loc_14 = 5.59758739
++ r_loc_15 = -1.96678805
++ r_loc_2 = 1.03410086
++ r_loc_3 = -4.501055
++ r_loc_4 = 14.922621
++ r_loc_5 = -69.8494997
++ r_loc_6 = 23.4197542
++ r_loc_7 = 3.15028628
++ r_loc_8 = -11.7507239
++ r_loc_9 = -10.6466285
++ r_out = 34.7952938
++ ra_gain = 59.2898762
++ ra_inv = 72.9922297
++ ra_loc = 65.9784524
++ rb_gain = -57.2686945
++ rb_inv = 170.508154
++ rb_loc = -58.4455936
++ tau_gate = 6.67279994e-09
++ tau_gate2 = 1.15665848e-09
++ tau_out_hp = 1.96120223e-09
++ tau_out_zero = 1.0774286e-11
++ tau_x_hp = 3.6306166e-09
++ tau_x_zero = 1.59863596e-10
++ vin_dc = 0.678427395
++ vout_dc = 0.386834743
 
 .model bonra_ss_hot bonra
-+ a_gate = 0.659185807
-+ a_gate2 = 0.235280441
-+ a_out = -1.30977195
-+ a_x = -3.24317308
-+ b1_out = 5.49454124e-11
-+ b1_x = 6.79490517e-10
-+ b2_out = 1.67703355e-21
-+ b2_x = 1.06122176e-19
-+ c2_gain = 1.91844239
-+ c3_gain = -2.84999248
-+ c_in = 5.06392745e-13
-+ c_in_series = 7.38999674e-12
-+ c_out = 1.33617108e-13
-+ d_gain = 0.0761009406
-+ d_inv = -0.674680595
-+ d_loc = -0.0746266035
-+ f_res = 5623413.25
-+ g_in = 0.00814214076
-+ k2_gain = 0.0427614008
-+ k3_gain = -0.0508669632
-+ l_in = 1.34066419e-08
-+ m02 = -0.00268738277
-+ m03 = -0.011472674
-+ m11 = 0.011462726
-+ m12 = 0.0482046828
-+ m20 = -0.0212387553
-+ m21 = -0.0688807251
-+ m30 = 0.0237995803
-+ n02 = -0.0159364213
-+ n11 = 0.0161743267
-+ n20 = 0.0412606339
-+ noise_i = 7.19498237e-12
-+ noise_v = 7.60435126e-10
-+ q_res = 0.8
-+ r_gain_0 = -0.755323375
-+ r_gain_1 = 2.19073552
-+ r_gain_10 = -16.2792113
-+ r_gain_11 = -9.57223408
-+ r_gain_12 = 31.8496807
-+ r_gain_13 = -6.25795808
-+ r_gain_14 = -8.61318682
-+ r_gain_15 = -3.13305549
-+ r_gain_2 = -5.45577298
-+ r_gain_3 = 16.4765057
-+ r_gain_4 = -60.3109009
-+ r_gain_5 = 71.84396
-+ r_gain_6 = -72.3787686
-+ r_gain_7 = 6.26308566
-+ r_gain_8 = -0.651543488
-+ r_gain_9 = -18.8931557
-+ r_in = 83.5267243
-+ r_inv_0 = -3.0499297
-+ r_inv_1 = 9.56675695
-+ r_inv_10 = 3.48756774
-+ r_inv_11 = -61.014482
-+ r_inv_12 = 120.76779
-+ r_inv_13 = 29.8634579
-+ r_inv_14 = -12.3213633
-+ r_inv_15 = 17.3142862
-+ r_inv_2 = -28.7515951
-+ r_inv_3 = -2.2296296
-+ r_inv_4 = 47.2512671
-+ r_inv_5 = -402.557471
-+ r_inv_6 = 322.165432
-+ r_inv_7 = -123.383839
-+ r_inv_8 = 68.2012817
-+ r_inv_9 = -51.1754519
-+ r_loc_0 = -0.904939399
-+ r_loc_1 = 2.61994814
-+ r_loc_10 = -25.4567404
-+ r_loc_11 = -0.953164651
-+ r_loc_12 = 3.60834169
-+ r_loc_13 = 3.12368282
-+ r_loc_14 = -1.22331364
-+ r_loc_15 = 0.445575583
-+ r_loc_2 = -6.50846903
-+ r_loc_3 = 19.5153376
-+ r_loc_4 = -70.5830687
-+ r_loc_5 = 87.6516886
-+ r_loc_6 = -86.7245227
-+ r_loc_7 = 12.5231029
-+ r_loc_8 = -4.62477832
-+ r_loc_9 = -18.0148441
-+ r_out = 38.7754335
-+ ra_gain = 70.6553959
-+ ra_inv = 103.951082
-+ ra_loc = 82.1941591
-+ rb_gain = -17.3845639
-+ rb_inv = 163.523412
-+ rb_loc = -15.4051703
-+ tau_gate = 8.80922281e-09
-+ tau_gate2 = 1.51117647e-09
-+ tau_out_hp = 2.47859046e-09
-+ tau_out_zero = 2.81152086e-11
-+ tau_x_hp = 0.000118627091
-+ tau_x_zero = 1.5312563e-09
-+ vin_dc = 0.634844435
-+ vout_dc = 0.369795964
++ a_gate = 0.634273599
++ a_gate2 = 0.259325753
++ a_out = -1.35571185
++ a_x = -5.38287223
++ b1_out = 5.0567939e-11
++ b1_x = 3.64835815e-10
++ b2_out = 1.37278499e-21
++ b2_x = 3.58269736e-20
++ c2_gain = 1.94434594
++ c3_gain = -2.74972047
++ c_in = 5.13390893e-13
++ c_in_series = 7.87002573e-12
++ c_out = 1.41205079e-13
++ d_gain = -0.302752568
++ d_inv = -1.20590467
++ d_loc = -0.194800285
++ f_res = 5011872.34
++ g_in = 0.0075412827
++ k2_gain = 0.0430235803
++ k3_gain = -0.0475192198
++ l_in = 1.22239579e-08
++ m02 = -0.0036817276
++ m03 = -0.00887784174
++ m11 = 0.0131814306
++ m12 = 0.0515115708
++ m20 = -0.0273433626
++ m21 = -0.0609903426
++ m30 = 0.0304806424
++ n02 = -0.0176388184
++ n11 = 0.0172703188
++ n20 = 0.034585996
++ noise_i = 7.08285511e-12
++ noise_v = 7.66398242e-10
++ q_res = 1
++ r_gain_0 = -0.88024125
++ r_gain_1 = 2.58796092
++ r_gain_10 = -0.100119999
++ r_gain_11 = -5.77696435
++ r_gain_12 = -1.28467189
++ r_gain_13 = 15.7064864
++ r_gain_14 = -16.6968986
++ r_gain_15 = -0.482862652
++ r_gain_2 = -6.60313713
++ r_gain_3 = 20.8201874
++ r_gain_4 = -89.0591682
++ r_gain_5 = 224.344967
++ r_gain_6 = -198.807417
++ r_gain_7 = 48.3057741
++ r_gain_8 = -19.0119019
++ r_gain_9 = -15.0001778
++ r_in = 111.01212
++ r_inv_0 = -5.56985481
++ r_inv_1 = 16.6695985
++ r_inv_10 = 45.5722927
++ r_inv_11 = -59.9894405
++ r_inv_12 = 61.6071987
++ r_inv_13 = 76.9011916
++ r_inv_14 = -29.6593215
++ r_inv_15 = 21.9357687
++ r_inv_2 = -45.2759958
++ r_inv_3 = 40.3387521
++ r_inv_4 = -66.110486
++ r_inv_5 = -238.935007
++ r_inv_6 = 353.200015
++ r_inv_7 = -162.870269
++ r_inv_8 = 94.606261
++ r_inv_9 = -79.4118809
++ r_loc_0 = -1.12728053
++ r_loc_1 = 3.29644151
++ r_loc_10 = -15.7997795
++ r_loc_11 = 14.2070401
++ r_loc_12 = -29.6462919
++ r_loc_13 = 12.0155106
++ r_loc_14 = -1.01603657
++ r_loc_15 = 0.0603867981
++ r_loc_2 = -8.31977003
++ r_loc_3 = 25.7490568
++ r_loc_4 = -106.913022
++ r_loc_5 = 267.354085
++ r_loc_6 = -234.502723
++ r_loc_7 = 65.9830467
++ r_loc_8 = -32.6151168
++ r_loc_9 = -6.35916647
++ r_out = 38.5458856
++ ra_gain = 39.4239998
++ ra_inv = 14.7025967
++ ra_loc = 44.5836772
++ rb_gain = 3.92591055
++ rb_inv = 78.7406629
++ rb_loc = 6.95112491
++ tau_gate = 9.07714131e-09
++ tau_gate2 = 1.67687777e-09
++ tau_out_hp = 2.28888572e-09
++ tau_out_zero = 1.95070855e-11
++ tau_x_hp = 6.17214587e-09
++ tau_x_zero = 3.24021063e-10
++ vin_dc = 0.637241457
++ vout_dc = 0.367708551
 
 .model bonra_ff_cold bonra
-+ a_gate = 0.618198906
-+ a_gate2 = 0.256902354
-+ a_out = -1.03352618
-+ a_x = -2.76711404
-+ b1_out = 3.40204118e-11
-+ b1_x = 4.40180584e-10
-+ b2_out = 6.2648006e-22
-+ b2_x = 4.22769594e-20
-+ c2_gain = 1.81748708
-+ c3_gain = -2.90922297
-+ c_in = 6.41379342e-13
-+ c_in_series = 8.14439627e-12
-+ c_out = 1.19239891e-13
-+ d_gain = 0.0378325434
-+ d_inv = 1.13394807
-+ d_loc = 0.00505294227
++ a_gate = 0.578209756
++ a_gate2 = 0.294729667
++ a_out = -1.10480015
++ a_x = -4.20007236
++ b1_out = 3.13919456e-11
++ b1_x = 1.85652388e-10
++ b2_out = 4.39192272e-22
++ b2_x = 1.0875797e-20
++ c2_gain = 1.79993052
++ c3_gain = -3.00472287
++ c_in = 5.7749888e-13
++ c_in_series = 8.65557404e-12
++ c_out = 1.30978263e-13
++ d_gain = 0.423207896
++ d_inv = 1.74020651
++ d_loc = 0.0796117511
 + f_res = 12589254.1
-+ g_in = 0.00944767574
-+ k2_gain = 0.0471647285
-+ k3_gain = -0.0662548753
-+ l_in = 4.79354683e-09
-+ m02 = -0.0104858792
-+ m03 = -0.0481479427
-+ m11 = 0.0331005466
-+ m12 = 0.156297199
-+ m20 = -0.0361972719
-+ m21 = -0.184971372
-+ m30 = 0.0266729915
-+ n02 = -0.0177484744
-+ n11 = 0.0367368298
-+ n20 = 0.052513992
-+ noise_i = 6.52509661e-12
-+ noise_v = 5.53657975e-10
++ g_in = 0.00805775506
++ k2_gain = 0.0468027824
++ k3_gain = -0.0670011819
++ l_in = 3.78562668e-09
++ m02 = -0.0114836326
++ m03 = -0.0407659694
++ m11 = 0.0347126928
++ m12 = 0.155727452
++ m20 = -0.046347621
++ m21 = -0.161951494
++ m30 = 0.0320679387
++ n02 = -0.018823602
++ n11 = 0.0379414261
++ n20 = 0.0418467082
++ noise_i = 6.58750663e-12
++ noise_v = 5.72965103e-10
 + q_res = 1
-+ r_gain_0 = 0.356537082
-+ r_gain_1 = -0.967299527
-+ r_gain_10 = -19.6871711
-+ r_gain_11 = 1.1151794
-+ r_gain_12 = -3.75313627
-+ r_gain_13 = 19.1117569
-+ r_gain_14 = -6.87887118
-+ r_gain_15 = -6.32824663
-+ r_gain_2 = 2.10992999
-+ r_gain_3 = -6.51549987
-+ r_gain_4 = 14.3271006
-+ r_gain_5 = -49.7164488
-+ r_gain_6 = 24.4761771
-+ r_gain_7 = 20.1803322
-+ r_gain_8 = -15.5076528
-+ r_gain_9 = -2.6729564
-+ r_in = 57.0260417
-+ r_inv_0 = 0.836612246
-+ r_inv_1 = -2.53736096
-+ r_inv_10 = -30.384108
-+ r_inv_11 = 10.1355224
-+ r_inv_12 = -22.4784308
-+ r_inv_13 = 69.3379011
-+ r_inv_14 = -1.95377799
-+ r_inv_15 = 10.2306516
-+ r_inv_2 = 7.16481591
-+ r_inv_3 = -30.0595323
-+ r_inv_4 = 4.65353081
-+ r_inv_5 = -5.39415588
-+ r_inv_6 = -141.115985
-+ r_inv_7 = 88.5770169
-+ r_inv_8 = -31.8914927
-+ r_inv_9 = 19.8413843
-+ r_loc_0 = 0.385134598
-+ r_loc_1 = -1.04471539
-+ r_loc_10 = -22.7498484
-+ r_loc_11 = -0.00110570331
-+ r_loc_12 = -1.41712716
-+ r_loc_13 = 2.93006654
-+ r_loc_14 = 0.194242362
-+ r_loc_15 = -0.0713660156
-+ r_loc_2 = 2.27900148
-+ r_loc_3 = -7.0854439
-+ r_loc_4 = 15.574902
-+ r_loc_5 = -53.4584411
-+ r_loc_6 = 24.8574748
-+ r_loc_7 = 22.5127316
-+ r_loc_8 = -15.3124809
-+ r_loc_9 = -4.09623242
-+ r_out = 32.6407674
-+ ra_gain = 29.7289966
-+ ra_inv = 81.8321633
-+ ra_loc = 35.8573772
-+ rb_gain = -73.694266
-+ rb_inv = 127.356747
-+ rb_loc = -77.5462281
-+ tau_gate = 5.05434263e-09
-+ tau_gate2 = 8.34435928e-10
-+ tau_out_hp = 1.80834534e-09
-+ tau_out_zero = 1.18284631e-11
-+ tau_x_hp = 0.000118627091
-+ tau_x_zero = 9.34464189e-10
-+ vin_dc = 0.599181304
-+ vout_dc = 0.350436511
++ r_gain_0 = 0.420903643
++ r_gain_1 = -1.12904813
++ r_gain_10 = -16.8083927
++ r_gain_11 = 14.6371671
++ r_gain_12 = -20.8998201
++ r_gain_13 = 14.9622792
++ r_gain_14 = 0.427443728
++ r_gain_15 = -8.91423951
++ r_gain_2 = 2.39471578
++ r_gain_3 = -6.99430588
++ r_gain_4 = 16.0298341
++ r_gain_5 = -55.0020161
++ r_gain_6 = 23.4400187
++ r_gain_7 = 40.7045148
++ r_gain_8 = -33.404544
++ r_gain_9 = 3.84862198
++ r_in = 74.5471242
++ r_inv_0 = 0.315703371
++ r_inv_1 = -1.13570686
++ r_inv_10 = -31.5871169
++ r_inv_11 = 32.6217322
++ r_inv_12 = -51.8247224
++ r_inv_13 = 72.9595902
++ r_inv_14 = 7.33094566
++ r_inv_15 = 5.77915855
++ r_inv_2 = 4.39845812
++ r_inv_3 = -26.216028
++ r_inv_4 = -1.01038709
++ r_inv_5 = 12.0946922
++ r_inv_6 = -185.841442
++ r_inv_7 = 114.011514
++ r_inv_8 = -39.7226946
++ r_inv_9 = 22.7838064
++ r_loc_0 = 0.466870339
++ r_loc_1 = -1.25177482
++ r_loc_10 = -13.9303953
++ r_loc_11 = 9.08808707
++ r_loc_12 = -9.9992895
++ r_loc_13 = -8.49870615
++ r_loc_14 = 7.74837629
++ r_loc_15 = -2.29426813
++ r_loc_2 = 2.64890778
++ r_loc_3 = -7.72709254
++ r_loc_4 = 17.7667107
++ r_loc_5 = -60.1039242
++ r_loc_6 = 26.0091076
++ r_loc_7 = 40.8947752
++ r_loc_8 = -30.7241133
++ r_loc_9 = -2.1959527
++ r_out = 32.7329903
++ ra_gain = 25.285681
++ ra_inv = 91.4687522
++ ra_loc = 31.3896064
++ rb_gain = -78.1229994
++ rb_inv = 126.505066
++ rb_loc = -81.9659246
++ tau_gate = 5.49111345e-09
++ tau_gate2 = 9.50237233e-10
++ tau_out_hp = 1.66272227e-09
++ tau_out_zero = 5.35977644e-12
++ tau_x_hp = 3.28554253e-09
++ tau_x_zero = 1.56423705e-10
++ vin_dc = 0.597157518
++ vout_dc = 0.349764553
 
 .model bonra_ff_hot bonra
-+ a_gate = 0.64481912
-+ a_gate2 = 0.226803127
-+ a_out = -1.21736549
-+ a_x = -2.88844364
-+ b1_out = 4.40877525e-11
-+ b1_x = 6.2486652e-10
-+ b2_out = 1.02376115e-21
-+ b2_x = 7.64124523e-20
-+ c2_gain = 1.29351868
-+ c3_gain = -5.7491842
-+ c_in = 5.47549848e-13
-+ c_in_series = 4.85488144e-12
-+ c_out = 1.1338068e-13
-+ d_gain = -0.171981056
-+ d_inv = -0.373233487
-+ d_loc = -0.0532216728
++ a_gate = 0.614670203
++ a_gate2 = 0.256016677
++ a_out = -1.2558642
++ a_x = -5.09399211
++ b1_out = 4.27172335e-11
++ b1_x = 3.29515745e-10
++ b2_out = 8.78341644e-22
++ b2_x = 2.65320761e-20
++ c2_gain = 1.36165081
++ c3_gain = -5.31606613
++ c_in = 5.47893982e-13
++ c_in_series = 5.10289546e-12
++ c_out = 1.22964643e-13
++ d_gain = -0.232237955
++ d_inv = -0.510911194
++ d_loc = 0.0321272163
 + f_res = 8912509.38
-+ g_in = 0.00932554048
-+ k2_gain = 0.0294835102
-+ k3_gain = -0.0950629933
-+ l_in = 1.20973093e-08
-+ m02 = -0.00521734772
-+ m03 = -0.0233135691
-+ m11 = 0.0170633063
-+ m12 = 0.0831411879
-+ m20 = -0.0213263282
-+ m21 = -0.110082502
-+ m30 = 0.0212193526
-+ n02 = -0.0148054414
-+ n11 = 0.0243536259
-+ n20 = 0.0470706987
-+ noise_i = 6.59247525e-12
-+ noise_v = 6.79714404e-10
++ g_in = 0.00830745621
++ k2_gain = 0.030577305
++ k3_gain = -0.0843351299
++ l_in = 1.03938953e-08
++ m02 = -0.00591864237
++ m03 = -0.0190723826
++ m11 = 0.0182591066
++ m12 = 0.0841577392
++ m20 = -0.0297689508
++ m21 = -0.0984973933
++ m30 = 0.0284820052
++ n02 = -0.0159825709
++ n11 = 0.0252795774
++ n20 = 0.0383855029
++ noise_i = 6.46757816e-12
++ noise_v = 6.9874196e-10
 + q_res = 0.8
-+ r_gain_0 = -0.515429343
-+ r_gain_1 = 1.4970314
-+ r_gain_10 = -13.6663992
-+ r_gain_11 = -14.3503549
-+ r_gain_12 = 27.4726482
-+ r_gain_13 = 1.79361507
-+ r_gain_14 = -10.8880352
-+ r_gain_15 = -2.81056446
-+ r_gain_2 = -3.83320782
-+ r_gain_3 = 6.57679263
-+ r_gain_4 = -18.3632561
-+ r_gain_5 = -21.6059952
-+ r_gain_6 = 6.11122128
-+ r_gain_7 = -12.0081556
-+ r_gain_8 = 8.86292289
-+ r_gain_9 = -23.5692681
-+ r_in = 100.432744
-+ r_inv_0 = -2.39218451
-+ r_inv_1 = 7.24707646
-+ r_inv_10 = -5.60419158
-+ r_inv_11 = -34.5734047
-+ r_inv_12 = 54.8914869
-+ r_inv_13 = 58.6842351
-+ r_inv_14 = -19.2887173
-+ r_inv_15 = 18.9494219
-+ r_inv_2 = -17.894398
-+ r_inv_3 = -22.5511705
-+ r_inv_4 = 34.5164265
-+ r_inv_5 = -259.640084
-+ r_inv_6 = 278.631762
-+ r_inv_7 = -114.560179
-+ r_inv_8 = 49.2147176
-+ r_inv_9 = -27.6711522
-+ r_loc_0 = -0.649823819
-+ r_loc_1 = 1.88245402
-+ r_loc_10 = -28.2824706
-+ r_loc_11 = -2.80872174
-+ r_loc_12 = 2.73138148
-+ r_loc_13 = 4.16303217
-+ r_loc_14 = -1.07256258
-+ r_loc_15 = 0.341882669
-+ r_loc_2 = -4.7913422
-+ r_loc_3 = 8.36598695
-+ r_loc_4 = -23.0985886
-+ r_loc_5 = -19.4719311
-+ r_loc_6 = -6.46152443
-+ r_loc_7 = -2.16817774
-+ r_loc_8 = 1.5608475
-+ r_loc_9 = -19.6774362
-+ r_out = 35.4642921
-+ ra_gain = 68.5787241
-+ ra_inv = 32.9739427
-+ ra_loc = 88.4288456
-+ rb_gain = -56.5246045
-+ rb_inv = 104.504419
-+ rb_loc = -58.2564232
-+ tau_gate = 7.32078392e-09
-+ tau_gate2 = 1.23276019e-09
-+ tau_out_hp = 2.32059168e-09
-+ tau_out_zero = 1.54381924e-11
-+ tau_x_hp = 0.000118627091
-+ tau_x_zero = 1.49616349e-09
-+ vin_dc = 0.557149458
-+ vout_dc = 0.323567262
++ r_gain_0 = -0.490654808
++ r_gain_1 = 1.42414234
++ r_gain_10 = -3.06672503
++ r_gain_11 = -0.41270189
++ r_gain_12 = -8.3822796
++ r_gain_13 = 18.629656
++ r_gain_14 = -14.113997
++ r_gain_15 = -2.16657348
++ r_gain_2 = -3.67679435
++ r_gain_3 = 6.50048653
++ r_gain_4 = -18.4888419
++ r_gain_5 = -22.9868184
++ r_gain_6 = 5.61826121
++ r_gain_7 = -5.06796535
++ r_gain_8 = -0.528202734
++ r_gain_9 = -21.7926075
++ r_in = 131.64169
++ r_inv_0 = -2.44321398
++ r_inv_1 = 7.50806583
++ r_inv_10 = 5.91138539
++ r_inv_11 = -13.2890202
++ r_inv_12 = 2.80362277
++ r_inv_13 = 91.8246387
++ r_inv_14 = -28.0779993
++ r_inv_15 = 20.5337803
++ r_inv_2 = -19.2985629
++ r_inv_3 = -18.721639
++ r_inv_4 = 28.5459642
++ r_inv_5 = -247.096582
++ r_inv_6 = 257.761002
++ r_inv_7 = -106.332758
++ r_inv_8 = 48.6782044
++ r_inv_9 = -34.0610532
++ r_loc_0 = -0.623419317
++ r_loc_1 = 1.80435585
++ r_loc_10 = -17.5991937
++ r_loc_11 = 15.2874939
++ r_loc_12 = -25.7554642
++ r_loc_13 = 3.63482356
++ r_loc_14 = 4.36647194
++ r_loc_15 = -1.68093393
++ r_loc_2 = -4.62518841
++ r_loc_3 = 8.3585136
++ r_loc_4 = -23.3874185
++ r_loc_5 = -20.0481715
++ r_loc_6 = -10.3227991
++ r_loc_7 = 9.08367809
++ r_loc_8 = -12.4068801
++ r_loc_9 = -15.968915
++ r_out = 35.6448348
++ ra_gain = 68.3365031
++ ra_inv = 36.7943979
++ ra_loc = 88.7836893
++ rb_gain = -58.0668541
++ rb_inv = 107.031169
++ rb_loc = -59.1713397
++ tau_gate = 7.6346798e-09
++ tau_gate2 = 1.39228584e-09
++ tau_out_hp = 2.19981702e-09
++ tau_out_zero = 1.07898266e-11
++ tau_x_hp = 4.28223861e-09
++ tau_x_zero = 3.0270816e-10
++ vin_dc = 0.557055937
++ vout_dc = 0.322563656
 
 .model bonra_ss_hot_bcs bonra
-+ a_gate = 0.63695825
-+ a_gate2 = 0.261116527
-+ a_out = -1.16124312
-+ a_x = -3.34481486
-+ b1_out = 4.60942355e-11
-+ b1_x = 5.78166404e-10
-+ b2_out = 1.20658496e-21
-+ b2_x = 8.38478868e-20
-+ c2_gain = 1.91213707
-+ c3_gain = -2.12999065
-+ c_in = 5.06922837e-13
-+ c_in_series = 8.58780694e-12
-+ c_out = 1.42673598e-13
-+ d_gain = -0.118895558
-+ d_inv = -0.847400633
-+ d_loc = -0.0724348903
++ a_gate = 0.606195772
++ a_gate2 = 0.290636004
++ a_out = -1.21505972
++ a_x = -5.09231252
++ b1_out = 4.32094069e-11
++ b1_x = 2.67818739e-10
++ b2_out = 9.87276927e-22
++ b2_x = 2.24782931e-20
++ c2_gain = 1.91644071
++ c3_gain = -2.12895962
++ c_in = 5.23115839e-13
++ c_in_series = 9.55883164e-12
++ c_out = 1.51090178e-13
++ d_gain = -0.195328624
++ d_inv = -1.00551101
++ d_loc = -0.0705392149
 + f_res = 5623413.25
-+ g_in = 0.00868020802
-+ k2_gain = 0.0442176123
-+ k3_gain = -0.0390248516
-+ l_in = 1.01777012e-08
-+ m02 = -0.00251037633
-+ m03 = -0.0108287489
-+ m11 = 0.0109607646
-+ m12 = 0.0461524179
-+ m20 = -0.0207993087
-+ m21 = -0.0670930635
-+ m30 = 0.0191029642
-+ n02 = -0.0123853639
-+ n11 = 0.0144522627
-+ n20 = 0.0422318727
-+ noise_i = 8.01841983e-12
-+ noise_v = 7.85979938e-10
-+ q_res = 0.8
-+ r_gain_0 = 0.502036492
-+ r_gain_1 = -1.37561919
-+ r_gain_10 = -14.440181
-+ r_gain_11 = -7.16385233
-+ r_gain_12 = 17.286148
-+ r_gain_13 = 8.55821552
-+ r_gain_14 = -13.2371902
-+ r_gain_15 = -2.40239394
-+ r_gain_2 = 2.84771763
-+ r_gain_3 = -8.18376645
-+ r_gain_4 = 29.7689972
-+ r_gain_5 = -97.0694232
-+ r_gain_6 = -79.3942139
-+ r_gain_7 = 33.7685378
-+ r_gain_8 = -13.9740534
-+ r_gain_9 = -12.2175824
-+ r_in = 68.6243144
-+ r_inv_0 = -2.53533711
-+ r_inv_1 = 7.49470714
-+ r_inv_10 = -11.1704762
-+ r_inv_11 = -36.2453214
-+ r_inv_12 = 62.9555872
-+ r_inv_13 = 70.5028385
-+ r_inv_14 = -25.199807
-+ r_inv_15 = 19.7776923
-+ r_inv_2 = -18.1446177
-+ r_inv_3 = -6.4817646
-+ r_inv_4 = -27.008097
-+ r_inv_5 = 118.967001
-+ r_inv_6 = -25.7280118
-+ r_inv_7 = -27.7841892
-+ r_inv_8 = 26.9048475
-+ r_inv_9 = -25.1532895
-+ r_loc_0 = 0.494722439
-+ r_loc_1 = -1.35005351
-+ r_loc_10 = -24.5185752
-+ r_loc_11 = 1.69659811
-+ r_loc_12 = 0.189160257
-+ r_loc_13 = 3.98236768
-+ r_loc_14 = -1.31474842
-+ r_loc_15 = 0.449079469
-+ r_loc_2 = 2.74785146
-+ r_loc_3 = -8.00613899
-+ r_loc_4 = 29.4294662
-+ r_loc_5 = -93.7112796
-+ r_loc_6 = -102.020464
-+ r_loc_7 = 46.8444625
-+ r_loc_8 = -21.3501842
-+ r_loc_9 = -8.463609
-+ r_out = 38.4136781
-+ ra_gain = 154.152332
-+ ra_inv = -61.9311538
-+ ra_loc = 171.949809
-+ rb_gain = 40.2132717
-+ rb_inv = 187.567469
-+ rb_loc = 50.0737112
-+ tau_gate = 7.62117507e-09
-+ tau_gate2 = 1.26712085e-09
-+ tau_out_hp = 2.30837203e-09
-+ tau_out_zero = 2.12951115e-11
-+ tau_x_hp = 0.000118627091
-+ tau_x_zero = 1.16541505e-09
-+ vin_dc = 0.630715305
-+ vout_dc = 0.369787224
++ g_in = 0.00757593721
++ k2_gain = 0.0441665339
++ k3_gain = -0.0380131255
++ l_in = 8.55847089e-09
++ m02 = -0.00358289766
++ m03 = -0.008128963
++ m11 = 0.0131811209
++ m12 = 0.0498630764
++ m20 = -0.0268649768
++ m21 = -0.0590966922
++ m30 = 0.0256183595
++ n02 = -0.0141297648
++ n11 = 0.0161103684
++ n20 = 0.0356052402
++ noise_i = 7.91079351e-12
++ noise_v = 7.90961828e-10
++ q_res = 1
++ r_gain_0 = -0.725503471
++ r_gain_1 = 2.08663152
++ r_gain_10 = -3.82085805
++ r_gain_11 = 1.78046875
++ r_gain_12 = -12.6552369
++ r_gain_13 = 22.9027156
++ r_gain_14 = -16.0462988
++ r_gain_15 = -1.75452849
++ r_gain_2 = -5.12381839
++ r_gain_3 = 13.404696
++ r_gain_4 = -47.5178687
++ r_gain_5 = 115.71231
++ r_gain_6 = -155.651507
++ r_gain_7 = 42.1601649
++ r_gain_8 = -20.1737011
++ r_gain_9 = -9.97081206
++ r_in = 88.798862
++ r_inv_0 = -2.87370045
++ r_inv_1 = 8.32787287
++ r_inv_10 = 21.5938445
++ r_inv_11 = -24.7493694
++ r_inv_12 = 2.7959494
++ r_inv_13 = 110.22683
++ r_inv_14 = -35.965278
++ r_inv_15 = 21.8071009
++ r_inv_2 = -19.7431631
++ r_inv_3 = -7.41003387
++ r_inv_4 = 21.5437303
++ r_inv_5 = -210.025862
++ r_inv_6 = 279.596346
++ r_inv_7 = -128.180837
++ r_inv_8 = 68.1204514
++ r_inv_9 = -52.9103014
++ r_loc_0 = -0.882770528
++ r_loc_1 = 2.53159956
++ r_loc_10 = -13.5723898
++ r_loc_11 = 13.2555142
++ r_loc_12 = -24.4483363
++ r_loc_13 = 6.45804956
++ r_loc_14 = 1.70335711
++ r_loc_15 = -0.857334211
++ r_loc_2 = -6.17246289
++ r_loc_3 = 16.0611037
++ r_loc_4 = -55.8931286
++ r_loc_5 = 136.572536
++ r_loc_6 = -179.55161
++ r_loc_7 = 54.2506818
++ r_loc_8 = -28.7061156
++ r_loc_9 = -5.46157843
++ r_out = 38.2015421
++ ra_gain = 72.8750729
++ ra_inv = -13.2606949
++ ra_loc = 81.7383692
++ rb_gain = 7.64900165
++ rb_inv = 110.612051
++ rb_loc = 11.5198467
++ tau_gate = 7.9974546e-09
++ tau_gate2 = 1.41435367e-09
++ tau_out_hp = 2.17658009e-09
++ tau_out_zero = 1.45556711e-11
++ tau_x_hp = 4.49302871e-09
++ tau_x_zero = 2.09312215e-10
++ vin_dc = 0.632535685
++ vout_dc = 0.36769553

@@ -82,6 +82,9 @@ def provenance(stdout):
     if not closing:
         raise PlotError("signoff sim printed no closing line")
     text = closing[-1].removeprefix("Not a sign-off.").split("; runs in")[0].strip()
+    if text in ("Configured netlists", "Extracted netlists"):
+        # every cell of the configuration ran on the netlist its layout key gives
+        return "every cell extracted"
     if not text.startswith("Schematic of "):
         raise PlotError(f"signoff sim closing line not understood: {closing[-1]}")
     schematic = [cell.strip() for cell in text.removeprefix("Schematic of ").split(",")]
