@@ -16,7 +16,7 @@ rsource source port1 50
 * at 35 GHz on a capacitor of its own then holds the steps near 4 ps by its truncation error. A
 * pulse of breakpoints every 4 ps gave the same gain within 0.001 dB at tt, but after every
 * breakpoint ngspice restarts at first order with a tenth of the step, which took 33,000 time
-* points for the 30 ns of tone against 8,000 here.
+* points for 30 ns of tone against 8,000 here.
 vkick kick 0 pwl(0 0 5u 0 5.000004u 1)
 rkick kick 0 1k
 vlte lte 0 sin(0 1 35g 5u)
@@ -31,14 +31,15 @@ cpad rfin 0 150f
 
 .control
 set num_threads=1
-tran 1n 5.03u 0 20n uic
+tran 1n 5.02u 0 20n uic
 
-* correlate with the tone over the last 24 periods
+* correlate with the tone over the last 24 periods, 10 ns after it starts; 10 ns more of
+* settling moved the gain at ff_hot by 0.001 dB
 let phase = 2*pi*2.4g*(time - 5u)
 let in_phase = v(rfout)*sin(phase)
 let quadrature = v(rfout)*cos(phase)
-meas tran sum_in_phase integ in_phase from=5.02u to=5.03u
-meas tran sum_quadrature integ quadrature from=5.02u to=5.03u
+meas tran sum_in_phase integ in_phase from=5.01u to=5.02u
+meas tran sum_quadrature integ quadrature from=5.01u to=5.02u
 let amplitude = 2/10n*sqrt(sum_in_phase^2 + sum_quadrature^2)
 let gain = 20*log10(2*amplitude/20m)
 let output_mv = amplitude*1e3

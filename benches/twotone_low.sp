@@ -30,8 +30,9 @@ cpad rfin 0 150f
 
 .control
 set num_threads=1
-* 10 ps steps give the IIP3 of 5 ps steps within 0.01 dB in half the time
-tran 1p 60n 0 10p
+* 20 ps steps give the IIP3 of 10 ps steps within 0.005 dB at ff_hot (-11.861 against
+* -11.866 dBm), and 10 ps steps that of 5 ps within 0.01 dB
+tran 1p 60n 0 20p
 
 * keep one beat period after 10 ns of settling
 set wr_singlescale

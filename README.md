@@ -132,19 +132,19 @@ lna_dac holds the bias and the replica loop. The header Mh, 300 fingers of 10 um
 
 ## Benches
 
-Every bench is a plain ngspice deck in benches/ that includes the netlist of bonra_lna and the board fixture (benches/board.inc). The port has 50 ohm, a 100 pF DC block and 150 fF of pad. VDD comes through 1 ohm, and iref from a source with 1 Mohm and 1 pF across it. The run times are the "Total elapsed time" line of each bench's run.log at tt, on one ngspice thread with the RF path's resistive netlists, from the `signoff run` that made the results above.
+Every bench is a plain ngspice deck in benches/ that includes the netlist of bonra_lna and the board fixture (benches/board.inc). The port has 50 ohm, a 100 pF DC block and 150 fF of pad. VDD comes through 1 ohm, and iref from a source with 1 Mohm and 1 pF across it. The run times are the "Total elapsed time" line of each bench's run.log at tt, on one ngspice thread with every leaf's resistive netlist, eight benches at a time, from the `signoff run` of `.ci/run` on a clean clone at the commit before the function bench's tone was cut to 20 ns and the low-band two-tone step raised to 20 ps (each about a third shorter since, with the same figures within 0.005 dB at ff_hot). Before lna_dac was drawn, the function bench took 311 s and the two-tone bench 148 s at tt; with lna_dac extracted and ngspice's default solver they took 726 and 868 s, and KLU and 400 Newton iterations per operating point (doc/design_failures.rst, "Run time with lna_dac extracted") brought them to the figures below.
 
 | Bench | Analysis | Figures | Run time at tt |
 |---|---|---|---|
-| sparam | .sp from 10 MHz to 20 GHz in 10 MHz steps, Touchstone read by bonra.sparam | s21_min_db, s11_max_db, k_min, s21_flatness_db | 10.2 s |
-| noise | .noise at 2.4 GHz, source resistor at 290 K, shares by bonra.noise | nf_db | 1.9 s |
-| ripple | .ac at 10 MHz on VDD, then 2.4 GHz on the port | rejection_db | 3.0 s |
-| supply | .ac at 2.4 GHz with VDD at 1.14, 1.20, 1.26 and 1.32 V | s21_change_db | 4.1 s |
-| loop | .ac with the loop opened between the core's vsense port and the error amplifier on build/xschem/bonra_lna_loop.spice | phase_margin_deg | 3.4 s |
-| startup | .tran 20 us from zero with uic, VDD ramped in 1 us | settle_us, supply_mw, state_error_mv | 21.6 s |
-| function | .tran from zero, -30 dBm tone at 2.4 GHz from 5 us, 4 ps steps under the tone | gain_db | 349 s |
-| twotone | .tran 60 ns at 4 ps steps from the operating point, tones of -30 dBm at 2.40 and 2.42 GHz, read by bonra.twotone from 10 to 60 ns | iip3_dbm | 162 s |
-| twotone_low | the same with tones at 0.90 and 0.92 GHz and 10 ps steps | iip3_dbm | 55 s |
+| sparam | .sp from 10 MHz to 20 GHz in 10 MHz steps, Touchstone read by bonra.sparam | s21_min_db, s11_max_db, k_min, s21_flatness_db | 19.6 s |
+| noise | .noise at 2.4 GHz, source resistor at 290 K, shares by bonra.noise | nf_db | 11.4 s |
+| ripple | .ac at 10 MHz on VDD, then 2.4 GHz on the port | rejection_db | 14.3 s |
+| supply | .ac at 2.4 GHz with VDD at 1.14, 1.20, 1.26 and 1.32 V | s21_change_db | 72.5 s |
+| loop | .ac with the loop opened between the core's vsense port and the error amplifier on build/xschem/bonra_lna_loop.spice | phase_margin_deg | 30.2 s |
+| startup | .tran 20 us from zero with uic, VDD ramped in 1 us | settle_us, supply_mw, state_error_mv | 57.0 s |
+| function | .tran from zero, -30 dBm tone at 2.4 GHz from 5 us, steps held near 4 ps under the tone by the truncation error of a 35 GHz sine on a capacitor of its own | gain_db | 316 s |
+| twotone | .tran 60 ns at 4 ps steps from the operating point, tones of -30 dBm at 2.40 and 2.42 GHz, read by bonra.twotone from 10 to 60 ns | iip3_dbm | 373 s |
+| twotone_low | the same with tones at 0.90 and 0.92 GHz and 20 ps steps | iip3_dbm | 156 s |
 | twotone_long | the same for 130 ns at 2 ps steps, read from 30 to 130 ns, run by `make twotone` only | iip3_dbm | |
 | model | command bench `python3 -m bonra.model`: DC and AC sweeps of the transistors, the fit, then the model on the sparam, twotone and noise benches | iip3_dbm, s21_error_db, fit_error | |
 | noise_sweep | .noise from 0.1 to 6 GHz, for the datasheet only | nf_2g4_db | |
@@ -153,6 +153,7 @@ Every bench is a plain ngspice deck in benches/ that includes the netlist of bon
 | compression | command bench `python3 -m bonra.compression`: one tone stepped from -30 to -4 dBm at 0.9 and 2.4 GHz, one transient each, run by `make compression` only | p1db_0g9_dbm, p1db_2g4_dbm | |
 | core | .ac of lna_core alone from 0.5 to 2.5 GHz, in signoff/lna_core.toml | s11_max_db | 1.6 s |
 | buffer | .ac of lna_buffer alone from 0.5 to 2.5 GHz, in signoff/lna_buffer.toml | buffer_gain_db | 2.3 s |
+| dac | operating points of lna_dac alone at dac codes 0 to 15, vrep held 0.3 V below vdd and 6.5 mA drawn from vloc, read by bonra.steps, in signoff/lna_dac.toml | step_error_lsb, replica_ma | |
 | gain | .ac of lna_gain alone from 0.5 to 2.5 GHz, in signoff/lna_gain.toml | gain_rise_db, gain_2g4_db, gain_min_db | 1.5 s |
 | series | command bench `python3 -m bonra.series CELL NET ...` on the cell's resistive netlist, in each drawn cell's configuration | NET_ohm, NET_max_ohm, NET_terminals, NET_wiring_ff | |
 
