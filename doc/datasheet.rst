@@ -158,7 +158,7 @@ intercept is set by its output intercept less that gain. The window for the gain
 each corner runs from 11 dB plus three sigma of the mismatch run (rows gain_mismatch_corners)
 to the output intercept at 0.9 GHz plus 10 dB, which gives IIP3 of -10 dBm if the output
 intercept is held. The figures come from the twotone_low, twotone and sparam benches of
-``signoff run signoff/bonra.toml``, on the resistive netlists of the RF path.
+``signoff run signoff/bonra.toml``, on the resistive netlists of every leaf.
 
 .. list-table::
    :header-rows: 1
@@ -170,41 +170,41 @@ intercept is held. The figures come from the twotone_low, twotone and sparam ben
      - IIP3 at 0.9 GHz (dBm)
      - IIP3 at 2.4 GHz (dBm)
    * - tt
-     - 16.3
-     - 5.3
-     - 11.4 to 15.3
-     - -11.0
-     - -8.5
+     - 15.5
+     - 5.8
+     - 11.4 to 15.8
+     - -9.7
+     - -8.6
    * - ss_cold
-     - 14.5
-     - 4.2
-     - 11.4 to 14.2
-     - -10.3
-     - -9.0
-   * - ss_hot
-     - 18.5
-     - 7.1
-     - 11.4 to 17.1
-     - -11.3
-     - -8.0
-   * - ff_cold
-     - 13.8
-     - 3.4
-     - 11.4 to 13.4
-     - -10.4
+     - 13.9
+     - 5.0
+     - 11.4 to 15.0
+     - -8.8
      - -8.9
-   * - ff_hot
-     - 17.5
+   * - ss_hot
+     - 17.8
+     - 7.6
+     - 11.4 to 17.6
+     - -10.3
+     - -8.2
+   * - ff_cold
+     - 13.1
      - 4.1
      - 11.4 to 14.1
-     - -13.4
-     - -9.4
+     - -9.0
+     - -8.7
+   * - ff_hot
+     - 16.8
+     - 5.0
+     - 11.4 to 15.0
+     - -11.9
+     - -9.3
    * - ss_hot_bcs
-     - 16.4
-     - 6.6
-     - 11.4 to 16.6
-     - -9.9
-     - -7.3
+     - 15.8
+     - 7.1
+     - 11.4 to 17.1
+     - -8.7
+     - -7.4
 
 The input 1 dB compression point, from one tone stepped from -30 to -4 dBm at each frequency:
 
@@ -334,10 +334,10 @@ mixes them with the tones. The output is the gain stage's cubic,
 filtered by a second second-order section, behind an output resistance and capacitance.
 
 The model bench (``python3 -m bonra.model``, bench model of signoff/bonra.toml) fits every
-parameter at each corner with the RF path extracted, prints its largest fit error (at most
+parameter at each corner with every leaf extracted, prints its largest fit error (at most
 2.5 % in the run above, row model_fit), and then simulates the model on the sparam,
-twotone and noise benches. At tt the model's IIP3 is 0.59 dB above the settled two-tone record of the transistors (doc/twotone_record.rst, -8.01 against -8.60 dBm). It stays within 0.11 dB at the fast corners, and reads 0.9 dB high at ss_cold and 1.2 dB high at ss_hot, where the intercept is highest. In ``signoff run signoff/bonra.toml`` its
-S21 at 2.4 GHz is within 0.17 dB of the transistors' at every corner. The fit holds from 0.3 to 6 GHz. Below 0.3 GHz the model keeps its in-band gain,
+twotone and noise benches. In ``signoff run signoff/bonra.toml`` its IIP3 at 2.4 GHz is -8.88 dBm at ff_hot and -7.77 dBm at tt, against -9.25 dBm and -8.56 dBm from the short two-tone bench on the transistors there (row iip3_transistors); the settled two-tone record (doc/twotone_record.rst) was made with lna_dac from its schematic and is not rerun yet. Its
+S21 at 2.4 GHz is within 0.16 dB of the transistors' at every corner. The fit holds from 0.3 to 6 GHz. Below 0.3 GHz the model keeps its in-band gain,
 where the transistors roll off, and it has no reverse transmission.
 
 The parameters at each corner, from ``make model_library`` (scripts/model_library.py), which
