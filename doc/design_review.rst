@@ -549,7 +549,8 @@ resistance, unless a row names another run.
        allowed 400 Newton iterations, where ngspice's 100 fell back to gmin stepping
        (doc/design_failures.rst, "Function bench paced by breakpoints" and "Run time with
        lna_dac extracted").
-     - ``.ci/run`` on a clean clone; bench times in the README
+     - ``.ci/run`` on a clean clone with an empty HOME: green in 28 min 49 s on 8 cores;
+       bench times in the README
    * - E5
      - lna_gain has no capacitor on vloc, so its signal current returns through the top's
        vloc wiring, which the simulations take as ideal.
