@@ -258,7 +258,7 @@ series table from ``make series_table`` (the series bench of each configuration 
    * - lna_core
      - 22074
      - 655
-     - S11 at most -7 dB, -10.5 dB at ff_hot
+     - S11 at most -7 dB, -10.6 dB at ff_hot
    * - lna_gain
      - 9109
      - 209

@@ -46,7 +46,7 @@ Every figure below comes from `signoff run signoff/bonra.toml`, with lna_core, l
 | Gain stage current over its replica's (own row) | 9 to 11 | 9.90 | ss_hot |
 | Largest relative error of the model's fits (own row) | at most 0.05 | 0.025 | ss_hot |
 
-The verdict is SIGNOFF OPEN: the flatness and low-band intercept rows are missed and stand in signoff/pending with their best figures, with the whole IP's drawing, which is not built yet; doc/design_failures.rst records the attempts and, under "Margins with lna_dac drawn", what drawing lna_dac cost. The crossings of the specification's ranges, run once outside CI by `make crossings`, are in doc/crossings.rst, the settled two-tone record of `make twotone` in doc/twotone_record.rst, and the compression points of `make compression` in doc/compression.rst. The drawn core passes `signoff run signoff/lna_core.toml` with S11 of -10.5 dB at ff_hot with the core alone, the drawn gain stage passes `signoff run signoff/lna_gain.toml` with a gain rise of 1.00 dB at ss_cold, the drawn buffer passes `signoff run signoff/lna_buffer.toml` with a gain of -2.82 dB at ff_hot, and the drawn bias and loop block passes `signoff run signoff/lna_dac.toml` with its largest DAC step 0.22 LSB off at three sigma, each on its resistive netlist, with no DRC error, an LVS match, and every net that carries a stage's current or the RF signal within its series resistance row (doc/series_resistance.rst). signoff/pending lists what is not met or not built yet, with the reason for each.
+The verdict is SIGNOFF OPEN: the flatness and low-band intercept rows are missed and stand in signoff/pending with their best figures, with the whole IP's drawing, which is not built yet; doc/design_failures.rst records the attempts and, under "Margins with lna_dac drawn", what drawing lna_dac cost. The crossings of the specification's ranges, run once outside CI by `make crossings`, are in doc/crossings.rst, the settled two-tone record of `make twotone` in doc/twotone_record.rst, and the compression points of `make compression` in doc/compression.rst. The drawn core passes `signoff run signoff/lna_core.toml` with S11 of -10.6 dB at ff_hot with the core alone, the drawn gain stage passes `signoff run signoff/lna_gain.toml` with a gain rise of 1.00 dB at ss_cold, the drawn buffer passes `signoff run signoff/lna_buffer.toml` with a gain of -2.82 dB at ff_hot, and the drawn bias and loop block passes `signoff run signoff/lna_dac.toml` with its largest DAC step 0.22 LSB off at three sigma, each on its resistive netlist, with no DRC error, an LVS match, and every net that carries a stage's current or the RF signal within its series resistance row (doc/series_resistance.rst). signoff/pending lists what is not met or not built yet, with the reason for each.
 
 ## Model
 
