@@ -1,7 +1,8 @@
 * bonra board: supply, reference, codes, mixer load
 
-* supply through 1 ohm
-rsupply vsup vdd 1
+* supply on the vdd pin, where the specification sets its range, so that a bench's {vdd} is the
+* pin's voltage and no board drop lowers it
+vpin vsup vdd dc 0
 
 * reference current with its source impedance
 iref 0 iref dc 50u

@@ -8,9 +8,8 @@ xcore rfin x vloc vrep vgp fbn vbg 0 vsense vrsense lna_core
 xgain x g vloc vbg 0 lna_gain
 xdac vdd 0 iref 0 0 0 vdd 0 0 vdd vrep vloc vsense vgp fbn vbb bbn vbg vrsense lna_dac
 
-* supply through 1 ohm, reference current with its source impedance
-vsup vsup 0 dc {vdd}
-rsupply vsup vdd 1
+* supply on the vdd pin, reference current with its source impedance
+vsup vdd 0 dc {vdd}
 iref 0 iref dc 50u
 rref iref 0 1meg
 cref iref 0 1p

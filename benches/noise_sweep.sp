@@ -7,9 +7,10 @@ xdut rfin rfout vdd 0 iref 0 0 0 vdd 0 0 vdd bonra_lna
 
 vsup vsup 0 dc {vdd}
 
-* source resistor at 290 K so that NF keeps its standard definition
+* The source resistor is noiseless and NF is taken against 4 k 290 K 50 ohm from the input-referred
+* noise. ngspice-45 gives a resistor with temp=16.85 the noise of 317 K, not 290 K.
 vsource source 0 dc 0 ac 1
-rsource source port1 50 temp=16.85
+rsource source port1 50 noisy=0
 cblock1 port1 rfin 100p
 cpad rfin 0 150f
 
@@ -22,9 +23,7 @@ cpad rfin 0 150f
 set num_threads=1
 noise v(rfout) vsource lin 60 0.1g 6g 1
 setplot noise1
-let total = onoise_spectrum^2
-let source_share = onoise_rsource^2
-let nf = 10*log10(total/source_share)
+let nf = 10*log10(1 + inoise_spectrum^2/(4*boltz*290*50))
 
 * write the curve to the run folder
 set wr_singlescale

@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from bonra import modelfit, sparam, twotone
+from bonra import modelfit, noise, sparam, twotone
 from bonra.modelfit import FitError
 
 TOP_NETLIST = "build/xschem/bonra_lna.spice"
@@ -373,29 +373,28 @@ def return_paths(runner):
 
 
 def noise_spectra(runner, header, body_line, name):
-    """Source-referred noise less the source's own, at each source resistance, 2.4 GHz."""
+    """Source-referred noise of the circuit alone, at each source resistance, 2.4 GHz.
+
+    The source resistor is noiseless, so the input-referred spectrum holds no noise of its own.
+    """
     spectra = []
     for index, ohms in enumerate(NOISE_SOURCES_OHM):
         deck = f"{name}_noise{index}"
-        body = (f"vsource source 0 dc 0 ac 1\nrsource source port1 {ohms:g} temp=16.85\n"
+        body = (f"vsource source 0 dc 0 ac 1\nrsource source port1 {ohms:g} noisy=0\n"
                 "cblock1 port1 rfin 1\n")
         text = (f"* bonra model fit, {deck}\n{header}\n{runner.board}\n{body_line}\n"
                 f"vsup vsup 0 dc {{vdd}}\n{body}"
                 f".control\nset num_threads=1\nnoise v(rfout) vsource lin 1 {RF_HZ:g} {RF_HZ:g} 1\n"
-                "setplot noise1\nlet total = onoise_spectrum^2\n"
-                "let own = onoise_rsource^2\nlet gain = total / inoise_spectrum^2\n"
-                f"echo \"total = $&total\"\necho \"own = $&own\"\necho \"gain = $&gain\"\n"
+                "setplot noise1\nlet input = inoise_spectrum^2\necho \"input = $&input\"\n"
                 ".endc\n.end\n")
         log = runner.run(deck, text, [])
-        found = {}
-        for key in ("total", "own", "gain"):
-            match = re.search(rf"^{key} = ([-+0-9.eE]+)\s*$", log, re.M)
-            if not match:
-                raise ModelError(f"{deck}: no {key} in the noise output")
-            found[key] = float(match.group(1))
-        if not found["total"] > found["own"] > 0 or not found["gain"] > 0:
-            raise ModelError(f"{deck}: noise totals {found} are not usable")
-        spectra.append((found["total"] - found["own"]) / found["gain"])
+        match = re.search(r"^input = ([-+0-9.eE]+)\s*$", log, re.M)
+        if not match:
+            raise ModelError(f"{deck}: no input in the noise output")
+        value = float(match.group(1))
+        if not math.isfinite(value) or value <= 0:
+            raise ModelError(f"{deck}: input-referred noise of {value} V^2/Hz is not usable")
+        spectra.append(value)
     return spectra
 
 
@@ -519,11 +518,8 @@ def compare(runner, parameters):
     figures["tone_gain_db"] = main_figures["tone_gain_db"]
 
     # NF of the model, on the noise bench
-    log = runner.run("noise_model", bench_text(NOISE_BENCH, top, runner.board, model_line), [])
-    found = re.search(r"^nf_db = ([-+0-9.eE]+)\s*$", log, re.M)
-    if not found:
-        raise ModelError("noise_model: no nf_db in the output")
-    figures["nf_db"] = float(found.group(1))
+    runner.run("noise_model", bench_text(NOISE_BENCH, top, runner.board, model_line), [])
+    figures["nf_db"], _, _ = noise.read(runner.path("noise_model.log"))
     return figures
 
 
@@ -545,7 +541,8 @@ def main(argv=None):
             print(f"model: {name} fit, relative error {cost:.4f}")
         figures = compare(runner, parameters)
         figures["fit_error"] = max(costs.values())
-    except (ModelError, FitError, twotone.TwotoneError, sparam.SparamError, OSError) as error:
+    except (ModelError, FitError, noise.NoiseError, twotone.TwotoneError, sparam.SparamError,
+            OSError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

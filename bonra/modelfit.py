@@ -5,9 +5,6 @@ import math
 import numpy as np
 from scipy.optimize import least_squares
 
-BOLTZMANN = 1.380649e-23
-NOISE_KELVIN = 290.0
-
 
 class FitError(Exception):
     pass
@@ -278,7 +275,3 @@ def noise_sources(zs_list, spectra, zin):
         raise FitError(f"noise fit gives en^2 = {en2:.3g} and in^2 = {in2:.3g}, "
                        "an uncorrelated pair cannot give these spectra")
     return math.sqrt(en2), math.sqrt(in2)
-
-
-def source_noise(r_source):
-    return 4 * BOLTZMANN * NOISE_KELVIN * r_source

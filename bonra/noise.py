@@ -9,6 +9,11 @@ from bonra.textfile import read_text, run_file
 
 PREFIX = "onoise_"
 SPECTRUM = "onoise_spectrum"
+INPUT = "inoise_spectrum"
+SOURCE = "onoise_rsource"
+BOLTZMANN = 1.380649e-23
+STANDARD_KELVIN = 290.0
+SOURCE_OHM = 50.0
 SUM_TOLERANCE = 0.02
 SHARE_FLOOR_PCT = 0.5
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
@@ -23,10 +28,10 @@ def read_lines(path):
 
 
 def parse(path):
-    """Return every onoise_ name with the list of values printed for it."""
+    """Return every onoise_ name and inoise_spectrum with the list of values printed for it."""
     values = {}
     for number, line in enumerate(read_lines(path), 1):
-        if not line.startswith(PREFIX):
+        if not line.startswith((PREFIX, INPUT)):
             continue
         name, equals, value = line.partition(" = ")
         name, value = name.rstrip(), value.strip()
@@ -51,7 +56,7 @@ def totals(values):
         raise NoiseError(f"no {SPECTRUM} line, so the noise summary is missing")
     devices = {}
     for name, densities in values.items():
-        if name == SPECTRUM or is_mechanism(name, values):
+        if name in (SPECTRUM, INPUT) or is_mechanism(name, values):
             continue
         devices[name] = densities
     if not devices:
@@ -98,26 +103,55 @@ def shares(devices, spectrum):
                   key=lambda item: (-item[0], item[1]))
 
 
-def read(path):
-    """Read an ngspice noise log and return its device totals and ranked shares."""
+def noise_figure_db(input_density, source_ohm=SOURCE_OHM):
+    """NF from the input-referred noise of a circuit whose source resistor is noiseless.
+
+    The source's own noise is 4 k T0 R with T0 = 290 K, whatever the circuit's temperature.
+    """
+    if not math.isfinite(input_density) or input_density <= 0:
+        raise NoiseError(f"{INPUT} of {input_density} cannot give a noise figure")
+    if not math.isfinite(source_ohm) or source_ohm <= 0:
+        raise NoiseError(f"source resistance of {source_ohm} ohm cannot give a noise figure")
+    return 10 * math.log10(1 + input_density ** 2 / (4 * BOLTZMANN * STANDARD_KELVIN * source_ohm))
+
+
+def input_density(values, devices):
+    """Input-referred noise density, refused when the source resistor makes noise of its own."""
+    if INPUT not in values:
+        raise NoiseError(f"no {INPUT} line, so the input-referred noise is missing")
+    if len(values[INPUT]) > 1:
+        raise NoiseError(f"{INPUT} is printed {len(values[INPUT])} times")
+
+    # A noisy source would be counted twice, once in the input noise and once in 4 k T0 R
+    if SOURCE in devices:
+        raise NoiseError(f"{SOURCE} makes noise, so the source resistor is not noiseless")
+    return values[INPUT][0]
+
+
+def read(path, source_ohm=SOURCE_OHM):
+    """Read an ngspice noise log and return its NF in dB, device totals and ranked shares."""
     values = parse(path)
     try:
         devices, spectrum = totals(values)
-        return devices, shares(devices, spectrum)
+        nf = noise_figure_db(input_density(values, devices), source_ohm)
+        return nf, devices, shares(devices, spectrum)
     except NoiseError as error:
         raise NoiseError(f"{path}: {error}") from None
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m bonra.noise",
-                                     description="Print the devices that set the LNA output noise.")
+                                     description="Print the LNA's noise figure and the devices that set its output noise.")
     parser.add_argument("log", nargs="?", help="ngspice log, default $SIGNOFF_DIR/run.log")
+    parser.add_argument("--source-ohm", type=float, default=SOURCE_OHM,
+                        help="resistance of the noiseless source, default 50")
     args = parser.parse_args(argv)
     try:
-        devices, ranked = read(run_file(args.log, "run.log", NoiseError))
+        nf, devices, ranked = read(run_file(args.log, "run.log", NoiseError), args.source_ohm)
     except NoiseError as error:
         print(f"noise: error: {error}", file=sys.stderr)
         return 1
+    print(f"nf_db = {nf:.6g}")
     for share, path in ranked:
         if share >= SHARE_FLOOR_PCT:
             print(f"noise_share_pct = {share:.1f} at {path}")

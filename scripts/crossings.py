@@ -17,9 +17,11 @@ BENCHES = ["sparam", "noise", "ripple", "supply", "loop", "startup", "twotone", 
 CROSSINGS = [
     ("ss_cold_wcs", "ss", 1.14, -20, "wcs", "wcs", "slow and cold with high rsil"),
     ("ss_hot_bcs", "ss", 1.14, 85, "bcs", "wcs", "slow and hot with low rsil"),
+    ("ss_hot_low_rc", "ss", 1.14, 85, "bcs", "bcs", "slow and hot with low rsil and cap_cmim"),
     ("ff_hot_bcs", "ff", 1.32, 85, "bcs", "bcs", "fast and hot with low rsil"),
     ("ff_hot_low", "ff", 1.14, 85, "wcs", "bcs", "fast and hot at low supply"),
     ("ss_cold_high", "ss", 1.32, -20, "bcs", "wcs", "slow and cold at high supply"),
+    ("ff_cold_low", "ff", 1.14, -20, "bcs", "bcs", "fast and cold at low supply"),
 ]
 
 
@@ -59,7 +61,7 @@ def main(argv=None):
     # Run every short bench at every crossing
     corners = ",".join(crossing[0] for crossing in CROSSINGS)
     command = ["signoff", "sim", str(config.relative_to(ROOT)), *BENCHES, "--corner", corners,
-               "--samples", "0", "-j", "5", "--out", f"{OUT}/run"]
+               "--samples", "0", "-j", "7", "--out", f"{OUT}/run"]
     print("crossings: " + " ".join(command), flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     print(result.stdout, end="", flush=True)

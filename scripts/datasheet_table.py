@@ -10,7 +10,6 @@ from rst import list_table
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG = "signoff/bonra.toml"
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ss_hot_bcs"]
 
 
 def rows():
@@ -18,6 +17,13 @@ def rows():
     config = tomllib.loads((ROOT / CONFIG).read_text())
     limits = tomllib.loads((ROOT / config["include"]).read_text())
     return limits["spec"] + config.get("spec", [])
+
+
+def corners():
+    """Every corner of the configuration, the locked ones first."""
+    config = tomllib.loads((ROOT / CONFIG).read_text())
+    limits = tomllib.loads((ROOT / config["include"]).read_text())
+    return [corner["name"] for corner in limits["corner"] + config.get("corner", [])]
 
 
 def limit_text(row):
@@ -94,13 +100,14 @@ def main(argv=None):
         raise SystemExit(f"datasheet_table: no value for {', '.join(missing)} in {args.values}")
 
     # Write one line per row
-    header = ["Row", "Limit"] + CORNERS + ["Other", "Source"]
+    names = corners()
+    header = ["Row", "Limit"] + names + ["Other", "Source"]
     lines = []
     for row in rows():
         found = worst(row, values[row["name"]])
         other = ", ".join(f"{where} {value:.3g}" for where, value in found.items()
-                          if where not in CORNERS)
-        fields = [row["about"], limit_text(row)] + [cell(found, corner) for corner in CORNERS]
+                          if where not in names)
+        fields = [row["about"], limit_text(row)] + [cell(found, corner) for corner in names]
         fields += [other, source(row, extracted)]
         lines.append(fields)
     text = (".. This table is written by scripts/datasheet_table.py from the values of\n"

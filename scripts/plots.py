@@ -24,13 +24,13 @@ from bonra.textfile import read_text
 
 CONFIG = "signoff/bonra.toml"
 LIMITS = "signoff/bonra.limits.toml"
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ss_hot_low_rc"]
 BENCHES = ["sparam", "nodes", "noise", "noise_sweep", "loop", "twotone"]
 SIM_LOG = "sim.log"
 DOC = ROOT / "doc"
 
 COLORS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red",
-          "ff_cold": "tab:cyan", "ff_hot": "tab:orange"}
+          "ff_cold": "tab:cyan", "ff_hot": "tab:orange", "ss_hot_low_rc": "tab:purple"}
 FIGSIZE = (6, 4)
 DPI = 100
 BAND_GHZ = (0.5, 2.5)

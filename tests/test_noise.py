@@ -3,6 +3,7 @@
 import math
 import os
 import pathlib
+import subprocess
 
 import pytest
 
@@ -14,7 +15,9 @@ CASES = ROOT / "tests" / "cases"
 TWO = CASES / "noise_two.log"
 TWO_REVERSED = CASES / "noise_two_reversed.log"
 REAL = CASES / "noise_tt.log"
+MATCHED = CASES / "noise_matched.cir"
 TWO_LINES = [
+    "nf_db = 4.46887",
     "noise_share_pct = 64.0 at xcore.xmn1",
     "noise_share_pct = 36.0 at xcore.xrb",
     "noise_devices = 3",
@@ -45,17 +48,31 @@ def drop_lines(start):
     return edit
 
 
-def synthetic(tmp_path, totals, spectrum):
+def synthetic(tmp_path, totals, spectrum, input_density=1e-9):
     lines = [f"{name} = {value:.10e}\n" for name, value in totals.items()]
     path = tmp_path / "run.log"
-    path.write_text("".join(lines) + f"onoise_spectrum = {spectrum:.10e}\n")
+    path.write_text("".join(lines) + f"inoise_spectrum = {input_density:.10e}\n"
+                    f"onoise_spectrum = {spectrum:.10e}\n")
+    return path
+
+
+def ngspice_log(tmp_path, deck_text):
+    """Run a noise deck on one thread and return the path of its log."""
+    (tmp_path / "case.cir").write_text(deck_text)
+    result = subprocess.run(["ngspice", "-b", "case.cir"], cwd=tmp_path, capture_output=True,
+                            text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    path = tmp_path / "run.log"
+    path.write_text(result.stdout)
     return path
 
 
 # Known answers
 
 def test_two_devices():
-    devices, ranked = noise.read(str(TWO))
+    nf, devices, ranked = noise.read(str(TWO))
+    # 1.2e-9 squared over 4 k 290 K 50 ohm is 1.7987
+    assert nf == pytest.approx(4.46887, abs=1e-5)
     assert sorted(devices) == [
         "onoise_n.xdut.xcore.xmn1.nsg13_lv_nmos",
         "onoise_n.xdut.xcore.xrb.nr1",
@@ -84,14 +101,15 @@ def test_reversed_order_same_result():
 def test_share_floor(tmp_path):
     # Shares of 99, 0.6 and 0.4 %, so the last one stays off the list but is counted
     path = synthetic(tmp_path, {
-        "onoise_rsource": math.sqrt(0.990e-18),
+        "onoise_rmixer": math.sqrt(0.990e-18),
         "onoise_n.xdut.xgain.xmg.nsg13_lv_nmos": math.sqrt(0.006e-18),
         "onoise_n.xdut.xgain.xrg.nr1": math.sqrt(0.004e-18),
     }, 1e-9)
     done = run_cli(str(path))
     assert done.returncode == 0, done.stderr
     assert done.stdout.splitlines() == [
-        "noise_share_pct = 99.0 at rsource",
+        "nf_db = 3.51949",
+        "noise_share_pct = 99.0 at rmixer",
         "noise_share_pct = 0.6 at xgain.xmg",
         "noise_devices = 3",
     ]
@@ -128,18 +146,60 @@ def test_real_log():
     done = run_cli(str(REAL))
     assert done.returncode == 0, done.stderr
     lines = done.stdout.splitlines()
-    # Source share from the log's own lines, 10 log10 of its inverse is the printed nf_db
-    source_pct = 100 * (2.5081241805e-09 / 3.9532616762e-09) ** 2
-    assert 10 * math.log10(100 / source_pct) == pytest.approx(3.95213, abs=1e-5)
-    assert lines[0] == f"noise_share_pct = {source_pct:.1f} at rsource"
-    assert lines[1:3] == ["noise_share_pct = 23.3 at xcore.xmp1",
-                          "noise_share_pct = 14.0 at xcore.xmn1"]
-    assert len(lines) == 14
-    assert lines[-1] == "noise_devices = 76"
-    shares = [float(line.split()[2]) for line in lines[:-1]]
+    # NF from the log's own input-referred noise against 4 k 290 K 50 ohm
+    expected = 10 * math.log10(1 + 1.0726909150e-09 ** 2 / (4 * 1.380649e-23 * 290 * 50))
+    assert expected == pytest.approx(3.86844, abs=1e-5)
+    assert lines[0] == f"nf_db = {expected:.6g}"
+    assert lines[1:3] == ["noise_share_pct = 35.7 at xcore.xmp1",
+                          "noise_share_pct = 21.2 at xcore.xmn1"]
+    assert len(lines) == 15
+    assert lines[-1] == "noise_devices = 100"
+    shares = [float(line.split()[2]) for line in lines[1:-1]]
     assert shares == sorted(shares, reverse=True)
     assert min(shares) >= 0.5
-    assert not any(line.startswith("nf_db") for line in lines)
+    assert not any("rsource" in line for line in lines)
+
+
+# Known answers from ngspice
+
+def test_matched_resistor_at_27c(tmp_path):
+    # A 50 ohm load at 300.15 K behind a noiseless 50 ohm source reads 10 log10(1 + 300.15/290)
+    path = ngspice_log(tmp_path, MATCHED.read_text())
+    assert noise.read(str(path))[0] == pytest.approx(3.0856, abs=0.001)
+
+
+def test_matched_resistor_at_85c(tmp_path):
+    path = ngspice_log(tmp_path, MATCHED.read_text().replace(".temp 27", ".temp 85"))
+    assert noise.read(str(path))[0] == pytest.approx(3.4928, abs=0.001)
+
+
+def test_source_resistance_option(tmp_path):
+    # The same 50 ohm load judged against a 100 ohm source gives 1 + 300.15/580
+    path = ngspice_log(tmp_path, MATCHED.read_text())
+    done = run_cli(str(path), "--source-ohm", "100")
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.splitlines()[0] == "nf_db = 1.81129"
+
+
+def test_instance_temperature_is_not_290k(tmp_path):
+    # ngspice-45 gives a resistor with temp=16.85 the noise of 317 K, so the old form of the
+    # bench read 2.89 dB here, and bonra.noise refuses a log whose source makes noise
+    text = MATCHED.read_text().replace("noisy=0", "temp=16.85")
+    path = ngspice_log(tmp_path, text)
+    lines = dict(line.split(" = ") for line in path.read_text().splitlines()
+                 if line.startswith("onoise_") and " = " in line)
+    old_reading = 10 * math.log10(float(lines["onoise_spectrum"]) ** 2
+                                  / float(lines["onoise_rsource"]) ** 2)
+    assert old_reading == pytest.approx(2.89, abs=0.01)
+    with pytest.raises(noise.NoiseError, match="not noiseless"):
+        noise.read(str(path))
+
+
+@pytest.mark.parametrize("density, ohms", [(0.0, 50.0), (-1e-9, 50.0), (math.nan, 50.0),
+                                           (1e-9, 0.0), (1e-9, -50.0)])
+def test_noise_figure_refuses(density, ohms):
+    with pytest.raises(noise.NoiseError):
+        noise.noise_figure_db(density, ohms)
 
 
 def test_default_log_from_signoff_dir(tmp_path):
@@ -153,6 +213,13 @@ def test_default_log_from_signoff_dir(tmp_path):
 
 FAULTS = {
     "no_spectrum": (drop_lines("onoise_spectrum"), "no onoise_spectrum"),
+    "no_input": (drop_lines("inoise_spectrum"), "no inoise_spectrum"),
+    "input_twice": (lambda text: text + "inoise_spectrum = 1.2000000000e-09\n", "printed 2 times"),
+    "input_garbled": (replace("inoise_spectrum = 1.2000000000e-09", "inoise_spectrum = 1.2e-09e"),
+                      "holds no number"),
+    "input_zero": (replace("inoise_spectrum = 1.2000000000e-09", "inoise_spectrum = 0.0"),
+                   "cannot give a noise figure"),
+    "noisy_source": (lambda text: text + "onoise_rsource = 1.0000000000e-12\n", "not noiseless"),
     "no_totals": (lambda text: "onoise_spectrum = 5.0e-09\n", "no device totals"),
     "empty": (lambda text: "", "empty"),
     "blank": (lambda text: "\n  \n", "empty"),
