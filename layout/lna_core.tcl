@@ -18,9 +18,9 @@ set size {
     Cdec4  {w 14  l 18}
     Rgp    {w 0.5 l 700}
     Rgf    {w 0.5 l 700}
-    Rb     {w 0.5 l 210}
+    Rb     {w 0.5 l 315}
     Rf     {w 2   l 60}
-    Rgr    {w 0.5 l 75}
+    Rgr    {w 0.5 l 67.5}
     Rsr    {w 0.5 l 14.29}
     Rsense {w 0.5 l 10}
     Rrsense {w 0.5 l 10}

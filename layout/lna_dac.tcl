@@ -24,7 +24,7 @@ set size {
     Sf1   {w 2    l 0.13 ng 1}
     Sf2   {w 2    l 0.13 ng 1}
     Mpf   {w 8    l 1    ng 2}
-    Mpf2  {w 6    l 1    ng 2}
+    Mpf2  {w 4.5  l 1    ng 2}
     Mfd   {w 4    l 0.26 ng 1}
     Mpbb  {w 40   l 1    ng 8}
     Mbd   {w 5    l 0.26 ng 1}
@@ -41,7 +41,7 @@ set size {
     Me3   {w 40   l 0.5  ng 8}
     Me4   {w 40   l 0.5  ng 8}
     Mh    {w 3000 l 0.4  ng 300}
-    Mpg   {w 432  l 1    ng 54}
+    Mpg   {w 416  l 1    ng 52}
     Mgd   {w 27.5 l 0.13 ng 5}
     Mdn   {w 2    l 2    ng 1}
     Mdp   {w 16   l 1    ng 2}
@@ -260,7 +260,7 @@ set pbias_groups {{Mpb 4} {Mpvb 4} {Mpbb 8} {Mpga 1} {Mpf 2} {Mpf2 2}}
 set nbias_groups {{Mgd 5} {Mnpb 10} {Mgs 2} {Mga 1} {Mgb 4} {Mlev 4} {Mbr 1} {Mfd 1} {Mbd 1}}
 set ea_p_groups {{Me3 2} {Me4 4} {Me3 4} {Me4 4} {Me3 2}}
 set ea_n_groups {{Me1 1} {Me2 2} {Me1 1} {Met 20}}
-set mirror_a {Mdp 2 Mpi 10 Mpd 2 Mpg 7 Mpi 9 Mpd 2 Mpg 7 Mpi 19 Mpg 7 Mpd 2 Mpi 9 Mpg 7 Mpd 2 Mpi 10 Mdp 2}
+set mirror_a {Mdp 2 Mpi 10 Mpd 2 Mpg 7 Mpi 9 Mpd 2 Mpg 6 Mpi 19 Mpg 6 Mpd 2 Mpi 9 Mpg 7 Mpd 2 Mpi 10 Mdp 2}
 set mirror_b {Mdp 2 Mpi 10 Mpd 2 Mpg 7 Mpi 9 Mpd 2 Mpg 6 Mpi 20 Mpg 6 Mpd 2 Mpi 9 Mpg 7 Mpd 2 Mpi 10 Mdp 2}
 foreach name {mirror_a mirror_b} {
     set groups {}

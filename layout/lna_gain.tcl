@@ -3,11 +3,11 @@
 # Device sizes of the schematic (um)
 set size {
     Mg  {w 275 l 0.13 ng 50}
-    Rg  {w 5   l 75}
+    Rg  {w 5   l 67.5}
     Rs  {w 5   l 14.29}
-    Cs  {w 50  l 50}
+    Cs  {w 57.5 l 57.5}
     Cc  {w 52  l 52}
-    Rbg {w 0.5 l 35.7}
+    Rbg {w 0.5 l 62.5}
 }
 
 # Transistor terminals
@@ -86,15 +86,16 @@ set rs_s [terminal $rs_head top $rs_reach]
 set rs_vss [terminal $rs_foot bottom $rs_reach]
 set top [expr {[lindex $rg_vloc 3] + $margin}]
 
-# Draw Rbg under Cc in three strips, right to left, so that gb is the top of the first
+# Draw Rbg under Cc in an odd count of strips, right to left, so that gb is the top of the first
 # and vbg the foot of the last
 lassign [lane $row s] s_x1 s_y1 s_x2 s_y2
 lassign [lane $row g] g_x1 g_y1 g_x2 g_y2
 lassign [strap $row gb] gb_x1 gb_y1 gb_x2 gb_y2
-set rbg_piece [expr {floor([sz Rbg l] / 3.0 * 100) / 100.0}]
+set rbg_count 5
+set rbg_piece [expr {floor([sz Rbg l] / double($rbg_count) * 100) / 100.0}]
 set rbg_x [expr {$rg_x1 - $res_gap - [sz Rbg w] / 2.0}]
 set strip_pitch -1.0
-lassign [bank Rbg $rbg_x [expr {$gb_y1 - $rbg_piece - 0.35}] 3] rbg_gb rbg_vbg
+lassign [bank Rbg $rbg_x [expr {$gb_y1 - $rbg_piece - 0.35}] $rbg_count] rbg_gb rbg_vbg
 set strip_pitch 1.0
 
 # Lift the s lane onto metal4, metal5 and topmetal1 along its whole length, out over the Rs head,

@@ -34,10 +34,10 @@ C {sg13g2_pr/rsil.sym} 1140 0 0 0 {name=Rgp w=0.5u l=700u model=rsil body=vss sp
 C {lab_pin.sym} 1140 -30 0 0 {name=l11 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1140 30 0 0 {name=l12 sig_type=std_logic lab=vgp}
 T {9.6 kohm, Cp corner at 3 MHz} 1080 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/rsil.sym} 1520 0 0 0 {name=Rb w=0.5u l=210u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1520 0 0 0 {name=Rb w=0.5u l=315u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1520 -30 0 0 {name=l13 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1520 30 0 0 {name=l14 sig_type=std_logic lab=rfin}
-T {2.9 kohm, self-bias, under 5 kohm for start-up} 1460 50 0 0 0.18 0.18 {}
+T {4.4 kohm, self-bias, its noise at the input less than at 2.9 kohm, under 5 kohm for start-up} 1460 50 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 0 240 0 0 {name=Cg model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 210 0 0 {name=l15 sig_type=std_logic lab=gf}
 C {lab_pin.sym} 0 270 0 0 {name=l16 sig_type=std_logic lab=x}
@@ -88,7 +88,7 @@ C {lab_pin.sym} 1120 480 0 0 {name=l40 sig_type=std_logic lab=vbg}
 C {lab_pin.sym} 1160 510 0 1 {name=l41 sig_type=std_logic lab=sr}
 C {lab_pin.sym} 1160 480 0 1 {name=l42 sig_type=std_logic lab=vss}
 T {replica 1:10 of Mg, mirrors the vbg diode} 1080 530 0 0 0.18 0.18 {}
-C {sg13g2_pr/rsil.sym} 1520 480 0 0 {name=Rgr w=0.5u l=75u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1520 480 0 0 {name=Rgr w=0.5u l=67.5u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1520 450 0 0 {name=l43 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 1520 510 0 0 {name=l44 sig_type=std_logic lab=gr}
 T {10x Rg} 1460 530 0 0 0.18 0.18 {}

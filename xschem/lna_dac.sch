@@ -159,12 +159,12 @@ C {lab_pin.sym} 740 960 0 0 {name=l88 sig_type=std_logic lab=pf}
 C {lab_pin.sym} 780 930 0 1 {name=l89 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 960 0 1 {name=l90 sig_type=std_logic lab=vdd}
 T {follower bias PMOS diode} 700 1010 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 960 0 0 {name=Mpf2 l=1u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 960 0 0 {name=Mpf2 l=1u w=4.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1160 990 0 1 {name=l91 sig_type=std_logic lab=fbn}
 C {lab_pin.sym} 1120 960 0 0 {name=l92 sig_type=std_logic lab=pf}
 C {lab_pin.sym} 1160 930 0 1 {name=l93 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1160 960 0 1 {name=l94 sig_type=std_logic lab=vdd}
-T {mirror 3:4 into the fbn diode, 0.75 mA of follower leaves power for the inverter} 1080 1010 0 0 0.18 0.18 {}
+T {mirror 9:16 into the fbn diode, 0.56 mA of follower leaves power for the inverter} 1080 1010 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1520 960 0 0 {name=Mfd l=0.26u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1540 930 0 1 {name=l95 sig_type=std_logic lab=fbn}
 C {lab_pin.sym} 1500 960 0 0 {name=l96 sig_type=std_logic lab=fbn}
@@ -277,12 +277,12 @@ C {lab_pin.sym} -20 2160 0 0 {name=l168 sig_type=std_logic lab=hg}
 C {lab_pin.sym} 20 2130 0 1 {name=l169 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 2160 0 1 {name=l170 sig_type=std_logic lab=vdd}
 T {header, 5.5 mA at 0.15 V or more of Vsd} -60 2210 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=Mpg l=1u w=432u ng=54 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=Mpg l=1u w=416u ng=52 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2430 0 1 {name=l175 sig_type=std_logic lab=vbgd}
 C {lab_pin.sym} -20 2400 0 0 {name=l176 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 20 2370 0 1 {name=l177 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 2400 0 1 {name=l178 sig_type=std_logic lab=vdd}
-T {gain-stage bias, 3.375x the IDAC diode, 8 um fingers like Mpd and Mpi} -60 2450 0 0 0.18 0.18 {}
+T {gain-stage bias, 3.25x the IDAC diode, 8 um fingers like Mpd and Mpi} -60 2450 0 0 0.18 0.18 {}
 C {sg13g2_pr/rsil.sym} 380 2400 0 0 {name=Rdrop w=0.5u l=57.1u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 380 2370 0 0 {name=l179 sig_type=std_logic lab=vbgd}
 C {lab_pin.sym} 380 2430 0 0 {name=l180 sig_type=std_logic lab=vbg}
