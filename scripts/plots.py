@@ -268,7 +268,7 @@ def plot_noise(out, source):
         # Check the sweep against its own echo and against the noise bench
         swept = float(np.interp(NF_HZ, freq, nf))
         echoed = printed(folder / "run.log", "nf_2g4_db")
-        single = printed(run_folder(out, "noise", corner) / "run.log", "nf_db")
+        single = printed(run_folder(out, "noise", corner) / "post.log", "nf_db")
         print(f"plots: noise {corner}: NF at 2.4 GHz {swept:.4f} dB from the sweep, "
               f"{single:.4f} dB from the noise bench", flush=True)
         if abs(swept - echoed) > 1e-3:
