@@ -11,7 +11,7 @@ feedback. A source follower (Mf) returns the inverter's output x to the input th
 and because the inverter's gain falls with frequency, the input looks like a series R-L branch
 that tunes out the pad and gate capacitance. A resistor-loaded peaking gain stage (Mg) follows.
 Its gate is AC-coupled from x and biased from a diode copy, and its source resistor is bypassed
-by a capacitor with its zero near 2.1 GHz, so that it degenerates the low band more than the top
+by a capacitor with its zero near 1.6 GHz, so that it degenerates the low band more than the top
 and its gain rises across the band. A source follower drives the mixer. The input stage and the gain stage's load sit on a local rail, vloc, behind a PMOS
 header. A 1:10 replica of both stages is forced with the DAC current, and an error amplifier
 copies the replica's rail onto vloc, so the stages draw ten times the DAC current whatever VDD
@@ -60,7 +60,7 @@ The levels are those of the operating point at tt (1.20 V, 27 C) with the codes 
    * - vdd
      - supply
      - 1.14 to 1.32 V
-     - Supply. The bench feeds it through 1 ohm.
+     - Supply. The range holds at this pin.
    * - vss
      - supply
      - 0 V
@@ -124,8 +124,9 @@ Operating conditions
 
 The corners of the sign-off are tt, ss_cold (ss, 1.14 V, -20 C, low rsil, high cap), ss_hot
 (ss, 1.14 V, 85 C, high rsil, high cap), ff_cold (ff, 1.32 V, -20 C, low rsil, low cap),
-ff_hot (ff, 1.32 V, 85 C, high rsil, low cap) and ss_hot_bcs (ss, 1.14 V, 85 C, low rsil,
-high cap), where NF is highest.
+ff_hot (ff, 1.32 V, 85 C, high rsil, low cap), ss_hot_bcs (ss, 1.14 V, 85 C, low rsil,
+high cap) and ss_hot_low_rc (ss, 1.14 V, 85 C, low rsil, low cap), where NF is highest. Each
+corner's supply is the voltage at the vdd pin.
 
 Performance
 -----------
@@ -133,15 +134,20 @@ Performance
 Every row of the specification is met at every corner, with lna_core, lna_gain, lna_buffer and
 lna_dac all extracted from their layouts with the resistance and capacitance of their wiring;
 only the top level's wires between the cells are estimated capacitances. The figures below are
-the worst over the six corners from ``signoff run signoff/bonra.toml``. Gain into the mixer is
-at least 11.47 dB from 0.5 to 2.5 GHz (ff_cold), S11 at most -8.28 dB (ss_hot), NF at 2.4 GHz
-at most 4.85 dB (ss_hot_bcs), ripple rejection at 10 MHz at least 28.1 dB (ss_hot) and the S21
-change over supply at most 0.80 dB (ss_hot). IIP3 at 2.4 GHz is at least -9.25 dBm on the
-transistors and -8.88 dBm on the model (ff_hot). The supply power is 11.85 mW at tt. The
-header keeps at least 0.160 V at its worst finger (ss_hot), and the stages draw 9.34 to 9.96
-times their replicas' current. Two rows of the project's own are missed: S21 spans up to
-4.56 dB across the band (ss_hot, limit 3 dB), and IIP3 at 0.9 GHz is -11.9 dBm at ff_hot
-(limit -10 dBm). Both stand in signoff/pending. The stretch goal of -5 dBm for IIP3 is missed.
+the worst over the seven corners from ``signoff run signoff/bonra.toml``. Gain into the mixer is
+at least 11.91 dB from 0.5 to 2.5 GHz (ff_cold), S11 at most -7.81 dB (ss_hot), NF at 2.4 GHz
+at most 4.97 dB (ss_hot_low_rc), ripple rejection at 10 MHz at least 28.7 dB (ss_hot) and the
+S21 change over supply at most 0.78 dB (ss_hot). NF is taken from the input-referred noise
+against a 50 ohm source at 290 K, whatever the corner's temperature. IIP3 at 2.4 GHz is at least
+-9.86 dBm on the transistors (ss_cold) and -9.13 dBm on the model (ff_hot). The supply power is
+11.78 mW at tt with 1.20 V on the vdd pin (11.81 mW on the schematic). The header keeps at least
+0.164 V at its worst finger (ss_hot), and the stages draw 9.41 to 9.97 times their replicas'
+current. Two rows of the project's own are missed: S21 spans up to 4.50 dB across the band
+(ss_hot, limit 3 dB), and IIP3 at 0.9 GHz is -11.9 dBm at ff_hot (limit -10 dBm). Both stand in
+signoff/pending. The stretch goal of -5 dBm for IIP3 is missed. At the crossing ss_cold_wcs
+(ss, 1.14 V, -20 C, high rsil and cap), which CI does not run, IIP3 at 2.4 GHz on the
+transistors is -10.37 dBm, under the project's -10 dBm (doc/crossings.rst); it stands in
+signoff/pending too.
 
 The table gives every row of the specification and the project's own rows at each corner. The
 specification's mismatch rows run 20 fixed-seed samples at tt, and the project's own at every
@@ -213,7 +219,7 @@ The input 1 dB compression point, from one tone stepped from -30 to -4 dBm at ea
 Main curves
 -----------
 
-S21 into the mixer and S11 at the five corners:
+S21 into the mixer and S11 at the five corners and at ss_hot_low_rc:
 
 .. image:: s21_s11.png
 
@@ -221,7 +227,7 @@ The gain of the input stage (x over rfin) and of the peaking gain stage (g over 
 
 .. image:: stage_gain.png
 
-NF against frequency at the five corners:
+NF against frequency at the five corners and at ss_hot_low_rc, where it is highest:
 
 .. image:: nf.png
 
@@ -234,8 +240,8 @@ Gain and phase of the replica loop, opened at the error amplifier's sense input:
 .. image:: loop.png
 
 The plots are made by ``make plots`` (scripts/plots.py) from one ``signoff sim`` run of the
-sparam, nodes, noise, noise_sweep, loop and twotone benches at the five corners, with every
-leaf extracted with the resistance of its wiring. Each plot names its bench and corners.
+sparam, nodes, noise, noise_sweep, loop and twotone benches at the five corners and
+ss_hot_low_rc, with every leaf extracted with the resistance of its wiring. Each plot names its bench and corners.
 
 Layout
 ------
@@ -256,22 +262,22 @@ series table from ``make series_table`` (the series bench of each configuration 
      - Wiring (fF)
      - Row on the cell alone
    * - lna_core
-     - 22074
-     - 655
-     - S11 at most -7 dB, -10.6 dB at ff_hot
+     - 22055
+     - 668
+     - S11 at most -7 dB, -10.1 dB at ff_hot
    * - lna_gain
-     - 9109
-     - 209
-     - gain rise from 0.5 to 2.4 GHz at least 0.5 dB, 1.00 dB at ss_cold
+     - 9636
+     - 211
+     - gain rise from 0.5 to 2.4 GHz at least 0.5 dB, 1.43 dB at ss_cold
    * - lna_buffer
      - 2647
      - 143
      - gain at least -3.5 dB, -2.82 dB at ff_hot
    * - lna_dac
-     - 167507
-     - 5777
+     - 166901
+     - 5759
      - largest step of the replica current over dac codes 0 to 15 within 0.5 LSB at three
-       sigma, 0.22 LSB at tt
+       sigma, 0.21 LSB at tt
 
 Every change of metal level on those nets is an array of via cuts, every source and drain strip
 reaches its lane through its own cuts, and the lanes are lifted onto straps on metal4, metal5 and
@@ -300,7 +306,7 @@ g, the Mb gate strap rises to TopMetal1 along its length, and rfout leaves on a 
 
 .. image:: lna_buffer_layout.png
 
-lna_dac (381.3 by 439.3 um, most of it MIM) holds the bias and the replica loop. The header Mh
+lna_dac (380.0 by 439.3 um, most of it MIM) holds the bias and the replica loop. The header Mh
 runs along the north edge, the edge that will face the stages, with vloc leaving its drain lane
 on a metal4 and metal5 strap and vdd reaching its sources from a TopMetal1 plate: 0.14 ohm on
 each side, 1.8 mV at 6.5 mA. The mirrors that set the stages' current (Mpd, Mpi, Mpg) share one
@@ -335,9 +341,9 @@ filtered by a second second-order section, behind an output resistance and capac
 
 The model bench (``python3 -m bonra.model``, bench model of signoff/bonra.toml) fits every
 parameter at each corner with every leaf extracted, prints its largest fit error (at most
-2.5 % in the run above, row model_fit), and then simulates the model on the sparam,
-twotone and noise benches. In ``signoff run signoff/bonra.toml`` its IIP3 at 2.4 GHz is -8.88 dBm at ff_hot and -7.77 dBm at tt, against -9.25 dBm and -8.56 dBm from the short two-tone bench on the transistors there (row iip3_transistors); the settled two-tone record (doc/twotone_record.rst) was made with lna_dac from its schematic and is not rerun yet. Its
-S21 at 2.4 GHz is within 0.16 dB of the transistors' at every corner. The fit holds from 0.3 to 6 GHz. Below 0.3 GHz the model keeps its in-band gain,
+2.4 % in the run above, row model_fit), and then simulates the model on the sparam,
+twotone and noise benches. In ``signoff run signoff/bonra.toml`` its IIP3 at 2.4 GHz is -9.13 dBm at ff_hot and -8.49 dBm at tt, against -9.61 dBm and -9.35 dBm from the short two-tone bench on the transistors there (row iip3_transistors); the settled two-tone record (doc/twotone_record.rst) was made with lna_dac from its schematic, before the gain stage and bias were rebalanced for NF, and is not rerun yet. Its
+S21 at 2.4 GHz is within 0.20 dB of the transistors' at every corner. The fit holds from 0.3 to 6 GHz. Below 0.3 GHz the model keeps its in-band gain,
 where the transistors roll off, and it has no reverse transmission.
 
 The parameters at each corner, from ``make model_library`` (scripts/model_library.py), which

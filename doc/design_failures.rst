@@ -479,3 +479,62 @@ The schematic changes that the drawing needed (vrep sensed at the replica throug
 mirrors on equal fingers, Rsd trimmed for its wiring and the larger DAC units) cost another
 0.45 dB of ripple rejection, and moved the inverter's current at tt from 3.08 to 3.10 mA and
 the gain stage's from 2.82 to 2.77 mA. Every row of the specification still holds at every corner.
+
+Noise figure read against a 317 K source
+----------------------------------------
+
+The noise benches gave their source resistor temp=16.85 to hold it at 290 K. ngspice-45 gives
+such a resistor the thermal noise of 317 K whatever the circuit's temperature: a 50 ohm source
+into 50 ohm at 27 C read 2.89 dB by total over source share, where the answer is 3.09 dB. The
+source's share came out 9.3 % too large, every NF read 0.2 to 0.26 dB low, and the circuit had
+been balanced to 4.85 dB at ss_hot_bcs against that figure. The benches also fed the vdd pin
+through 1 ohm, so the pin sat 10 mV below the corner's supply, and supply power at tt read
+11.85 mW where it is 12.02 mW on the schematic with 1.20 V at the pin.
+
+The source resistor is now noiseless, bonra.noise takes NF from the input-referred noise against
+4 k 290 K 50 ohm (known answers in tests/test_noise.py), and every bench applies VDD at the pin.
+On those benches, with every leaf extracted with resistance, NF was 5.09 dB at ss_hot_bcs and
+5.21 dB at ss, 1.14 V, 85 C with rsil and cap_cmim both bcs, which is now the corner
+ss_hot_low_rc, and supply power at tt was 12.00 mW (12.02 mW on the schematic).
+
+Noise and power pull against each other, and the inverter, which gives about half of the output
+noise at ss_hot_low_rc, cannot take more current there: its Vsg lifts vloc, and the header falls
+under its 0.15 V row (an IDAC output 4 % wider took the header from 0.168 to 0.162 V at its port
+at ss_hot). The knobs were first scaled one at a time in copies of Magic's resistive netlists, at
+the corners that bind (NF at ss_hot_low_rc, power at tt, S21 at ff_cold and at ff with 1.14 V and
+-20 C, S11, flatness, ripple and supply spread at ss_hot, IIP3 at ff_hot and ss_cold), and the
+chosen set was then drawn. Attempts left out:
+
+1. The IDAC's output 8 to 15 % wider, paid for by a buffer sink 15 to 40 % narrower, with Rf
+   longer and the follower's current lower: NF 4.99 dB at ss_hot_low_rc at best, with IIP3 at
+   2.4 GHz of -10.01 dBm at ff_hot. Any such set that also moved current from the gain stage
+   to the inverter left the header at 0.146 V at ss_hot.
+2. Rf 10 % longer: 0.07 dB of NF for 0.43 dB of S11 at ss_hot and 0.17 dB of flatness.
+3. Mg, its replica and its diode 20 to 30 % narrower, for less capacitance on x: 0.05 dB of NF
+   for 0.8 to 1.2 dB of IIP3 at ff_hot.
+4. The adopted set below with Cs at 5.4 pF, drawn and run: NF 4.94 dB, but IIP3 at 2.4 GHz of
+   -9.97 dBm at ss_cold and IIP3 at 0.9 GHz of -12.01 dBm at ff_hot, 0.14 dB under the listed
+   miss's -11.86 dBm.
+
+The adopted set: Rb 4.4 instead of 2.9 kohm and Rbg 875 instead of 500 ohm, whose noise currents
+reach rfin and x; Cs 5.0 instead of 3.75 pF, more of the gain stage's gain at 2.4 GHz; the
+follower's mirror 9:16 instead of 3:4, 0.2 mW less; and Mpg 52 fingers instead of 54 with Rg and
+Rgr 10 % lower, which give back the intercept that the rest costs at ff_hot and at 0.9 GHz. In
+``signoff run signoff/bonra.toml`` with every leaf extracted with resistance, NF is at most
+4.97 dB (ss_hot_low_rc) and supply power 11.78 mW at tt (11.81 mW on the schematic). The margins
+that moved: S21 at ff_cold 11.91 dB (was 11.50 on the same benches), S11 at ss_hot -7.81 dB
+(-8.33) and -7.31 dB as mean plus three sigma, IIP3 on the transistors -9.86 dBm at ss_cold
+(-8.9) and on the model -9.13 dBm at ff_hot, ripple rejection 28.7 dB (28.5), S21 change over
+supply 0.78 dB (0.75) and the loop's phase margin 53.9 degrees (55.6). Flatness is 4.50 dB and
+IIP3 at 0.9 GHz -11.91 dBm, against 4.51 dB and -11.86 dBm before on the same benches.
+
+``make crossings`` then found IIP3 at 2.4 GHz on the transistors at -10.37 dBm at ss_cold_wcs
+(ss, 1.14 V, -20 C, rsil and cap_cmim wcs), where it was -9.48 dBm before, because every knob of
+the set above adds gain at 2.4 GHz in the cold. Three changes were tried there against the
+adopted set, each on the resistive netlists: Cs back at 3.75 pF gave -9.98 dBm with NF of
+5.06 dB at ss_hot_low_rc, Mpg back at 54 fingers -10.26 dBm with IIP3 at 0.9 GHz 0.13 dB worse
+at ff_hot, and the follower's mirror back at 3:4 -10.26 dBm with NF of 5.02 dB; 10 % more
+buffer current gave -10.33 dBm for 0.27 mW. NF at the slow, hot corners and IIP3 at the cold
+ones pull against each other through the gain at 2.4 GHz, and vgp, which rises by 70 mV from
+-20 to 85 C, takes headroom from the header when hot and from Mp1 when cold. The crossing stands
+in signoff/pending.

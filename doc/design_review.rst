@@ -557,3 +557,9 @@ resistance, unless a row names another run.
      - serious
      - Open, for the whole IP's drawing (bonra_lna_layout in signoff/pending).
      - the whole drawn IP's S21 at ff_cold
+   * - N1
+     - NF read 0.23 dB low, because temp=16.85 gives 317 K in ngspice-45, and power was taken
+       with 1.19 V on the pin.
+     - serious
+     - Noiseless source, VDD on the pin, circuit rebalanced (doc/design_failures.rst).
+     - tests/test_noise.py; noise and startup benches; corner ss_hot_low_rc

@@ -1,6 +1,6 @@
 .. This table is written by scripts/model_library.py (make model_library). Do not edit it by hand.
 
-Fitted by ``signoff sim signoff/bonra.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_hot_bcs -j 6 --out build/model_library`` with lna_core, lna_gain, lna_buffer, lna_dac extracted from their layouts (with the resistance of the wiring).
+Fitted by ``signoff sim signoff/bonra.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_hot_bcs,ss_hot_low_rc -j 7 --out build/model_library`` with lna_core, lna_gain, lna_buffer, lna_dac extracted from their layouts (with the resistance of the wiring).
 
 .. list-table::
    :header-rows: 1
@@ -12,122 +12,140 @@ Fitted by ``signoff sim signoff/bonra.toml model --corner tt,ss_cold,ss_hot,ff_c
      - ff_cold
      - ff_hot
      - ss_hot_bcs
+     - ss_hot_low_rc
    * - r_in (ohm)
-     - 94.91
-     - 70.26
-     - 111
-     - 74.55
-     - 131.6
-     - 88.8
+     - 94.66
+     - 70.28
+     - 111.5
+     - 72.17
+     - 130.5
+     - 88.57
+     - 92.94
    * - l_in (nH)
-     - 7.039
-     - 4.888
-     - 12.22
-     - 3.786
-     - 10.39
-     - 8.558
+     - 7.323
+     - 5.218
+     - 12.99
+     - 3.717
+     - 10.57
+     - 9.138
+     - 9.304
    * - c_in_series (pF)
-     - 7.528
-     - 10.58
-     - 7.87
-     - 8.656
-     - 5.103
-     - 9.559
+     - 6.988
+     - 9.444
+     - 6.985
+     - 8.575
+     - 4.883
+     - 8.395
+     - 7.022
    * - c_in (pF)
-     - 0.5461
-     - 0.5448
-     - 0.5134
-     - 0.5775
-     - 0.5479
-     - 0.5231
+     - 0.5682
+     - 0.5678
+     - 0.5265
+     - 0.6127
+     - 0.5687
+     - 0.5373
+     - 0.5323
    * - g_in (mS)
-     - 8.213
-     - 7.975
-     - 7.541
-     - 8.058
-     - 8.307
-     - 7.576
+     - 7.721
+     - 7.531
+     - 7.31
+     - 6.936
+     - 7.81
+     - 7.331
+     - 7.501
    * - a_x
-     - -4.849
-     - -4.499
-     - -5.383
-     - -4.2
-     - -5.094
-     - -5.092
+     - -5.245
+     - -4.948
+     - -5.818
+     - -4.537
+     - -5.459
+     - -5.589
+     - -5.561
    * - a_out
-     - -1.216
-     - -1.152
-     - -1.356
-     - -1.105
-     - -1.256
-     - -1.215
+     - -1.146
+     - -1.077
+     - -1.276
+     - -1.035
+     - -1.199
+     - -1.145
+     - -1.095
    * - c2_gain (1/V)
-     - 1.893
-     - 2.259
-     - 1.944
-     - 1.8
-     - 1.362
-     - 1.916
+     - 2.251
+     - 2.637
+     - 2.264
+     - 2.137
+     - 1.73
+     - 2.238
+     - 2.059
    * - c3_gain (1/V^2)
-     - -2.598
-     - -2.701
-     - -2.75
-     - -3.005
-     - -5.316
-     - -2.129
+     - -1.972
+     - -2.063
+     - -1.997
+     - -2.677
+     - -4.418
+     - -1.48
+     - -1.713
    * - k2_gain (mA/V^2)
-     - 44.76
-     - 59.24
-     - 43.02
-     - 46.8
-     - 30.58
-     - 44.17
+     - 56.83
+     - 73.13
+     - 53.2
+     - 58.93
+     - 41.42
+     - 54.76
+     - 48.4
    * - k3_gain (mA/V^3)
-     - -51.39
-     - -65.11
-     - -47.52
-     - -67
-     - -84.34
-     - -38.01
+     - -39.04
+     - -51.28
+     - -33.01
+     - -62.02
+     - -68.97
+     - -24.74
+     - -30.05
    * - r_out (ohm)
-     - 35.69
-     - 34.8
-     - 38.55
-     - 32.73
-     - 35.64
-     - 38.2
+     - 35.46
+     - 34.57
+     - 38.27
+     - 32.55
+     - 35.4
+     - 37.95
+     - 38.11
    * - c_out (pF)
-     - 0.1326
-     - 0.1441
-     - 0.1412
-     - 0.131
-     - 0.123
-     - 0.1511
+     - 0.145
+     - 0.1579
+     - 0.1508
+     - 0.1457
+     - 0.1335
+     - 0.1619
+     - 0.161
    * - noise_v (nV/rtHz)
-     - 0.6524
-     - 0.6096
-     - 0.7664
-     - 0.573
-     - 0.6987
-     - 0.791
+     - 0.635
+     - 0.5911
+     - 0.7457
+     - 0.5561
+     - 0.6812
+     - 0.7666
+     - 0.779
    * - noise_i (pA/rtHz)
-     - 6.865
-     - 7.053
-     - 7.083
-     - 6.588
-     - 6.468
-     - 7.911
+     - 6.827
+     - 7.039
+     - 7.007
+     - 6.567
+     - 6.429
+     - 7.832
+     - 7.678
    * - vin_dc (V)
-     - 0.6219
-     - 0.6784
-     - 0.6372
-     - 0.5972
-     - 0.5571
-     - 0.6325
+     - 0.6242
+     - 0.6815
+     - 0.6406
+     - 0.5997
+     - 0.5587
+     - 0.6362
+     - 0.6362
    * - vout_dc (V)
-     - 0.3626
-     - 0.3868
-     - 0.3677
-     - 0.3498
-     - 0.3226
-     - 0.3677
+     - 0.3635
+     - 0.3898
+     - 0.3696
+     - 0.3504
+     - 0.3233
+     - 0.3696
+     - 0.3696

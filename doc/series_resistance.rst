@@ -20,10 +20,10 @@
      - at most 2 ohm
    * - lna_core
      - x
-     - 0.521
-     - 37.2
+     - 0.52
+     - 36.2
      - 62
-     - 96
+     - 95
      - at most 2 ohm
    * - lna_core
      - vloc
@@ -34,10 +34,10 @@
      - at most 1 ohm
    * - lna_core
      - vss
-     - 0.376
-     - 9.49
+     - 0.377
+     - 9.88
      - 43
-     - 462
+     - 468
      - at most 1 ohm
    * - lna_core
      - gp
@@ -62,10 +62,10 @@
      - printed
    * - lna_core
      - vrep
-     - 2.85
+     - 2.84
      - 39.7
      - 6
-     - 27
+     - 25
      - printed
    * - lna_core
      - sr
@@ -93,21 +93,21 @@
      - 0.604
      - 0.604
      - 1
-     - 4
+     - 5
      - at most 1 ohm
    * - lna_gain
      - vss
-     - 0.303
+     - 0.292
      - 1.03
      - 2
-     - 128
+     - 129
      - at most 1 ohm
    * - lna_gain
      - s
      - 1.15
      - 5.79
      - 51
-     - 84
+     - 86
      - printed
    * - lna_gain
      - gb
@@ -149,26 +149,26 @@
      - 0.141
      - 3.13
      - 300
-     - 1636
+     - 1628
      - at most 0.6 ohm
    * - lna_dac
      - vloc@hg
      - 0.141
      - 3.37
      - 300
-     - 875
+     - 874
      - at most 0.6 ohm
    * - lna_dac
      - vss
      - 0.255
      - 22.8
      - 114
-     - 2345
+     - 2340
      - at most 1 ohm
    * - lna_dac
      - vloc
      - 0.145
      - 17.7
      - 305
-     - 875
+     - 874
      - printed

@@ -1,603 +1,703 @@
 * bonra Verilog-A model cards, one per corner
-* Written by scripts/model_library.py from `signoff sim signoff/bonra.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_hot_bcs -j 6 --out build/model_library`,
+* Written by scripts/model_library.py from `signoff sim signoff/bonra.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_hot_bcs,ss_hot_low_rc -j 7 --out build/model_library`,
 * with lna_core, lna_gain, lna_buffer, lna_dac extracted from their layouts (with the resistance of the wiring). Do not edit by hand.
 
 .model bonra_tt bonra
-+ a_gate = 0.601832764
-+ a_gate2 = 0.282544193
-+ a_out = -1.21605407
-+ a_x = -4.84854944
-+ b1_out = 4.04397459e-11
-+ b1_x = 2.41840583e-10
-+ b2_out = 8.34463143e-22
-+ b2_x = 1.74656621e-20
-+ c2_gain = 1.8930968
-+ c3_gain = -2.59838343
-+ c_in = 5.46060967e-13
-+ c_in_series = 7.52762644e-12
-+ c_out = 1.32609932e-13
-+ d_gain = -0.0600724298
-+ d_inv = -0.122576938
-+ d_loc = 0.0428858069
-+ f_res = 8912509.38
-+ g_in = 0.00821341368
-+ k2_gain = 0.0447584148
-+ k3_gain = -0.0513873466
-+ l_in = 7.03932223e-09
-+ m02 = -0.00712267503
-+ m03 = -0.0220159044
-+ m11 = 0.022864183
-+ m12 = 0.0971024232
-+ m20 = -0.0395165242
-+ m21 = -0.108520259
-+ m30 = 0.0291017195
-+ n02 = -0.0175215975
-+ n11 = 0.0271593358
-+ n20 = 0.0372585774
-+ noise_i = 6.86507578e-12
-+ noise_v = 6.52426679e-10
++ a_gate = 0.711059656
++ a_gate2 = 0.174142258
++ a_out = -1.14607911
++ a_x = -5.24525024
++ b1_out = 5.37297348e-11
++ b1_x = 2.32808193e-10
++ b2_out = 1.540302e-21
++ b2_x = 1.7322285e-20
++ c2_gain = 2.25081598
++ c3_gain = -1.97190233
++ c_in = 5.68238748e-13
++ c_in_series = 6.98777618e-12
++ c_out = 1.45031012e-13
++ d_gain = 0.00115097325
++ d_inv = -0.463856336
++ d_loc = 0.0987677274
++ f_res = 7943282.35
++ g_in = 0.0077213005
++ k2_gain = 0.0568288611
++ k3_gain = -0.0390431886
++ l_in = 7.32309232e-09
++ m02 = -0.00781273627
++ m03 = -0.0224137982
++ m11 = 0.0235746017
++ m12 = 0.100390683
++ m20 = -0.0399713533
++ m21 = -0.109111313
++ m30 = 0.0314860473
++ n02 = -0.0195164299
++ n11 = 0.0272590347
++ n20 = 0.037352885
++ noise_i = 6.82699152e-12
++ noise_v = 6.34954667e-10
 + q_res = 0.8
-+ r_gain_0 = 0.0631790519
-+ r_gain_1 = -0.139208147
-+ r_gain_10 = -10.6796031
-+ r_gain_11 = 8.60993906
-+ r_gain_12 = -19.0354231
-+ r_gain_13 = 23.8922699
-+ r_gain_14 = -12.7176342
-+ r_gain_15 = -3.47749053
-+ r_gain_2 = 0.106505382
-+ r_gain_3 = -2.53757028
-+ r_gain_4 = 8.61912602
-+ r_gain_5 = -59.5189537
-+ r_gain_6 = -77.6229362
-+ r_gain_7 = 70.9021657
-+ r_gain_8 = -33.5022796
-+ r_gain_9 = -3.15350786
-+ r_in = 94.909891
-+ r_inv_0 = -1.59107135
-+ r_inv_1 = 4.45926663
-+ r_inv_10 = -7.67777513
-+ r_inv_11 = 8.64463482
-+ r_inv_12 = -33.3202219
-+ r_inv_13 = 105.365995
-+ r_inv_14 = -25.0457071
-+ r_inv_15 = 17.8830942
-+ r_inv_2 = -8.70882008
-+ r_inv_3 = -23.1430676
-+ r_inv_4 = 18.6204277
-+ r_inv_5 = -74.7941357
-+ r_inv_6 = -17.5587186
-+ r_inv_7 = -31.6657434
-+ r_inv_8 = 20.9080844
-+ r_inv_9 = -16.9084356
-+ r_loc_0 = 0.0266820306
-+ r_loc_1 = -0.033296343
-+ r_loc_10 = -17.356911
-+ r_loc_11 = 14.6865205
-+ r_loc_12 = -21.4419014
-+ r_loc_13 = 0.812633434
-+ r_loc_14 = 4.82647071
-+ r_loc_15 = -1.78467081
-+ r_loc_2 = -0.156924542
-+ r_loc_3 = -2.18216186
-+ r_loc_4 = 7.85570383
-+ r_loc_5 = -58.7649732
-+ r_loc_6 = -101.585774
-+ r_loc_7 = 87.878997
-+ r_loc_8 = -42.1667067
-+ r_loc_9 = -0.916894329
-+ r_out = 35.6926502
-+ ra_gain = 109.331992
-+ ra_inv = 96.0272438
-+ ra_loc = 129.222092
-+ rb_gain = -49.5034397
-+ rb_inv = 212.078661
-+ rb_loc = -46.8648459
-+ tau_gate = 7.12283773e-09
-+ tau_gate2 = 1.27596358e-09
-+ tau_out_hp = 2.08000381e-09
-+ tau_out_zero = 1.23348584e-11
-+ tau_x_hp = 3.59701448e-09
-+ tau_x_zero = 1.99490382e-10
-+ vin_dc = 0.621895716
-+ vout_dc = 0.362607036
++ r_gain_0 = 0.119485443
++ r_gain_1 = -0.263111628
++ r_gain_10 = -10.8441242
++ r_gain_11 = 8.6291724
++ r_gain_12 = -20.1838758
++ r_gain_13 = 22.1732643
++ r_gain_14 = -10.096947
++ r_gain_15 = -4.26967341
++ r_gain_2 = 0.0923262313
++ r_gain_3 = -4.89636391
++ r_gain_4 = 17.9973466
++ r_gain_5 = -135.717143
++ r_gain_6 = 107.301214
++ r_gain_7 = -5.89029538
++ r_gain_8 = -8.92430489
++ r_gain_9 = -10.6959827
++ r_in = 94.6584354
++ r_inv_0 = -2.33533209
++ r_inv_1 = 7.04915428
++ r_inv_10 = -13.6900917
++ r_inv_11 = 10.2343076
++ r_inv_12 = -34.3803924
++ r_inv_13 = 119.869127
++ r_inv_14 = -36.7378655
++ r_inv_15 = 21.1468718
++ r_inv_2 = -15.6965015
++ r_inv_3 = -46.6223776
++ r_inv_4 = 38.3043627
++ r_inv_5 = -153.648267
++ r_inv_6 = -43.6220821
++ r_inv_7 = 19.7675849
++ r_inv_8 = 1.8009195
++ r_inv_9 = -13.9600399
++ r_loc_0 = 0.10542178
++ r_loc_1 = -0.213151989
++ r_loc_10 = -18.8778973
++ r_loc_11 = 16.2846768
++ r_loc_12 = -24.7305704
++ r_loc_13 = 2.47088937
++ r_loc_14 = 4.8402221
++ r_loc_15 = -1.96024077
++ r_loc_2 = -0.093861133
++ r_loc_3 = -4.92693615
++ r_loc_4 = 18.6090161
++ r_loc_5 = -142.547681
++ r_loc_6 = 102.127975
++ r_loc_7 = 3.64728733
++ r_loc_8 = -15.2626444
++ r_loc_9 = -7.7548554
++ r_out = 35.4638852
++ ra_gain = 54.5970551
++ ra_inv = 173.824705
++ ra_loc = 67.216631
++ rb_gain = -99.2211738
++ rb_inv = 221.609212
++ rb_loc = -101.447136
++ tau_gate = 8.77897918e-09
++ tau_gate2 = 1.74571177e-09
++ tau_out_hp = 2.6935466e-09
++ tau_out_zero = 3.41859377e-11
++ tau_x_hp = 2.55309732e-09
++ tau_x_zero = 1.84015903e-10
++ vin_dc = 0.624212629
++ vout_dc = 0.363529575
 
 .model bonra_ss_cold bonra
-+ a_gate = 0.58921478
-+ a_gate2 = 0.307049769
-+ a_out = -1.15163849
-+ a_x = -4.49871735
-+ b1_out = 3.59624643e-11
-+ b1_x = 2.00614598e-10
-+ b2_out = 6.65640417e-22
-+ b2_x = 1.36732166e-20
-+ c2_gain = 2.2588984
-+ c3_gain = -2.7012516
-+ c_in = 5.4479107e-13
-+ c_in_series = 1.05773929e-11
-+ c_out = 1.44083267e-13
-+ d_gain = 0.261566827
-+ d_inv = 0.714653729
-+ d_loc = 0.0650313259
-+ f_res = 8912509.38
-+ g_in = 0.00797496071
-+ k2_gain = 0.0592361064
-+ k3_gain = -0.0651090828
-+ l_in = 4.88788676e-09
-+ m02 = -0.00704539262
-+ m03 = -0.017988951
-+ m11 = 0.0250215036
-+ m12 = 0.0996059559
-+ m20 = -0.0408856291
-+ m21 = -0.110453735
-+ m30 = 0.0377977027
-+ n02 = -0.0162076158
-+ n11 = 0.0255626536
-+ n20 = 0.0408696852
-+ noise_i = 7.05306723e-12
-+ noise_v = 6.09639137e-10
++ a_gate = 0.697826659
++ a_gate2 = 0.19983591
++ a_out = -1.07692002
++ a_x = -4.94813087
++ b1_out = 4.45168028e-11
++ b1_x = 1.97325888e-10
++ b2_out = 1.08417716e-21
++ b2_x = 1.40933537e-20
++ c2_gain = 2.6366424
++ c3_gain = -2.06314236
++ c_in = 5.67762375e-13
++ c_in_series = 9.44373733e-12
++ c_out = 1.57891275e-13
++ d_gain = 0.203807837
++ d_inv = 0.434994361
++ d_loc = 0.121393467
++ f_res = 7079457.84
++ g_in = 0.00753148599
++ k2_gain = 0.0731265465
++ k3_gain = -0.0512826995
++ l_in = 5.21771525e-09
++ m02 = -0.00794339367
++ m03 = -0.0185584435
++ m11 = 0.0259381722
++ m12 = 0.104367999
++ m20 = -0.0415594065
++ m21 = -0.111585402
++ m30 = 0.0415353232
++ n02 = -0.0177262896
++ n11 = 0.0253508841
++ n20 = 0.0410931104
++ noise_i = 7.03910574e-12
++ noise_v = 5.91063279e-10
 + q_res = 1
-+ r_gain_0 = 0.161820788
-+ r_gain_1 = -0.436221501
-+ r_gain_10 = -8.20962289
-+ r_gain_11 = 10.1333581
-+ r_gain_12 = -21.1254097
-+ r_gain_13 = 20.7591984
-+ r_gain_14 = -6.26944104
-+ r_gain_15 = -6.33653126
-+ r_gain_2 = 0.936220186
-+ r_gain_3 = -4.12071834
-+ r_gain_4 = 13.6249314
-+ r_gain_5 = -65.0423634
-+ r_gain_6 = 21.1372001
-+ r_gain_7 = 4.09001103
-+ r_gain_8 = -13.3653779
-+ r_gain_9 = -6.71689867
-+ r_in = 70.2593969
-+ r_inv_0 = 0.468695372
-+ r_inv_1 = -1.37101194
-+ r_inv_10 = -26.2119915
-+ r_inv_11 = 31.0810696
-+ r_inv_12 = -60.9054048
-+ r_inv_13 = 107.023565
-+ r_inv_14 = -13.2924616
-+ r_inv_15 = 11.7213716
-+ r_inv_2 = 4.37335148
-+ r_inv_3 = -35.9828755
-+ r_inv_4 = 39.4434404
-+ r_inv_5 = -66.447759
-+ r_inv_6 = -61.6324233
-+ r_inv_7 = 41.5715909
-+ r_inv_8 = -20.4769459
-+ r_inv_9 = 10.1666084
-+ r_loc_0 = 0.180320647
-+ r_loc_1 = -0.485091598
-+ r_loc_10 = -7.46461611
-+ r_loc_11 = 8.26553701
-+ r_loc_12 = -14.325319
-+ r_loc_13 = -2.94656689
-+ r_loc_14 = 5.59758739
-+ r_loc_15 = -1.96678805
-+ r_loc_2 = 1.03410086
-+ r_loc_3 = -4.501055
-+ r_loc_4 = 14.922621
-+ r_loc_5 = -69.8494997
-+ r_loc_6 = 23.4197542
-+ r_loc_7 = 3.15028628
-+ r_loc_8 = -11.7507239
-+ r_loc_9 = -10.6466285
-+ r_out = 34.7952938
-+ ra_gain = 59.2898762
-+ ra_inv = 72.9922297
-+ ra_loc = 65.9784524
-+ rb_gain = -57.2686945
-+ rb_inv = 170.508154
-+ rb_loc = -58.4455936
-+ tau_gate = 6.67279994e-09
-+ tau_gate2 = 1.15665848e-09
-+ tau_out_hp = 1.96120223e-09
-+ tau_out_zero = 1.0774286e-11
-+ tau_x_hp = 3.6306166e-09
-+ tau_x_zero = 1.59863596e-10
-+ vin_dc = 0.678427395
-+ vout_dc = 0.386834743
++ r_gain_0 = -0.17068201
++ r_gain_1 = 0.511686978
++ r_gain_10 = -13.6035798
++ r_gain_11 = 12.5619283
++ r_gain_12 = -23.1848698
++ r_gain_13 = 19.6293697
++ r_gain_14 = -4.7325102
++ r_gain_15 = -6.4178322
++ r_gain_2 = -1.29327896
++ r_gain_3 = -0.307694469
++ r_gain_4 = -1.53438402
++ r_gain_5 = -5.48080853
++ r_gain_6 = -77.5426541
++ r_gain_7 = 42.6966975
++ r_gain_8 = -24.6063681
++ r_gain_9 = -0.720270602
++ r_in = 70.2813157
++ r_inv_0 = -1.75091697
++ r_inv_1 = 4.57711806
++ r_inv_10 = -19.2616429
++ r_inv_11 = 26.6031156
++ r_inv_12 = -62.8643318
++ r_inv_13 = 125.468672
++ r_inv_14 = -26.2425599
++ r_inv_15 = 14.7840014
++ r_inv_2 = -6.43808725
++ r_inv_3 = -39.2652253
++ r_inv_4 = 7.87950233
++ r_inv_5 = -46.9742284
++ r_inv_6 = 14.5839313
++ r_inv_7 = -24.3235636
++ r_inv_8 = 13.6132335
++ r_inv_9 = -12.7471933
++ r_loc_0 = -0.200987699
++ r_loc_1 = 0.599055372
++ r_loc_10 = -15.2530212
++ r_loc_11 = 13.0257106
++ r_loc_12 = -19.0927249
++ r_loc_13 = -1.06024998
++ r_loc_14 = 5.67863421
++ r_loc_15 = -2.16100565
++ r_loc_2 = -1.50190119
++ r_loc_3 = -0.0771541148
++ r_loc_4 = -2.15378281
++ r_loc_5 = -3.62496112
++ r_loc_6 = -84.0499685
++ r_loc_7 = 45.7326251
++ r_loc_8 = -25.0507072
++ r_loc_9 = -2.06590285
++ r_out = 34.5672118
++ ra_gain = 82.8434874
++ ra_inv = 64.1619325
++ ra_loc = 89.906434
++ rb_gain = -24.0277883
++ rb_inv = 185.106384
++ rb_loc = -22.6234693
++ tau_gate = 8.0582394e-09
++ tau_gate2 = 1.60157668e-09
++ tau_out_hp = 2.58768239e-09
++ tau_out_zero = 2.54786263e-11
++ tau_x_hp = 2.41647932e-09
++ tau_x_zero = 1.52039813e-10
++ vin_dc = 0.681479143
++ vout_dc = 0.389815855
 
 .model bonra_ss_hot bonra
-+ a_gate = 0.634273599
-+ a_gate2 = 0.259325753
-+ a_out = -1.35571185
-+ a_x = -5.38287223
-+ b1_out = 5.0567939e-11
-+ b1_x = 3.64835815e-10
-+ b2_out = 1.37278499e-21
-+ b2_x = 3.58269736e-20
-+ c2_gain = 1.94434594
-+ c3_gain = -2.74972047
-+ c_in = 5.13390893e-13
-+ c_in_series = 7.87002573e-12
-+ c_out = 1.41205079e-13
-+ d_gain = -0.302752568
-+ d_inv = -1.20590467
-+ d_loc = -0.194800285
-+ f_res = 5011872.34
-+ g_in = 0.0075412827
-+ k2_gain = 0.0430235803
-+ k3_gain = -0.0475192198
-+ l_in = 1.22239579e-08
-+ m02 = -0.0036817276
-+ m03 = -0.00887784174
-+ m11 = 0.0131814306
-+ m12 = 0.0515115708
-+ m20 = -0.0273433626
-+ m21 = -0.0609903426
-+ m30 = 0.0304806424
-+ n02 = -0.0176388184
-+ n11 = 0.0172703188
-+ n20 = 0.034585996
-+ noise_i = 7.08285511e-12
-+ noise_v = 7.66398242e-10
-+ q_res = 1
-+ r_gain_0 = -0.88024125
-+ r_gain_1 = 2.58796092
-+ r_gain_10 = -0.100119999
-+ r_gain_11 = -5.77696435
-+ r_gain_12 = -1.28467189
-+ r_gain_13 = 15.7064864
-+ r_gain_14 = -16.6968986
-+ r_gain_15 = -0.482862652
-+ r_gain_2 = -6.60313713
-+ r_gain_3 = 20.8201874
-+ r_gain_4 = -89.0591682
-+ r_gain_5 = 224.344967
-+ r_gain_6 = -198.807417
-+ r_gain_7 = 48.3057741
-+ r_gain_8 = -19.0119019
-+ r_gain_9 = -15.0001778
-+ r_in = 111.01212
-+ r_inv_0 = -5.56985481
-+ r_inv_1 = 16.6695985
-+ r_inv_10 = 45.5722927
-+ r_inv_11 = -59.9894405
-+ r_inv_12 = 61.6071987
-+ r_inv_13 = 76.9011916
-+ r_inv_14 = -29.6593215
-+ r_inv_15 = 21.9357687
-+ r_inv_2 = -45.2759958
-+ r_inv_3 = 40.3387521
-+ r_inv_4 = -66.110486
-+ r_inv_5 = -238.935007
-+ r_inv_6 = 353.200015
-+ r_inv_7 = -162.870269
-+ r_inv_8 = 94.606261
-+ r_inv_9 = -79.4118809
-+ r_loc_0 = -1.12728053
-+ r_loc_1 = 3.29644151
-+ r_loc_10 = -15.7997795
-+ r_loc_11 = 14.2070401
-+ r_loc_12 = -29.6462919
-+ r_loc_13 = 12.0155106
-+ r_loc_14 = -1.01603657
-+ r_loc_15 = 0.0603867981
-+ r_loc_2 = -8.31977003
-+ r_loc_3 = 25.7490568
-+ r_loc_4 = -106.913022
-+ r_loc_5 = 267.354085
-+ r_loc_6 = -234.502723
-+ r_loc_7 = 65.9830467
-+ r_loc_8 = -32.6151168
-+ r_loc_9 = -6.35916647
-+ r_out = 38.5458856
-+ ra_gain = 39.4239998
-+ ra_inv = 14.7025967
-+ ra_loc = 44.5836772
-+ rb_gain = 3.92591055
-+ rb_inv = 78.7406629
-+ rb_loc = 6.95112491
-+ tau_gate = 9.07714131e-09
-+ tau_gate2 = 1.67687777e-09
-+ tau_out_hp = 2.28888572e-09
-+ tau_out_zero = 1.95070855e-11
-+ tau_x_hp = 6.17214587e-09
-+ tau_x_zero = 3.24021063e-10
-+ vin_dc = 0.637241457
-+ vout_dc = 0.367708551
++ a_gate = 0.741643982
++ a_gate2 = 0.152134296
++ a_out = -1.27592666
++ a_x = -5.81808301
++ b1_out = 7.83001978e-11
++ b1_x = 3.47800375e-10
++ b2_out = 2.95837294e-21
++ b2_x = 3.52681247e-20
++ c2_gain = 2.26407229
++ c3_gain = -1.99665898
++ c_in = 5.26513267e-13
++ c_in_series = 6.98473683e-12
++ c_out = 1.50762302e-13
++ d_gain = -0.20893457
++ d_inv = -1.35346281
++ d_loc = -0.188111488
++ f_res = 6309573.44
++ g_in = 0.00731025498
++ k2_gain = 0.0532036372
++ k3_gain = -0.033007163
++ l_in = 1.29876666e-08
++ m02 = -0.00418421157
++ m03 = -0.00935260179
++ m11 = 0.0137727713
++ m12 = 0.054137278
++ m20 = -0.0277040641
++ m21 = -0.0616727825
++ m30 = 0.0337317832
++ n02 = -0.0196709995
++ n11 = 0.0175327259
++ n20 = 0.0345378394
++ noise_i = 7.00669346e-12
++ noise_v = 7.45688991e-10
++ q_res = 0.8
++ r_gain_0 = -1.38092054
++ r_gain_1 = 4.1427234
++ r_gain_10 = -0.399253386
++ r_gain_11 = -5.01530921
++ r_gain_12 = -4.92640728
++ r_gain_13 = 16.9568583
++ r_gain_14 = -15.1706706
++ r_gain_15 = -1.26366648
++ r_gain_2 = -11.3263221
++ r_gain_3 = 36.4194267
++ r_gain_4 = -159.042884
++ r_gain_5 = 336.99291
++ r_gain_6 = -123.667981
++ r_gain_7 = 8.98785179
++ r_gain_8 = -0.561223275
++ r_gain_9 = -22.3364825
++ r_in = 111.540107
++ r_inv_0 = -9.10114825
++ r_inv_1 = 28.6039923
++ r_inv_10 = 53.0310357
++ r_inv_11 = -72.8523001
++ r_inv_12 = 81.127369
++ r_inv_13 = 74.071519
++ r_inv_14 = -33.9973557
++ r_inv_15 = 23.4936356
++ r_inv_2 = -84.7228727
++ r_inv_3 = 78.782569
++ r_inv_4 = -151.419896
++ r_inv_5 = -464.900288
++ r_inv_6 = 501.710209
++ r_inv_7 = -185.793712
++ r_inv_8 = 101.997146
++ r_inv_9 = -93.9483841
++ r_loc_0 = -1.63441716
++ r_loc_1 = 4.88881802
++ r_loc_10 = -15.5443129
++ r_loc_11 = 14.4358293
++ r_loc_12 = -32.7429351
++ r_loc_13 = 14.6819338
++ r_loc_14 = -1.9586485
++ r_loc_15 = 0.27042115
++ r_loc_2 = -13.2852989
++ r_loc_3 = 42.2937145
++ r_loc_4 = -181.195128
++ r_loc_5 = 382.659332
++ r_loc_6 = -148.883399
++ r_loc_7 = 22.4529766
++ r_loc_8 = -11.2067427
++ r_loc_9 = -14.5888329
++ r_out = 38.274793
++ ra_gain = -60.775694
++ ra_inv = 190.599279
++ ra_loc = -63.3671513
++ rb_gain = -92.6205795
++ rb_inv = 55.037382
++ rb_loc = -99.3688671
++ tau_gate = 1.14766405e-08
++ tau_gate2 = 2.31087298e-09
++ tau_out_hp = 3.08334241e-09
++ tau_out_zero = 6.18310889e-11
++ tau_x_hp = 3.93281053e-09
++ tau_x_zero = 2.98188337e-10
++ vin_dc = 0.640557239
++ vout_dc = 0.369631331
 
 .model bonra_ff_cold bonra
-+ a_gate = 0.578209756
-+ a_gate2 = 0.294729667
-+ a_out = -1.10480015
-+ a_x = -4.20007236
-+ b1_out = 3.13919456e-11
-+ b1_x = 1.85652388e-10
-+ b2_out = 4.39192272e-22
-+ b2_x = 1.0875797e-20
-+ c2_gain = 1.79993052
-+ c3_gain = -3.00472287
-+ c_in = 5.7749888e-13
-+ c_in_series = 8.65557404e-12
-+ c_out = 1.30978263e-13
-+ d_gain = 0.423207896
-+ d_inv = 1.74020651
-+ d_loc = 0.0796117511
-+ f_res = 12589254.1
-+ g_in = 0.00805775506
-+ k2_gain = 0.0468027824
-+ k3_gain = -0.0670011819
-+ l_in = 3.78562668e-09
-+ m02 = -0.0114836326
-+ m03 = -0.0407659694
-+ m11 = 0.0347126928
-+ m12 = 0.155727452
-+ m20 = -0.046347621
-+ m21 = -0.161951494
-+ m30 = 0.0320679387
-+ n02 = -0.018823602
-+ n11 = 0.0379414261
-+ n20 = 0.0418467082
-+ noise_i = 6.58750663e-12
-+ noise_v = 5.72965103e-10
++ a_gate = 0.686005263
++ a_gate2 = 0.188334143
++ a_out = -1.03467429
++ a_x = -4.53704315
++ b1_out = 3.76726042e-11
++ b1_x = 1.79989462e-10
++ b2_out = 7.75361833e-22
++ b2_x = 1.09217053e-20
++ c2_gain = 2.13679643
++ c3_gain = -2.67738688
++ c_in = 6.12661873e-13
++ c_in_series = 8.57505668e-12
++ c_out = 1.45711361e-13
++ d_gain = 0.373283252
++ d_inv = 1.74611536
++ d_loc = 0.189228738
++ f_res = 10000000
++ g_in = 0.0069355863
++ k2_gain = 0.0589299155
++ k3_gain = -0.0620158142
++ l_in = 3.7174347e-09
++ m02 = -0.0124120095
++ m03 = -0.041112947
++ m11 = 0.0357280408
++ m12 = 0.160334808
++ m20 = -0.0469927395
++ m21 = -0.162917868
++ m30 = 0.0347206749
++ n02 = -0.0203759159
++ n11 = 0.0379532571
++ n20 = 0.0420837406
++ noise_i = 6.5669481e-12
++ noise_v = 5.56129119e-10
 + q_res = 1
-+ r_gain_0 = 0.420903643
-+ r_gain_1 = -1.12904813
-+ r_gain_10 = -16.8083927
-+ r_gain_11 = 14.6371671
-+ r_gain_12 = -20.8998201
-+ r_gain_13 = 14.9622792
-+ r_gain_14 = 0.427443728
-+ r_gain_15 = -8.91423951
-+ r_gain_2 = 2.39471578
-+ r_gain_3 = -6.99430588
-+ r_gain_4 = 16.0298341
-+ r_gain_5 = -55.0020161
-+ r_gain_6 = 23.4400187
-+ r_gain_7 = 40.7045148
-+ r_gain_8 = -33.404544
-+ r_gain_9 = 3.84862198
-+ r_in = 74.5471242
-+ r_inv_0 = 0.315703371
-+ r_inv_1 = -1.13570686
-+ r_inv_10 = -31.5871169
-+ r_inv_11 = 32.6217322
-+ r_inv_12 = -51.8247224
-+ r_inv_13 = 72.9595902
-+ r_inv_14 = 7.33094566
-+ r_inv_15 = 5.77915855
-+ r_inv_2 = 4.39845812
-+ r_inv_3 = -26.216028
-+ r_inv_4 = -1.01038709
-+ r_inv_5 = 12.0946922
-+ r_inv_6 = -185.841442
-+ r_inv_7 = 114.011514
-+ r_inv_8 = -39.7226946
-+ r_inv_9 = 22.7838064
-+ r_loc_0 = 0.466870339
-+ r_loc_1 = -1.25177482
-+ r_loc_10 = -13.9303953
-+ r_loc_11 = 9.08808707
-+ r_loc_12 = -9.9992895
-+ r_loc_13 = -8.49870615
-+ r_loc_14 = 7.74837629
-+ r_loc_15 = -2.29426813
-+ r_loc_2 = 2.64890778
-+ r_loc_3 = -7.72709254
-+ r_loc_4 = 17.7667107
-+ r_loc_5 = -60.1039242
-+ r_loc_6 = 26.0091076
-+ r_loc_7 = 40.8947752
-+ r_loc_8 = -30.7241133
-+ r_loc_9 = -2.1959527
-+ r_out = 32.7329903
-+ ra_gain = 25.285681
-+ ra_inv = 91.4687522
-+ ra_loc = 31.3896064
-+ rb_gain = -78.1229994
-+ rb_inv = 126.505066
-+ rb_loc = -81.9659246
-+ tau_gate = 5.49111345e-09
-+ tau_gate2 = 9.50237233e-10
-+ tau_out_hp = 1.66272227e-09
-+ tau_out_zero = 5.35977644e-12
-+ tau_x_hp = 3.28554253e-09
-+ tau_x_zero = 1.56423705e-10
-+ vin_dc = 0.597157518
-+ vout_dc = 0.349764553
++ r_gain_0 = -0.163494338
++ r_gain_1 = 0.439588494
++ r_gain_10 = -15.6981811
++ r_gain_11 = 13.2557459
++ r_gain_12 = -20.3545923
++ r_gain_13 = 12.3741728
++ r_gain_14 = 2.33131612
++ r_gain_15 = -9.00633236
++ r_gain_2 = -0.82396455
++ r_gain_3 = -1.77959674
++ r_gain_4 = 1.05703357
++ r_gain_5 = -14.7431446
++ r_gain_6 = -23.1199462
++ r_gain_7 = 20.8639943
++ r_gain_8 = -14.4111778
++ r_gain_9 = -3.30296064
++ r_in = 72.1730773
++ r_inv_0 = 0.589670982
++ r_inv_1 = -2.08203911
++ r_inv_10 = -30.1509031
++ r_inv_11 = 34.1080782
++ r_inv_12 = -58.7053558
++ r_inv_13 = 89.4492625
++ r_inv_14 = -1.45692954
++ r_inv_15 = 6.89562658
++ r_inv_2 = 8.149205
++ r_inv_3 = -55.3976744
++ r_inv_4 = 22.815706
++ r_inv_5 = -76.7058938
++ r_inv_6 = 20.3724691
++ r_inv_7 = -7.16665888
++ r_inv_8 = -1.48759303
++ r_inv_9 = 6.33408579
++ r_loc_0 = -0.166153999
++ r_loc_1 = 0.447203779
++ r_loc_10 = -13.9101058
++ r_loc_11 = 8.92958315
++ r_loc_12 = -11.058479
++ r_loc_13 = -9.17028712
++ r_loc_14 = 9.13325292
++ r_loc_15 = -2.91815232
++ r_loc_2 = -0.835908573
++ r_loc_3 = -2.10176069
++ r_loc_4 = 1.77630493
++ r_loc_5 = -17.4032574
++ r_loc_6 = -20.3903045
++ r_loc_7 = 16.760702
++ r_loc_8 = -9.86217836
++ r_loc_9 = -8.65282259
++ r_out = 32.552252
++ ra_gain = 52.0667673
++ ra_inv = 70.4574735
++ ra_loc = 58.5389519
++ rb_gain = -51.421859
++ rb_inv = 137.256186
++ rb_loc = -52.3959172
++ tau_gate = 6.65659229e-09
++ tau_gate2 = 1.29107171e-09
++ tau_out_hp = 2.22085535e-09
++ tau_out_zero = 1.7414166e-11
++ tau_x_hp = 2.2629842e-09
++ tau_x_zero = 1.46653062e-10
++ vin_dc = 0.599650204
++ vout_dc = 0.350435579
 
 .model bonra_ff_hot bonra
-+ a_gate = 0.614670203
-+ a_gate2 = 0.256016677
-+ a_out = -1.2558642
-+ a_x = -5.09399211
-+ b1_out = 4.27172335e-11
-+ b1_x = 3.29515745e-10
-+ b2_out = 8.78341644e-22
-+ b2_x = 2.65320761e-20
-+ c2_gain = 1.36165081
-+ c3_gain = -5.31606613
-+ c_in = 5.47893982e-13
-+ c_in_series = 5.10289546e-12
-+ c_out = 1.22964643e-13
-+ d_gain = -0.232237955
-+ d_inv = -0.510911194
-+ d_loc = 0.0321272163
-+ f_res = 8912509.38
-+ g_in = 0.00830745621
-+ k2_gain = 0.030577305
-+ k3_gain = -0.0843351299
-+ l_in = 1.03938953e-08
-+ m02 = -0.00591864237
-+ m03 = -0.0190723826
-+ m11 = 0.0182591066
-+ m12 = 0.0841577392
-+ m20 = -0.0297689508
-+ m21 = -0.0984973933
-+ m30 = 0.0284820052
-+ n02 = -0.0159825709
-+ n11 = 0.0252795774
-+ n20 = 0.0383855029
-+ noise_i = 6.46757816e-12
-+ noise_v = 6.9874196e-10
++ a_gate = 0.72157387
++ a_gate2 = 0.148978781
++ a_out = -1.19901314
++ a_x = -5.45928229
++ b1_out = 6.19615702e-11
++ b1_x = 3.06045376e-10
++ b2_out = 1.98263851e-21
++ b2_x = 2.51307418e-20
++ c2_gain = 1.73002309
++ c3_gain = -4.41752433
++ c_in = 5.68722533e-13
++ c_in_series = 4.88325664e-12
++ c_out = 1.33484475e-13
++ d_gain = -0.164199864
++ d_inv = -0.756906974
++ d_loc = 0.0351614861
++ f_res = 7079457.84
++ g_in = 0.00781001294
++ k2_gain = 0.0414151912
++ k3_gain = -0.0689650815
++ l_in = 1.0574266e-08
++ m02 = -0.00643784022
++ m03 = -0.0194151425
++ m11 = 0.0187952848
++ m12 = 0.086512901
++ m20 = -0.0299640559
++ m21 = -0.0988650707
++ m30 = 0.0299160685
++ n02 = -0.0186414409
++ n11 = 0.0255003615
++ n20 = 0.038459224
++ noise_i = 6.42913751e-12
++ noise_v = 6.8115463e-10
 + q_res = 0.8
-+ r_gain_0 = -0.490654808
-+ r_gain_1 = 1.42414234
-+ r_gain_10 = -3.06672503
-+ r_gain_11 = -0.41270189
-+ r_gain_12 = -8.3822796
-+ r_gain_13 = 18.629656
-+ r_gain_14 = -14.113997
-+ r_gain_15 = -2.16657348
-+ r_gain_2 = -3.67679435
-+ r_gain_3 = 6.50048653
-+ r_gain_4 = -18.4888419
-+ r_gain_5 = -22.9868184
-+ r_gain_6 = 5.61826121
-+ r_gain_7 = -5.06796535
-+ r_gain_8 = -0.528202734
-+ r_gain_9 = -21.7926075
-+ r_in = 131.64169
-+ r_inv_0 = -2.44321398
-+ r_inv_1 = 7.50806583
-+ r_inv_10 = 5.91138539
-+ r_inv_11 = -13.2890202
-+ r_inv_12 = 2.80362277
-+ r_inv_13 = 91.8246387
-+ r_inv_14 = -28.0779993
-+ r_inv_15 = 20.5337803
-+ r_inv_2 = -19.2985629
-+ r_inv_3 = -18.721639
-+ r_inv_4 = 28.5459642
-+ r_inv_5 = -247.096582
-+ r_inv_6 = 257.761002
-+ r_inv_7 = -106.332758
-+ r_inv_8 = 48.6782044
-+ r_inv_9 = -34.0610532
-+ r_loc_0 = -0.623419317
-+ r_loc_1 = 1.80435585
-+ r_loc_10 = -17.5991937
-+ r_loc_11 = 15.2874939
-+ r_loc_12 = -25.7554642
-+ r_loc_13 = 3.63482356
-+ r_loc_14 = 4.36647194
-+ r_loc_15 = -1.68093393
-+ r_loc_2 = -4.62518841
-+ r_loc_3 = 8.3585136
-+ r_loc_4 = -23.3874185
-+ r_loc_5 = -20.0481715
-+ r_loc_6 = -10.3227991
-+ r_loc_7 = 9.08367809
-+ r_loc_8 = -12.4068801
-+ r_loc_9 = -15.968915
-+ r_out = 35.6448348
-+ ra_gain = 68.3365031
-+ ra_inv = 36.7943979
-+ ra_loc = 88.7836893
-+ rb_gain = -58.0668541
-+ rb_inv = 107.031169
-+ rb_loc = -59.1713397
-+ tau_gate = 7.6346798e-09
-+ tau_gate2 = 1.39228584e-09
-+ tau_out_hp = 2.19981702e-09
-+ tau_out_zero = 1.07898266e-11
-+ tau_x_hp = 4.28223861e-09
-+ tau_x_zero = 3.0270816e-10
-+ vin_dc = 0.557055937
-+ vout_dc = 0.322563656
++ r_gain_0 = -0.391089888
++ r_gain_1 = 1.25532067
++ r_gain_10 = -11.6138312
++ r_gain_11 = 4.19701612
++ r_gain_12 = -12.9424373
++ r_gain_13 = 19.4265944
++ r_gain_14 = -12.3983563
++ r_gain_15 = -2.870639
++ r_gain_2 = -4.27639039
++ r_gain_3 = 7.4468936
++ r_gain_4 = -31.2332364
++ r_gain_5 = 55.0464751
++ r_gain_6 = -118.645987
++ r_gain_7 = 40.4022589
++ r_gain_8 = -15.6264101
++ r_gain_9 = -13.2739866
++ r_in = 130.478859
++ r_inv_0 = -5.72263006
++ r_inv_1 = 18.1723963
++ r_inv_10 = 11.0402083
++ r_inv_11 = -20.2070589
++ r_inv_12 = 10.6529994
++ r_inv_13 = 97.9460628
++ r_inv_14 = -35.9368823
++ r_inv_15 = 22.9620509
++ r_inv_2 = -51.1477179
++ r_inv_3 = 2.66799015
++ r_inv_4 = -61.6648249
++ r_inv_5 = -96.4594831
++ r_inv_6 = 169.550547
++ r_inv_7 = -94.7879214
++ r_inv_8 = 54.3020631
++ r_inv_9 = -46.0570066
++ r_loc_0 = -0.526444469
++ r_loc_1 = 1.66275508
++ r_loc_10 = -27.6990372
++ r_loc_11 = 21.0048402
++ r_loc_12 = -31.2019717
++ r_loc_13 = 6.87695759
++ r_loc_14 = 3.40581279
++ r_loc_15 = -1.49436369
++ r_loc_2 = -5.45731895
++ r_loc_3 = 9.93118311
++ r_loc_4 = -39.5599328
++ r_loc_5 = 76.6066473
++ r_loc_6 = -155.760242
++ r_loc_7 = 60.3844532
++ r_loc_8 = -28.6520765
++ r_loc_9 = -5.42494676
++ r_out = 35.4001695
++ ra_gain = 94.7883166
++ ra_inv = 55.259157
++ ra_loc = 114.847969
++ rb_gain = -5.1328733
++ rb_inv = 125.244603
++ rb_loc = 4.00372791
++ tau_gate = 9.61677133e-09
++ tau_gate2 = 1.88395051e-09
++ tau_out_hp = 2.8082153e-09
++ tau_out_zero = 4.12799555e-11
++ tau_x_hp = 2.98961342e-09
++ tau_x_zero = 2.67199171e-10
++ vin_dc = 0.558737341
++ vout_dc = 0.323280472
 
 .model bonra_ss_hot_bcs bonra
-+ a_gate = 0.606195772
-+ a_gate2 = 0.290636004
-+ a_out = -1.21505972
-+ a_x = -5.09231252
-+ b1_out = 4.32094069e-11
-+ b1_x = 2.67818739e-10
-+ b2_out = 9.87276927e-22
-+ b2_x = 2.24782931e-20
-+ c2_gain = 1.91644071
-+ c3_gain = -2.12895962
-+ c_in = 5.23115839e-13
-+ c_in_series = 9.55883164e-12
-+ c_out = 1.51090178e-13
-+ d_gain = -0.195328624
-+ d_inv = -1.00551101
-+ d_loc = -0.0705392149
-+ f_res = 5623413.25
-+ g_in = 0.00757593721
-+ k2_gain = 0.0441665339
-+ k3_gain = -0.0380131255
-+ l_in = 8.55847089e-09
-+ m02 = -0.00358289766
-+ m03 = -0.008128963
-+ m11 = 0.0131811209
-+ m12 = 0.0498630764
-+ m20 = -0.0268649768
-+ m21 = -0.0590966922
-+ m30 = 0.0256183595
-+ n02 = -0.0141297648
-+ n11 = 0.0161103684
-+ n20 = 0.0356052402
-+ noise_i = 7.91079351e-12
-+ noise_v = 7.90961828e-10
++ a_gate = 0.715855983
++ a_gate2 = 0.181760483
++ a_out = -1.14519474
++ a_x = -5.58872467
++ b1_out = 5.81901748e-11
++ b1_x = 2.61613475e-10
++ b2_out = 1.79497342e-21
++ b2_x = 2.29116656e-20
++ c2_gain = 2.23840769
++ c3_gain = -1.47984865
++ c_in = 5.37293021e-13
++ c_in_series = 8.39513061e-12
++ c_out = 1.61931065e-13
++ d_gain = -0.138776851
++ d_inv = -1.36259298
++ d_loc = -0.060902241
++ f_res = 5011872.34
++ g_in = 0.00733059696
++ k2_gain = 0.0547587054
++ k3_gain = -0.0247351517
++ l_in = 9.13794046e-09
++ m02 = -0.00413132639
++ m03 = -0.00860763753
++ m11 = 0.0138144882
++ m12 = 0.0527710717
++ m20 = -0.0272785011
++ m21 = -0.0599017077
++ m30 = 0.0293291074
++ n02 = -0.0156947497
++ n11 = 0.0161941807
++ n20 = 0.0356723845
++ noise_i = 7.83218958e-12
++ noise_v = 7.66616761e-10
 + q_res = 1
-+ r_gain_0 = -0.725503471
-+ r_gain_1 = 2.08663152
-+ r_gain_10 = -3.82085805
-+ r_gain_11 = 1.78046875
-+ r_gain_12 = -12.6552369
-+ r_gain_13 = 22.9027156
-+ r_gain_14 = -16.0462988
-+ r_gain_15 = -1.75452849
-+ r_gain_2 = -5.12381839
-+ r_gain_3 = 13.404696
-+ r_gain_4 = -47.5178687
-+ r_gain_5 = 115.71231
-+ r_gain_6 = -155.651507
-+ r_gain_7 = 42.1601649
-+ r_gain_8 = -20.1737011
-+ r_gain_9 = -9.97081206
-+ r_in = 88.798862
-+ r_inv_0 = -2.87370045
-+ r_inv_1 = 8.32787287
-+ r_inv_10 = 21.5938445
-+ r_inv_11 = -24.7493694
-+ r_inv_12 = 2.7959494
-+ r_inv_13 = 110.22683
-+ r_inv_14 = -35.965278
-+ r_inv_15 = 21.8071009
-+ r_inv_2 = -19.7431631
-+ r_inv_3 = -7.41003387
-+ r_inv_4 = 21.5437303
-+ r_inv_5 = -210.025862
-+ r_inv_6 = 279.596346
-+ r_inv_7 = -128.180837
-+ r_inv_8 = 68.1204514
-+ r_inv_9 = -52.9103014
-+ r_loc_0 = -0.882770528
-+ r_loc_1 = 2.53159956
-+ r_loc_10 = -13.5723898
-+ r_loc_11 = 13.2555142
-+ r_loc_12 = -24.4483363
-+ r_loc_13 = 6.45804956
-+ r_loc_14 = 1.70335711
-+ r_loc_15 = -0.857334211
-+ r_loc_2 = -6.17246289
-+ r_loc_3 = 16.0611037
-+ r_loc_4 = -55.8931286
-+ r_loc_5 = 136.572536
-+ r_loc_6 = -179.55161
-+ r_loc_7 = 54.2506818
-+ r_loc_8 = -28.7061156
-+ r_loc_9 = -5.46157843
-+ r_out = 38.2015421
-+ ra_gain = 72.8750729
-+ ra_inv = -13.2606949
-+ ra_loc = 81.7383692
-+ rb_gain = 7.64900165
-+ rb_inv = 110.612051
-+ rb_loc = 11.5198467
-+ tau_gate = 7.9974546e-09
-+ tau_gate2 = 1.41435367e-09
-+ tau_out_hp = 2.17658009e-09
-+ tau_out_zero = 1.45556711e-11
-+ tau_x_hp = 4.49302871e-09
-+ tau_x_zero = 2.09312215e-10
-+ vin_dc = 0.632535685
-+ vout_dc = 0.36769553
++ r_gain_0 = -0.286349848
++ r_gain_1 = 0.947784373
++ r_gain_10 = -8.19460772
++ r_gain_11 = 4.14770959
++ r_gain_12 = -15.8528062
++ r_gain_13 = 22.6636272
++ r_gain_14 = -13.9143098
++ r_gain_15 = -2.48823769
++ r_gain_2 = -3.28562149
++ r_gain_3 = 8.42245984
++ r_gain_4 = -37.3859723
++ r_gain_5 = 72.6480587
++ r_gain_6 = -101.989801
++ r_gain_7 = 35.2387507
++ r_gain_8 = -18.7039697
++ r_gain_9 = -8.29093043
++ r_in = 88.5655696
++ r_inv_0 = -6.11273254
++ r_inv_1 = 18.406991
++ r_inv_10 = 22.6187197
++ r_inv_11 = -33.0763515
++ r_inv_12 = 15.0922341
++ r_inv_13 = 117.148351
++ r_inv_14 = -45.9693804
++ r_inv_15 = 24.9994613
++ r_inv_2 = -45.9377386
++ r_inv_3 = 9.40462696
++ r_inv_4 = -58.814821
++ r_inv_5 = -76.6184459
++ r_inv_6 = 138.313405
++ r_inv_7 = -82.6954138
++ r_inv_8 = 57.1549226
++ r_inv_9 = -59.1515418
++ r_loc_0 = -0.398454195
++ r_loc_1 = 1.281023
++ r_loc_10 = -19.32982
++ r_loc_11 = 17.020253
++ r_loc_12 = -29.6434028
++ r_loc_13 = 9.77447298
++ r_loc_14 = 0.720164825
++ r_loc_15 = -0.666389769
++ r_loc_2 = -4.18202997
++ r_loc_3 = 10.7133784
++ r_loc_4 = -45.1052413
++ r_loc_5 = 90.3929594
++ r_loc_6 = -121.6492
++ r_loc_7 = 47.2710823
++ r_loc_8 = -27.2409602
++ r_loc_9 = -2.44877273
++ r_out = 37.9512146
++ ra_gain = 64.113974
++ ra_inv = 43.2253578
++ ra_loc = 70.949302
++ rb_gain = -19.6424982
++ rb_inv = 167.247467
++ rb_loc = -18.7704744
++ tau_gate = 9.8030987e-09
++ tau_gate2 = 1.95917422e-09
++ tau_out_hp = 2.79271897e-09
++ tau_out_zero = 3.84344481e-11
++ tau_x_hp = 2.93362255e-09
++ tau_x_zero = 1.97336819e-10
++ vin_dc = 0.6361911
++ vout_dc = 0.369630384
+
+.model bonra_ss_hot_low_rc bonra
++ a_gate = 0.697250996
++ a_gate2 = 0.182217274
++ a_out = -1.09514906
++ a_x = -5.56098765
++ b1_out = 4.61746597e-11
++ b1_x = 2.54619242e-10
++ b2_out = 1.19185737e-21
++ b2_x = 2.15747748e-20
++ c2_gain = 2.05865223
++ c3_gain = -1.71253924
++ c_in = 5.32314358e-13
++ c_in_series = 7.02246504e-12
++ c_out = 1.60957571e-13
++ d_gain = -0.0826213002
++ d_inv = -1.10085265
++ d_loc = 0.0459427892
++ f_res = 5623413.25
++ g_in = 0.00750072001
++ k2_gain = 0.048402269
++ k3_gain = -0.0300526277
++ l_in = 9.30360449e-09
++ m02 = -0.00392337557
++ m03 = -0.00860051037
++ m11 = 0.0136734831
++ m12 = 0.0519113878
++ m20 = -0.0272787163
++ m21 = -0.0599781946
++ m30 = 0.0293292566
++ n02 = -0.0141232207
++ n11 = 0.0160689976
++ n20 = 0.035669769
++ noise_i = 7.67844768e-12
++ noise_v = 7.78976094e-10
++ q_res = 1
++ r_gain_0 = -0.463441976
++ r_gain_1 = 1.4240542
++ r_gain_10 = -16.1373433
++ r_gain_11 = 8.47843186
++ r_gain_12 = -17.8912043
++ r_gain_13 = 22.5756299
++ r_gain_14 = -12.9575332
++ r_gain_15 = -2.98522123
++ r_gain_2 = -3.99444073
++ r_gain_3 = 7.93681768
++ r_gain_4 = -34.370812
++ r_gain_5 = 95.6983359
++ r_gain_6 = -148.601702
++ r_gain_7 = 51.6391685
++ r_gain_8 = -24.2371142
++ r_gain_9 = -2.33582555
++ r_in = 92.9385861
++ r_inv_0 = -4.64210227
++ r_inv_1 = 13.214338
++ r_inv_10 = 8.34020193
++ r_inv_11 = -21.6613957
++ r_inv_12 = 3.98676187
++ r_inv_13 = 123.306355
++ r_inv_14 = -45.1677303
++ r_inv_15 = 23.7472763
++ r_inv_2 = -27.3130379
++ r_inv_3 = -30.428739
++ r_inv_4 = -27.6428124
++ r_inv_5 = -92.0994016
++ r_inv_6 = 189.888343
++ r_inv_7 = -108.087556
++ r_inv_8 = 64.5078866
++ r_inv_9 = -49.5517279
++ r_loc_0 = -0.587681219
++ r_loc_1 = 1.78734589
++ r_loc_10 = -27.21418
++ r_loc_11 = 19.6567636
++ r_loc_12 = -28.6404489
++ r_loc_13 = 6.2768034
++ r_loc_14 = 3.30881462
++ r_loc_15 = -1.49638584
++ r_loc_2 = -4.90670176
++ r_loc_3 = 9.94622303
++ r_loc_4 = -40.9395371
++ r_loc_5 = 113.731402
++ r_loc_6 = -170.625479
++ r_loc_7 = 63.2862156
++ r_loc_8 = -31.8843455
++ r_loc_9 = 3.394838
++ r_out = 38.1058276
++ ra_gain = 73.9294258
++ ra_inv = 17.515591
++ ra_loc = 82.2296649
++ rb_gain = -10.1740279
++ rb_inv = 159.984637
++ rb_loc = -7.7844954
++ tau_gate = 8.23982318e-09
++ tau_gate2 = 1.61891059e-09
++ tau_out_hp = 2.45906607e-09
++ tau_out_zero = 2.202043e-11
++ tau_x_hp = 2.57956347e-09
++ tau_x_zero = 1.90784238e-10
++ vin_dc = 0.6361911
++ vout_dc = 0.369630384

@@ -2,7 +2,7 @@
 
 bonra is an inductorless low-noise amplifier from 0.5 to 2.5 GHz for the receive path of a multi-standard radio on IHP SG13G2. It is built from sg13_lv MOS, rsil and cap_cmim only, and works from 1.14 to 1.32 V and from -20 to 85 C. It gives at least 11 dB into a mixer input of 150 fF in parallel with 1 kohm.
 
-The input stage is a current-reuse CMOS inverter with gyrator-like active shunt feedback. A source follower returns the inverter's output to the input through RF, and because the inverter's gain falls with frequency, the input looks like a series R-L branch that tunes out the pad and gate capacitance without a coil. A resistor-loaded peaking gain stage follows. Its gate is AC-coupled from the inverter's output and biased from a diode copy, and its source resistor is bypassed by a capacitor whose zero sits near 2.1 GHz, so the stage degenerates the low band more than the top and its gain rises across the band. A source follower drives the mixer. The input stage and the gain stage's load sit on a local rail (vloc) behind a PMOS header. A 1:10 replica of both stages is forced with the DAC current, and a five-transistor error amplifier copies the replica's rail onto vloc. The gain stage and its replica take their share from a second output of the same DAC, through the diode that biases the gain stage. The stages therefore draw ten times the DAC current whatever VDD and temperature do, and the header and its loop keep supply ripple off the rail. The technique follows M. de Souza, *Digitally Controlled Low-Noise Amplifier for Adaptive Radio Applications* (doctoral thesis, title translated from Portuguese), sections 2.3 and 3.3.
+The input stage is a current-reuse CMOS inverter with gyrator-like active shunt feedback. A source follower returns the inverter's output to the input through RF, and because the inverter's gain falls with frequency, the input looks like a series R-L branch that tunes out the pad and gate capacitance without a coil. A resistor-loaded peaking gain stage follows. Its gate is AC-coupled from the inverter's output and biased from a diode copy, and its source resistor is bypassed by a capacitor whose zero sits near 1.6 GHz, so the stage degenerates the low band more than the top and its gain rises across the band. A source follower drives the mixer. The input stage and the gain stage's load sit on a local rail (vloc) behind a PMOS header. A 1:10 replica of both stages is forced with the DAC current, and a five-transistor error amplifier copies the replica's rail onto vloc. The gain stage and its replica take their share from a second output of the same DAC, through the diode that biases the gain stage. The stages therefore draw ten times the DAC current whatever VDD and temperature do, and the header and its loop keep supply ripple off the rail. The technique follows M. de Souza, *Digitally Controlled Low-Noise Amplifier for Adaptive Radio Applications* (doctoral thesis, title translated from Portuguese), sections 2.3 and 3.3.
 
 ```
   vdd ───────────┬───────────────────────────────────────────┐ (buffer drain)
@@ -16,37 +16,37 @@ The input stage is a current-reuse CMOS inverter with gyrator-like active shunt 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/bonra.toml`, with lna_core, lna_gain, lna_buffer and lna_dac all extracted from their Magic layouts with the resistance and capacitance of their wiring (resistive netlists); only the top level's wires between the cells are estimated capacitances. Each is the worst of the six corners listed under Sign-off. The model rows come from the Verilog-A model fitted to those transistors at the same corner, the others from the transistors. doc/datasheet.rst gives every row at each corner.
+Every figure below comes from `signoff run signoff/bonra.toml`, with lna_core, lna_gain, lna_buffer and lna_dac all extracted from their Magic layouts with the resistance and capacitance of their wiring (resistive netlists); only the top level's wires between the cells are estimated capacitances. Each is the worst of the seven corners listed under Sign-off. The model rows come from the Verilog-A model fitted to those transistors at the same corner, the others from the transistors. doc/datasheet.rst gives every row at each corner.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| S21 into the mixer, lowest from 0.5 to 2.5 GHz | at least 11 dB | 11.47 dB | ff_cold |
-| S11, highest from 0.5 to 2.5 GHz | at most -7 dB | -8.28 dB | ss_hot |
-| Rollett K, lowest from 10 MHz to 20 GHz | at least 1 | 71 | ss_hot |
-| NF at 2.4 GHz | at most 5 dB | 4.85 dB | ss_hot_bcs |
-| Ripple rejection, 10 MHz on VDD against S21 at 2.4 GHz | at least 26 dB | 28.1 dB | ss_hot |
-| S21 change at 2.4 GHz over 1.14 to 1.32 V, codes untrimmed | at most 1 dB | 0.80 dB | ss_hot |
-| Replica loop phase margin | at least 45 deg | 55.6 deg | ff_cold |
-| Start-up to 10 mV of final | at most 10 us | 1.21 us | ss_hot |
-| Supply power, reference excluded | at most 12 mW | 11.85 mW | tt |
-| Gain of a -30 dBm tone after power-up (transient) | at least 11 dB | 11.6 dB (13.1 dB at tt) | ff_cold |
-| S21 over 20 mismatch samples, mean less 3 sigma | at least 11 dB | 12.6 dB | tt |
-| S11 over 20 mismatch samples, mean plus 3 sigma | at most -7 dB | -10.7 dB | tt |
-| IIP3 at 2.4 GHz, model | at least -10 dBm | -8.88 dBm | ff_hot |
-| IIP3 at 2.4 GHz, model, stretch (printed, not gating) | at least -5 dBm | -8.88 dBm, missed | ff_hot |
-| Model against transistors, S21 at 2.4 GHz | at most 0.5 dB | 0.15 dB | ss_cold |
-| Settled start-up state against the operating point (own row) | at most 10 mV | 0.001 mV | ff_cold |
-| IIP3 at 2.4 GHz on transistors, CI bench (own row) | at least -10 dBm | -9.25 dBm | ff_hot |
-| S21 flatness, highest less lowest from 0.5 to 2.5 GHz (own row) | at most 3 dB | 4.56 dB, missed | ss_hot |
+| S21 into the mixer, lowest from 0.5 to 2.5 GHz | at least 11 dB | 11.91 dB | ff_cold |
+| S11, highest from 0.5 to 2.5 GHz | at most -7 dB | -7.81 dB | ss_hot |
+| Rollett K, lowest from 10 MHz to 20 GHz | at least 1 | 82 | ss_hot |
+| NF at 2.4 GHz | at most 5 dB | 4.97 dB | ss_hot_low_rc |
+| Ripple rejection, 10 MHz on VDD against S21 at 2.4 GHz | at least 26 dB | 28.7 dB | ss_hot |
+| S21 change at 2.4 GHz over 1.14 to 1.32 V, codes untrimmed | at most 1 dB | 0.78 dB | ss_hot |
+| Replica loop phase margin | at least 45 deg | 53.9 deg | ff_cold |
+| Start-up to 10 mV of final | at most 10 us | 1.46 us | ss_hot |
+| Supply power, reference excluded, 1.20 V on the vdd pin | at most 12 mW | 11.78 mW (11.81 mW on the schematic) | tt |
+| Gain of a -30 dBm tone after power-up (transient) | at least 11 dB | 12.1 dB (13.6 dB at tt) | ff_cold |
+| S21 over 20 mismatch samples, mean less 3 sigma | at least 11 dB | 13.0 dB | tt |
+| S11 over 20 mismatch samples, mean plus 3 sigma | at most -7 dB | -9.78 dB | tt |
+| IIP3 at 2.4 GHz, model | at least -10 dBm | -9.13 dBm | ff_hot |
+| IIP3 at 2.4 GHz, model, stretch (printed, not gating) | at least -5 dBm | -9.13 dBm, missed | ff_hot |
+| Model against transistors, S21 at 2.4 GHz | at most 0.5 dB | 0.20 dB | ss_hot |
+| Settled start-up state against the operating point (own row) | at most 10 mV | 0.07 mV | ss_cold |
+| IIP3 at 2.4 GHz on transistors, CI bench (own row) | at least -10 dBm | -9.86 dBm | ss_cold |
+| S21 flatness, highest less lowest from 0.5 to 2.5 GHz (own row) | at most 3 dB | 4.50 dB, missed | ss_hot |
 | IIP3 at 0.9 GHz on transistors (own row) | at least -10 dBm | -11.9 dBm, missed | ff_hot |
-| S21 over 20 mismatch samples at every corner, mean less 3 sigma (own row) | at least 11 dB | 11.18 dB | ff_cold |
-| S11 over 20 mismatch samples at every corner, mean plus 3 sigma (own row) | at most -7 dB | -7.86 dB | ss_hot |
-| Header Vsd at its worst finger (own row) | at least 0.15 V | 0.160 V | ss_hot |
-| Inverter current over its replica's (own row) | 9 to 11 | 9.34 | ss_hot |
+| S21 over 20 mismatch samples at every corner, mean less 3 sigma (own row) | at least 11 dB | 11.59 dB | ff_cold |
+| S11 over 20 mismatch samples at every corner, mean plus 3 sigma (own row) | at most -7 dB | -7.31 dB | ss_hot |
+| Header Vsd at its worst finger (own row) | at least 0.15 V | 0.164 V | ss_hot |
+| Inverter current over its replica's (own row) | 9 to 11 | 9.41 | ss_hot |
 | Gain stage current over its replica's (own row) | 9 to 11 | 9.90 | ss_hot |
-| Largest relative error of the model's fits (own row) | at most 0.05 | 0.025 | ss_hot |
+| Largest relative error of the model's fits (own row) | at most 0.05 | 0.024 | ss_hot |
 
-The verdict is SIGNOFF OPEN: the flatness and low-band intercept rows are missed and stand in signoff/pending with their best figures, with the whole IP's drawing, which is not built yet; doc/design_failures.rst records the attempts and, under "Margins with lna_dac drawn", what drawing lna_dac cost. The crossings of the specification's ranges, run once outside CI by `make crossings`, are in doc/crossings.rst, the settled two-tone record of `make twotone` in doc/twotone_record.rst, and the compression points of `make compression` in doc/compression.rst. The drawn core passes `signoff run signoff/lna_core.toml` with S11 of -10.6 dB at ff_hot with the core alone, the drawn gain stage passes `signoff run signoff/lna_gain.toml` with a gain rise of 1.00 dB at ss_cold, the drawn buffer passes `signoff run signoff/lna_buffer.toml` with a gain of -2.82 dB at ff_hot, and the drawn bias and loop block passes `signoff run signoff/lna_dac.toml` with its largest DAC step 0.22 LSB off at three sigma, each on its resistive netlist, with no DRC error, an LVS match, and every net that carries a stage's current or the RF signal within its series resistance row (doc/series_resistance.rst). signoff/pending lists what is not met or not built yet, with the reason for each.
+The verdict is SIGNOFF OPEN: the flatness and low-band intercept rows are missed and stand in signoff/pending with their best figures, with the whole IP's drawing, which is not built yet; doc/design_failures.rst records the attempts, what drawing lna_dac cost ("Margins with lna_dac drawn") and how NF and power were brought under their limits once NF was taken against a source truly at 290 K and power with 1.20 V on the pin ("Noise figure read against a 317 K source"). The crossings of the specification's ranges, run once outside CI by `make crossings`, are in doc/crossings.rst, where IIP3 at 2.4 GHz on the transistors misses the project's -10 dBm at ss_cold_wcs (-10.37 dBm, listed in signoff/pending), the settled two-tone record of `make twotone` in doc/twotone_record.rst, and the compression points of `make compression` in doc/compression.rst. The drawn core passes `signoff run signoff/lna_core.toml` with S11 of -10.1 dB at ff_hot with the core alone, the drawn gain stage passes `signoff run signoff/lna_gain.toml` with a gain rise of 1.43 dB at ss_cold, the drawn buffer passes `signoff run signoff/lna_buffer.toml` with a gain of -2.82 dB at ff_hot, and the drawn bias and loop block passes `signoff run signoff/lna_dac.toml` with its largest DAC step 0.21 LSB off at three sigma, each on its resistive netlist, with no DRC error, an LVS match, and every net that carries a stage's current or the RF signal within its series resistance row (doc/series_resistance.rst). signoff/pending lists what is not met or not built yet, with the reason for each.
 
 ## Model
 
@@ -89,10 +89,11 @@ The project's sign-off is the `signoff` command, which the project needs install
 | ff_cold | ff | 1.32 V | -20 C | bcs | bcs |
 | ff_hot | ff | 1.32 V | 85 C | wcs | bcs |
 | ss_hot_bcs | ss | 1.14 V | 85 C | bcs | wcs |
+| ss_hot_low_rc | ss | 1.14 V | 85 C | bcs | bcs |
 
-The first five corners are the locked ones. ss_hot_bcs is a crossing that the project keeps as a corner of its own, because NF is highest there.
+The first five corners are the locked ones. ss_hot_bcs and ss_hot_low_rc are crossings that the project keeps as corners of their own, because NF is highest there, with ss_hot_low_rc the worse of the two. Every corner's VDD is applied at the vdd pin, where the specification sets the supply range.
 
-signoff/bonra.toml holds every row of the specification and rows of the project's own: the start-up state, IIP3 on transistors at 2.4 and 0.9 GHz, the flatness of S21 across the band, S21 and S11 over 20 mismatch samples at every corner, the header's Vsd at its worst finger (at least 0.15 V, so that it stays in saturation), each stage's main-to-replica current ratio (9 to 11, the 1:10 scaling within 10 %), and the model's fit error. After start-up from zero, every watched node must lie within 10 mV of its operating point, so that a latched rail cannot pass as a settled one. IIP3 on transistors, from the short two-tone bench, must be at least -10 dBm at every corner, the specification's limit for the model. lna_core, lna_gain, lna_buffer and lna_dac have their layout keys there with `parasitics = "rc"`, so every row runs on Magic's resistive extraction of all four leaves; only the top level's wires between them are still estimated capacitances. Magic also writes resistors of 1e4 to 1e13 ohm through the substrate between nodes of vss and the NMOS bodies. They lie in parallel with the metal paths, and deleting them moves NF by 0.01 dB, so the netlists are simulated as Magic writes them. The planted fault ea_inputs_swapped (tests/faults/) swaps the error amplifier's inputs in lna_dac's schematic and layout alike and must fail the typical function row. The planted fault source_resistor_wide draws the gain stage's source resistor 20 um wide instead of 5 um in the lna_gain layout, a quarter of its resistance, and must fail the model's IIP3 row (the fault run of `signoff run signoff/bonra.toml` gives -15.8 dBm at ff_hot).
+signoff/bonra.toml holds every row of the specification and rows of the project's own: the start-up state, IIP3 on transistors at 2.4 and 0.9 GHz, the flatness of S21 across the band, S21 and S11 over 20 mismatch samples at every corner, the header's Vsd at its worst finger (at least 0.15 V, so that it stays in saturation), each stage's main-to-replica current ratio (9 to 11, the 1:10 scaling within 10 %), and the model's fit error. After start-up from zero, every watched node must lie within 10 mV of its operating point, so that a latched rail cannot pass as a settled one. IIP3 on transistors, from the short two-tone bench, must be at least -10 dBm at every corner, the specification's limit for the model. lna_core, lna_gain, lna_buffer and lna_dac have their layout keys there with `parasitics = "rc"`, so every row runs on Magic's resistive extraction of all four leaves; only the top level's wires between them are still estimated capacitances. Magic also writes resistors of 1e4 to 1e13 ohm through the substrate between nodes of vss and the NMOS bodies. They lie in parallel with the metal paths, and deleting them moves NF by 0.01 dB, so the netlists are simulated as Magic writes them. The planted fault ea_inputs_swapped (tests/faults/) swaps the error amplifier's inputs in lna_dac's schematic and layout alike and must fail the typical function row. The planted fault source_resistor_wide draws the gain stage's source resistor 20 um wide instead of 5 um in the lna_gain layout, a quarter of its resistance, and must fail the model's IIP3 row (the fault run of `signoff run signoff/bonra.toml` gives -13.2 dBm at ff_hot).
 
 signoff/lna_core.toml is a configuration of kind analog for the drawn core alone, at tt, ss_cold and ff_hot. It requires zero DRC errors in the kit's KLayout deck and an LVS match in netgen, and holds one row of its own: S11 at most -7 dB from 0.5 to 2.5 GHz with the core extracted, driven from the port and loaded by lna_gain, with lna_dac for bias (benches/core.sp). Every analog configuration extracts its cell with resistance, and its series bench (`python3 -m bonra.series`) prints the resistance from each port to the terminals on its net: the mean drop when the net's current is shared equally among its transistor gates, sources and drains, resistor ends and capacitor plates, the drop to the farthest terminal, and the net's wiring capacitance. Rows hold rfin and x to 2 ohm and vloc and vss to 1 ohm in lna_core, g to 2 ohm and vloc and vss to 1 ohm in lna_gain, and rfout and vdd to 2 ohm and vss to 1 ohm in lna_buffer. The planted fault replica_source_on_vloc moves the first source strip of each replica PMOS group onto vloc and must fail LVS.
 
@@ -108,17 +109,17 @@ Each drawn block has its own Magic script in layout/, which draws it with the ki
 
 Every net that carries a stage's current or the RF signal is drawn for it. A single via1 to via4 cut is 9 ohm in the kit's extraction rules, so every change of level is an array of cuts, every source and drain strip reaches its lane through its own cuts, and the lanes are lifted onto straps on metal4, metal5 and TopMetal1 along their length. Each port is labelled on its strap at the cell's edge, where the level above joins it. Magic joins a via area to its metals at a single node, so long straps are joined by rungs of short via areas rather than by one long one. doc/series_resistance.rst gives each net's resistance from its port. The farthest terminal of rfin, x and the gate nets is the end of a bias resistor, which carries no current.
 
-In lna_core, Mn1 and Mn1r share one common-centroid row of 5 um fingers (4, 1, 12, 1, 4), with the Mn1 gates contacted at both ends, and Mp1 and Mp1r share the next (10, 2, 20, 2, 10) in one n-well on vloc. The rows stand under Cp against the gap that holds Rf. Mp1 sits directly below Cp and reaches its top plate through five stacks, Mn1 is level with the foot of Cf and joins its bottom plate across the gap, and Mf and Mfs sit above Cg. Rsense takes vloc from the Mp1 source lane to the vsense port, so that the error amplifier holds vloc where the inverter draws it. Cdec1 to Cdec4 (10.1 pF from vloc to vss) cover the bias resistors and return the stages' RF current next to the rows. The replica gain stage (Mgr, Rgr, Rsr) lies under Cdec2, with rows of contacts at both ends of Rgr and Rsr, so that its wiring is about ten times that of the stage it copies. Each MIM's bottom plate, which carries more parasitic, faces its lower-impedance node: rfin for Cp and Cf, x for Cg and vss for Cdec. Cf is two 84 by 42 um devices, because one MIM may not exceed 5625 um2. The cell is 149.0 by 148.2 um.
+In lna_core, Mn1 and Mn1r share one common-centroid row of 5 um fingers (4, 1, 12, 1, 4), with the Mn1 gates contacted at both ends, and Mp1 and Mp1r share the next (10, 2, 20, 2, 10) in one n-well on vloc. The rows stand under Cp against the gap that holds Rf. Mp1 sits directly below Cp and reaches its top plate through five stacks, Mn1 is level with the foot of Cf and joins its bottom plate across the gap, and Mf and Mfs sit above Cg. Rsense takes vloc from the Mp1 source lane to the vsense port, so that the error amplifier holds vloc where the inverter draws it. Cdec1 to Cdec4 (10.1 pF from vloc to vss) cover the bias resistors and return the stages' RF current next to the rows. The replica gain stage (Mgr, Rgr, Rsr) lies under Cdec2, with rows of contacts at both ends of Rgr and Rsr, so that its wiring is about ten times that of the stage it copies. Each MIM's bottom plate, which carries more parasitic, faces its lower-impedance node: rfin for Cp and Cf, x for Cg and vss for Cdec. Cf is two 84 by 42 um devices, because one MIM may not exceed 5625 um2. The cell is 149.0 by 148.0 um.
 
 ![lna_core layout](doc/lna_core_layout.png)
 
-The extraction puts 134 fF of wiring and plate parasitic on rfin, 96 fF on x and 38 fF on gp. The top level's wire loads cover only the wiring between cells, at 0.07 fF/um for a 0.5 um Metal3 line in Magic's extraction: 10 fF from the pad to rfin (150 um), 10 fF on x (150 um to the gain stage), 6 fF on g (80 um to the buffer), 7 fF on rfout (100 um to the IP's edge) and 50 fF on vloc (700 um from lna_dac to the core and the gain stage). They are estimates until the whole IP is drawn.
+The extraction puts 134 fF of wiring and plate parasitic on rfin, 95 fF on x and 38 fF on gp. The top level's wire loads cover only the wiring between cells, at 0.07 fF/um for a 0.5 um Metal3 line in Magic's extraction: 10 fF from the pad to rfin (150 um), 10 fF on x (150 um to the gain stage), 6 fF on g (80 um to the buffer), 7 fF on rfout (100 um to the IP's edge) and 50 fF on vloc (700 um from lna_dac to the core and the gain stage). They are estimates until the whole IP is drawn.
 
-In lna_gain, Cc sits on the left, Rg stands beside it as one 75 um strip (105 ohm), and the Mg row of 50 fingers of 5.5 um lies under Cs, with Rs beside the row. Both heads of Rg and Rs are lengthened with rows of poly contacts and via1 arrays, Rs's less than Rg's, because their resistance adds to the 20 ohm of degeneration. The source lane rises along its whole length to TopMetal1 and meets the Cs top plate past the end of the row, and vss runs on metal5 from the foot of Rs to the Cs bottom plate. The gate strap widens into a metal2 and metal3 band over the ring and rises above Rg to TopMetal1 into the Cc top plate. x leaves on metal5 at the left edge, g and vloc on metal4 at the bottom and top edges, and vss on metal5 and vbg on metal3 at the bottom edge. Cc's bottom plate faces x. Labels on the source lane and the gate strap keep the names s and gb in the extracted netlist, so that benches can probe v(xdut.xgain.s). The cell is 112.9 by 80.7 um.
+In lna_gain, Cc sits on the left, Rg stands beside it as one 67.5 um strip (95 ohm), and the Mg row of 50 fingers of 5.5 um lies under Cs, with Rs beside the row. Both heads of Rg and Rs are lengthened with rows of poly contacts and via1 arrays, Rs's less than Rg's, because their resistance adds to the 20 ohm of degeneration. The source lane rises along its whole length to TopMetal1 and meets the Cs top plate past the end of the row, and vss runs on metal5 from the foot of Rs to the Cs bottom plate. The gate strap widens into a metal2 and metal3 band over the ring and rises above Rg to TopMetal1 into the Cc top plate. x leaves on metal5 at the left edge, g and vloc on metal4 at the bottom and top edges, and vss on metal5 and vbg on metal3 at the bottom edge. Cc's bottom plate faces x. Labels on the source lane and the gate strap keep the names s and gb in the extracted netlist, so that benches can probe v(xdut.xgain.s). The cell is 120.4 by 80.0 um.
 
 ![lna_gain layout](doc/lna_gain_layout.png)
 
-The extraction puts 66 fF of wiring on g, mostly between the interleaved source and drain strips of Mg, 84 fF on s and 45 fF on gb.
+The extraction puts 66 fF of wiring on g, mostly between the interleaved source and drain strips of Mg, 86 fF on s and 45 fF on gb.
 
 In lna_buffer, Mb and Mbs share one row of 5 um fingers under Cb, with rfout on the middle lane between them. The Mb gate strap rises along its whole 24 um to TopMetal1 and runs into the Cb top plate on a strap as wide. vdd is strapped on metal4 and metal5 along its lane and leaves at the left edge, rfout on metal4 to the right edge, and vss on a metal3 to metal5 fill to the bottom edge, with two columns of via2 cuts on every Mbs source strip. The lanes stand 0.65 um apart, and the vdd and vss straps keep back from rfout, to hold rfout's capacitance. Rbb is three 28 um strips beside Cb. Cb's bottom plate faces g, which leaves at the top edge on Metal5. The cell is 48.2 by 54.9 um.
 
@@ -126,18 +127,18 @@ In lna_buffer, Mb and Mbs share one row of 5 um fingers under Cb, with rfout on 
 
 The extraction puts 66 fF of wiring on rfout, mostly to vdd between the neighbouring Metal1 strips of Mb's own fingers and to vss, and 39 fF on bg.
 
-lna_dac holds the bias and the replica loop. The header Mh, 300 fingers of 10 um at 0.4 um, runs along the north edge, the edge that will face the stages; vloc leaves its drain lane on a metal4 and metal5 strap to the port on that edge, vdd reaches its source lane from a TopMetal1 plate over the row, and its gate strap drops onto an hg rail on TopMetal1 every 20 um. Under it, the mirrors that set the stages' current, Mpd, Mpi and Mpg, share two rows of one interleaved pattern of equal 8 um fingers (Mpd 16, Mpi 115, Mpg 54, as in the schematic) with dummies at both ends, and take vdd from a TopMetal1 strap on the west edge that carries none of the header's current. The error amplifier's pair (Me1, Me2) and its mirror (Me3, Me4) are interleaved in two rows beside them. The 19 MIMs stand in a grid of four rows (Cloc in five, Clp and Cvbb in four, Cc in two, each within rule MIM.g), their bottom plates joined into the vss plate and their top plates dropped onto metal3 lines as wide as the row allows, which reach a channel of metal4 columns along the east edge. Along the south edge lie the two current DACs, each one row of 2 by 2 um units with every bit's units spread about the row's centre unit, the fixed part and the reference among them and a dummy at each end, then the n-channel and p-channel bias rows, with Rlp, Rdrop and Rsd west of them on heads lengthened with rows of contacts. vbb, fbn and bbn leave their diodes on tracks of their own that carry no current, to the columns that hold their MIMs and ports, and vrep and vrsense reach the loop on separate lines, vrsense carrying no current. The cell is 381.3 by 439.3 um, 0.168 mm2, most of it MIM.
+lna_dac holds the bias and the replica loop. The header Mh, 300 fingers of 10 um at 0.4 um, runs along the north edge, the edge that will face the stages; vloc leaves its drain lane on a metal4 and metal5 strap to the port on that edge, vdd reaches its source lane from a TopMetal1 plate over the row, and its gate strap drops onto an hg rail on TopMetal1 every 20 um. Under it, the mirrors that set the stages' current, Mpd, Mpi and Mpg, share two rows of one interleaved pattern of equal 8 um fingers (Mpd 16, Mpi 115, Mpg 52, as in the schematic) with dummies at both ends, and take vdd from a TopMetal1 strap on the west edge that carries none of the header's current. The error amplifier's pair (Me1, Me2) and its mirror (Me3, Me4) are interleaved in two rows beside them. The 19 MIMs stand in a grid of four rows (Cloc in five, Clp and Cvbb in four, Cc in two, each within rule MIM.g), their bottom plates joined into the vss plate and their top plates dropped onto metal3 lines as wide as the row allows, which reach a channel of metal4 columns along the east edge. Along the south edge lie the two current DACs, each one row of 2 by 2 um units with every bit's units spread about the row's centre unit, the fixed part and the reference among them and a dummy at each end, then the n-channel and p-channel bias rows, with Rlp, Rdrop and Rsd west of them on heads lengthened with rows of contacts. vbb, fbn and bbn leave their diodes on tracks of their own that carry no current, to the columns that hold their MIMs and ports, and vrep and vrsense reach the loop on separate lines, vrsense carrying no current. The cell is 380.0 by 439.3 um, 0.167 mm2, most of it MIM.
 
 ![lna_dac layout](doc/lna_dac_layout.png)
 
 ## Benches
 
-Every bench is a plain ngspice deck in benches/ that includes the netlist of bonra_lna and the board fixture (benches/board.inc). The port has 50 ohm, a 100 pF DC block and 150 fF of pad. VDD comes through 1 ohm, and iref from a source with 1 Mohm and 1 pF across it. The run times are the "Total elapsed time" line of each bench's run.log at tt, on one ngspice thread with every leaf's resistive netlist, eight benches at a time, from the `signoff run` of `.ci/run` on a clean clone at the commit before the function bench's tone was cut to 20 ns and the low-band two-tone step raised to 20 ps (each about a third shorter since, with the same figures within 0.005 dB at ff_hot). Before lna_dac was drawn, the function bench took 311 s and the two-tone bench 148 s at tt; with lna_dac extracted and ngspice's default solver they took 726 and 868 s, and KLU and 400 Newton iterations per operating point (doc/design_failures.rst, "Run time with lna_dac extracted") brought them to the figures below.
+Every bench is a plain ngspice deck in benches/ that includes the netlist of bonra_lna and the board fixture (benches/board.inc). The port has 50 ohm, a 100 pF DC block and 150 fF of pad. VDD is applied at the vdd pin, and iref from a source with 1 Mohm and 1 pF across it. The run times are the "Total elapsed time" line of each bench's run.log at tt, on one ngspice thread with every leaf's resistive netlist, eight benches at a time, from the `signoff run` of `.ci/run` on a clean clone at the commit before the function bench's tone was cut to 20 ns and the low-band two-tone step raised to 20 ps (each about a third shorter since, with the same figures within 0.005 dB at ff_hot). Before lna_dac was drawn, the function bench took 311 s and the two-tone bench 148 s at tt; with lna_dac extracted and ngspice's default solver they took 726 and 868 s, and KLU and 400 Newton iterations per operating point (doc/design_failures.rst, "Run time with lna_dac extracted") brought them to the figures below.
 
 | Bench | Analysis | Figures | Run time at tt |
 |---|---|---|---|
 | sparam | .sp from 10 MHz to 20 GHz in 10 MHz steps, Touchstone read by bonra.sparam | s21_min_db, s11_max_db, k_min, s21_flatness_db | 19.6 s |
-| noise | .noise at 2.4 GHz, source resistor at 290 K, shares by bonra.noise | nf_db | 11.4 s |
+| noise | .noise at 2.4 GHz with a noiseless source resistor, NF from the input-referred noise against 4kTR at 290 K, and each device's share, by bonra.noise | nf_db | 11.4 s |
 | ripple | .ac at 10 MHz on VDD, then 2.4 GHz on the port | rejection_db | 14.3 s |
 | supply | .ac at 2.4 GHz with VDD at 1.14, 1.20, 1.26 and 1.32 V | s21_change_db | 72.5 s |
 | loop | .ac with the loop opened between the core's vsense port and the error amplifier on build/xschem/bonra_lna_loop.spice | phase_margin_deg | 30.2 s |
