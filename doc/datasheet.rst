@@ -176,43 +176,51 @@ intercept is held. The figures come from the twotone_low, twotone and sparam ben
      - IIP3 at 0.9 GHz (dBm)
      - IIP3 at 2.4 GHz (dBm)
    * - tt
-     - 15.5
-     - 5.8
-     - 11.4 to 15.8
-     - -9.7
-     - -8.6
+     - 15.9
+     - 5.5
+     - 11.4 to 15.5
+     - -10.4
+     - -9.4
    * - ss_cold
-     - 13.9
-     - 5.0
-     - 11.4 to 15.0
-     - -8.8
-     - -8.9
+     - 14.2
+     - 4.5
+     - 11.4 to 14.5
+     - -9.7
+     - -9.9
    * - ss_hot
-     - 17.8
-     - 7.6
-     - 11.4 to 17.6
-     - -10.3
-     - -8.2
+     - 18.3
+     - 7.2
+     - 11.4 to 17.2
+     - -11.1
+     - -8.9
    * - ff_cold
-     - 13.1
-     - 4.1
-     - 11.4 to 14.1
-     - -9.0
-     - -8.7
+     - 13.3
+     - 3.5
+     - 11.3 to 13.5
+     - -9.8
+     - -9.7
    * - ff_hot
-     - 16.8
-     - 5.0
-     - 11.4 to 15.0
+     - 17.2
+     - 5.3
+     - 11.4 to 15.3
      - -11.9
-     - -9.3
+     - -9.6
    * - ss_hot_bcs
-     - 15.8
-     - 7.1
-     - 11.4 to 17.1
-     - -8.7
-     - -7.4
+     - 16.2
+     - 6.6
+     - 11.4 to 16.6
+     - -9.6
+     - -8.3
+   * - ss_hot_low_rc
+     - 15.7
+     - 6.5
+     - 11.4 to 16.5
+     - -9.2
+     - -7.9
 
-The input 1 dB compression point, from one tone stepped from -30 to -4 dBm at each frequency:
+The input 1 dB compression point, from one tone stepped from -30 to -4 dBm at each frequency,
+was taken before the rebalance for NF (Rb, Rbg, Cs, Rg, Mpg and the follower's mirror) and has
+not been rerun since:
 
 .. include:: compression.rst
 
